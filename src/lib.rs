@@ -1,0 +1,5 @@
+pub mod cell;
+pub mod kit;
+pub mod liberty;
+pub mod spice;
+pub mod flow;

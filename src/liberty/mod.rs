@@ -1,0 +1,4 @@
+pub mod header;
+pub mod reader;
+pub mod table;
+pub mod writer;

@@ -1,0 +1,87 @@
+use crate::spice::raw::RawPlot;
+use anyhow::{Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicU64, Ordering};
+
+/// What a finished run gives back, as stored in the cache.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Output {
+    pub measures: BTreeMap<String, f64>,
+    pub plots: Vec<RawPlot>,
+}
+
+pub struct Cache {
+    pub dir: PathBuf,
+}
+
+impl Cache {
+    pub fn new(dir: impl Into<PathBuf>) -> Result<Cache> {
+        let dir = dir.into();
+        std::fs::create_dir_all(&dir).with_context(|| format!("creating cache {}", dir.display()))?;
+        Ok(Cache { dir })
+    }
+
+    pub fn default_dir(build: &Path) -> PathBuf {
+        std::env::var_os("CESLOPE_CACHE").map(PathBuf::from).unwrap_or_else(|| build.join("cache"))
+    }
+
+    fn entry(&self, key: &str) -> PathBuf {
+        self.dir.join(format!("{key}.json"))
+    }
+
+    pub fn get(&self, key: &str) -> Result<Option<Output>> {
+        let path = self.entry(key);
+        match std::fs::read_to_string(&path) {
+            Ok(text) => {
+                let output = serde_json::from_str(&text).with_context(|| format!("cache entry {} is unreadable", path.display()))?;
+                Ok(Some(output))
+            }
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(None),
+            Err(error) => Err(error).with_context(|| format!("reading {}", path.display())),
+        }
+    }
+
+    /// Writes a temporary file and renames it, so an interrupted write leaves no entry.
+    pub fn put(&self, key: &str, output: &Output) -> Result<()> {
+        static COUNT: AtomicU64 = AtomicU64::new(0);
+        let temporary = self.dir.join(format!(".{key}.{}.{}.part", std::process::id(), COUNT.fetch_add(1, Ordering::Relaxed)));
+        let text = serde_json::to_string(output)?;
+        std::fs::write(&temporary, text).with_context(|| format!("writing {}", temporary.display()))?;
+        std::fs::rename(&temporary, self.entry(key)).with_context(|| format!("renaming {}", temporary.display()))?;
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("ceslope-cache-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        dir
+    }
+
+    #[test]
+    fn round_trip() {
+        let cache = Cache::new(scratch("trip")).unwrap();
+        let mut output = Output { measures: BTreeMap::new(), plots: vec![] };
+        output.measures.insert("d1".into(), 1.5e-11);
+        assert!(cache.get("k").unwrap().is_none());
+        cache.put("k", &output).unwrap();
+        assert_eq!(cache.get("k").unwrap().unwrap().measures, output.measures);
+    }
+
+    #[test]
+    fn interrupted_write_leaves_no_entry() {
+        let cache = Cache::new(scratch("cut")).unwrap();
+        // a write cut off before its rename leaves only the part file
+        std::fs::write(cache.dir.join(".k.1.0.part"), "{\"measures\":{\"d1\":1").unwrap();
+        assert!(cache.get("k").unwrap().is_none());
+        // a garbled entry is an error, never an empty result
+        std::fs::write(cache.dir.join("g.json"), "{\"measures\":{\"d1\":1").unwrap();
+        assert!(cache.get("g").is_err());
+    }
+}

@@ -1,0 +1,5 @@
+pub mod cache;
+pub mod deck;
+pub mod measure;
+pub mod raw;
+pub mod runner;

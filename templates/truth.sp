@@ -1,0 +1,18 @@
+* ceslope truth table {{cell}} at {{corner}}
+{{models}}
+.temp {{temp}}
+.option {{options}}
+
+* CELL
+{{subckt}}
+* RAILS
+{{rails}}
+* ONE COPY PER INPUT VECTOR
+{{instances}}
+.control
+set filetype=ascii
+op
+write truth.raw {{vectors}}
+quit
+.endc
+.end
