@@ -248,14 +248,56 @@ stands on the pending list with its rule until its test is built.
        at least one arc of every cell.
      - Step 4 held-out check in the full run, and the CI arc list. Pending.
 
+Changes made while building
+---------------------------
+
+Two changes to the plan came from runs of the first issue. They were not part
+of either reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The kits' own index grids are too coarse for the bound between points.
+       On the 7 x 7 kit grid, signoff found sky130_fd_sc_hd__nand3_4 B-Y
+       cell_fall 5.8% low at the centre of the last slew interval (slew
+       1.075 ns, load 99 fF), and the centres of a21oi_1 B1-Y cell_fall
+       missed by up to 2.5 times the bound near slew 1 ns and load 2 fF.
+     - high
+     - The centre of every interval is simulated. Where the bilinear lookup
+       misses it by more than 80% of the bound (5% or 2 ps), the midpoints
+       of the interval's edges pick the axis to split, and the interval is
+       split. At most three rounds are run, and each cell keeps its own
+       grid.
+     - The worst centre of every cell is printed by ``ceslope all``, and
+       signoff arcs judges one grid point and one centre of every table.
+   * - 18
+     - A transition table taken from the slowest side state jumps where two
+       states cross. On the non-unate S pin of sky130_fd_sc_hd__mux2i_2 the
+       rise_transition centre still missed by 1.8 times the bound after three
+       rounds of splitting.
+     - medium
+     - The transition tables hold the largest transition over the side
+       states at each point, so they are continuous. Delay still comes from
+       the slowest state.
+     - Cargo test
+       ``cell::nominal::tests::pool_takes_slowest_state_in_both_orders``
+       with the largest transition in either state, in both orders.
+
 Not built yet
 -------------
 
 The first issue contains the crate, the kit files, the deck templates, the
 ngspice runner and cache, the rawfile and .measure parsers, the Liberty
 header reader and the Liberty writer. Nominal NLDM tables, pin capacitance
-and area exist for sky130_fd_sc_hd__a21oi_1 and sg13g2_nor2_2. The signoff
-configurations, signoff/pending and .ci/run are in place.
+and area exist for all eight cells of the two kits at the typical corner.
+The signoff configurations, signoff/pending and .ci/run are in place.
 
 The following parts are not built yet, and each stands on the pending list
 until it is:

@@ -66,6 +66,12 @@ pub fn scales(header: &Header) -> Result<Scales> {
     Ok(Scales { time: header::try_scale(&header.time_unit)?, capacitance: header.capacitive_load_unit.scale() })
 }
 
+/// Slew and load of the pin charge runs in seconds and farads: the second slew point and the least load of the kit grid.
+pub fn pincap_point(header: &Header, unit: &Scales) -> (f64, f64) {
+    let slews = header.template.slew_axis();
+    (slews[1.min(slews.len() - 1)] * unit.time, header.template.load_axis()[0] * unit.capacitance)
+}
+
 /// The kit header of a corner, read with the delay template of the first cell given.
 pub fn kit_header(corner: &Corner, cell: &str) -> Result<Header> {
     let path = crate::kit::expand_path(&corner.liberty)?;
@@ -112,10 +118,9 @@ pub fn nominal_cell(kit: &Kit, corner: &Corner, name: &str, runner: &Runner, rep
         );
     }
 
-    // pin charge at the second slew point and the least load
     let meter = Meter::start(runner)?;
-    let slew = grid.slews[1.min(grid.slews.len() - 1)];
-    let caps = pincap::measure(&cell, &arcs, slew, grid.loads[0], &th, runner)?;
+    let (slew, load) = pincap_point(&header, &unit);
+    let caps = pincap::measure(&cell, &arcs, slew, load, &th, runner)?;
     reports.push(meter.stop(&format!("pincap {name}"))?);
 
     let to_time = |rows: &Vec<Vec<f64>>| rows.iter().map(|r| r.iter().map(|v| v / unit.time).collect()).collect();

@@ -3,3 +3,5 @@ pub mod kit;
 pub mod liberty;
 pub mod spice;
 pub mod flow;
+pub mod pending;
+pub mod check;

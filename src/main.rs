@@ -39,6 +39,24 @@ enum Command {
         #[arg(long, default_value = "sensitivity")]
         method: String,
     },
+    /// Written pin capacitance of one pin against a second simulation of its charge
+    CheckPincap {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: Option<String>,
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        pin: String,
+        #[arg(long)]
+        liberty: PathBuf,
+    },
+    /// Prints the open items and fails when an accuracy check stands among them
+    Pending {
+        #[arg(default_value = "signoff/pending")]
+        file: PathBuf,
+    },
 }
 
 fn command_line() -> String {
@@ -82,9 +100,44 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str) -> Result<()> {
     Ok(())
 }
 
+fn pending(file: &PathBuf) -> Result<()> {
+    let text = std::fs::read_to_string(file).with_context(|| format!("reading {}", file.display()))?;
+    let rows = ceslope::pending::parse(&text)?;
+    for row in &rows {
+        println!("{:<48} {}", row.key, row.reason);
+    }
+    let accuracy: Vec<&str> = rows.iter().filter(|r| r.is_accuracy()).map(|r| r.key.as_str()).collect();
+    if !accuracy.is_empty() {
+        bail!("an accuracy check stands on the pending list: {}", accuracy.join(", "));
+    }
+    println!("{} open items, none of them an accuracy check", rows.len());
+    Ok(())
+}
+
 fn main() -> Result<()> {
     let cli = Cli::parse();
     match &cli.command {
+        Command::Pending { file } => pending(file),
+        Command::CheckPincap { kit, corner, cell, pin, liberty } => {
+            let kit = Kit::load(kit)?;
+            let runner = Runner::new(&cli.build, cli.jobs.unwrap_or(2))?;
+            let result = ceslope::check::pincap(&kit, corner.as_deref(), cell, pin, liberty, &runner)?;
+            let pct = |w: f64, s: f64| 100.0 * (w - s) / s;
+            println!(
+                "{cell} {pin}: rise {:.4} fF written, {:.4} fF simulated ({:+.2}%); fall {:.4} fF written, {:.4} fF simulated ({:+.2}%); bound {:.1}%",
+                result.written.0 * 1e15,
+                result.simulated.0 * 1e15,
+                pct(result.written.0, result.simulated.0),
+                result.written.1 * 1e15,
+                result.simulated.1 * 1e15,
+                pct(result.written.1, result.simulated.1),
+                100.0 * ceslope::check::PINCAP_AGREEMENT
+            );
+            if !result.passes() {
+                bail!("the written capacitance of {cell} {pin} misses the second simulation");
+            }
+            Ok(())
+        }
         Command::Cells { kit, corner, cells, method } => {
             let loaded = Kit::load(kit)?;
             let corner = loaded.corner(corner.as_deref())?.name.clone();

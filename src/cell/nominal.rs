@@ -461,21 +461,6 @@ pub fn characterize(cell: &Cell, arcs: &[Arc], grid: &Grid, th: &Thresholds, run
             return Ok(Characterized { grid, tables, between, rounds });
         }
 
-        if std::env::var_os("CESLOPE_DEBUG").is_some() {
-            for &k in &failing {
-                let (i, j, s, l) = centre[k];
-                let mut who = Vec::new();
-                for (a, per_table) in centre_shares.iter().enumerate() {
-                    for (n, row) in per_table.iter().enumerate() {
-                        if row[k] > REFINE_SHARE {
-                            who.push(format!("{}:{}:{:.2}", tables[a].arc.input, table_kinds(&tables[a])[n].0, row[k]));
-                        }
-                    }
-                }
-                eprintln!("round {rounds} centre {i},{j} slew {s:.3e} load {l:.3e}: {}", who.join(" "));
-            }
-        }
-
         // EDGE MIDPOINTS PICK THE AXIS TO SPLIT
         let mut edges = Vec::new();
         for &k in &failing {

@@ -8,6 +8,7 @@ use std::sync::OnceLock;
 pub const ARC: &str = include_str!("../../templates/arc.sp");
 pub const TRUTH: &str = include_str!("../../templates/truth.sp");
 pub const PINCAP: &str = include_str!("../../templates/pincap.sp");
+pub const CHARGE: &str = include_str!("../../templates/charge.sp");
 
 /// One ngspice run: the deck text, its .spiceinit and what it must give back.
 #[derive(Debug, Clone)]
