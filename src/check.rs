@@ -136,10 +136,10 @@ mod tests {
 
     #[test]
     fn trapezoid_matches_hand_sum() {
-        // a triangle of 2 units over 4 s, then flat
+        // a triangle of height 2 over 4 s, then flat
         let time = [0.0, 1.0, 2.0, 4.0, 5.0];
         let value = [0.0, 1.0, 2.0, 0.0, 0.0];
-        assert!((integrate(&time, &value).unwrap() - 3.5).abs() < 1e-12);
+        assert!((integrate(&time, &value).unwrap() - 4.0).abs() < 1e-12);
         assert!(integrate(&[0.0], &[1.0]).is_err());
         assert!(integrate(&[0.0, 1.0], &[1.0]).is_err());
         assert!(integrate(&[1.0, 0.0], &[1.0, 1.0]).is_err());
