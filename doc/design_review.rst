@@ -265,10 +265,12 @@ of either reading of the plan.
      - Test or run
    * - 17
      - The kits' own index grids are too coarse for the bound between points.
-       On the 7 x 7 kit grid, signoff found sky130_fd_sc_hd__nand3_4 B-Y
-       cell_fall 5.8% low at the centre of the last slew interval (slew
-       1.075 ns, load 99 fF), and the centres of a21oi_1 B1-Y cell_fall
-       missed by up to 2.5 times the bound near slew 1 ns and load 2 fF.
+       In the signoff run on the first build, which kept the 7 x 7 kit
+       grids, sky130_fd_sc_hd__nand3_4 B-Y cell_fall was 5.8% low at the
+       centre of the last slew interval (slew 1.075 ns, load 99 fF). In the
+       first round of ``ceslope cells`` on sky130_fd_sc_hd__a21oi_1, the
+       B1-Y cell_fall centres missed by up to 2.5 times the bound near slew
+       1 ns and load 2 fF.
      - high
      - The centre of every interval is simulated. Where the bilinear lookup
        misses it by more than 80% of the bound (5% or 2 ps), the midpoints
@@ -279,9 +281,10 @@ of either reading of the plan.
        signoff arcs judges one grid point and one centre of every table.
    * - 18
      - A transition table taken from the slowest side state jumps where two
-       states cross. On the non-unate S pin of sky130_fd_sc_hd__mux2i_2 the
-       rise_transition centre still missed by 1.8 times the bound after three
-       rounds of splitting.
+       states cross. In ``ceslope all`` with transitions taken from the
+       slowest state, the rise_transition centre of the non-unate S pin of
+       sky130_fd_sc_hd__mux2i_2 still missed by 1.8 times the bound after
+       three rounds of splitting.
      - medium
      - The transition tables hold the largest transition over the side
        states at each point, so they are continuous. Delay still comes from

@@ -78,13 +78,14 @@ pub fn kit_header(corner: &Corner, cell: &str) -> Result<Header> {
     header::read_header_file(&path, cell).with_context(|| format!("reading the header of {}", path.display()))
 }
 
-#[derive(Debug, Clone)]
-pub struct CellResult {
-    pub model: CellModel,
-}
-
 /// Nominal NLDM model of one cell on the kit grid.
-pub fn nominal_cell(kit: &Kit, corner: &Corner, name: &str, runner: &Runner, reports: &mut Vec<StageReport>) -> Result<(CellModel, Header)> {
+pub fn nominal_cell(
+    kit: &Kit,
+    corner: &Corner,
+    name: &str,
+    runner: &Runner,
+    reports: &mut Vec<StageReport>,
+) -> Result<(CellModel, Header)> {
     let header = kit_header(corner, name)?;
     let th = thresholds(&header);
     let unit = scales(&header)?;
@@ -162,7 +163,15 @@ pub fn nominal_cell(kit: &Kit, corner: &Corner, name: &str, runner: &Runner, rep
 }
 
 /// The written library of a kit and corner. Each cell keeps the index axes of its own kit tables.
-pub fn library(kit: &Kit, corner: &Corner, cells: &[String], method: &str, command: &str, runner: &Runner, reports: &mut Vec<StageReport>) -> Result<Library> {
+pub fn library(
+    kit: &Kit,
+    corner: &Corner,
+    cells: &[String],
+    method: &str,
+    command: &str,
+    runner: &Runner,
+    reports: &mut Vec<StageReport>,
+) -> Result<Library> {
     let first = cells.first().ok_or_else(|| anyhow!("no cell to characterise for kit {}", kit.name))?;
     let header = kit_header(corner, first)?;
     let mut models = Vec::new();

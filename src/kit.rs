@@ -191,17 +191,11 @@ impl Kit {
     }
 
     pub fn device(&self, name: &str) -> Result<&Device> {
-        self.devices
-            .iter()
-            .find(|device| device.name == name)
-            .ok_or_else(|| anyhow!("device {name} is not a device of kit {}", self.name))
+        self.devices.iter().find(|device| device.name == name).ok_or_else(|| anyhow!("device {name} is not a device of kit {}", self.name))
     }
 
     pub fn rail_level(&self, pin: &str, vdd: f64) -> Option<f64> {
-        self.rails
-            .iter()
-            .find(|rail| rail.pin.eq_ignore_ascii_case(pin))
-            .map(|rail| if rail.level == "vdd" { vdd } else { 0.0 })
+        self.rails.iter().find(|rail| rail.pin.eq_ignore_ascii_case(pin)).map(|rail| if rail.level == "vdd" { vdd } else { 0.0 })
     }
 
     /// Deck lines that load the models of a corner.
@@ -246,7 +240,10 @@ impl Kit {
                 if !fits(&limits) {
                     bail!(
                         "{device} at W/L {w}/{l} um with {fingers} finger(s) lies outside L {}..{} um, finger W {}..{} um",
-                        limits.l_min, limits.l_max, limits.w_min, limits.w_max
+                        limits.l_min,
+                        limits.l_max,
+                        limits.w_min,
+                        limits.w_max
                     );
                 }
             }
@@ -254,9 +251,9 @@ impl Kit {
                 let corner = &self.corners[0];
                 let bins = model_bins(&expand_path(&corner.nominal.file)?, device)?;
                 // bins are half open in ngspice: lmin <= l < lmax
-                let inside = bins.iter().any(|bin| {
-                    l >= bin.l_min - 1e-9 && l < bin.l_max - 1e-9 && finger >= bin.w_min - 1e-9 && finger < bin.w_max - 1e-9
-                });
+                let inside = bins
+                    .iter()
+                    .any(|bin| l >= bin.l_min - 1e-9 && l < bin.l_max - 1e-9 && finger >= bin.w_min - 1e-9 && finger < bin.w_max - 1e-9);
                 if !inside {
                     bail!("{device} at W/L {w}/{l} um with {fingers} finger(s) lies in no model bin");
                 }

@@ -1,7 +1,7 @@
 pub mod cell;
+pub mod check;
+pub mod flow;
 pub mod kit;
 pub mod liberty;
-pub mod spice;
-pub mod flow;
 pub mod pending;
-pub mod check;
+pub mod spice;

@@ -70,7 +70,13 @@ fn print_reports(reports: &[StageReport]) {
     let mut runs = 0;
     let mut cpu = 0.0;
     for report in reports {
-        println!("stage {:<40} {:>6} runs {:>6} cached {:>8.2} CPU minutes", report.stage, report.runs, report.cached, report.cpu_seconds / 60.0);
+        println!(
+            "stage {:<40} {:>6} runs {:>6} cached {:>8.2} CPU minutes",
+            report.stage,
+            report.runs,
+            report.cached,
+            report.cpu_seconds / 60.0
+        );
         runs += report.runs;
         cpu += report.cpu_seconds;
     }

@@ -61,7 +61,8 @@ mod tests {
 
     #[test]
     fn accuracy_rows_are_found() {
-        let rows = parse("sky130hd:arcs:a21oi/delay  5.6% over\nsg13g2:reference  median 27%\nceslope:heldout  missed: 12% at B1\n").unwrap();
+        let rows =
+            parse("sky130hd:arcs:a21oi/delay  5.6% over\nsg13g2:reference  median 27%\nceslope:heldout  missed: 12% at B1\n").unwrap();
         assert!(rows.iter().all(|r| r.is_accuracy()));
         // a built gate that stands open for any other reason is still an accuracy row
         assert!(parse("ceslope:paths   waived for now\n").unwrap()[0].is_accuracy());

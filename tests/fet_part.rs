@@ -30,6 +30,8 @@ fn a21oi_delay_whole_section_against_fet_part() {
         delays.push((output.measures["dr0"], output.measures["df0"]));
     }
     let (fet, whole) = (delays[0], delays[1]);
+    println!("B1 rise to Y fall: FET part {:.4} ps, whole section {:.4} ps", fet.0 * 1e12, whole.0 * 1e12);
+    println!("B1 fall to Y rise: FET part {:.4} ps, whole section {:.4} ps", fet.1 * 1e12, whole.1 * 1e12);
     for (part, all) in [(fet.0, whole.0), (fet.1, whole.1)] {
         assert!(part > 10e-12, "delay {part:e} s is not a gate delay");
         assert!(((part - all) / all).abs() < 1e-3, "FET part {part:e} s against whole section {all:e} s");

@@ -102,10 +102,8 @@ impl TruthTable {
                     if low == high {
                         continue;
                     }
-                    let levels = (0..self.inputs.len())
-                        .filter(|&j| j != i)
-                        .map(|j| (self.inputs[j].clone(), vector & (1 << j) != 0))
-                        .collect();
+                    let levels =
+                        (0..self.inputs.len()).filter(|&j| j != i).map(|j| (self.inputs[j].clone(), vector & (1 << j) != 0)).collect();
                     states.push(SideState { levels, inverting: low });
                 }
                 if states.is_empty() {

@@ -33,8 +33,7 @@ impl Cell {
         let device_names: Vec<&str> = kit.devices.iter().map(|d| d.name.as_str()).collect();
         let subckt = netlist::read_subckt(&netlist_text, name, kit.netlist_scale, &device_names)?;
         for device in &subckt.devices {
-            kit.check_size(&device.model, device.w_um, device.l_um, device.fingers)
-                .with_context(|| format!("{name} {}", device.name))?;
+            kit.check_size(&device.model, device.w_um, device.l_um, device.fingers).with_context(|| format!("{name} {}", device.name))?;
         }
 
         let lef_path = crate::kit::expand_path(&kit.lef)?;

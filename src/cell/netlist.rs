@@ -26,7 +26,9 @@ pub fn spice_number(text: &str) -> Result<f64> {
     let lower = text.trim().to_ascii_lowercase();
     let split = lower
         .char_indices()
-        .find(|&(i, c)| c.is_ascii_alphabetic() && !(c == 'e' && lower[i + 1..].starts_with(|d: char| d.is_ascii_digit() || d == '+' || d == '-')))
+        .find(|&(i, c)| {
+            c.is_ascii_alphabetic() && !(c == 'e' && lower[i + 1..].starts_with(|d: char| d.is_ascii_digit() || d == '+' || d == '-'))
+        })
         .map(|(i, _)| i)
         .unwrap_or(lower.len());
     let (mantissa, suffix) = lower.split_at(split);
@@ -55,12 +57,12 @@ fn logical_lines(text: &str) -> Vec<String> {
     let mut lines: Vec<String> = Vec::new();
     for raw in text.lines() {
         let line = raw.trim_end();
-        if let Some(rest) = line.trim_start().strip_prefix('+') {
-            if let Some(last) = lines.last_mut() {
-                last.push(' ');
-                last.push_str(rest.trim());
-                continue;
-            }
+        if let Some(rest) = line.trim_start().strip_prefix('+')
+            && let Some(last) = lines.last_mut()
+        {
+            last.push(' ');
+            last.push_str(rest.trim());
+            continue;
         }
         lines.push(line.trim().to_string());
     }
@@ -115,10 +117,10 @@ pub fn read_subckt(netlist: &str, cell: &str, scale: f64, devices: &[&str]) -> R
             Some(text) => spice_number(text)?.round() as u32,
             None => 1,
         };
-        if let Some(m) = get("m") {
-            if spice_number(m)? != 1.0 {
-                bail!("{cell}: {} has m={m}, which is not read", words[0]);
-            }
+        if let Some(m) = get("m")
+            && spice_number(m)? != 1.0
+        {
+            bail!("{cell}: {} has m={m}, which is not read", words[0]);
         }
         transistors.push(Transistor {
             name: words[0].to_string(),
@@ -175,7 +177,8 @@ mod tests {
 
     #[test]
     fn reads_a_cell() {
-        let text = "* lib\n.subckt inv A Y VDD VSS\nXN Y A VSS VSS nmos w=0.74u\n+ l=0.13u ng=2 m=1\nXP Y A VDD VDD pmos w=1.12u l=0.13u\n.ends\n";
+        let text =
+            "* lib\n.subckt inv A Y VDD VSS\nXN Y A VSS VSS nmos w=0.74u\n+ l=0.13u ng=2 m=1\nXP Y A VDD VDD pmos w=1.12u l=0.13u\n.ends\n";
         let cell = read_subckt(text, "inv", 1.0, &["nmos", "pmos"]).unwrap();
         assert_eq!(cell.pins, ["A", "Y", "VDD", "VSS"]);
         assert_eq!(cell.devices.len(), 2);

@@ -1,9 +1,9 @@
 use super::Cell;
 use super::arcs::{Arc, SideState, slowest};
+use crate::liberty::table::Table2;
 use crate::spice::cache::Output;
 use crate::spice::deck::{self, Deck, num};
 use crate::spice::runner::Runner;
-use crate::liberty::table::Table2;
 use anyhow::{Result, anyhow, bail};
 use std::collections::BTreeMap;
 
@@ -305,7 +305,13 @@ impl<'a> Sweep<'a> {
                         delay[0].push(point.delay);
                         transition[0].push(point.transition);
                     }
-                    edges.push(EdgeTables { state, input_rises, output_rises: output_rises(&arc.states[state], input_rises), delay, transition });
+                    edges.push(EdgeTables {
+                        state,
+                        input_rises,
+                        output_rises: output_rises(&arc.states[state], input_rises),
+                        delay,
+                        transition,
+                    });
                 }
             }
             result.push(pool(arc, edges, 1, points.len())?);
@@ -336,7 +342,13 @@ impl<'a> Sweep<'a> {
                             transition[i][j] = point.transition;
                         }
                     }
-                    edges.push(EdgeTables { state, input_rises, output_rises: output_rises(&arc.states[state], input_rises), delay, transition });
+                    edges.push(EdgeTables {
+                        state,
+                        input_rises,
+                        output_rises: output_rises(&arc.states[state], input_rises),
+                        delay,
+                        transition,
+                    });
                 }
             }
             result.push(pool(arc, edges, grid.slews.len(), grid.loads.len())?);
@@ -427,6 +439,21 @@ fn centres(grid: &Grid) -> Vec<(usize, usize, f64, f64)> {
     out
 }
 
+pub fn needs_split(share: f64) -> bool {
+    share > REFINE_SHARE
+}
+
+/// Axes to split for a centre that misses: each axis whose edge midpoints (slew edge at both
+/// loads, then load edge at both slews) miss by half the centre's share or more, and both
+/// axes when neither does.
+pub fn split_axes(centre: f64, edges: &[f64]) -> (bool, bool) {
+    let along_slew = edges[0].max(edges[1]);
+    let along_load = edges[2].max(edges[3]);
+    let slew = along_slew >= 0.5 * centre;
+    let load = along_load >= 0.5 * centre;
+    if slew || load { (slew, load) } else { (true, true) }
+}
+
 /// Largest share over arcs and tables at each point.
 fn worst_per_point(shares: &[Vec<Vec<f64>>], count: usize) -> Vec<f64> {
     (0..count).map(|k| shares.iter().flatten().map(|row| row[k]).fold(0.0, f64::max)).collect()
@@ -446,7 +473,7 @@ pub fn characterize(cell: &Cell, arcs: &[Arc], grid: &Grid, th: &Thresholds, run
         let truth = sweep.pooled(&points)?;
         let centre_shares = shares(&tables, &truth, &grid, &points)?;
         let worst = worst_per_point(&centre_shares, points.len());
-        let failing: Vec<usize> = (0..points.len()).filter(|k| worst[*k] > REFINE_SHARE).collect();
+        let failing: Vec<usize> = (0..points.len()).filter(|k| needs_split(worst[*k])).collect();
         if failing.is_empty() || rounds == ROUNDS {
             let mut between = Vec::new();
             for ((table, measured), per_table) in tables.iter().zip(&truth).zip(&centre_shares) {
@@ -455,7 +482,15 @@ pub fn characterize(cell: &Cell, arcs: &[Arc], grid: &Grid, th: &Thresholds, run
                     let lookup = Table2::new(grid.slews.clone(), grid.loads.clone(), values.clone())?;
                     let (slew, load) = points[k];
                     let value = lookup.interpolate(slew, load);
-                    between.push(Between { arc: format!("{}-{}", table.arc.input, table.arc.output), table: name, slew, load, table_value: value, simulated: simulated[0][k], share: row[k] });
+                    between.push(Between {
+                        arc: format!("{}-{}", table.arc.input, table.arc.output),
+                        table: name,
+                        slew,
+                        load,
+                        table_value: value,
+                        simulated: simulated[0][k],
+                        share: row[k],
+                    });
                 }
             }
             return Ok(Characterized { grid, tables, between, rounds });
@@ -473,13 +508,11 @@ pub fn characterize(cell: &Cell, arcs: &[Arc], grid: &Grid, th: &Thresholds, run
         let mut split_loads = Vec::new();
         for (n, &k) in failing.iter().enumerate() {
             let (i, j, _, _) = centre[k];
-            let along_slew = edge_worst[4 * n].max(edge_worst[4 * n + 1]);
-            let along_load = edge_worst[4 * n + 2].max(edge_worst[4 * n + 3]);
-            let both = along_slew < 0.5 * worst[k] && along_load < 0.5 * worst[k];
-            if (along_slew >= 0.5 * worst[k] || both) && !split_slews.contains(&i) {
+            let (slew_axis, load_axis) = split_axes(worst[k], &edge_worst[4 * n..4 * n + 4]);
+            if slew_axis && !split_slews.contains(&i) {
                 split_slews.push(i);
             }
-            if (along_load >= 0.5 * worst[k] || both) && !split_loads.contains(&j) {
+            if load_axis && !split_loads.contains(&j) {
                 split_loads.push(j);
             }
         }
@@ -519,6 +552,50 @@ mod tests {
         let tables = pool(&arc(2), reversed, 1, 1).unwrap();
         assert_eq!((tables.cell_rise[0][0], tables.rise_transition[0][0], tables.rise_state[0][0]), (3.0, 40.0, 0));
         assert_eq!(tables.cell_fall[0][0], 5.0);
+    }
+
+    #[test]
+    fn bound_just_past_each_limit() {
+        // 5% governs above 40 ps, 2 ps below
+        assert!(bound_share(105.01e-12, 100e-12) > 1.0);
+        assert!(bound_share(104.99e-12, 100e-12) < 1.0);
+        assert!(bound_share(94.99e-12, 100e-12) > 1.0);
+        assert!(bound_share(12.01e-12, 10e-12) > 1.0);
+        assert!(bound_share(11.99e-12, 10e-12) < 1.0);
+        assert!(bound_share(-2.01e-12, 0.0) > 1.0);
+        assert!(needs_split(0.81) && !needs_split(0.79));
+    }
+
+    #[test]
+    fn split_axes_follow_the_edges() {
+        assert_eq!(split_axes(1.0, &[0.6, 0.1, 0.2, 0.1]), (true, false));
+        assert_eq!(split_axes(1.0, &[0.1, 0.6, 0.1, 0.2]), (true, false));
+        assert_eq!(split_axes(1.0, &[0.1, 0.2, 0.6, 0.1]), (false, true));
+        assert_eq!(split_axes(1.0, &[0.2, 0.1, 0.1, 0.6]), (false, true));
+        assert_eq!(split_axes(1.0, &[0.7, 0.1, 0.1, 0.6]), (true, true));
+        assert_eq!(split_axes(1.0, &[0.1, 0.1, 0.1, 0.1]), (true, true));
+        assert_eq!(split_axes(1.0, &[0.49, 0.1, 0.51, 0.1]), (false, true));
+    }
+
+    #[test]
+    fn split_adds_midpoints() {
+        assert_eq!(split(&[1.0, 2.0, 4.0, 8.0], &[0, 2]), [1.0, 1.5, 2.0, 4.0, 6.0, 8.0]);
+        assert_eq!(split(&[1.0, 2.0], &[1]), [1.0, 2.0]);
+    }
+
+    #[test]
+    fn worst_point_in_both_orders() {
+        let shares = vec![vec![vec![0.2, 0.9], vec![0.4, 0.1]], vec![vec![0.3, 0.5]]];
+        assert_eq!(worst_per_point(&shares, 2), [0.4, 0.9]);
+        let reversed = vec![vec![vec![0.3, 0.5]], vec![vec![0.4, 0.1], vec![0.2, 0.9]]];
+        assert_eq!(worst_per_point(&reversed, 2), [0.4, 0.9]);
+    }
+
+    #[test]
+    fn step_bounds() {
+        assert_eq!(max_step(100e-12), MIN_STEP);
+        assert_eq!(max_step(10e-9), MAX_STEP);
+        assert!((max_step(1.5e-9) - 6e-12).abs() < 1e-20);
     }
 
     #[test]

@@ -15,12 +15,6 @@ pub struct PinCap {
     pub fall: f64,
 }
 
-impl PinCap {
-    pub fn mean(&self) -> f64 {
-        0.5 * (self.rise + self.fall)
-    }
-}
-
 /// Charge deck for one input: a rising and a falling copy at the arc's first side state.
 pub fn pincap_deck(cell: &Cell, arc: &Arc, slew: f64, load: f64, th: &Thresholds) -> Result<Deck> {
     let state = arc.states.first().ok_or_else(|| anyhow!("{} has no side state", arc.input))?;
@@ -98,7 +92,6 @@ mod tests {
     fn charge_over_swing() {
         let cap = from_charge(-3.6e-15, 3.24e-15, 1.8).unwrap();
         assert!((cap.rise - 2.0e-15).abs() < 1e-21 && (cap.fall - 1.8e-15).abs() < 1e-21);
-        assert!((cap.mean() - 1.9e-15).abs() < 1e-21);
         assert!(from_charge(3.6e-15, 3.24e-15, 1.8).is_err());
         assert!(from_charge(-3.6e-15, -3.24e-15, 1.8).is_err());
     }

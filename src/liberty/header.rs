@@ -49,11 +49,7 @@ pub struct CapacitiveLoadUnit {
 
 impl CapacitiveLoadUnit {
     pub fn scale(&self) -> f64 {
-        let farads = if self.unit.eq_ignore_ascii_case("ff") {
-            1e-15
-        } else {
-            1e-12
-        };
+        let farads = if self.unit.eq_ignore_ascii_case("ff") { 1e-15 } else { 1e-12 };
         self.value * farads
     }
 }
@@ -83,19 +79,11 @@ impl Template {
     }
 
     pub fn slew_axis(&self) -> &[f64] {
-        if self.slew_is_index_1() {
-            &self.index_1
-        } else {
-            &self.index_2
-        }
+        if self.slew_is_index_1() { &self.index_1 } else { &self.index_2 }
     }
 
     pub fn load_axis(&self) -> &[f64] {
-        if self.slew_is_index_1() {
-            &self.index_2
-        } else {
-            &self.index_1
-        }
+        if self.slew_is_index_1() { &self.index_2 } else { &self.index_1 }
     }
 }
 
@@ -112,22 +100,15 @@ pub fn scale(unit: &str) -> f64 {
 
 pub fn try_scale(unit: &str) -> Result<f64> {
     let text = unit.trim();
-    let split = text
-        .find(|c: char| !(c.is_ascii_digit() || c == '.'))
-        .with_context(|| format!("unit `{unit}` has no dimension"))?;
+    let split = text.find(|c: char| !(c.is_ascii_digit() || c == '.')).with_context(|| format!("unit `{unit}` has no dimension"))?;
     let (number, rest) = text.split_at(split);
-    let number: f64 = number
-        .parse()
-        .with_context(|| format!("unit `{unit}` has no leading number"))?;
+    let number: f64 = number.parse().with_context(|| format!("unit `{unit}` has no leading number"))?;
 
     let prefix = match rest.strip_suffix("ohm") {
         Some(prefix) => prefix,
         None => {
             let base = rest.chars().last().unwrap_or(' ');
-            ensure!(
-                "sVAWFf".contains(base),
-                "unit `{unit}` has no known dimension"
-            );
+            ensure!("sVAWFf".contains(base), "unit `{unit}` has no known dimension");
             &rest[..rest.len() - 1]
         }
     };
@@ -148,36 +129,24 @@ pub fn try_scale(unit: &str) -> Result<f64> {
 
 /// True for the stand-in axes 1, 2, ..., n that some kits put in templates.
 pub fn is_placeholder(index: &[f64]) -> bool {
-    !index.is_empty()
-        && index
-            .iter()
-            .enumerate()
-            .all(|(position, &value)| value == (position + 1) as f64)
+    !index.is_empty() && index.iter().enumerate().all(|(position, &value)| value == (position + 1) as f64)
 }
 
 // READING
 
 pub fn read_header_file(path: impl AsRef<Path>, cell: &str) -> Result<Header> {
     let path = path.as_ref();
-    let text =
-        std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
     read_header(&text, cell).with_context(|| format!("in {}", path.display()))
 }
 
 pub fn read_header(text: &str, cell: &str) -> Result<Header> {
     let library = parse_kit_library(text, Some(cell))?;
-    let name = library
-        .name()
-        .context("library group has no name")?
-        .to_string();
+    let name = library.name().context("library group has no name")?.to_string();
     let label = format!("library {name}");
 
-    let text_of = |key: &str| -> Result<String> {
-        library
-            .simple(key)
-            .map(str::to_string)
-            .with_context(|| format!("{label} has no {key}"))
-    };
+    let text_of =
+        |key: &str| -> Result<String> { library.simple(key).map(str::to_string).with_context(|| format!("{label} has no {key}")) };
     let number_of = |key: &str| number(&library, key, &label);
     let unit_of = |key: &str, dimension: &str| -> Result<String> {
         let unit = text_of(key)?;
@@ -191,8 +160,7 @@ pub fn read_header(text: &str, cell: &str) -> Result<Header> {
     };
 
     let default_operating_conditions = text_of("default_operating_conditions")?;
-    let operating_conditions =
-        operating_conditions(&library, &default_operating_conditions, &label)?;
+    let operating_conditions = operating_conditions(&library, &default_operating_conditions, &label)?;
 
     Ok(Header {
         time_unit: unit_of("time_unit", "s")?,
@@ -224,9 +192,7 @@ pub fn read_header(text: &str, cell: &str) -> Result<Header> {
 }
 
 fn number(group: &Group, key: &str, label: &str) -> Result<f64> {
-    let text = group
-        .simple(key)
-        .with_context(|| format!("{label} has no {key}"))?;
+    let text = group.simple(key).with_context(|| format!("{label} has no {key}"))?;
     match text.trim().parse::<f64>() {
         Ok(value) if value.is_finite() => Ok(value),
         _ => bail!("{label}: {key} `{text}` is not a number"),
@@ -234,29 +200,19 @@ fn number(group: &Group, key: &str, label: &str) -> Result<f64> {
 }
 
 fn capacitive_load_unit(library: &Group, label: &str) -> Result<CapacitiveLoadUnit> {
-    let args = library
-        .complex("capacitive_load_unit")
-        .with_context(|| format!("{label} has no capacitive_load_unit"))?;
+    let args = library.complex("capacitive_load_unit").with_context(|| format!("{label} has no capacitive_load_unit"))?;
     let [value, unit] = args else {
         bail!("{label}: capacitive_load_unit needs a number and a unit, found {args:?}");
     };
 
-    let value: f64 = value
-        .trim()
-        .parse()
-        .with_context(|| format!("{label}: capacitive_load_unit value `{value}`"))?;
+    let value: f64 = value.trim().parse().with_context(|| format!("{label}: capacitive_load_unit value `{value}`"))?;
     let unit = unit.trim().to_ascii_lowercase();
-    ensure!(
-        unit == "pf" || unit == "ff",
-        "{label}: capacitive_load_unit `{unit}` is neither pf nor ff"
-    );
+    ensure!(unit == "pf" || unit == "ff", "{label}: capacitive_load_unit `{unit}` is neither pf nor ff");
     Ok(CapacitiveLoadUnit { value, unit })
 }
 
 fn operating_conditions(library: &Group, name: &str, label: &str) -> Result<OperatingConditions> {
-    let group = library
-        .group("operating_conditions", name)
-        .with_context(|| format!("{label} has no operating_conditions group {name}"))?;
+    let group = library.group("operating_conditions", name).with_context(|| format!("{label} has no operating_conditions group {name}"))?;
     let label = format!("operating_conditions {name}");
 
     Ok(OperatingConditions {
@@ -273,31 +229,17 @@ fn operating_conditions(library: &Group, name: &str, label: &str) -> Result<Oper
 // Flops list their constraint arcs first, so the template comes from the
 // first timing group that carries a cell_rise table.
 fn first_cell_rise(cell: &Group) -> Option<&Group> {
-    cell.groups_of("pin")
-        .flat_map(|pin| pin.groups_of("timing"))
-        .find_map(|timing| timing.groups_of("cell_rise").next())
+    cell.groups_of("pin").flat_map(|pin| pin.groups_of("timing")).find_map(|timing| timing.groups_of("cell_rise").next())
 }
 
 fn delay_template(library: &Group, cell_name: &str, label: &str) -> Result<Template> {
-    let cell = library
-        .group("cell", cell_name)
-        .with_context(|| format!("{label} has no cell {cell_name}"))?;
-    let cell_rise = first_cell_rise(cell)
-        .with_context(|| format!("cell {cell_name} has no cell_rise table"))?;
-    let name = cell_rise
-        .name()
-        .with_context(|| format!("cell {cell_name}: cell_rise names no template"))?;
-    let template = library
-        .group("lu_table_template", name)
-        .with_context(|| format!("{label} has no lu_table_template {name}"))?;
+    let cell = library.group("cell", cell_name).with_context(|| format!("{label} has no cell {cell_name}"))?;
+    let cell_rise = first_cell_rise(cell).with_context(|| format!("cell {cell_name} has no cell_rise table"))?;
+    let name = cell_rise.name().with_context(|| format!("cell {cell_name}: cell_rise names no template"))?;
+    let template = library.group("lu_table_template", name).with_context(|| format!("{label} has no lu_table_template {name}"))?;
     let label = format!("lu_table_template {name}");
 
-    let variable = |key: &str| {
-        template
-            .simple(key)
-            .map(str::to_string)
-            .with_context(|| format!("{label} has no {key}"))
-    };
+    let variable = |key: &str| template.simple(key).map(str::to_string).with_context(|| format!("{label} has no {key}"));
     let variable_1 = variable("variable_1")?;
     let variable_2 = variable("variable_2")?;
     let pair = (variable_1.as_str(), variable_2.as_str());
@@ -307,9 +249,7 @@ fn delay_template(library: &Group, cell_name: &str, label: &str) -> Result<Templ
     );
 
     let index = |group: &Group, key: &str, label: &str| -> Result<Vec<f64>> {
-        let args = group
-            .complex(key)
-            .with_context(|| format!("{label} has no {key}"))?;
+        let args = group.complex(key).with_context(|| format!("{label} has no {key}"))?;
         parse_numbers(args).with_context(|| format!("{label} {key}"))
     };
     let mut index_1 = index(template, "index_1", &label)?;
@@ -325,25 +265,29 @@ fn delay_template(library: &Group, cell_name: &str, label: &str) -> Result<Templ
 
     for (key, axis) in [("index_1", &index_1), ("index_2", &index_2)] {
         ensure!(axis.len() >= 2, "{label}: {key} has fewer than 2 points");
-        ensure!(
-            axis.windows(2).all(|pair| pair[0] < pair[1]),
-            "{label}: {key} does not rise strictly"
-        );
+        ensure!(axis.windows(2).all(|pair| pair[0] < pair[1]), "{label}: {key} does not rise strictly");
     }
 
-    Ok(Template {
-        name: name.to_string(),
-        variable_1,
-        variable_2,
-        index_1,
-        index_2,
-        placeholder,
-    })
+    Ok(Template { name: name.to_string(), variable_1, variable_2, index_1, index_2, placeholder })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn thresholds(header: &Header) -> [f64; 9] {
+        [
+            header.input_threshold_pct_rise,
+            header.input_threshold_pct_fall,
+            header.output_threshold_pct_rise,
+            header.output_threshold_pct_fall,
+            header.slew_lower_threshold_pct_rise,
+            header.slew_lower_threshold_pct_fall,
+            header.slew_upper_threshold_pct_rise,
+            header.slew_upper_threshold_pct_fall,
+            header.slew_derate_from_library,
+        ]
+    }
 
     fn kit_header(relative: &str, cell: &str) -> Header {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the kit tests");
@@ -377,68 +321,18 @@ mod tests {
 
     #[test]
     fn sky130_hd_header() {
-        let header = kit_header(
-            "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
-            "sky130_fd_sc_hd__a21oi_1",
-        );
+        let header = kit_header("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", "sky130_fd_sc_hd__a21oi_1");
 
         assert_eq!(header.library, "sky130_fd_sc_hd__tt_025C_1v80");
         assert_eq!(
-            [
-                &header.time_unit,
-                &header.voltage_unit,
-                &header.current_unit,
-                &header.leakage_power_unit,
-                &header.pulling_resistance_unit
-            ],
+            [&header.time_unit, &header.voltage_unit, &header.current_unit, &header.leakage_power_unit, &header.pulling_resistance_unit],
             ["1ns", "1V", "1mA", "1nW", "1kohm"]
         );
-        assert_eq!(
-            header.capacitive_load_unit,
-            CapacitiveLoadUnit {
-                value: 1.0,
-                unit: "pf".into()
-            }
-        );
+        assert_eq!(header.capacitive_load_unit, CapacitiveLoadUnit { value: 1.0, unit: "pf".into() });
         assert_eq!(header.capacitive_load_unit.scale(), 1e-12);
 
-        assert_eq!(
-            [
-                header.input_threshold_pct_rise,
-                header.input_threshold_pct_fall
-            ],
-            [50.0, 50.0]
-        );
-        assert_eq!(
-            [
-                header.output_threshold_pct_rise,
-                header.output_threshold_pct_fall
-            ],
-            [50.0, 50.0]
-        );
-        assert_eq!(
-            [
-                header.slew_lower_threshold_pct_rise,
-                header.slew_lower_threshold_pct_fall
-            ],
-            [20.0, 20.0]
-        );
-        assert_eq!(
-            [
-                header.slew_upper_threshold_pct_rise,
-                header.slew_upper_threshold_pct_fall
-            ],
-            [80.0, 80.0]
-        );
-        assert_eq!(header.slew_derate_from_library, 1.0);
-        assert_eq!(
-            [
-                header.nom_voltage,
-                header.nom_temperature,
-                header.nom_process
-            ],
-            [1.8, 25.0, 1.0]
-        );
+        assert_eq!(thresholds(&header), [50.0, 50.0, 50.0, 50.0, 20.0, 20.0, 80.0, 80.0, 1.0]);
+        assert_eq!([header.nom_voltage, header.nom_temperature, header.nom_process], [1.8, 25.0, 1.0]);
 
         assert_eq!(header.default_operating_conditions, "tt_025C_1v80");
         assert_eq!(
@@ -456,83 +350,23 @@ mod tests {
         assert_eq!(template.name, "del_1_7_7");
         assert!(template.placeholder);
         assert!(template.slew_is_index_1());
-        assert_eq!(
-            template.index_1,
-            [
-                0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5
-            ]
-        );
-        assert_eq!(
-            template.index_2,
-            [
-                0.0005, 0.00115039, 0.00264678, 0.00608965, 0.0140109, 0.032236, 0.0741677
-            ]
-        );
+        assert_eq!(template.index_1, [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]);
+        assert_eq!(template.index_2, [0.0005, 0.00115039, 0.00264678, 0.00608965, 0.0140109, 0.032236, 0.0741677]);
     }
 
     #[test]
     fn sg13g2_header() {
-        let header = kit_header(
-            "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
-            "sg13g2_nor2_2",
-        );
+        let header = kit_header("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_nor2_2");
 
         assert_eq!(header.library, "sg13g2_stdcell_typ_1p20V_25C");
         assert_eq!(
-            [
-                &header.time_unit,
-                &header.voltage_unit,
-                &header.current_unit,
-                &header.leakage_power_unit,
-                &header.pulling_resistance_unit
-            ],
+            [&header.time_unit, &header.voltage_unit, &header.current_unit, &header.leakage_power_unit, &header.pulling_resistance_unit],
             ["1ns", "1V", "1uA", "1pW", "1kohm"]
         );
-        assert_eq!(
-            header.capacitive_load_unit,
-            CapacitiveLoadUnit {
-                value: 1.0,
-                unit: "pf".into()
-            }
-        );
+        assert_eq!(header.capacitive_load_unit, CapacitiveLoadUnit { value: 1.0, unit: "pf".into() });
 
-        assert_eq!(
-            [
-                header.input_threshold_pct_rise,
-                header.input_threshold_pct_fall
-            ],
-            [50.0, 50.0]
-        );
-        assert_eq!(
-            [
-                header.output_threshold_pct_rise,
-                header.output_threshold_pct_fall
-            ],
-            [50.0, 50.0]
-        );
-        assert_eq!(
-            [
-                header.slew_lower_threshold_pct_rise,
-                header.slew_lower_threshold_pct_fall
-            ],
-            [20.0, 20.0]
-        );
-        assert_eq!(
-            [
-                header.slew_upper_threshold_pct_rise,
-                header.slew_upper_threshold_pct_fall
-            ],
-            [80.0, 80.0]
-        );
-        assert_eq!(header.slew_derate_from_library, 1.0);
-        assert_eq!(
-            [
-                header.nom_voltage,
-                header.nom_temperature,
-                header.nom_process
-            ],
-            [1.2, 25.0, 1.0]
-        );
+        assert_eq!(thresholds(&header), [50.0, 50.0, 50.0, 50.0, 20.0, 20.0, 80.0, 80.0, 1.0]);
+        assert_eq!([header.nom_voltage, header.nom_temperature, header.nom_process], [1.2, 25.0, 1.0]);
 
         assert_eq!(
             header.operating_conditions,
@@ -549,14 +383,8 @@ mod tests {
         assert_eq!(template.name, "TIMING_DELAY_7x7ds1");
         assert!(!template.placeholder);
         assert!(template.slew_is_index_1());
-        assert_eq!(
-            template.index_1,
-            [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
-        );
-        assert_eq!(
-            template.index_2,
-            [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
-        );
+        assert_eq!(template.index_1, [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]);
+        assert_eq!(template.index_2, [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]);
     }
 
     #[test]
@@ -611,10 +439,7 @@ mod tests {
 
     #[test]
     fn wrong_template_variable_is_an_error() {
-        let text = CASE.replace(
-            "variable_2 : input_net_transition",
-            "variable_2 : related_pin_transition",
-        );
+        let text = CASE.replace("variable_2 : input_net_transition", "variable_2 : related_pin_transition");
         let message = format!("{:#}", read_header(&text, "case_inv_1").unwrap_err());
         assert!(message.contains("related_pin_transition"), "{message}");
     }

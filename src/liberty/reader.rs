@@ -23,17 +23,11 @@ pub struct Group {
 
 impl Group {
     pub fn simple(&self, key: &str) -> Option<&str> {
-        self.simple
-            .iter()
-            .find(|(name, _)| name == key)
-            .map(|(_, value)| value.as_str())
+        self.simple.iter().find(|(name, _)| name == key).map(|(_, value)| value.as_str())
     }
 
     pub fn complex(&self, key: &str) -> Option<&[String]> {
-        self.complex
-            .iter()
-            .find(|(name, _)| name == key)
-            .map(|(_, args)| args.as_slice())
+        self.complex.iter().find(|(name, _)| name == key).map(|(_, args)| args.as_slice())
     }
 
     pub fn groups_of(&self, kind: &str) -> impl Iterator<Item = &Group> {
@@ -42,8 +36,7 @@ impl Group {
 
     /// Looks a group up by its first name, as `cell ("x")` or `operating_conditions (x)`.
     pub fn group(&self, kind: &str, name: &str) -> Option<&Group> {
-        self.groups_of(kind)
-            .find(|group| group.names.first().is_some_and(|first| first == name))
+        self.groups_of(kind).find(|group| group.names.first().is_some_and(|first| first == name))
     }
 
     pub fn name(&self) -> Option<&str> {
@@ -55,13 +48,7 @@ impl Group {
 
 /// Reads a whole Liberty file, table values included.
 pub fn parse_liberty(text: &str) -> Result<Group> {
-    run(
-        text,
-        &Mode {
-            kit: false,
-            cell: None,
-        },
-    )
+    run(text, &Mode { kit: false, cell: None })
 }
 
 /// Reads a kit's shipped Liberty without its tables. Every `values (...)`
@@ -82,15 +69,7 @@ fn run(text: &str, mode: &Mode) -> Result<Group> {
         Err(nom::Err::Error(fault) | nom::Err::Failure(fault)) => {
             let offset = text.len() - fault.at.len();
             let line = text[..offset].bytes().filter(|&b| b == b'\n').count() + 1;
-            let found: String = fault
-                .at
-                .lines()
-                .next()
-                .unwrap_or("")
-                .trim()
-                .chars()
-                .take(48)
-                .collect();
+            let found: String = fault.at.lines().next().unwrap_or("").trim().chars().take(48).collect();
             if found.is_empty() {
                 bail!("Liberty line {line}: {}", fault.what)
             }
@@ -113,11 +92,7 @@ struct Fault<'a> {
 
 impl<'a> ParseError<&'a str> for Fault<'a> {
     fn from_error_kind(at: &'a str, _: ErrorKind) -> Self {
-        Fault {
-            at,
-            what: "unexpected text",
-            labelled: false,
-        }
+        Fault { at, what: "unexpected text", labelled: false }
     }
 
     fn append(_: &'a str, _: ErrorKind, other: Self) -> Self {
@@ -128,24 +103,12 @@ impl<'a> ParseError<&'a str> for Fault<'a> {
 // The innermost label is kept because it names the token that broke.
 impl<'a> ContextError<&'a str> for Fault<'a> {
     fn add_context(_: &'a str, what: &'static str, other: Self) -> Self {
-        if other.labelled {
-            other
-        } else {
-            Fault {
-                at: other.at,
-                what,
-                labelled: true,
-            }
-        }
+        if other.labelled { other } else { Fault { at: other.at, what, labelled: true } }
     }
 }
 
 fn fault<'a>(at: &'a str, what: &'static str) -> nom::Err<Fault<'a>> {
-    nom::Err::Failure(Fault {
-        at,
-        what,
-        labelled: true,
-    })
+    nom::Err::Failure(Fault { at, what, labelled: true })
 }
 
 fn fail<'a, T>(at: &'a str, what: &'static str) -> Res<'a, T> {
@@ -185,8 +148,7 @@ fn statement<'a>(mode: &Mode, input: &'a str) -> Res<'a, Item> {
 
     match rest.as_bytes().first() {
         Some(b':') => {
-            let (rest, value) =
-                preceded((char(':'), gap), context("expected a value", cut(value))).parse(rest)?;
+            let (rest, value) = preceded((char(':'), gap), context("expected a value", cut(value))).parse(rest)?;
             let (rest, _) = end_of_statement(rest)?;
             Ok((rest, Item::Simple(name.to_string(), value)))
         }
@@ -205,19 +167,13 @@ fn statement<'a>(mode: &Mode, input: &'a str) -> Res<'a, Item> {
                 return Ok((rest, Item::Complex(name.to_string(), args)));
             }
 
-            let wanted = mode
-                .cell
-                .is_some_and(|cell| args.first().is_some_and(|first| first == cell));
+            let wanted = mode.cell.is_some_and(|cell| args.first().is_some_and(|first| first == cell));
             if mode.kit && name == "cell" && !wanted {
                 let rest = skip_balanced(after, input, b'{', b'}', "group is never closed")?;
                 return Ok((rest, Item::Skipped));
             }
 
-            let mut group = Group {
-                kind: name.to_string(),
-                names: args,
-                ..Group::default()
-            };
+            let mut group = Group { kind: name.to_string(), names: args, ..Group::default() };
             let rest = body(mode, &after[1..], input, &mut group)?;
             Ok((rest, Item::Group(group)))
         }
@@ -226,12 +182,7 @@ fn statement<'a>(mode: &Mode, input: &'a str) -> Res<'a, Item> {
     }
 }
 
-fn body<'a>(
-    mode: &Mode,
-    mut input: &'a str,
-    opened: &'a str,
-    group: &mut Group,
-) -> Result<&'a str, nom::Err<Fault<'a>>> {
+fn body<'a>(mode: &Mode, mut input: &'a str, opened: &'a str, group: &mut Group) -> Result<&'a str, nom::Err<Fault<'a>>> {
     loop {
         let (rest, _) = blank(input)?;
         match rest.as_bytes().first() {
@@ -256,20 +207,14 @@ fn arguments(input: &str) -> Res<'_, Vec<String>> {
     delimited(
         pair(char('('), arg_blank),
         separated_list0(separator, value),
-        pair(
-            arg_blank,
-            context("expected ',' or ')' in the argument list", cut(char(')'))),
-        ),
+        pair(arg_blank, context("expected ',' or ')' in the argument list", cut(char(')')))),
     )
     .parse(input)
 }
 
 fn identifier(input: &str) -> Res<'_, &str> {
-    recognize(pair(
-        satisfy(|c| c.is_ascii_alphabetic() || c == '_'),
-        take_while(|c: char| c.is_ascii_alphanumeric() || c == '_'),
-    ))
-    .parse(input)
+    recognize(pair(satisfy(|c| c.is_ascii_alphabetic() || c == '_'), take_while(|c: char| c.is_ascii_alphanumeric() || c == '_')))
+        .parse(input)
 }
 
 fn value(input: &str) -> Res<'_, String> {
@@ -348,8 +293,7 @@ fn skip(mut input: &str, newlines: bool, continuation: bool) -> Res<'_, ()> {
             Some(b'\n') if newlines => input = &input[1..],
 
             Some(b'\\') if continuation => {
-                let (rest, _) =
-                    take_while(|c| c == ' ' || c == '\t' || c == '\r').parse(&input[1..])?;
+                let (rest, _) = take_while(|c| c == ' ' || c == '\t' || c == '\r').parse(&input[1..])?;
                 if !rest.starts_with('\n') {
                     return fail(input, "stray backslash");
                 }
@@ -357,9 +301,7 @@ fn skip(mut input: &str, newlines: bool, continuation: bool) -> Res<'_, ()> {
             }
 
             Some(b'/') if bytes.get(1) == Some(&b'*') => {
-                let (rest, _) = take_until::<_, _, Fault>("*/")
-                    .parse(&input[2..])
-                    .or_else(|_| fail(input, "comment is never closed"))?;
+                let (rest, _) = take_until::<_, _, Fault>("*/").parse(&input[2..]).or_else(|_| fail(input, "comment is never closed"))?;
                 input = &rest[2..];
             }
 
@@ -377,13 +319,7 @@ fn skip(mut input: &str, newlines: bool, continuation: bool) -> Res<'_, ()> {
 
 // Steps over a bracketed span without reading it. Strings and comments are
 // honoured so that a brace or parenthesis inside them does not count.
-fn skip_balanced<'a>(
-    input: &'a str,
-    opened: &'a str,
-    open: u8,
-    close: u8,
-    what: &'static str,
-) -> Result<&'a str, nom::Err<Fault<'a>>> {
+fn skip_balanced<'a>(input: &'a str, opened: &'a str, open: u8, close: u8, what: &'static str) -> Result<&'a str, nom::Err<Fault<'a>>> {
     let bytes = input.as_bytes();
     let mut depth = 0usize;
     let mut at = 0;
@@ -438,8 +374,7 @@ mod tests {
         std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {path}: {error}"))
     }
 
-    const SKY130_HD: &str =
-        "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+    const SKY130_HD: &str = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
     const SG13G2: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
 
     const SMALL: &str = r#"library (demo) {
@@ -493,11 +428,7 @@ mod tests {
     }
 
     fn count_values(group: &Group) -> usize {
-        let own = group
-            .complex
-            .iter()
-            .filter(|(name, _)| name == "values")
-            .count();
+        let own = group.complex.iter().filter(|(name, _)| name == "values").count();
         own + group.groups.iter().map(count_values).sum::<usize>()
     }
 
@@ -517,10 +448,7 @@ mod tests {
         assert_eq!(library.name(), Some("demo"));
         assert_eq!(library.simple("time_unit"), Some("1ns"));
         assert_eq!(library.simple("delay_model"), Some("table_lookup"));
-        assert_eq!(
-            library.complex("capacitive_load_unit").unwrap(),
-            ["1", "pf"]
-        );
+        assert_eq!(library.complex("capacitive_load_unit").unwrap(), ["1", "pf"]);
         assert!(library.group("cell", "skipped").is_none());
         assert!(library.group("cell", "inv").is_some());
     }
@@ -529,12 +457,7 @@ mod tests {
     fn values_kept_only_by_full_reader() {
         let table = |library: &Group| {
             let cell = library.group("cell", "inv").unwrap();
-            let timing = cell
-                .group("pin", "Y")
-                .unwrap()
-                .groups_of("timing")
-                .next()
-                .unwrap();
+            let timing = cell.group("pin", "Y").unwrap().groups_of("timing").next().unwrap();
             timing.group("cell_rise", "del_2x2").unwrap().clone()
         };
 
@@ -565,11 +488,7 @@ mod tests {
         for (good, bad, line) in [
             ("time_unit : \"1ns\";", "time_unit : \"1ns;", "line 2"),
             ("table_lookup", "table lookup", "line 3"),
-            (
-                "time_unit : \"1ns\";",
-                "time_unit : \"1ns\" current_unit : \"1uA\";",
-                "line 2",
-            ),
+            ("time_unit : \"1ns\";", "time_unit : \"1ns\" current_unit : \"1uA\";", "line 2"),
             ("direction : input;", "direction : input; ???", "line 7"),
         ] {
             let text = SMALL.replace(good, bad);
@@ -580,10 +499,7 @@ mod tests {
 
     #[test]
     fn unclosed_brace_is_an_error() {
-        let text = SMALL.replace(
-            "pin (A) { direction : input; }",
-            "pin (A) { direction : input;",
-        );
+        let text = SMALL.replace("pin (A) { direction : input; }", "pin (A) { direction : input;");
         assert!(parse_liberty(&text).is_err());
         assert!(parse_kit_library(&text, Some("inv")).is_err());
         assert!(parse_kit_library(&text, None).is_err());
@@ -595,10 +511,7 @@ mod tests {
         for cut in (1..=end).filter(|&cut| SMALL.is_char_boundary(cut)) {
             let text = &SMALL[..cut];
             assert!(parse_liberty(text).is_err(), "accepted a cut at byte {cut}");
-            assert!(
-                parse_kit_library(text, Some("inv")).is_err(),
-                "kit reader accepted a cut at byte {cut}"
-            );
+            assert!(parse_kit_library(text, Some("inv")).is_err(), "kit reader accepted a cut at byte {cut}");
         }
     }
 }

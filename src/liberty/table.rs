@@ -14,12 +14,7 @@ impl Table2 {
         check_index("index_1", &index_1)?;
         check_index("index_2", &index_2)?;
 
-        ensure!(
-            values.len() == index_1.len(),
-            "table has {} rows of values but index_1 has {} points",
-            values.len(),
-            index_1.len()
-        );
+        ensure!(values.len() == index_1.len(), "table has {} rows of values but index_1 has {} points", values.len(), index_1.len());
         for (row, line) in values.iter().enumerate() {
             ensure!(
                 line.len() == index_2.len(),
@@ -30,26 +25,16 @@ impl Table2 {
             );
         }
 
-        Ok(Table2 {
-            index_1,
-            index_2,
-            values,
-        })
+        Ok(Table2 { index_1, index_2, values })
     }
 
     /// Reads a table group such as `cell_rise (tmpl) { index_1 (...); index_2 (...); values (...); }`.
     pub fn from_group(group: &Group) -> Result<Table2> {
         let label = format!("{} ({})", group.kind, group.names.join(", "));
-        let list = |key: &str| {
-            group
-                .complex(key)
-                .with_context(|| format!("{label} has no {key}"))
-        };
+        let list = |key: &str| group.complex(key).with_context(|| format!("{label} has no {key}"));
 
-        let index_1 =
-            parse_numbers(list("index_1")?).with_context(|| format!("{label} index_1"))?;
-        let index_2 =
-            parse_numbers(list("index_2")?).with_context(|| format!("{label} index_2"))?;
+        let index_1 = parse_numbers(list("index_1")?).with_context(|| format!("{label} index_1"))?;
+        let index_2 = parse_numbers(list("index_2")?).with_context(|| format!("{label} index_2"))?;
         let values = list("values")?
             .iter()
             .map(|row| parse_numbers(std::slice::from_ref(row)))
@@ -70,10 +55,7 @@ impl Table2 {
         let v10 = self.values[i + 1][j];
         let v11 = self.values[i + 1][j + 1];
 
-        (1.0 - t1) * (1.0 - t2) * v00
-            + (1.0 - t1) * t2 * v01
-            + t1 * (1.0 - t2) * v10
-            + t1 * t2 * v11
+        (1.0 - t1) * (1.0 - t2) * v00 + (1.0 - t1) * t2 * v01 + t1 * (1.0 - t2) * v10 + t1 * t2 * v11
     }
 }
 
@@ -93,18 +75,9 @@ pub fn parse_numbers(args: &[String]) -> Result<Vec<f64>> {
 }
 
 fn check_index(name: &str, index: &[f64]) -> Result<()> {
-    ensure!(
-        index.len() >= 2,
-        "{name} needs at least 2 points, has {}",
-        index.len()
-    );
+    ensure!(index.len() >= 2, "{name} needs at least 2 points, has {}", index.len());
     for pair in index.windows(2) {
-        ensure!(
-            pair[0] < pair[1],
-            "{name} must rise strictly, but {} is followed by {}",
-            pair[0],
-            pair[1]
-        );
+        ensure!(pair[0] < pair[1], "{name} must rise strictly, but {} is followed by {}", pair[0], pair[1]);
     }
     Ok(())
 }
@@ -127,20 +100,13 @@ mod tests {
         Table2::new(
             vec![0.0, 1.0, 3.0],
             vec![0.0, 2.0, 4.0],
-            vec![
-                vec![1.0, 21.0, 35.0],
-                vec![2.0, 222.0, 436.0],
-                vec![4.0, 624.0, 1238.0],
-            ],
+            vec![vec![1.0, 21.0, 35.0], vec![2.0, 222.0, 436.0], vec![4.0, 624.0, 1238.0]],
         )
         .unwrap()
     }
 
     fn close(actual: f64, expected: f64) {
-        assert!(
-            (actual - expected).abs() < 1e-9,
-            "got {actual}, expected {expected}"
-        );
+        assert!((actual - expected).abs() < 1e-9, "got {actual}, expected {expected}");
     }
 
     #[test]
@@ -182,14 +148,7 @@ mod tests {
         let rows = || vec![vec![1.0, 2.0], vec![3.0, 4.0]];
         assert!(Table2::new(vec![0.0, 1.0], vec![0.0, 1.0], rows()).is_ok());
         assert!(Table2::new(vec![0.0, 1.0, 2.0], vec![0.0, 1.0], rows()).is_err());
-        assert!(
-            Table2::new(
-                vec![0.0, 1.0],
-                vec![0.0, 1.0],
-                vec![vec![1.0, 2.0], vec![3.0]]
-            )
-            .is_err()
-        );
+        assert!(Table2::new(vec![0.0, 1.0], vec![0.0, 1.0], vec![vec![1.0, 2.0], vec![3.0]]).is_err());
         assert!(Table2::new(vec![0.0, 1.0], vec![1.0, 1.0], rows()).is_err());
         assert!(Table2::new(vec![1.0, 0.0], vec![0.0, 1.0], rows()).is_err());
         assert!(Table2::new(vec![0.0], vec![0.0, 1.0], vec![vec![1.0, 2.0]]).is_err());
@@ -205,14 +164,6 @@ mod tests {
         assert_eq!(table.values, [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]);
 
         let short = text.replace("\"4, 5, 6\"", "\"4, 5\"");
-        assert!(
-            Table2::from_group(
-                parse_liberty(&short)
-                    .unwrap()
-                    .group("cell_rise", "t")
-                    .unwrap()
-            )
-            .is_err()
-        );
+        assert!(Table2::from_group(parse_liberty(&short).unwrap().group("cell_rise", "t").unwrap()).is_err());
     }
 }

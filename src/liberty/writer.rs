@@ -210,6 +210,80 @@ impl Library {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::header::read_header_file;
+    use crate::liberty::reader::parse_liberty;
+    use crate::liberty::table::Table2;
+
+    fn library() -> Library {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set");
+        let path = format!("{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+        let header = read_header_file(path, "sg13g2_nor2_2").unwrap();
+        let table = |base: f64| vec![vec![base, base + 0.1, base + 0.3], vec![base + 0.2, base + 0.4, base + 0.9]];
+        let timing = Timing {
+            related_pin: "A".into(),
+            sense: "negative_unate".into(),
+            cell_rise: table(1.0),
+            cell_fall: table(2.0),
+            rise_transition: table(3.0),
+            fall_transition: table(4.0),
+        };
+        let cell = CellModel {
+            name: "sg13g2_nor2_2".into(),
+            area: 10.8864,
+            slews: vec![0.0186, 0.0966],
+            loads: vec![0.001, 0.0234, 0.039],
+            rails: vec!["VDD".into(), "VSS".into()],
+            inputs: vec![InputPin { name: "A".into(), rise_capacitance: 0.0065, fall_capacitance: 0.0066 }],
+            outputs: vec![OutputPin { name: "Y".into(), function: "(!A&!B)".into(), timing: vec![timing] }],
+        };
+        let rails = vec![
+            Rail { pin: "VDD".into(), voltage: 1.2, pg_type: "primary_power".into() },
+            Rail { pin: "VSS".into(), voltage: 0.0, pg_type: "primary_ground".into() },
+        ];
+        Library { name: "test".into(), command: "ceslope test".into(), header, rails, cells: vec![cell] }
+    }
+
+    #[test]
+    fn header_and_tables_read_back_by_value() {
+        let written = library();
+        let text = written.write();
+        assert!(text.starts_with("/* Written by ceslope: ceslope test */"));
+        let read = parse_liberty(&text).unwrap();
+        let h = &written.header;
+        assert_eq!(read.simple("time_unit"), Some(h.time_unit.as_str()));
+        assert_eq!(read.simple("current_unit"), Some("1uA"));
+        assert_eq!(read.simple("leakage_power_unit"), Some("1pW"));
+        assert_eq!(read.complex("capacitive_load_unit").unwrap(), ["1.0", "pf"]);
+        assert_eq!(read.simple("slew_upper_threshold_pct_fall"), Some("80.0"));
+        assert_eq!(read.simple("nom_voltage"), Some("1.2"));
+        let conditions = read.group("operating_conditions", &h.operating_conditions.name).unwrap();
+        assert_eq!(conditions.simple("voltage"), Some("1.2"));
+
+        let cell = read.group("cell", "sg13g2_nor2_2").unwrap();
+        let pin = cell.group("pin", "A").unwrap();
+        assert_eq!(pin.simple("rise_capacitance"), Some("0.0065"));
+        assert_eq!(pin.simple("fall_capacitance"), Some("0.0066"));
+        let timing = cell.group("pin", "Y").unwrap().groups_of("timing").next().unwrap();
+        // each table keeps its own kind, rows follow slew and columns follow load
+        for (kind, base) in [("cell_rise", 1.0), ("cell_fall", 2.0), ("rise_transition", 3.0), ("fall_transition", 4.0)] {
+            let table = Table2::from_group(timing.groups_of(kind).next().unwrap()).unwrap();
+            assert_eq!(table.index_1, [0.0186, 0.0966]);
+            assert_eq!(table.values[1][2], base + 0.9, "{kind}");
+        }
+    }
+
+    #[test]
+    fn one_template_per_grid() {
+        let mut written = library();
+        let mut other = written.cells[0].clone();
+        other.name = "other".into();
+        other.loads = vec![0.001, 0.05, 0.1];
+        written.cells.push(other.clone());
+        written.cells.push(CellModel { name: "third".into(), ..other });
+        assert_eq!(written.grids().len(), 2);
+        assert_eq!(written.template_name(&written.cells[2]), "ceslope_delay_2x3_2");
+        parse_liberty(&written.write()).unwrap();
+    }
 
     #[test]
     fn numbers_keep_seven_decimals() {

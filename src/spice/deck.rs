@@ -102,7 +102,8 @@ mod tests {
 
     #[test]
     fn key_covers_spiceinit() {
-        let deck = Deck { label: "t".into(), text: "* t\n.end\n".into(), spiceinit: "set num_threads=1\n".into(), measures: vec![], raw: None };
+        let deck =
+            Deck { label: "t".into(), text: "* t\n.end\n".into(), spiceinit: "set num_threads=1\n".into(), measures: vec![], raw: None };
         let mut other = deck.clone();
         other.spiceinit.push_str("osdi 'x'\n");
         assert_ne!(deck.key(), other.key());

@@ -27,11 +27,7 @@ pub fn parse_measures(log: &str) -> Result<Measures> {
             }
         }
         let lines: Vec<&str> = failures.iter().map(|(_, line)| line.as_str()).collect();
-        bail!(
-            "failed measures: {}\n{}",
-            names.join(", "),
-            lines.join("\n")
-        );
+        bail!("failed measures: {}\n{}", names.join(", "), lines.join("\n"));
     }
 
     let lines: Vec<&str> = log.lines().collect();
@@ -60,12 +56,8 @@ pub fn parse_measures(log: &str) -> Result<Measures> {
             if line.trim().is_empty() {
                 break;
             }
-            let (_, (name, reading)) = result_line(line).map_err(|_| {
-                anyhow!(
-                    "line {}: unrecognised line in measurement block: {line:?}",
-                    index + 1
-                )
-            })?;
+            let (_, (name, reading)) =
+                result_line(line).map_err(|_| anyhow!("line {}: unrecognised line in measurement block: {line:?}", index + 1))?;
             let name = name.to_lowercase();
             let Some(value) = reading else {
                 bail!("measure {name} failed");
@@ -75,34 +67,20 @@ pub fn parse_measures(log: &str) -> Result<Measures> {
             // ngspice -b runs the analysis again after a .control block
             // without quit, so a measure can be printed twice.
             if let Some(earlier) = measures.insert(name.clone(), value) {
-                ensure!(
-                    earlier == value,
-                    "measure {name} printed twice with different values ({earlier:e}, {value:e})"
-                );
+                ensure!(earlier == value, "measure {name} printed twice with different values ({earlier:e}, {value:e})");
             }
             index += 1;
         }
     }
-    ensure!(
-        blocks > 0,
-        "no measurement block in the ngspice log, the analysis may have aborted"
-    );
+    ensure!(blocks > 0, "no measurement block in the ngspice log, the analysis may have aborted");
     Ok(measures)
 }
 
 pub fn require(measures: &Measures, names: &[&str]) -> Result<()> {
-    let missing: Vec<&str> = names
-        .iter()
-        .copied()
-        .filter(|name| !measures.contains_key(&name.to_lowercase()))
-        .collect();
+    let missing: Vec<&str> = names.iter().copied().filter(|name| !measures.contains_key(&name.to_lowercase())).collect();
     if !missing.is_empty() {
         let present: Vec<&str> = measures.keys().map(String::as_str).collect();
-        bail!(
-            "missing measures: {} (found {})",
-            missing.join(", "),
-            present.join(", ")
-        );
+        bail!("missing measures: {} (found {})", missing.join(", "), present.join(", "));
     }
     Ok(())
 }
@@ -122,23 +100,8 @@ fn name(input: &str) -> IResult<&str, &str> {
 /// A `.measure param` that cannot be evaluated prints `failed` as its value.
 fn result_line(line: &str) -> IResult<&str, (&str, Option<f64>)> {
     let value = alt((map(tag("failed"), |_| None), map(double, Some)));
-    let field = (
-        alt((
-            tag("targ"),
-            tag("trig"),
-            tag("at"),
-            tag("from"),
-            tag("to"),
-            tag("with"),
-        )),
-        char('='),
-        space0,
-        double,
-    );
-    let line_parser = (
-        terminated(name, (space0, char('='), space0)),
-        terminated(value, many0(preceded(space1, field))),
-    );
+    let field = (alt((tag("targ"), tag("trig"), tag("at"), tag("from"), tag("to"), tag("with"))), char('='), space0, double);
+    let line_parser = (terminated(name, (space0, char('='), space0)), terminated(value, many0(preceded(space1, field))));
     all_consuming(terminated(line_parser, space0)).parse(line)
 }
 
@@ -154,11 +117,7 @@ fn measure_error(line: &str) -> IResult<&str, &str> {
 }
 
 fn unknown_function(line: &str) -> IResult<&str, &str> {
-    all_consuming(terminated(
-        preceded(tag("measure "), quoted),
-        (space1, tag("failed")),
-    ))
-    .parse(line)
+    all_consuming(terminated(preceded(tag("measure "), quoted), (space1, tag("failed")))).parse(line)
 }
 
 // FAILURES
@@ -171,16 +130,10 @@ fn unknown_function(line: &str) -> IResult<&str, &str> {
 fn failed_name(line: &str) -> Option<String> {
     let trimmed = line.trim();
 
-    if trimmed.ends_with("failed!")
-        && (trimmed.starts_with(".meas") || trimmed.starts_with("meas "))
-    {
+    if trimmed.ends_with("failed!") && (trimmed.starts_with(".meas") || trimmed.starts_with("meas ")) {
         let words: Vec<&str> = trimmed.split_whitespace().collect();
         let analysis = ["tran", "dc", "ac", "sp", "op"];
-        let name = if words.get(1).is_some_and(|word| analysis.contains(word)) {
-            words.get(2)
-        } else {
-            words.get(1)
-        };
+        let name = if words.get(1).is_some_and(|word| analysis.contains(word)) { words.get(2) } else { words.get(1) };
         return name.map(|name| name.to_lowercase());
     }
 
@@ -241,11 +194,7 @@ const ERROR_TEXT: &[&str] = &[
 // - listing lines of a node or device whose name starts with "error",
 //   where a number follows the name.
 pub fn error_lines(log: &str) -> Vec<String> {
-    log.lines()
-        .map(str::trim)
-        .filter(|line| reports_error(line))
-        .map(str::to_string)
-        .collect()
+    log.lines().map(str::trim).filter(|line| reports_error(line)).map(str::to_string).collect()
 }
 
 fn reports_error(line: &str) -> bool {
@@ -258,16 +207,13 @@ fn reports_error(line: &str) -> bool {
         let words = after.trim_start();
         let worded = after.starts_with(':')
             || after.starts_with(',')
-            || (after.starts_with(char::is_whitespace)
-                && words.starts_with(|c: char| c.is_ascii_alphabetic()));
+            || (after.starts_with(char::is_whitespace) && words.starts_with(|c: char| c.is_ascii_alphabetic()));
         if worded {
             return true;
         }
     }
 
-    lower.starts_with("doanalyses:")
-        || failed_name(line).is_some()
-        || ERROR_TEXT.iter().any(|text| lower.contains(text))
+    lower.starts_with("doanalyses:") || failed_name(line).is_some() || ERROR_TEXT.iter().any(|text| lower.contains(text))
 }
 
 #[cfg(test)]
@@ -298,54 +244,26 @@ mod tests {
     #[test]
     fn failed_measure_is_error() {
         let error = parse_measures(FAILED).unwrap_err().to_string();
-        assert!(
-            ["d2", "d3", "t9", "bad"]
-                .iter()
-                .all(|name| error.contains(name)),
-            "{error}"
-        );
+        assert!(["d2", "d3", "t9", "bad"].iter().all(|name| error.contains(name)), "{error}");
 
-        let param = TRAN.replace(
-            "tsum                =  5.39520e-11",
-            "tsum                =   failed",
-        );
-        assert!(
-            parse_measures(&param)
-                .unwrap_err()
-                .to_string()
-                .contains("tsum")
-        );
+        let param = TRAN.replace("tsum                =  5.39520e-11", "tsum                =   failed");
+        assert!(parse_measures(&param).unwrap_err().to_string().contains("tsum"));
     }
 
     #[test]
     fn garbled_line_in_block_is_error() {
-        let garbled = TRAN.replace(
-            "ymax                =  1.801142e+00",
-            "ymax                =  1.80x142e+00",
-        );
-        assert!(
-            parse_measures(&garbled)
-                .unwrap_err()
-                .to_string()
-                .contains("ymax")
-        );
+        let garbled = TRAN.replace("ymax                =  1.801142e+00", "ymax                =  1.80x142e+00");
+        assert!(parse_measures(&garbled).unwrap_err().to_string().contains("ymax"));
 
         let stray = TRAN.replace("tsum  ", "Warning: stray line\ntsum  ");
-        assert!(
-            parse_measures(&stray)
-                .unwrap_err()
-                .to_string()
-                .contains("stray")
-        );
+        assert!(parse_measures(&stray).unwrap_err().to_string().contains("stray"));
     }
 
     #[test]
     fn missing_measure_is_error() {
         let measures = parse_measures(TRAN).unwrap();
         require(&measures, &["tphl", "tplh"]).unwrap();
-        let error = require(&measures, &["tphl", "tpzz"])
-            .unwrap_err()
-            .to_string();
+        let error = require(&measures, &["tphl", "tpzz"]).unwrap_err().to_string();
         assert!(error.starts_with("missing measures: tpzz ("), "{error}");
     }
 

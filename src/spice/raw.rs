@@ -23,21 +23,9 @@ impl RawPlot {
     /// Column of the first vector called `name`. An operating point plot
     /// lists its first vector twice, once as the scale.
     pub fn vector(&self, name: &str) -> Result<Vec<f64>> {
-        let Some(column) = self
-            .variables
-            .iter()
-            .position(|(variable, _)| variable.eq_ignore_ascii_case(name))
-        else {
-            let present: Vec<&str> = self
-                .variables
-                .iter()
-                .map(|(variable, _)| variable.as_str())
-                .collect();
-            bail!(
-                "no vector {name} in plot '{}' (it holds {})",
-                self.plotname,
-                present.join(", ")
-            );
+        let Some(column) = self.variables.iter().position(|(variable, _)| variable.eq_ignore_ascii_case(name)) else {
+            let present: Vec<&str> = self.variables.iter().map(|(variable, _)| variable.as_str()).collect();
+            bail!("no vector {name} in plot '{}' (it holds {})", self.plotname, present.join(", "));
         };
         Ok(self.points.iter().map(|point| point[column]).collect())
     }
@@ -46,15 +34,9 @@ impl RawPlot {
 pub fn parse_raw(text: &str) -> Result<Vec<RawPlot>> {
     // ngspice ends every line with a newline. Without one the last value
     // may have been cut short and would still read as a number.
-    ensure!(
-        text.ends_with('\n'),
-        "rawfile truncated: the last line has no newline"
-    );
+    ensure!(text.ends_with('\n'), "rawfile truncated: the last line has no newline");
 
-    let mut cursor = Cursor {
-        lines: text.lines().collect(),
-        next: 0,
-    };
+    let mut cursor = Cursor { lines: text.lines().collect(), next: 0 };
     let mut plots = Vec::new();
     while cursor.skip_blank() {
         plots.push(parse_plot(&mut cursor)?);
@@ -78,11 +60,7 @@ impl<'a> Cursor<'a> {
 
     /// Steps over blank lines and tells whether any text is left.
     fn skip_blank(&mut self) -> bool {
-        while self
-            .lines
-            .get(self.next)
-            .is_some_and(|line| line.trim().is_empty())
-        {
+        while self.lines.get(self.next).is_some_and(|line| line.trim().is_empty()) {
             self.next += 1;
         }
         self.next < self.lines.len()
@@ -108,11 +86,8 @@ fn parse_plot(cursor: &mut Cursor) -> Result<RawPlot> {
     let start = cursor.next + 1;
 
     loop {
-        let (number, line) = cursor
-            .take()
-            .ok_or_else(|| anyhow!("rawfile ends inside the header that starts on line {start}"))?;
-        let (_, (key, value)) = header_line(line)
-            .map_err(|_| anyhow!("line {number}: not an ngspice rawfile header line: {line:?}"))?;
+        let (number, line) = cursor.take().ok_or_else(|| anyhow!("rawfile ends inside the header that starts on line {start}"))?;
+        let (_, (key, value)) = header_line(line).map_err(|_| anyhow!("line {number}: not an ngspice rawfile header line: {line:?}"))?;
         let value = value.trim();
         if number == start && key != "Title" {
             bail!("line {number}: a plot must start with 'Title:', found {line:?}");
@@ -120,41 +95,22 @@ fn parse_plot(cursor: &mut Cursor) -> Result<RawPlot> {
 
         match key {
             "Variables" => {
-                ensure!(
-                    value.is_empty(),
-                    "line {number}: unexpected text after 'Variables:'"
-                );
-                ensure!(
-                    header.variables.is_none(),
-                    "line {number}: 'Variables:' given twice"
-                );
+                ensure!(value.is_empty(), "line {number}: unexpected text after 'Variables:'");
+                ensure!(header.variables.is_none(), "line {number}: 'Variables:' given twice");
                 header.variables = Some(parse_variables(cursor, &header, number)?);
             }
             "Values" => {
-                ensure!(
-                    value.is_empty(),
-                    "line {number}: unexpected text after 'Values:'"
-                );
-                ensure!(
-                    header.variables.is_some(),
-                    "line {number}: 'Values:' before 'Variables:'"
-                );
+                ensure!(value.is_empty(), "line {number}: unexpected text after 'Values:'");
+                ensure!(header.variables.is_some(), "line {number}: 'Values:' before 'Variables:'");
                 break;
             }
-            _ => set_field(&mut header, key, value)
-                .map_err(|error| anyhow!("line {number}: {error}"))?,
+            _ => set_field(&mut header, key, value).map_err(|error| anyhow!("line {number}: {error}"))?,
         }
     }
 
-    let plotname = header
-        .plotname
-        .ok_or_else(|| anyhow!("plot at line {start} has no 'Plotname:'"))?;
-    let flags = header
-        .flags
-        .ok_or_else(|| anyhow!("plot '{plotname}' has no 'Flags:'"))?;
-    let point_count = header
-        .point_count
-        .ok_or_else(|| anyhow!("plot '{plotname}' has no 'No. Points:'"))?;
+    let plotname = header.plotname.ok_or_else(|| anyhow!("plot at line {start} has no 'Plotname:'"))?;
+    let flags = header.flags.ok_or_else(|| anyhow!("plot '{plotname}' has no 'Flags:'"))?;
+    let point_count = header.point_count.ok_or_else(|| anyhow!("plot '{plotname}' has no 'No. Points:'"))?;
     ensure!(point_count > 0, "plot '{plotname}' holds no points");
     if let Some(dimensions) = &header.dimensions {
         ensure!(
@@ -165,13 +121,7 @@ fn parse_plot(cursor: &mut Cursor) -> Result<RawPlot> {
     let variables = header.variables.unwrap_or_default();
     let points = parse_values(cursor, &plotname, variables.len(), point_count)?;
 
-    Ok(RawPlot {
-        title: header.title.unwrap_or_default(),
-        plotname,
-        flags,
-        variables,
-        points,
-    })
+    Ok(RawPlot { title: header.title.unwrap_or_default(), plotname, flags, variables, points })
 }
 
 fn set_field(header: &mut Header, key: &str, value: &str) -> Result<()> {
@@ -248,27 +198,15 @@ fn check_flags(value: &str) -> Result<()> {
 
 // VARIABLES
 
-fn parse_variables(
-    cursor: &mut Cursor,
-    header: &Header,
-    heading: usize,
-) -> Result<Vec<(String, String)>> {
-    let count = header
-        .variable_count
-        .ok_or_else(|| anyhow!("line {heading}: 'Variables:' before 'No. Variables:'"))?;
+fn parse_variables(cursor: &mut Cursor, header: &Header, heading: usize) -> Result<Vec<(String, String)>> {
+    let count = header.variable_count.ok_or_else(|| anyhow!("line {heading}: 'Variables:' before 'No. Variables:'"))?;
     ensure!(count > 0, "line {heading}: plot declares no variables");
 
     let mut variables = Vec::with_capacity(count);
     for expected in 0..count {
-        let (number, line) = cursor
-            .take()
-            .ok_or_else(|| anyhow!("rawfile ends after {expected} of {count} variables"))?;
-        let (_, (index, name, kind, attributes)) = variable_line(line)
-            .map_err(|_| anyhow!("line {number}: bad variable line {line:?}"))?;
-        ensure!(
-            index == expected,
-            "line {number}: variable {index} where {expected} was expected"
-        );
+        let (number, line) = cursor.take().ok_or_else(|| anyhow!("rawfile ends after {expected} of {count} variables"))?;
+        let (_, (index, name, kind, attributes)) = variable_line(line).map_err(|_| anyhow!("line {number}: bad variable line {line:?}"))?;
+        ensure!(index == expected, "line {number}: variable {index} where {expected} was expected");
 
         // A vector with its own dims is shorter than the scale and ngspice
         // pads it with zeros, which would read back as data.
@@ -286,14 +224,7 @@ fn token(input: &str) -> IResult<&str, &str> {
 
 /// Key of a `min= max= color= grid= plot= dims=` field, value skipped.
 fn attribute(input: &str) -> IResult<&str, &str> {
-    let key = alt((
-        tag("min="),
-        tag("max="),
-        tag("color="),
-        tag("grid="),
-        tag("plot="),
-        tag("dims="),
-    ));
+    let key = alt((tag("min="), tag("max="), tag("color="), tag("grid="), tag("plot="), tag("dims=")));
     terminated(key, token).parse(input)
 }
 
@@ -301,26 +232,14 @@ type VariableFields<'a> = (usize, &'a str, &'a str, Vec<&'a str>); // index, nam
 
 fn variable_line(line: &str) -> IResult<&str, VariableFields<'_>> {
     let index = preceded(space0, map_res(digit1, str::parse::<usize>));
-    let fields = (
-        index,
-        preceded(space1, token),
-        preceded(space1, token),
-        many0(preceded(space1, attribute)),
-    );
+    let fields = (index, preceded(space1, token), preceded(space1, token), many0(preceded(space1, attribute)));
     all_consuming(terminated(fields, space0)).parse(line)
 }
 
 // VALUES
 
-fn parse_values(
-    cursor: &mut Cursor,
-    plotname: &str,
-    width: usize,
-    point_count: usize,
-) -> Result<Vec<Vec<f64>>> {
-    let truncated = |found: usize| {
-        anyhow!("rawfile truncated: plot '{plotname}' declares {point_count} points, found {found}")
-    };
+fn parse_values(cursor: &mut Cursor, plotname: &str, width: usize, point_count: usize) -> Result<Vec<Vec<f64>>> {
+    let truncated = |found: usize| anyhow!("rawfile truncated: plot '{plotname}' declares {point_count} points, found {found}");
 
     let mut points = Vec::with_capacity(point_count);
     for expected in 0..point_count {
@@ -328,19 +247,14 @@ fn parse_values(
             return Err(truncated(expected));
         }
         let (number, line) = cursor.take().ok_or_else(|| truncated(expected))?;
-        let (_, (index, first)) = first_value(line)
-            .map_err(|_| anyhow!("line {number}: bad start of point {expected}: {line:?}"))?;
-        ensure!(
-            index == expected,
-            "line {number}: point {index} where {expected} was expected"
-        );
+        let (_, (index, first)) = first_value(line).map_err(|_| anyhow!("line {number}: bad start of point {expected}: {line:?}"))?;
+        ensure!(index == expected, "line {number}: point {index} where {expected} was expected");
 
         let mut point = Vec::with_capacity(width);
         point.push(finite(first, number)?);
         for _ in 1..width {
             let (number, line) = cursor.take().ok_or_else(|| truncated(expected))?;
-            let (_, value) =
-                next_value(line).map_err(|_| anyhow!("line {number}: bad value {line:?}"))?;
+            let (_, value) = next_value(line).map_err(|_| anyhow!("line {number}: bad value {line:?}"))?;
             point.push(finite(value, number)?);
         }
         points.push(point);
@@ -358,10 +272,7 @@ fn next_value(line: &str) -> IResult<&str, f64> {
 }
 
 fn finite(value: f64, number: usize) -> Result<f64> {
-    ensure!(
-        value.is_finite(),
-        "line {number}: value {value} is not finite"
-    );
+    ensure!(value.is_finite(), "line {number}: value {value} is not finite");
     Ok(value)
 }
 
@@ -390,19 +301,7 @@ mod tests {
         let dc = single(DC);
         let input = dc.vector("v(a)").unwrap();
         let output = dc.vector("v(y)").unwrap();
-        assert_eq!(
-            input,
-            vec![
-                0.0,
-                0.6000000000000001,
-                1.2,
-                1.8,
-                0.0,
-                0.6000000000000001,
-                1.2,
-                1.8
-            ]
-        );
+        assert_eq!(input, vec![0.0, 0.6000000000000001, 1.2, 1.8, 0.0, 0.6000000000000001, 1.2, 1.8]);
         assert!((output[0] - 1.6).abs() < 1e-6 && (output[4] - 1.8).abs() < 1e-5);
 
         let tran = single(TRAN);
@@ -420,28 +319,13 @@ mod tests {
     #[test]
     fn garbled_line_is_error() {
         let garbled = OP.replace("\t1.200000000000000e+00", "\t1.2000000x0000000e+00");
-        assert!(
-            parse_raw(&garbled)
-                .unwrap_err()
-                .to_string()
-                .contains("line 16")
-        );
+        assert!(parse_raw(&garbled).unwrap_err().to_string().contains("line 16"));
 
         let unknown = OP.replace("Flags: real\n", "Flags: real\nOffset: 0\n");
-        assert!(
-            parse_raw(&unknown)
-                .unwrap_err()
-                .to_string()
-                .contains("line 6")
-        );
+        assert!(parse_raw(&unknown).unwrap_err().to_string().contains("line 6"));
 
         let complex = OP.replace("Flags: real", "Flags: complex");
-        assert!(
-            parse_raw(&complex)
-                .unwrap_err()
-                .to_string()
-                .contains("complex")
-        );
+        assert!(parse_raw(&complex).unwrap_err().to_string().contains("complex"));
     }
 
     #[test]
@@ -457,9 +341,6 @@ mod tests {
     #[test]
     fn missing_vector_is_error() {
         let error = single(OP).vector("v(nowhere)").unwrap_err().to_string();
-        assert!(
-            error.contains("v(nowhere)") && error.contains("v(out)"),
-            "{error}"
-        );
+        assert!(error.contains("v(nowhere)") && error.contains("v(out)"), "{error}");
     }
 }
