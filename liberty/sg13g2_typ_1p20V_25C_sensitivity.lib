@@ -1,4 +1,4 @@
-/* Written by ceslope: ceslope all --jobs 8 */
+/* Written by ceslope: ceslope all --sample .ci/sample.toml --jobs 8 */
 library (ceslope_sg13g2_typ_1p20V_25C_sensitivity) {
   technology (cmos);
   delay_model : table_lookup;

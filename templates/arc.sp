@@ -2,6 +2,7 @@
 {{models}}
 .temp {{temp}}
 .option {{options}}
+.option seed={{seed}}
 
 * CELL
 {{subckt}}

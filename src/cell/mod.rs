@@ -104,6 +104,7 @@ impl Cell {
         values.insert("temp", format!("{}", self.corner.temp));
         values.insert("subckt", self.subckt.deck_text());
         values.insert("rails", self.rails());
+        values.insert("seed", self.kit.seed_base.to_string());
         values
     }
 }
