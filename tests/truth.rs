@@ -1,22 +1,22 @@
 use ceslope::cell::Cell;
-use ceslope::cell::arcs::Sense;
+use ceslope::cell::arcs::{Sense, TruthTable};
 use ceslope::cell::logic::truth_table;
 use ceslope::kit::{Kit, Load};
 use ceslope::spice::runner::Runner;
 
-fn runner(name: &str) -> Runner {
-    let build = std::env::temp_dir().join(format!("ceslope-truth-{name}-{}", std::process::id()));
+fn table(kit: &str, cell: &str) -> TruthTable {
+    let kit = Kit::load(kit).unwrap();
+    let corner = kit.corner(None).unwrap().clone();
+    let cell = Cell::prepare(&kit, &corner, cell, Load::Nominal).unwrap();
+    let build = std::env::temp_dir().join(format!("ceslope-truth-{}-{}", cell.name(), std::process::id()));
     let _ = std::fs::remove_dir_all(&build);
-    Runner::new(&build, 2).unwrap()
+    truth_table(&cell, &Runner::new(&build, 2).unwrap()).unwrap()
 }
 
 // Both cells are read from the kits' plain netlists and run at every input vector.
 #[test]
 fn a21oi_1_from_the_kit_netlist() {
-    let kit = Kit::load("sky130").unwrap();
-    let corner = kit.corner(None).unwrap().clone();
-    let cell = Cell::prepare(&kit, &corner, "sky130_fd_sc_hd__a21oi_1", Load::Nominal).unwrap();
-    let table = truth_table(&cell, &runner("a21oi")).unwrap();
+    let table = table("sky130", "sky130_fd_sc_hd__a21oi_1");
     assert_eq!(table.inputs, ["A1", "A2", "B1"]);
     assert_eq!(table.function(0), "(!A1&!B1) | (!A2&!B1)");
     let arcs = table.arcs();
@@ -29,10 +29,7 @@ fn a21oi_1_from_the_kit_netlist() {
 
 #[test]
 fn nor2_2_from_the_kit_netlist() {
-    let kit = Kit::load("sg13g2").unwrap();
-    let corner = kit.corner(None).unwrap().clone();
-    let cell = Cell::prepare(&kit, &corner, "sg13g2_nor2_2", Load::Nominal).unwrap();
-    let table = truth_table(&cell, &runner("nor2")).unwrap();
+    let table = table("sg13g2", "sg13g2_nor2_2");
     assert_eq!(table.inputs, ["A", "B"]);
     assert_eq!(table.function(0), "(!A&!B)");
     let arcs = table.arcs();

@@ -293,28 +293,36 @@ impl<'a> Sweep<'a> {
 
     /// Pooled values of every arc at single points, as tables of one row each.
     pub fn pooled(&self, points: &[(f64, f64)]) -> Result<Vec<ArcTables>> {
+        self.pooled_rows(&[points.to_vec()])
+    }
+
+    /// Per-state tables of every arc on a grid, pooled into the unconditional tables.
+    pub fn tables(&self, grid: &Grid) -> Result<Vec<ArcTables>> {
+        let rows: Vec<Vec<(f64, f64)>> = grid.slews.iter().map(|s| grid.loads.iter().map(|l| (*s, *l)).collect()).collect();
+        self.pooled_rows(&rows)
+    }
+
+    fn pooled_rows(&self, rows: &[Vec<(f64, f64)>]) -> Result<Vec<ArcTables>> {
+        let columns = rows.first().map_or(0, |row| row.len());
         let mut result = Vec::new();
         for (a, arc) in self.arcs.iter().enumerate() {
             let mut edges = Vec::new();
             for state in 0..arc.states.len() {
                 for input_rises in [true, false] {
-                    let mut delay = vec![Vec::new()];
-                    let mut transition = vec![Vec::new()];
-                    for (slew, load) in points {
-                        let point = self.point(a, state, input_rises, *slew, *load)?;
-                        delay[0].push(point.delay);
-                        transition[0].push(point.transition);
+                    let mut delay = vec![vec![0.0; columns]; rows.len()];
+                    let mut transition = delay.clone();
+                    for (i, row) in rows.iter().enumerate() {
+                        for (j, (slew, load)) in row.iter().enumerate() {
+                            let point = self.point(a, state, input_rises, *slew, *load)?;
+                            delay[i][j] = point.delay;
+                            transition[i][j] = point.transition;
+                        }
                     }
-                    edges.push(EdgeTables {
-                        state,
-                        input_rises,
-                        output_rises: output_rises(&arc.states[state], input_rises),
-                        delay,
-                        transition,
-                    });
+                    let output_rises = output_rises(&arc.states[state], input_rises);
+                    edges.push(EdgeTables { state, input_rises, output_rises, delay, transition });
                 }
             }
-            result.push(pool(arc, edges, 1, points.len())?);
+            result.push(pool(arc, edges, rows.len(), columns)?);
         }
         Ok(result)
     }
@@ -324,36 +332,6 @@ impl<'a> Sweep<'a> {
             .get(&Key { arc, state, input_rises, slew: slew.to_bits(), load: load.to_bits() })
             .copied()
             .ok_or_else(|| anyhow!("no simulated point at slew {slew:e} s, load {load:e} F"))
-    }
-
-    /// Per-state tables of an arc on a grid, pooled into the unconditional tables.
-    pub fn tables(&self, grid: &Grid) -> Result<Vec<ArcTables>> {
-        let mut result = Vec::new();
-        for (a, arc) in self.arcs.iter().enumerate() {
-            let mut edges = Vec::new();
-            for state in 0..arc.states.len() {
-                for input_rises in [true, false] {
-                    let mut delay = vec![vec![0.0; grid.loads.len()]; grid.slews.len()];
-                    let mut transition = delay.clone();
-                    for (i, slew) in grid.slews.iter().enumerate() {
-                        for (j, load) in grid.loads.iter().enumerate() {
-                            let point = self.point(a, state, input_rises, *slew, *load)?;
-                            delay[i][j] = point.delay;
-                            transition[i][j] = point.transition;
-                        }
-                    }
-                    edges.push(EdgeTables {
-                        state,
-                        input_rises,
-                        output_rises: output_rises(&arc.states[state], input_rises),
-                        delay,
-                        transition,
-                    });
-                }
-            }
-            result.push(pool(arc, edges, grid.slews.len(), grid.loads.len())?);
-        }
-        Ok(result)
     }
 }
 
