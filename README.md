@@ -39,7 +39,7 @@ Every number comes from ngspice runs of decks that ceslope fills from the templa
 - The input is a straight ramp whose time between the slew thresholds of the kit header equals the index slew. Units, thresholds and operating conditions are read from the kit's Liberty header and written back by value.
 - The delay tables hold the slowest side state at each point. The transition tables hold the largest transition over the side states.
 - The grid starts from the kit's own index axes. The centre of every interval is simulated, and where the bilinear lookup misses it by more than 80% of the specification's bound (5% or 2 ps), the interval is split along the axis that its edge midpoints show to be at fault. At most three rounds are run.
-- Pin capacitance is charge over swing, at the second slew point and the least load of the kit grid. Area comes from the cell's LEF.
+- Pin capacitance is charge over swing, at the second slew point and the least load of the kit grid, with the other inputs at the pin's first side state. CI compares one pin (sg13g2_nor2_2 A) read back from the written file with a second simulation that integrates an ammeter current, within 0.5%. Area comes from the cell's LEF.
 
 ## Tools
 
