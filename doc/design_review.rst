@@ -248,11 +248,74 @@ stands on the pending list with its rule until its test is built.
        at least one arc of every cell.
      - Step 4 held-out check in the full run, and the CI arc list. Pending.
 
+Review of the cell deck engine
+------------------------------
+
+The change to cell decks of one copy with a ``.control`` loop had a review of
+its own, by one reviewer with only the specification and the plan, who ran
+each case in ngspice 45. The engine was then built with the fixes below.
+Case E5 concerns the sigma tables, which are not built yet, and stands on the
+pending list with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - A one-copy deck that moved the ramp from pin A to pin B of
+       sky130_fd_sc_hd__nand3_4 with ``alter va dc = 1.8`` kept A ramping,
+       with no error and exit 0. The B arc came out 19% high on fall and 31%
+       low on rise.
+     - high
+     - Every input is a PWL source, and every run sets the PWL of every
+       input. Each run prints the least and greatest voltage of every input,
+       and the parser checks them against the run's side state.
+     - Cargo test ``engine::ramp_moves_from_a_to_b``: the B run after an A
+       run equals the B run alone (both 46.7688 ps). Unit test
+       ``spice::control::tests::input_level_outside_its_state_fails``.
+   * - E2
+     - Loop values from ``compose`` became one subtraction and an index past
+       the end was clamped, so three delvto runs gave the same 69.022 ps and
+       the central difference was 0. Only a warning was printed.
+     - high
+     - Runs are written out with literal values, and a vector literal takes
+       no negative number. Each run prints the read-back of every value it
+       set, and a mismatch fails the deck. A warning outside the kit's
+       allowed list fails the deck.
+     - Cargo tests ``engine::load_that_is_not_read_back_fails`` and
+       ``engine::warning_outside_the_list_fails``, and unit tests
+       ``spice::control::tests::read_back_that_differs_fails`` and
+       ``block_refuses_negative_vector_values_and_unequal_runs``.
+   * - E3
+     - A loop deck that kept every plot took 213.5 CPU s and 456 MB for the
+       1,105 runs of the nand3_4 A arc, against 96.6 s and 41 MB with
+       ``destroy all`` after each run.
+     - high
+     - The plot of each run is destroyed once its results are printed. Every
+       stage line gives the peak memory of an ngspice process beside its CPU
+       time.
+     - ``ceslope benchmark``, run by CI, prints the CPU time of a late run of
+       a 250-run deck over that of an early one. The stage lines of CI.
+   * - E4
+     - ``.option autostop`` ended the first run of a loop deck at 20 fs, so
+       its measures failed.
+     - medium
+     - Loop decks do not use autostop. A run ends on ``stop when`` instead,
+       and every run carries every measure.
+     - Cargo test ``engine::arc_decks_loop_without_autostop_compose_or_while``
+       over every arc deck of both kits, and unit test
+       ``spice::control::tests::missing_garbled_or_extra_lines_fail``.
+
 Changes made while building
 ---------------------------
 
-Two changes to the plan came from runs of the first issue. They were not part
-of either reading of the plan.
+These changes to the plan came from runs made while building. They were not
+part of either reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -292,15 +355,99 @@ of either reading of the plan.
      - Cargo test
        ``cell::nominal::tests::pool_takes_slowest_state_in_both_orders``
        with the largest transition in either state, in both orders.
+   * - 19
+     - The nominal stage of sky130_fd_sc_hd__nand3_4 cost 6.75 CPU minutes in
+       108 decks of up to 22 copies each, for 1,344 points, where the same
+       points need about 1.2 CPU minutes of transient analysis. Most of the
+       rest went to reading a netlist copy per point and to marching every
+       copy at the smallest time step.
+     - high
+     - A cell deck holds one copy and runs every point of an arc and side
+       state in its ``.control`` block, with the fixes of E1 to E4. The
+       stage took 1.32 CPU minutes in 9 decks, 1.10 times ngspice's own
+       analysis time (both stages measured with ``ceslope cells --kit
+       sky130 --cells sky130_fd_sc_hd__nand3_4 --jobs 2`` on one machine).
+       The time step bounds are unchanged.
+     - Cargo test ``engine::arc_decks_match_one_transient_per_edge``: at
+       three grid points of each kit the loop deck agrees with a one-copy
+       deck of one transient within 0.1% (both edges, delay and slew).
+       Cargo test ``engine::delvto_shift_moves_only_its_own_run`` for
+       instance shifts, and the stage lines of CI.
+   * - 20
+     - A ``stop when time > T`` condition ends a run at the end of its ramp
+       only in the first run of a deck. Once an earlier run has ended later
+       than T, ngspice prints "command 'stop' would set breakpoint in the
+       past, ignored!" and the run goes on to its stop time.
+     - medium
+     - The end of the ramp is found on the input voltage itself
+       (``v(in_a) > 0.999999 VDD``), ANDed with the output level.
+     - The warning check of every loop deck, which caught it on the first
+       run of sky130_fd_sc_hd__inv_1.
+   * - 21
+     - Pin capacitance came from the first side state only. On
+       sky130_fd_sc_hd__mux2i_2 pin S that state gave 5.65 fF rise and the
+       other 6.04 fF, so the written value was 6.5% low.
+     - medium
+     - Every side state under which an output follows the pin is
+       simulated, and the library gets the largest rise, fall and mean
+       capacitance. ``ceslope check-pincap`` takes the largest over the
+       states with its own code.
+     - Unit tests ``cell::pincap::tests::largest_over_states_in_both_orders``
+       and ``check::tests::greatest_in_both_orders``, and the mux2i_2 S
+       check in CI (5.70 fF and 6.06 fF settled).
+   * - 22
+     - Rise and fall capacitance of sg13g2_nor2_2 A were 2% apart (6.47 and
+       6.60 fF) because the charge was integrated over a fixed 2 ns. When A
+       rises, the node between the series PMOS is left at about 0.39 V and
+       reaches its DC level of 0.19 V only through subthreshold current,
+       over about 5 us. It couples to A with about 0.79 fF, and that is the
+       whole difference. Floating nodes of mux2i_2 take milliseconds.
+     - medium
+     - The ramp source current is integrated in the circuit, the run lasts
+       20 ms with a large step once the edge is over, the DC current of each
+       steady state is taken off, and the charge is read where it has
+       settled to 1e-5. A fixed count of time constants cannot be used,
+       because the time constant runs from about 1 us to milliseconds
+       between cells. A trapezoid over the currents was not used, because
+       under gear it missed the charge by up to 1.4% at large steps.
+     - Unit tests ``cell::pincap::tests::settles_at_the_first_steady_reading``
+       and ``leakage_of_both_states_is_taken_off``. ``ceslope check-pincap``
+       on nor2_2 A gives 6.6007 fF rise and fall, equal to the written
+       values within 0.001%.
+   * - 23
+     - Refinement stopped after three rounds and returned success where a
+       centre still missed. With no round allowed, sg13g2_inv_1 was written
+       with A-Y cell_rise at 282% of the bound, exit 0 and no pending row.
+     - high
+     - A cell whose table misses a centre by more than the bound after the
+       last round is left out of the written library. ceslope prints the
+       row it needs (``NAME:liberty:CELL/CORNER/present`` with the measured
+       error) and fails unless signoff/pending holds it.
+     - Unit tests ``cell::nominal::tests::a_step_that_cannot_converge_is_a_miss_at_the_round_cap``,
+       ``a_centre_just_past_the_bound_is_a_miss`` and
+       ``flow::tests::a_cell_that_misses_at_the_round_cap_is_left_out_and_needs_its_row``.
+   * - 24
+     - A point simulated twice would cost twice. A profile of the first build
+       counted 672 simulated points of nand3_4 where its tables hold 330.
+       None was simulated twice: the rest are interval centres and edge
+       midpoints, which test the tables between points.
+     - low
+     - Points are kept by arc, side state, edge, slew and load, and a deck
+       holds only those not yet simulated, so an interval centre that
+       becomes a grid point is taken from its first run, and a point asked
+       for twice is an error.
+     - Unit test ``cell::nominal::tests::split_centre_becomes_a_grid_point_and_is_not_simulated_again``.
+       ``ceslope all`` prints the points simulated for each cell (1,344
+       point and edge pairs for nand3_4, as in the first build).
 
 Not built yet
 -------------
 
-The first issue contains the crate, the kit files, the deck templates, the
-ngspice runner and cache, the rawfile and .measure parsers, the Liberty
-header reader and the Liberty writer. Nominal NLDM tables, pin capacitance
-and area exist for all eight cells of the two kits at the typical corner.
-The signoff configurations, signoff/pending and .ci/run are in place.
+Built so far are the crate, the kit files, the deck templates, the ngspice
+runner and cache, the cell deck engine, the rawfile and .measure parsers, the
+Liberty header reader and the Liberty writer. Nominal NLDM tables, pin
+capacitance and area exist for all eight cells of the two kits at the typical
+corner. The signoff configurations, signoff/pending and .ci/run are in place.
 
 The following parts are not built yet, and each stands on the pending list
 until it is:

@@ -1,7 +1,8 @@
 use crate::cell::Cell;
-use crate::cell::arcs::Arc;
+use crate::cell::arcs::SideState;
+use crate::cell::bench::max_step;
 use crate::cell::logic;
-use crate::cell::nominal::{max_step, ramp_source, side_sources};
+use crate::cell::nominal::Thresholds;
 use crate::flow;
 use crate::kit::{Kit, Load};
 use crate::liberty::reader::parse_liberty;
@@ -11,12 +12,19 @@ use anyhow::{Context, Result, anyhow, bail};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-/// Written pin capacitance against a second simulation: 0.5%, tight enough to catch
-/// a factor of 2, and a swapped edge on a pin whose rise and fall differ by 1% or more.
+/// Written pin capacitance against a second simulation: 0.5%, tight enough to catch a factor
+/// of 2 and a value taken from a side state other than the largest where states differ by 1%.
 pub const PINCAP_AGREEMENT: f64 = 0.005;
 
-/// rise_capacitance and fall_capacitance of a pin, read back from a written Liberty file.
-pub fn liberty_pin_caps(text: &str, cell: &str, pin: &str) -> Result<(f64, f64)> {
+// The second simulation reads its charge at the end of a fixed window, long past the time any
+// of the cells settles, and takes the leakage of each state from the same run's first and last
+// points.
+const CHECK_WINDOW: f64 = 50e-3;
+const CHECK_MAX_STEP: f64 = 1e-4;
+const INTEGRATOR: f64 = 1e-12;
+
+/// rise_capacitance, fall_capacitance and capacitance of a pin, read back from a written Liberty file.
+pub fn liberty_pin_caps(text: &str, cell: &str, pin: &str) -> Result<(f64, f64, f64)> {
     let library = parse_liberty(text)?;
     let group = library.group("cell", cell).ok_or_else(|| anyhow!("the library has no cell {cell}"))?;
     let pin_group = group.group("pin", pin).ok_or_else(|| anyhow!("{cell} has no pin {pin}"))?;
@@ -24,23 +32,7 @@ pub fn liberty_pin_caps(text: &str, cell: &str, pin: &str) -> Result<(f64, f64)>
         let text = pin_group.simple(key).ok_or_else(|| anyhow!("{cell} pin {pin} has no {key}"))?;
         text.parse::<f64>().map_err(|_| anyhow!("{cell} pin {pin} {key} '{text}' is not a number"))
     };
-    Ok((value("rise_capacitance")?, value("fall_capacitance")?))
-}
-
-/// Trapezoidal integral of a sampled waveform.
-pub fn integrate(time: &[f64], value: &[f64]) -> Result<f64> {
-    if time.len() != value.len() || time.len() < 2 {
-        bail!("a waveform of {} times and {} values cannot be integrated", time.len(), value.len());
-    }
-    let mut total = 0.0;
-    for k in 1..time.len() {
-        let step = time[k] - time[k - 1];
-        if step < 0.0 {
-            bail!("time runs backwards at sample {k}");
-        }
-        total += 0.5 * step * (value[k] + value[k - 1]);
-    }
-    Ok(total)
+    Ok((value("rise_capacitance")?, value("fall_capacitance")?, value("capacitance")?))
 }
 
 pub fn agrees(written: f64, simulated: f64) -> bool {
@@ -48,13 +40,20 @@ pub fn agrees(written: f64, simulated: f64) -> bool {
 }
 
 /// One edge into the pin through an ammeter; the charge is read from the rawfile, not by .measure.
-pub fn charge_deck(cell: &Cell, arc: &Arc, rising: bool, slew: f64, load: f64, th: &crate::cell::nominal::Thresholds) -> Result<Deck> {
-    let state = arc.states.first().ok_or_else(|| anyhow!("{} has no side state", arc.input))?;
-    let (mut sources, side_nets) = side_sources(cell, state);
+pub fn charge_deck(cell: &Cell, pin: &str, state: &SideState, rising: bool, slew: f64, load: f64, th: &Thresholds) -> Result<Deck> {
+    let vdd = cell.vdd();
+    let mut sources = String::new();
+    let mut nets: BTreeMap<&str, String> = BTreeMap::new();
+    for (side, level) in &state.levels {
+        let net = format!("side_{}", side.to_ascii_lowercase());
+        sources.push_str(&format!("vside_{} {net} 0 {}\n", side.to_ascii_lowercase(), num(if *level { vdd } else { 0.0 })));
+        nets.insert(side.as_str(), net);
+    }
     let ramp = th.ramp(slew, rising);
-    sources.push_str(&ramp_source("vramp", "in_ramp", cell.vdd(), ramp, rising));
-    let mut nets: BTreeMap<&str, String> = side_nets.iter().map(|(p, n)| (p.as_str(), n.clone())).collect();
-    nets.insert(arc.input.as_str(), "in_pin".into());
+    let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let start = 50e-12;
+    sources.push_str(&format!("vramp in_ramp 0 pwl(0 {} {} {} {} {})\n", num(from), num(start), num(from), num(start + ramp), num(to)));
+    nets.insert(pin, "in_pin".into());
     let mut instances = String::new();
     for output in &cell.outputs {
         let net = format!("out_{}", output.to_ascii_lowercase());
@@ -64,33 +63,85 @@ pub fn charge_deck(cell: &Cell, arc: &Arc, rising: bool, slew: f64, load: f64, t
     instances.push_str(&cell.instance("dut", &nets)?);
     let step = max_step(ramp);
     let mut values = cell.common();
-    values.insert("input", arc.input.clone());
+    values.insert("input", pin.to_string());
     values.insert("edge", if rising { "rise".into() } else { "fall".into() });
     values.insert("state", state.label());
     values.insert("options", crate::cell::OPTIONS.to_string());
     values.insert("sources", sources);
     values.insert("instances", instances);
     values.insert("step", num(step));
-    values.insert("stop", num(50e-12 + ramp + 4e-9));
-    values.insert("max_step", num(step));
-    Ok(Deck {
-        label: format!("charge-{}-{}-{}", cell.name(), arc.input, if rising { "rise" } else { "fall" }),
-        text: deck::fill(deck::CHARGE, &values)?,
-        spiceinit: cell.spiceinit.clone(),
-        measures: vec![],
-        raw: Some("charge.raw".into()),
-    })
+    values.insert("stop", num(CHECK_WINDOW));
+    values.insert("max_step", num(CHECK_MAX_STEP));
+    let label = format!("charge-{}-{pin}-{}-{}", cell.name(), state.label(), if rising { "rise" } else { "fall" });
+    let mut deck = Deck::plain(label, deck::fill(deck::CHARGE, &values)?, cell.spiceinit.clone(), 1);
+    deck.raw = Some("charge.raw".into());
+    Ok(deck)
+}
+
+/// Charge between the steady states of a run, from the integrator at the end of the window less
+/// the DC current of the start state until the middle of the ramp and of the end state after it.
+pub fn window_charge(time: &[f64], integrated: &[f64], current: &[f64], middle: f64) -> Result<f64> {
+    let count = time.len();
+    if count < 2 || integrated.len() != count || current.len() != count {
+        bail!("a charge run of {count} times, {} charges and {} currents", integrated.len(), current.len());
+    }
+    let end = time[count - 1];
+    if !(end > middle && time.windows(2).all(|pair| pair[1] >= pair[0])) {
+        bail!("charge run times are out of order or end before the ramp");
+    }
+    Ok(integrated[count - 1] - current[0] * middle - current[count - 1] * (end - middle))
+}
+
+/// Rise and fall capacitance of one side state from its two ammeter runs.
+fn state_capacitance(
+    runner: &Runner,
+    cell: &Cell,
+    pin: &str,
+    state: &SideState,
+    slew: f64,
+    load: f64,
+    th: &Thresholds,
+) -> Result<(f64, f64)> {
+    let mut charges = Vec::new();
+    for rising in [true, false] {
+        let output = runner.run(&charge_deck(cell, pin, state, rising, slew, load, th)?)?;
+        let plot = output.plots.first().ok_or_else(|| anyhow!("the charge run wrote no plot"))?;
+        let integrated: Vec<f64> = plot.vector("v(charge)")?.iter().map(|v| v * INTEGRATOR).collect();
+        let middle = 50e-12 + 0.5 * th.ramp(slew, rising);
+        charges.push(window_charge(&plot.vector("time")?, &integrated, &plot.vector("i(vmeter)")?, middle)?);
+    }
+    // the ammeter current flows into the pin while it charges
+    let (rise, fall) = (charges[0] / cell.vdd(), -charges[1] / cell.vdd());
+    if !(rise > 0.0 && fall > 0.0) {
+        bail!("pin charge has the wrong sign: {charges:?} C");
+    }
+    Ok((rise, fall))
+}
+
+/// Largest rise, largest fall and largest mean over the states, found apart from the product's own pick.
+pub fn greatest(states: &[(f64, f64)]) -> Result<(f64, f64, f64)> {
+    if states.is_empty() {
+        bail!("no side state was simulated");
+    }
+    let mut result = (f64::NEG_INFINITY, f64::NEG_INFINITY, f64::NEG_INFINITY);
+    for (rise, fall) in states {
+        result.0 = result.0.max(*rise);
+        result.1 = result.1.max(*fall);
+        result.2 = result.2.max(0.5 * (rise + fall));
+    }
+    Ok(result)
 }
 
 #[derive(Debug, Clone)]
 pub struct PinCapCheck {
-    pub written: (f64, f64),   // farads, rise and fall
-    pub simulated: (f64, f64), // farads
+    pub written: (f64, f64, f64),   // farads: rise, fall and capacitance
+    pub simulated: (f64, f64, f64), // largest over the side states
+    pub states: Vec<(String, f64, f64)>,
 }
 
 impl PinCapCheck {
     pub fn passes(&self) -> bool {
-        agrees(self.written.0, self.simulated.0) && agrees(self.written.1, self.simulated.1)
+        agrees(self.written.0, self.simulated.0) && agrees(self.written.1, self.simulated.1) && agrees(self.written.2, self.simulated.2)
     }
 }
 
@@ -99,26 +150,31 @@ pub fn pincap(kit: &Kit, corner_name: Option<&str>, cell_name: &str, pin: &str, 
     let text = std::fs::read_to_string(liberty).with_context(|| format!("reading {}", liberty.display()))?;
     let header = flow::kit_header(corner, cell_name)?;
     let unit = flow::scales(&header)?;
-    let (rise, fall) = liberty_pin_caps(&text, cell_name, pin)?;
-    let written = (rise * unit.capacitance, fall * unit.capacitance);
+    let (rise, fall, capacitance) = liberty_pin_caps(&text, cell_name, pin)?;
+    let written = (rise * unit.capacitance, fall * unit.capacitance, capacitance * unit.capacitance);
 
     let cell = Cell::prepare(kit, corner, cell_name, Load::Nominal)?;
     let arcs = logic::truth_table(&cell, runner)?.arcs();
-    let arc = arcs.iter().find(|a| a.input == pin).ok_or_else(|| anyhow!("{cell_name} pin {pin} has no arc"))?;
+    let mut states: Vec<SideState> = Vec::new();
+    for arc in arcs.iter().filter(|a| a.input == pin) {
+        for state in &arc.states {
+            if !states.iter().any(|s| s.levels == state.levels) {
+                states.push(state.clone());
+            }
+        }
+    }
+    if states.is_empty() {
+        bail!("{cell_name} pin {pin} has no arc");
+    }
     let (slew, load) = flow::pincap_point(&header, &unit);
     let th = flow::thresholds(&header);
-    let mut charges = Vec::new();
-    for rising in [true, false] {
-        let output = runner.run(&charge_deck(&cell, arc, rising, slew, load, &th)?)?;
-        let plot = output.plots.first().ok_or_else(|| anyhow!("the charge run wrote no plot"))?;
-        charges.push(integrate(&plot.vector("time")?, &plot.vector("i(vmeter)")?)?);
+    let mut measured = Vec::new();
+    for state in &states {
+        measured.push(state_capacitance(runner, &cell, pin, state, slew, load, &th)?);
     }
-    // the ammeter current flows into the pin while it charges
-    let simulated = (charges[0] / cell.vdd(), -charges[1] / cell.vdd());
-    if !(simulated.0 > 0.0 && simulated.1 > 0.0) {
-        bail!("pin charge has the wrong sign: {charges:?} C");
-    }
-    Ok(PinCapCheck { written, simulated })
+    let simulated = greatest(&measured)?;
+    let states = states.iter().zip(&measured).map(|(s, (r, f))| (s.label(), *r, *f)).collect();
+    Ok(PinCapCheck { written, simulated, states })
 }
 
 #[cfg(test)]
@@ -135,20 +191,32 @@ mod tests {
     }
 
     #[test]
-    fn trapezoid_matches_hand_sum() {
-        // a triangle of height 2 over 4 s, then flat
-        let time = [0.0, 1.0, 2.0, 4.0, 5.0];
-        let value = [0.0, 1.0, 2.0, 0.0, 0.0];
-        assert!((integrate(&time, &value).unwrap() - 4.0).abs() < 1e-12);
-        assert!(integrate(&[0.0], &[1.0]).is_err());
-        assert!(integrate(&[0.0, 1.0], &[1.0]).is_err());
-        assert!(integrate(&[1.0, 0.0], &[1.0, 1.0]).is_err());
+    fn window_charge_takes_off_both_leakages() {
+        // 2 fC of gate charge, 10 pA before the middle of a 100 ps ramp at 100 ps, 30 pA after it
+        let time = [0.0, 1e-10, 1e-3];
+        let integrated = [0.0, 2e-15 + 1e-21, 2e-15 + 1e-21 + 30e-12 * (1e-3 - 1e-10)];
+        let current = [10e-12, 5e-6, 30e-12];
+        let charge = window_charge(&time, &integrated, &current, 1e-10).unwrap();
+        assert!((charge - 2e-15).abs() < 1e-24, "{charge:e}");
+        assert!(window_charge(&time[..1], &integrated[..1], &current[..1], 1e-10).is_err());
+        assert!(window_charge(&time, &integrated[..2], &current, 1e-10).is_err());
+        assert!(window_charge(&[0.0, 2e-10, 1e-10], &integrated, &current, 1e-10).is_err());
+        assert!(window_charge(&[0.0, 1e-11, 5e-11], &integrated, &current, 1e-10).is_err());
+    }
+
+    #[test]
+    fn greatest_in_both_orders() {
+        let states = [(5.5, 5.75), (6.0, 6.0), (5.75, 6.5)];
+        assert_eq!(greatest(&states).unwrap(), (6.0, 6.5, 6.125));
+        let reversed = [(5.75, 6.5), (6.0, 6.0), (5.5, 5.75)];
+        assert_eq!(greatest(&reversed).unwrap(), (6.0, 6.5, 6.125));
+        assert!(greatest(&[]).is_err());
     }
 
     #[test]
     fn pin_caps_read_back() {
-        let text = "library (l) {\n  cell (c) {\n    pin (A) {\n      direction : input;\n      rise_capacitance : 0.0021;\n      fall_capacitance : 0.0019;\n    }\n  }\n}\n";
-        assert_eq!(liberty_pin_caps(text, "c", "A").unwrap(), (0.0021, 0.0019));
+        let text = "library (l) {\n  cell (c) {\n    pin (A) {\n      direction : input;\n      capacitance : 0.002;\n      rise_capacitance : 0.0021;\n      fall_capacitance : 0.0019;\n    }\n  }\n}\n";
+        assert_eq!(liberty_pin_caps(text, "c", "A").unwrap(), (0.0021, 0.0019, 0.002));
         assert!(liberty_pin_caps(text, "c", "B").is_err());
         assert!(liberty_pin_caps(text, "d", "A").is_err());
         assert!(liberty_pin_caps(&text.replace("0.0019", "x19"), "c", "A").is_err());

@@ -1,45 +1,87 @@
 use crate::cell::Cell;
-use crate::cell::nominal::{self, Grid, Thresholds};
+use crate::cell::nominal::{self, Between, Grid, Thresholds};
 use crate::cell::{logic, pincap};
 use crate::kit::{Corner, Kit, Load};
 use crate::liberty::header::{self, Header};
 use crate::liberty::writer::{CellModel, InputPin, Library, OutputPin, Rail, Timing};
-use crate::spice::runner::{Runner, children_cpu_seconds};
+use crate::spice::runner::{Runner, Stats};
 use anyhow::{Context, Result, anyhow};
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
 
-/// Run count and CPU time of one stage.
-#[derive(Debug, Clone)]
+/// Decks, transients and cost of one stage. Cached decks cost nothing and count apart.
+#[derive(Debug, Clone, Default)]
 pub struct StageReport {
     pub stage: String,
-    pub runs: usize,
+    pub decks: usize,
     pub cached: usize,
+    pub transients: usize,
     pub cpu_seconds: f64,
+    pub analysis_seconds: f64,
+    pub peak_megabytes: f64,
 }
 
-/// Counts the runs and child CPU time of a stage.
+impl StageReport {
+    pub fn add(&mut self, other: &StageReport) {
+        self.decks += other.decks;
+        self.cached += other.cached;
+        self.transients += other.transients;
+        self.cpu_seconds += other.cpu_seconds;
+        self.analysis_seconds += other.analysis_seconds;
+        self.peak_megabytes = self.peak_megabytes.max(other.peak_megabytes);
+    }
+
+    /// CPU time over ngspice's own transient analysis time, the floor that no deck layout can beat.
+    pub fn floor_ratio(&self) -> Option<f64> {
+        (self.analysis_seconds > 0.0).then(|| self.cpu_seconds / self.analysis_seconds)
+    }
+
+    pub fn line(&self) -> String {
+        let per = if self.transients > 0 { format!("{:.4}", self.cpu_seconds / self.transients as f64) } else { "-".into() };
+        let ratio = self.floor_ratio().map_or("-".into(), |r| format!("{r:.2}"));
+        let peak = if self.peak_megabytes > 0.0 { format!("{:.1}", self.peak_megabytes) } else { "-".into() };
+        format!(
+            "stage {:<40} {:>5} decks {:>5} cached {:>6} transients {:>8.2} CPU minutes {:>8} CPU s/transient {:>6} x floor {:>7} MB peak",
+            self.stage,
+            self.decks,
+            self.cached,
+            self.transients,
+            self.cpu_seconds / 60.0,
+            per,
+            ratio,
+            peak
+        )
+    }
+}
+
+/// Counts what a runner simulates between start and stop.
 pub struct Meter<'a> {
     runner: &'a Runner,
-    runs: usize,
-    cached: usize,
-    cpu: f64,
+    stats: Stats,
+    costs: usize,
 }
 
 impl<'a> Meter<'a> {
     pub fn start(runner: &'a Runner) -> Result<Meter<'a>> {
-        let stats = runner.stats();
-        Ok(Meter { runner, runs: stats.runs, cached: stats.cached, cpu: children_cpu_seconds()? })
+        Ok(Meter { runner, stats: runner.stats(), costs: runner.costs().len() })
     }
 
     pub fn stop(self, stage: &str) -> Result<StageReport> {
         let stats = self.runner.stats();
-        Ok(StageReport {
+        let costs = self.runner.costs();
+        let mut report = StageReport {
             stage: stage.to_string(),
-            runs: stats.runs - self.runs,
-            cached: stats.cached - self.cached,
-            cpu_seconds: children_cpu_seconds()? - self.cpu,
-        })
+            decks: stats.runs - self.stats.runs,
+            cached: stats.cached - self.stats.cached,
+            ..Default::default()
+        };
+        for cost in &costs[self.costs..] {
+            report.transients += cost.transients;
+            report.cpu_seconds += cost.cpu_seconds;
+            report.analysis_seconds += cost.analysis_seconds;
+            report.peak_megabytes = report.peak_megabytes.max(cost.peak_megabytes);
+        }
+        Ok(report)
     }
 }
 
@@ -85,7 +127,7 @@ pub fn nominal_cell(
     name: &str,
     runner: &Runner,
     reports: &mut Vec<StageReport>,
-) -> Result<(CellModel, Header)> {
+) -> Result<(CellModel, Vec<Between>)> {
     let header = kit_header(corner, name)?;
     let th = thresholds(&header);
     let unit = scales(&header)?;
@@ -107,10 +149,11 @@ pub fn nominal_cell(
     let worst = done.between.iter().max_by(|a, b| a.share.total_cmp(&b.share));
     if let Some(w) = worst {
         println!(
-            "{name}: grid {}x{} after {} rounds, worst between points {} {} {:.1}% of the bound at slew {:.4} ns, load {:.5} pF",
+            "{name}: grid {}x{} after {} rounds, {} points simulated, worst between points {} {} {:.1}% of the bound at slew {:.4} ns, load {:.5} pF",
             done.grid.slews.len(),
             done.grid.loads.len(),
             done.rounds,
+            done.simulated,
             w.arc,
             w.table,
             100.0 * w.share,
@@ -146,7 +189,12 @@ pub fn nominal_cell(
         .iter()
         .map(|pin| {
             let cap = caps.get(pin).ok_or_else(|| anyhow!("no capacitance for {pin}"))?;
-            Ok(InputPin { name: pin.clone(), rise_capacitance: cap.rise / unit.capacitance, fall_capacitance: cap.fall / unit.capacitance })
+            Ok(InputPin {
+                name: pin.clone(),
+                capacitance: cap.capacitance / unit.capacitance,
+                rise_capacitance: cap.rise / unit.capacitance,
+                fall_capacitance: cap.fall / unit.capacitance,
+            })
         })
         .collect::<Result<Vec<_>>>()?;
     let rails = cell.subckt.pins.iter().filter(|p| kit.rail_level(p, corner.vdd).is_some()).cloned().collect();
@@ -159,7 +207,36 @@ pub fn nominal_cell(
         inputs,
         outputs,
     };
-    Ok((model, header))
+    Ok((model, done.misses))
+}
+
+/// A row that the pending list must hold for a part left out of the written library.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Needed {
+    pub key: String,
+    pub reason: String,
+}
+
+/// The row for a cell whose tables miss the bound between points after the last round.
+pub fn miss_row(signoff: &str, corner: &str, cell: &str, misses: &[Between], rounds: usize) -> Option<Needed> {
+    let worst = misses.iter().max_by(|a, b| a.share.total_cmp(&b.share))?;
+    let others = if misses.len() > 1 { format!(" and {} more tables", misses.len() - 1) } else { String::new() };
+    let reason = format!(
+        "left out: {} {} misses an interval centre by {:.0}% of the bound (5% or 2 ps) after {rounds} rounds, {:.2} ps written against {:.2} ps at slew {:.4} ns and load {:.5} pF{others}",
+        worst.arc,
+        worst.table,
+        100.0 * worst.share,
+        worst.table_value * 1e12,
+        worst.simulated * 1e12,
+        worst.slew * 1e9,
+        worst.load * 1e12
+    );
+    Some(Needed { key: format!("{signoff}:liberty:{cell}/{corner}/present"), reason })
+}
+
+/// Needed rows that the pending list does not hold.
+pub fn unlisted<'a>(needed: &'a [Needed], rows: &[crate::pending::Row]) -> Vec<&'a Needed> {
+    needed.iter().filter(|n| !rows.iter().any(|r| r.key.eq_ignore_ascii_case(&n.key))).collect()
 }
 
 /// The written library of a kit and corner. Each cell keeps the index axes of its own kit tables.
@@ -171,13 +248,20 @@ pub fn library(
     command: &str,
     runner: &Runner,
     reports: &mut Vec<StageReport>,
+    needed: &mut Vec<Needed>,
 ) -> Result<Library> {
     let first = cells.first().ok_or_else(|| anyhow!("no cell to characterise for kit {}", kit.name))?;
     let header = kit_header(corner, first)?;
     let mut models = Vec::new();
     for name in cells {
-        let (model, _) = nominal_cell(kit, corner, name, runner, reports)?;
-        models.push(model);
+        let (model, misses) = nominal_cell(kit, corner, name, runner, reports)?;
+        match miss_row(&kit.signoff, &corner.name, name, &misses, nominal::ROUNDS) {
+            Some(row) => {
+                println!("{name}: left out of the library, pending row needed:\n    {:<56} {}", row.key, row.reason);
+                needed.push(row);
+            }
+            None => models.push(model),
+        }
     }
     let rails = kit
         .rails
@@ -217,5 +301,53 @@ impl Sample {
     pub fn read(path: &Path) -> Result<Sample> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
         toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::nominal::{ROUNDS, formula::Formula, refine};
+    use crate::pending;
+
+    #[test]
+    fn a_cell_that_misses_at_the_round_cap_is_left_out_and_needs_its_row() {
+        let grid = Grid { slews: vec![10e-12, 100e-12, 1000e-12], loads: vec![1e-15, 10e-15, 100e-15] };
+        let mut step = Formula::new(|slew, _| if slew > 333.3e-12 { 140e-12 } else { 100e-12 });
+        let done = refine(&mut step, &grid, ROUNDS).unwrap();
+        let row = miss_row("sg13g2", "typ_1p20V_25C", "sg13g2_inv_1", &done.misses, done.rounds).unwrap();
+        assert_eq!(row.key, "sg13g2:liberty:sg13g2_inv_1/typ_1p20V_25C/present");
+        assert!(row.reason.starts_with("left out: B1-Y ") && row.reason.contains("after 3 rounds"), "{}", row.reason);
+
+        let needed = vec![row];
+        let without = pending::parse("ceslope:paths  not built yet: path deck\n").unwrap();
+        assert_eq!(unlisted(&needed, &without).len(), 1);
+        let listed = pending::parse(&format!("{}  {}\n", needed[0].key, needed[0].reason)).unwrap();
+        assert!(unlisted(&needed, &listed).is_empty());
+        let other_cell = pending::parse("sg13g2:liberty:sg13g2_buf_8/typ_1p20V_25C/present  left out\n").unwrap();
+        assert_eq!(unlisted(&needed, &other_cell).len(), 1);
+
+        // a cell that converges needs no row
+        let mut plane = Formula::new(|slew, load| 20e-12 + 0.3 * slew + 2e3 * load);
+        let done = refine(&mut plane, &grid, ROUNDS).unwrap();
+        assert!(miss_row("sg13g2", "typ_1p20V_25C", "sg13g2_inv_1", &done.misses, done.rounds).is_none());
+    }
+
+    #[test]
+    fn worst_miss_names_the_row_in_both_orders() {
+        let miss = |table: &'static str, share: f64| Between {
+            arc: "A-Y".into(),
+            table,
+            slew: 1e-10,
+            load: 1e-15,
+            table_value: 3e-11,
+            simulated: 2e-11,
+            share,
+        };
+        let forward = [miss("cell_rise", 1.2), miss("cell_fall", 2.8)];
+        let row = miss_row("sky130hd", "tt_025C_1v80", "x", &forward, 3).unwrap();
+        assert!(row.reason.contains("cell_fall misses an interval centre by 280%") && row.reason.contains("and 1 more"), "{}", row.reason);
+        let backward = [miss("cell_fall", 2.8), miss("cell_rise", 1.2)];
+        assert_eq!(miss_row("sky130hd", "tt_025C_1v80", "x", &backward, 3).unwrap().reason, row.reason);
     }
 }

@@ -19,6 +19,9 @@ pub struct Kit {
     #[serde(default)]
     pub osdi: Vec<String>,
     pub seed_base: u64,
+    pub device_element: String, // element letter of the model card inside each device subcircuit
+    #[serde(default)]
+    pub allowed_warnings: Vec<String>, // warnings that a cell deck may print
     #[serde(rename = "rail")]
     pub rails: Vec<Rail>,
     #[serde(rename = "corner")]

@@ -1,3 +1,4 @@
+pub mod benchmark;
 pub mod cell;
 pub mod check;
 pub mod flow;

@@ -14,6 +14,9 @@ struct Cli {
     /// Parallel ngspice runs (one thread each)
     #[arg(long, global = true)]
     jobs: Option<usize>,
+    /// Pending list that must hold a row for every part left out of a library
+    #[arg(long, default_value = "signoff/pending", global = true)]
+    pending: PathBuf,
     #[command(subcommand)]
     command: Command,
 }
@@ -52,6 +55,15 @@ enum Command {
         #[arg(long)]
         liberty: PathBuf,
     },
+    /// CPU time of decks that repeat one arc point, to show that a run costs no more late in a long deck
+    Benchmark {
+        #[arg(long, default_value = "sky130")]
+        kit: String,
+        #[arg(long, default_value = "sky130_fd_sc_hd__nand3_4")]
+        cell: String,
+        #[arg(long, value_delimiter = ',', default_value = "1,50,250")]
+        runs: Vec<usize>,
+    },
     /// Prints the open items and fails when an accuracy check stands among them
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -67,20 +79,12 @@ fn command_line() -> String {
 }
 
 fn print_reports(reports: &[StageReport]) {
-    let mut runs = 0;
-    let mut cpu = 0.0;
+    let mut total = StageReport { stage: "total".into(), ..Default::default() };
     for report in reports {
-        println!(
-            "stage {:<40} {:>6} runs {:>6} cached {:>8.2} CPU minutes",
-            report.stage,
-            report.runs,
-            report.cached,
-            report.cpu_seconds / 60.0
-        );
-        runs += report.runs;
-        cpu += report.cpu_seconds;
+        println!("{}", report.line());
+        total.add(report);
     }
-    println!("stage {:<40} {:>6} runs {:>6} {:>8.2} CPU minutes", "total", runs, "", cpu / 60.0);
+    println!("{}", total.line());
 }
 
 fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str) -> Result<()> {
@@ -92,17 +96,34 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str) -> Result<()> {
     let out = cli.build.join("lib");
     std::fs::create_dir_all(&out)?;
     let mut reports = Vec::new();
+    let mut needed = Vec::new();
     for entry in kits {
         let kit = Kit::load(&entry.name)?;
         let corner = kit.corner(Some(&entry.corner))?.clone();
         let cells = if entry.cells.is_empty() { kit.cells.iter().map(|c| c.name.clone()).collect() } else { entry.cells.clone() };
-        let library = flow::library(&kit, &corner, &cells, method, &command_line(), &runner, &mut reports)
+        let library = flow::library(&kit, &corner, &cells, method, &command_line(), &runner, &mut reports, &mut needed)
             .with_context(|| format!("kit {} at {}", kit.name, corner.name))?;
         let path = flow::library_path(&out, &kit, &corner, method);
         std::fs::write(&path, library.write()).with_context(|| format!("writing {}", path.display()))?;
         println!("wrote {}", path.display());
     }
     print_reports(&reports);
+    check_needed(&cli.pending, &needed)
+}
+
+/// Fails when a part left out of a library has no row on the pending list.
+fn check_needed(file: &PathBuf, needed: &[flow::Needed]) -> Result<()> {
+    if needed.is_empty() {
+        return Ok(());
+    }
+    let text = std::fs::read_to_string(file).with_context(|| format!("reading {}", file.display()))?;
+    let rows = ceslope::pending::parse(&text)?;
+    let missing = flow::unlisted(needed, &rows);
+    if !missing.is_empty() {
+        let lines: Vec<String> = missing.iter().map(|n| format!("{:<56} {}", n.key, n.reason)).collect();
+        bail!("{} has no row for {} left-out part(s); add:\n{}", file.display(), missing.len(), lines.join("\n"));
+    }
+    println!("{} left-out part(s), each listed in {}", needed.len(), file.display());
     Ok(())
 }
 
@@ -124,21 +145,42 @@ fn main() -> Result<()> {
     let cli = Cli::parse();
     match &cli.command {
         Command::Pending { file } => pending(file),
+        Command::Benchmark { kit, cell, runs } => {
+            let repeats = ceslope::benchmark::repeat(&Kit::load(kit)?, cell, runs, &cli.build)?;
+            for repeat in &repeats {
+                let cost = &repeat.cost;
+                println!(
+                    "benchmark {cell}: deck of {:>4} runs {:>8.3} CPU s {:>8.3} s analysis {:>7.1} MB peak",
+                    repeat.runs, cost.cpu_seconds, cost.analysis_seconds, cost.peak_megabytes
+                );
+            }
+            let growth = ceslope::benchmark::growth(&repeats)?;
+            println!(
+                "benchmark {cell}: CPU of a run late in the longest deck over one early in the middle deck {growth:.3} (within 1.10 is steady)"
+            );
+            Ok(())
+        }
         Command::CheckPincap { kit, corner, cell, pin, liberty } => {
             let kit = Kit::load(kit)?;
             let runner = Runner::new(&cli.build, cli.jobs.unwrap_or(2))?;
             let result = ceslope::check::pincap(&kit, corner.as_deref(), cell, pin, liberty, &runner)?;
             let pct = |w: f64, s: f64| 100.0 * (w - s) / s;
-            println!(
-                "{cell} {pin}: rise {:.4} fF written, {:.4} fF simulated ({:+.2}%); fall {:.4} fF written, {:.4} fF simulated ({:+.2}%); bound {:.1}%",
-                result.written.0 * 1e15,
-                result.simulated.0 * 1e15,
-                pct(result.written.0, result.simulated.0),
-                result.written.1 * 1e15,
-                result.simulated.1 * 1e15,
-                pct(result.written.1, result.simulated.1),
-                100.0 * ceslope::check::PINCAP_AGREEMENT
-            );
+            for (state, rise, fall) in &result.states {
+                println!("{cell} {pin} at {state}: rise {:.4} fF, fall {:.4} fF simulated", rise * 1e15, fall * 1e15);
+            }
+            for (name, written, simulated) in [
+                ("rise_capacitance", result.written.0, result.simulated.0),
+                ("fall_capacitance", result.written.1, result.simulated.1),
+                ("capacitance", result.written.2, result.simulated.2),
+            ] {
+                println!(
+                    "{cell} {pin} {name}: {:.4} fF written, {:.4} fF largest over the states ({:+.3}%), bound {:.1}%",
+                    written * 1e15,
+                    simulated * 1e15,
+                    pct(written, simulated),
+                    100.0 * ceslope::check::PINCAP_AGREEMENT
+                );
+            }
             if !result.passes() {
                 bail!("the written capacitance of {cell} {pin} misses the second simulation");
             }

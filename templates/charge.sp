@@ -12,10 +12,14 @@
 {{sources}}
 vmeter in_ramp in_pin 0
 {{instances}}
+* CHARGE THROUGH THE AMMETER, INTEGRATED ON 1 PF
+bcharge 0 charge i=i(vmeter)
+ccharge charge 0 1e-12
+.ic v(charge)=0
 .control
 tran {{step}} {{stop}} 0 {{max_step}}
 set filetype=ascii
-write charge.raw time i(vmeter)
+write charge.raw time v(charge) i(vmeter)
 quit
 .endc
 .end

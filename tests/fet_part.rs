@@ -25,9 +25,9 @@ fn a21oi_delay_whole_section_against_fet_part() {
     let mut delays = Vec::new();
     for load in [Load::Nominal, Load::WholeNominal] {
         let cell = Cell::prepare(&kit, &corner, name, load).unwrap();
-        let deck = arc_deck(&cell, &arc, 0, 53.1329e-12, &[6.08965e-15], &th).unwrap();
+        let deck = arc_deck(&cell, &arc, 0, &[(53.1329e-12, 6.08965e-15)], &th).unwrap();
         let output = runner.run(&deck).unwrap();
-        delays.push((output.measures["dr0"], output.measures["df0"]));
+        delays.push((output.runs[0]["delay"], output.runs[1]["delay"]));
     }
     let (fet, whole) = (delays[0], delays[1]);
     println!("B1 rise to Y fall: FET part {:.4} ps, whole section {:.4} ps", fet.0 * 1e12, whole.0 * 1e12);

@@ -34,13 +34,9 @@ pub fn truth_deck(cell: &Cell) -> Result<Deck> {
     values.insert("options", super::OPTIONS.to_string());
     values.insert("instances", instances);
     values.insert("vectors", vectors.join(" "));
-    Ok(Deck {
-        label: format!("truth-{}", cell.name()),
-        text: deck::fill(deck::TRUTH, &values)?,
-        spiceinit: cell.spiceinit.clone(),
-        measures: vec![],
-        raw: Some("truth.raw".into()),
-    })
+    let mut deck = Deck::plain(format!("truth-{}", cell.name()), deck::fill(deck::TRUTH, &values)?, cell.spiceinit.clone(), 0);
+    deck.raw = Some("truth.raw".into());
+    Ok(deck)
 }
 
 /// Logic level of a settled output; anything between 10% and 90% of the supply is an error.

@@ -1,4 +1,5 @@
 pub mod arcs;
+pub mod bench;
 pub mod lef;
 pub mod logic;
 pub mod netlist;

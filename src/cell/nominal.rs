@@ -1,8 +1,9 @@
 use super::Cell;
 use super::arcs::{Arc, SideState, slowest};
+use super::bench::{BenchRun, Probe, Ramp, bench_deck};
 use crate::liberty::table::Table2;
-use crate::spice::cache::Output;
-use crate::spice::deck::{self, Deck, num};
+use crate::spice::deck::Deck;
+use crate::spice::measure::Measures;
 use crate::spice::runner::Runner;
 use anyhow::{Result, anyhow, bail};
 use std::collections::BTreeMap;
@@ -59,110 +60,35 @@ pub struct ArcTables {
     pub edges: Vec<EdgeTables>,
 }
 
-const START: f64 = 50e-12; // flat input before the edge
-// Time step bounds. A 2 ps step moved an 11 ps delay by under 0.02 ps against 0.1 ps, and at a
-// 1.5 ns slew a 10 ps step moved no delay or transition by more than 0.2 ps against 2 ps.
-const MIN_STEP: f64 = 2e-12;
-const MAX_STEP: f64 = 10e-12;
-
-/// Largest time step for a ramp: a 250th of it, within the bounds above.
-pub fn max_step(ramp: f64) -> f64 {
-    (ramp / 250.0).clamp(MIN_STEP, MAX_STEP)
-}
-const WINDOW: f64 = 60e-9; // autostop ends the run once every measure is found
-
 fn output_rises(state: &SideState, input_rises: bool) -> bool {
     input_rises != state.inverting
 }
 
-fn edge_tag(input_rises: bool) -> &'static str {
-    if input_rises { "r" } else { "f" }
-}
-
-/// Ramp source text for an input edge.
-pub fn ramp_source(name: &str, net: &str, vdd: f64, ramp: f64, rising: bool) -> String {
-    let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
-    format!("{name} {net} 0 pwl(0 {} {} {} {} {})\n", num(from), num(START), num(from), num(START + ramp), num(to))
-}
-
-/// Side-input sources and the nets of the arc input for a side state.
-pub fn side_sources(cell: &Cell, state: &SideState) -> (String, BTreeMap<String, String>) {
-    let mut text = String::new();
-    let mut nets = BTreeMap::new();
-    for (pin, level) in &state.levels {
-        let net = format!("side_{}", pin.to_ascii_lowercase());
-        text.push_str(&format!("vside_{} {net} 0 {}\n", pin.to_ascii_lowercase(), num(if *level { cell.vdd() } else { 0.0 })));
-        nets.insert(pin.clone(), net);
-    }
-    (text, nets)
-}
-
-/// Measure lines for one copy: delay and output transition.
-fn measures(name: &str, input: &str, output: &str, vdd: f64, input_rises: bool, rises: bool, th: &Thresholds) -> String {
-    let (input_level, input_edge) = if input_rises { (th.input_rise, "rise") } else { (th.input_fall, "fall") };
-    let (output_level, edge) = if rises { (th.output_rise, "rise") } else { (th.output_fall, "fall") };
-    let (first, second) = if rises { (th.slew_lower_rise, th.slew_upper_rise) } else { (th.slew_upper_fall, th.slew_lower_fall) };
-    format!(
-        ".measure tran d{name} trig v({input}) val={} {input_edge}=1 targ v({output}) val={} {edge}=1\n\
-         .measure tran s{name} trig v({output}) val={} {edge}=1 targ v({output}) val={} {edge}=1\n",
-        num(vdd * input_level),
-        num(vdd * output_level),
-        num(vdd * first),
-        num(vdd * second)
-    )
-}
-
-/// One deck: an arc at one side state and slew, one copy per load and input edge.
-pub fn arc_deck(cell: &Cell, arc: &Arc, state: usize, slew: f64, loads: &[f64], th: &Thresholds) -> Result<Deck> {
+/// Runs of one arc and side state, one for each point and input edge, in that order.
+pub fn arc_runs(cell: &Cell, arc: &Arc, state: usize, points: &[(f64, f64)], th: &Thresholds) -> Vec<BenchRun> {
     let side = &arc.states[state];
-    let vdd = cell.vdd();
-    let (mut sources, side_nets) = side_sources(cell, side);
-    let mut instances = String::new();
-    let mut text_measures = String::new();
-    let mut names = Vec::new();
-    let mut longest_ramp: f64 = 0.0;
-    for input_rises in [true, false] {
-        let tag = edge_tag(input_rises);
-        let ramp = th.ramp(slew, input_rises);
-        longest_ramp = longest_ramp.max(ramp);
-        let input_net = format!("in_{tag}");
-        sources.push_str(&ramp_source(&format!("vin_{tag}"), &input_net, vdd, ramp, input_rises));
-        for (k, load) in loads.iter().enumerate() {
-            let output_net = format!("y{tag}{k}");
-            let mut nets: BTreeMap<&str, String> = side_nets.iter().map(|(p, n)| (p.as_str(), n.clone())).collect();
-            nets.insert(arc.input.as_str(), input_net.clone());
-            for output in &cell.outputs {
-                let net = if *output == arc.output { output_net.clone() } else { format!("{output_net}_{}", output.to_ascii_lowercase()) };
-                nets.insert(output.as_str(), net);
-            }
-            instances.push_str(&cell.instance(&format!("{tag}{k}"), &nets)?);
-            instances.push_str(&format!("c{tag}{k} {output_net} 0 {}\n", num(*load)));
-            let name = format!("{tag}{k}");
-            text_measures.push_str(&measures(&name, &input_net, &output_net, vdd, input_rises, output_rises(side, input_rises), th));
-            names.push(format!("d{name}"));
-            names.push(format!("s{name}"));
+    let mut runs = Vec::new();
+    for (slew, load) in points {
+        for input_rises in [true, false] {
+            let loads = cell.outputs.iter().map(|o| (o.clone(), if *o == arc.output { *load } else { 0.0 })).collect();
+            runs.push(BenchRun {
+                ramp: Ramp { pin: arc.input.clone(), rising: input_rises, time: th.ramp(*slew, input_rises) },
+                levels: side.levels.clone(),
+                loads,
+                shifts: vec![],
+                probe: Probe::Arc { output: arc.output.clone(), output_rises: output_rises(side, input_rises) },
+            });
         }
     }
-    let mut values = cell.common();
-    values.insert("input", arc.input.clone());
-    values.insert("output", arc.output.clone());
-    values.insert("state", side.label());
-    values.insert("slew", num(slew));
-    values.insert("options", format!("{} autostop", super::OPTIONS));
-    values.insert("sources", sources);
-    values.insert("instances", instances);
-    let step = max_step(th.ramp(slew, true).min(th.ramp(slew, false)));
-    values.insert("step", num(step));
-    values.insert("stop", num(START + longest_ramp + WINDOW));
-    values.insert("max_step", num(step));
-    values.insert("measures", text_measures);
-    Ok(Deck {
-        label: format!("arc-{}-{}-{}-s{state}-{}", cell.name(), arc.input, arc.output, num(slew)),
-        text: deck::fill(deck::ARC, &values)?,
-        spiceinit: cell.spiceinit.clone(),
-        measures: names,
-        raw: None,
-    })
+    runs
+}
+
+/// One deck for an arc at one side state, holding every listed point and both input edges.
+pub fn arc_deck(cell: &Cell, arc: &Arc, state: usize, points: &[(f64, f64)], th: &Thresholds) -> Result<Deck> {
+    let side = &arc.states[state];
+    let label = format!("arc-{}-{}-{}-s{state}", cell.name(), arc.input, arc.output);
+    let title = format!("arc {} {} to {} when {}, {} points", cell.name(), arc.input, arc.output, side.label(), points.len());
+    bench_deck(cell, &label, &title, &arc_runs(cell, arc, state, points, th), th)
 }
 
 /// Unconditional tables from the per-state tables. Delay is the slowest state's at each point, and the
@@ -203,11 +129,11 @@ pub fn pool(arc: &Arc, edges: Vec<EdgeTables>, slews: usize, loads: usize) -> Re
     Ok(tables)
 }
 
-fn measured(output: &Output, name: &str) -> Result<f64> {
-    output.measures.get(name).copied().ok_or_else(|| anyhow!("measure {name} is missing"))
+fn measured(run: &Measures, name: &str) -> Result<f64> {
+    run.get(name).copied().ok_or_else(|| anyhow!("measure {name} is missing"))
 }
 
-/// Delay and output transition of one copy, in seconds.
+/// Delay and output transition of one point, in seconds.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Point {
     pub delay: f64,
@@ -215,12 +141,73 @@ pub struct Point {
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-struct Key {
+pub struct Key {
     arc: usize,
     state: usize,
     input_rises: bool,
     slew: u64, // f64 bits
     load: u64,
+}
+
+impl Key {
+    pub fn new(arc: usize, state: usize, input_rises: bool, slew: f64, load: f64) -> Key {
+        Key { arc, state, input_rises, slew: slew.to_bits(), load: load.to_bits() }
+    }
+}
+
+/// Simulated points of every arc, side state and input edge of a cell.
+pub trait Points {
+    fn arcs(&self) -> &[Arc];
+
+    /// Simulates the listed (slew, load) points that are not simulated yet.
+    fn ensure_points(&mut self, points: &[(f64, f64)]) -> Result<()>;
+
+    fn point(&self, key: &Key) -> Option<Point>;
+
+    /// Points simulated so far, each counted once per arc, side state and edge.
+    fn simulated(&self) -> usize;
+}
+
+fn point_at(points: &dyn Points, arc: usize, state: usize, input_rises: bool, slew: f64, load: f64) -> Result<Point> {
+    points
+        .point(&Key::new(arc, state, input_rises, slew, load))
+        .ok_or_else(|| anyhow!("no simulated point at slew {slew:e} s, load {load:e} F"))
+}
+
+/// Pooled values of every arc at single points, as tables of one row each.
+pub fn pooled(points: &dyn Points, at: &[(f64, f64)]) -> Result<Vec<ArcTables>> {
+    pooled_rows(points, &[at.to_vec()])
+}
+
+/// Per-state tables of every arc on a grid, pooled into the unconditional tables.
+pub fn tables(points: &dyn Points, grid: &Grid) -> Result<Vec<ArcTables>> {
+    let rows: Vec<Vec<(f64, f64)>> = grid.slews.iter().map(|s| grid.loads.iter().map(|l| (*s, *l)).collect()).collect();
+    pooled_rows(points, &rows)
+}
+
+fn pooled_rows(points: &dyn Points, rows: &[Vec<(f64, f64)>]) -> Result<Vec<ArcTables>> {
+    let columns = rows.first().map_or(0, |row| row.len());
+    let mut result = Vec::new();
+    for (a, arc) in points.arcs().iter().enumerate() {
+        let mut edges = Vec::new();
+        for state in 0..arc.states.len() {
+            for input_rises in [true, false] {
+                let mut delay = vec![vec![0.0; columns]; rows.len()];
+                let mut transition = delay.clone();
+                for (i, row) in rows.iter().enumerate() {
+                    for (j, (slew, load)) in row.iter().enumerate() {
+                        let point = point_at(points, a, state, input_rises, *slew, *load)?;
+                        delay[i][j] = point.delay;
+                        transition[i][j] = point.transition;
+                    }
+                }
+                let output_rises = output_rises(&arc.states[state], input_rises);
+                edges.push(EdgeTables { state, input_rises, output_rises, delay, transition });
+            }
+        }
+        result.push(pool(arc, edges, rows.len(), columns)?);
+    }
+    Ok(result)
 }
 
 /// Every simulated point of a cell, kept so that a refined grid reuses what is done.
@@ -230,108 +217,73 @@ pub struct Sweep<'a> {
     th: &'a Thresholds,
     runner: &'a Runner,
     points: BTreeMap<Key, Point>,
+    simulated: usize,
 }
 
 impl<'a> Sweep<'a> {
     pub fn new(cell: &'a Cell, arcs: &'a [Arc], th: &'a Thresholds, runner: &'a Runner) -> Sweep<'a> {
-        Sweep { cell, arcs, th, runner, points: BTreeMap::new() }
+        Sweep { cell, arcs, th, runner, points: BTreeMap::new(), simulated: 0 }
+    }
+}
+
+impl Points for Sweep<'_> {
+    fn arcs(&self) -> &[Arc] {
+        self.arcs
     }
 
-    /// Simulates every point of slews x loads not simulated yet.
-    pub fn ensure(&mut self, slews: &[f64], loads: &[f64]) -> Result<()> {
-        let points: Vec<(f64, f64)> = slews.iter().flat_map(|s| loads.iter().map(move |l| (*s, *l))).collect();
-        self.ensure_points(&points)
+    fn point(&self, key: &Key) -> Option<Point> {
+        self.points.get(key).copied()
     }
 
-    /// Simulates the listed (slew, load) points not simulated yet, one deck per arc, state and slew.
-    pub fn ensure_points(&mut self, points: &[(f64, f64)]) -> Result<()> {
-        let mut by_slew: BTreeMap<u64, Vec<f64>> = BTreeMap::new();
-        for (slew, load) in points {
-            let loads = by_slew.entry(slew.to_bits()).or_default();
-            if !loads.contains(load) {
-                loads.push(*load);
+    fn simulated(&self) -> usize {
+        self.simulated
+    }
+
+    /// Simulates the listed (slew, load) points not simulated yet, one deck per arc and side state.
+    fn ensure_points(&mut self, points: &[(f64, f64)]) -> Result<()> {
+        let mut unique: Vec<(f64, f64)> = Vec::new();
+        for point in points {
+            if !unique.iter().any(|p| p.0.to_bits() == point.0.to_bits() && p.1.to_bits() == point.1.to_bits()) {
+                unique.push(*point);
             }
         }
+        unique.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
         let mut decks = Vec::new();
         let mut plans = Vec::new();
         for (a, arc) in self.arcs.iter().enumerate() {
             for state in 0..arc.states.len() {
-                for (bits, loads) in &by_slew {
-                    let slew = f64::from_bits(*bits);
-                    let mut missing: Vec<f64> = loads
-                        .iter()
-                        .copied()
-                        .filter(|load| {
-                            let key = Key { arc: a, state, input_rises: true, slew: *bits, load: load.to_bits() };
-                            !self.points.contains_key(&key)
-                        })
-                        .collect();
-                    if missing.is_empty() {
-                        continue;
-                    }
-                    missing.sort_by(f64::total_cmp);
-                    decks.push(arc_deck(self.cell, arc, state, slew, &missing, self.th)?);
-                    plans.push((a, state, slew, missing));
+                let missing: Vec<(f64, f64)> = unique
+                    .iter()
+                    .copied()
+                    .filter(|(slew, load)| !self.points.contains_key(&Key::new(a, state, true, *slew, *load)))
+                    .collect();
+                if missing.is_empty() {
+                    continue;
                 }
+                decks.push(arc_deck(self.cell, arc, state, &missing, self.th)?);
+                plans.push((a, state, missing));
             }
         }
         let outputs = self.runner.run_all_ok(&decks)?;
-        for ((a, state, slew, loads), output) in plans.into_iter().zip(outputs) {
-            for input_rises in [true, false] {
-                let tag = edge_tag(input_rises);
-                for (k, load) in loads.iter().enumerate() {
-                    let point = Point {
-                        delay: measured(&output, &format!("d{tag}{k}"))?,
-                        transition: measured(&output, &format!("s{tag}{k}"))? / self.th.slew_derate,
-                    };
-                    self.points.insert(Key { arc: a, state, input_rises, slew: slew.to_bits(), load: load.to_bits() }, point);
+        for ((a, state, points), output) in plans.into_iter().zip(outputs) {
+            let expected = 2 * points.len();
+            if output.runs.len() != expected {
+                bail!("arc deck gave {} runs where {expected} were due", output.runs.len());
+            }
+            let mut results = output.runs.iter();
+            for (slew, load) in &points {
+                for input_rises in [true, false] {
+                    let run = results.next().ok_or_else(|| anyhow!("arc deck ended early"))?;
+                    let point = Point { delay: measured(run, "delay")?, transition: measured(run, "slew")? / self.th.slew_derate };
+                    let key = Key::new(a, state, input_rises, *slew, *load);
+                    if self.points.insert(key, point).is_some() {
+                        bail!("point at slew {slew:e} s, load {load:e} F simulated twice");
+                    }
+                    self.simulated += 1;
                 }
             }
         }
         Ok(())
-    }
-
-    /// Pooled values of every arc at single points, as tables of one row each.
-    pub fn pooled(&self, points: &[(f64, f64)]) -> Result<Vec<ArcTables>> {
-        self.pooled_rows(&[points.to_vec()])
-    }
-
-    /// Per-state tables of every arc on a grid, pooled into the unconditional tables.
-    pub fn tables(&self, grid: &Grid) -> Result<Vec<ArcTables>> {
-        let rows: Vec<Vec<(f64, f64)>> = grid.slews.iter().map(|s| grid.loads.iter().map(|l| (*s, *l)).collect()).collect();
-        self.pooled_rows(&rows)
-    }
-
-    fn pooled_rows(&self, rows: &[Vec<(f64, f64)>]) -> Result<Vec<ArcTables>> {
-        let columns = rows.first().map_or(0, |row| row.len());
-        let mut result = Vec::new();
-        for (a, arc) in self.arcs.iter().enumerate() {
-            let mut edges = Vec::new();
-            for state in 0..arc.states.len() {
-                for input_rises in [true, false] {
-                    let mut delay = vec![vec![0.0; columns]; rows.len()];
-                    let mut transition = delay.clone();
-                    for (i, row) in rows.iter().enumerate() {
-                        for (j, (slew, load)) in row.iter().enumerate() {
-                            let point = self.point(a, state, input_rises, *slew, *load)?;
-                            delay[i][j] = point.delay;
-                            transition[i][j] = point.transition;
-                        }
-                    }
-                    let output_rises = output_rises(&arc.states[state], input_rises);
-                    edges.push(EdgeTables { state, input_rises, output_rises, delay, transition });
-                }
-            }
-            result.push(pool(arc, edges, rows.len(), columns)?);
-        }
-        Ok(result)
-    }
-
-    fn point(&self, arc: usize, state: usize, input_rises: bool, slew: f64, load: f64) -> Result<Point> {
-        self.points
-            .get(&Key { arc, state, input_rises, slew: slew.to_bits(), load: load.to_bits() })
-            .copied()
-            .ok_or_else(|| anyhow!("no simulated point at slew {slew:e} s, load {load:e} F"))
     }
 }
 
@@ -339,7 +291,7 @@ impl<'a> Sweep<'a> {
 pub const BOUND_PCT: f64 = 5.0;
 pub const BOUND_SECONDS: f64 = 2e-12;
 
-/// Refine where the error between points passes half the bound, to leave room for the
+/// Refine where the error between points passes 80% of the bound, to leave room for the
 /// sign-off's own solver settings.
 pub const REFINE_SHARE: f64 = 0.8;
 pub const ROUNDS: usize = 3;
@@ -403,7 +355,9 @@ pub struct Characterized {
     pub grid: Grid,
     pub tables: Vec<ArcTables>,
     pub between: Vec<Between>, // worst centre of each table on the final grid
+    pub misses: Vec<Between>,  // worst centres over the bound after the last round
     pub rounds: usize,
+    pub simulated: usize, // points simulated, each once
 }
 
 /// Centres of every grid interval, as (slew interval, load interval, slew, load).
@@ -438,40 +392,58 @@ fn worst_per_point(shares: &[Vec<Vec<f64>>], count: usize) -> Vec<f64> {
 }
 
 pub fn characterize(cell: &Cell, arcs: &[Arc], grid: &Grid, th: &Thresholds, runner: &Runner) -> Result<Characterized> {
-    let mut sweep = Sweep::new(cell, arcs, th, runner);
+    refine(&mut Sweep::new(cell, arcs, th, runner), grid, ROUNDS)
+}
+
+/// Worst centre of each table of each arc.
+fn worst_centres(
+    tables: &[ArcTables],
+    truth: &[ArcTables],
+    shares_found: &[Vec<Vec<f64>>],
+    grid: &Grid,
+    points: &[(f64, f64)],
+) -> Result<Vec<Between>> {
+    let mut between = Vec::new();
+    for ((table, measured), per_table) in tables.iter().zip(truth).zip(shares_found) {
+        for (((name, values), (_, simulated)), row) in table_kinds(table).into_iter().zip(table_kinds(measured)).zip(per_table) {
+            let Some(k) = (0..row.len()).max_by(|a, b| row[*a].total_cmp(&row[*b])) else { continue };
+            let lookup = Table2::new(grid.slews.clone(), grid.loads.clone(), values.clone())?;
+            let (slew, load) = points[k];
+            between.push(Between {
+                arc: format!("{}-{}", table.arc.input, table.arc.output),
+                table: name,
+                slew,
+                load,
+                table_value: lookup.interpolate(slew, load),
+                simulated: simulated[0][k],
+                share: row[k],
+            });
+        }
+    }
+    Ok(between)
+}
+
+/// Grid refinement with at most `rounds` rounds of splitting. A table whose centre still misses
+/// the bound at the last round is returned among the misses, never as a pass.
+pub fn refine(sweep: &mut dyn Points, grid: &Grid, rounds: usize) -> Result<Characterized> {
     let mut grid = grid.clone();
-    let mut rounds = 0;
+    let mut round = 0;
     loop {
-        // CENTRES OF EVERY INTERVAL
+        // GRID AND THE CENTRE OF EVERY INTERVAL
         let centre = centres(&grid);
         let points: Vec<(f64, f64)> = centre.iter().map(|c| (c.2, c.3)).collect();
-        sweep.ensure(&grid.slews, &grid.loads)?;
-        sweep.ensure_points(&points)?;
-        let tables = sweep.tables(&grid)?;
-        let truth = sweep.pooled(&points)?;
+        let mut wanted: Vec<(f64, f64)> = grid.slews.iter().flat_map(|s| grid.loads.iter().map(move |l| (*s, *l))).collect();
+        wanted.extend(&points);
+        sweep.ensure_points(&wanted)?;
+        let tables = tables(sweep, &grid)?;
+        let truth = pooled(sweep, &points)?;
         let centre_shares = shares(&tables, &truth, &grid, &points)?;
         let worst = worst_per_point(&centre_shares, points.len());
         let failing: Vec<usize> = (0..points.len()).filter(|k| needs_split(worst[*k])).collect();
-        if failing.is_empty() || rounds == ROUNDS {
-            let mut between = Vec::new();
-            for ((table, measured), per_table) in tables.iter().zip(&truth).zip(&centre_shares) {
-                for (((name, values), (_, simulated)), row) in table_kinds(table).into_iter().zip(table_kinds(measured)).zip(per_table) {
-                    let Some(k) = (0..row.len()).max_by(|a, b| row[*a].total_cmp(&row[*b])) else { continue };
-                    let lookup = Table2::new(grid.slews.clone(), grid.loads.clone(), values.clone())?;
-                    let (slew, load) = points[k];
-                    let value = lookup.interpolate(slew, load);
-                    between.push(Between {
-                        arc: format!("{}-{}", table.arc.input, table.arc.output),
-                        table: name,
-                        slew,
-                        load,
-                        table_value: value,
-                        simulated: simulated[0][k],
-                        share: row[k],
-                    });
-                }
-            }
-            return Ok(Characterized { grid, tables, between, rounds });
+        if failing.is_empty() || round == rounds {
+            let between = worst_centres(&tables, &truth, &centre_shares, &grid, &points)?;
+            let misses = between.iter().filter(|b| b.share > 1.0).cloned().collect();
+            return Ok(Characterized { grid, tables, between, misses, rounds: round, simulated: sweep.simulated() });
         }
 
         // EDGE MIDPOINTS PICK THE AXIS TO SPLIT
@@ -481,7 +453,7 @@ pub fn characterize(cell: &Cell, arcs: &[Arc], grid: &Grid, th: &Thresholds, run
             edges.extend([(slew, grid.loads[j]), (slew, grid.loads[j + 1]), (grid.slews[i], load), (grid.slews[i + 1], load)]);
         }
         sweep.ensure_points(&edges)?;
-        let edge_worst = worst_per_point(&shares(&tables, &sweep.pooled(&edges)?, &grid, &edges)?, edges.len());
+        let edge_worst = worst_per_point(&shares(&tables, &pooled(sweep, &edges)?, &grid, &edges)?, edges.len());
         let mut split_slews = Vec::new();
         let mut split_loads = Vec::new();
         for (n, &k) in failing.iter().enumerate() {
@@ -495,22 +467,77 @@ pub fn characterize(cell: &Cell, arcs: &[Arc], grid: &Grid, th: &Thresholds, run
             }
         }
         grid = Grid { slews: split(&grid.slews, &split_slews), loads: split(&grid.loads, &split_loads) };
-        rounds += 1;
+        round += 1;
+    }
+}
+
+/// A cell whose every arc follows a formula, for tests of the refinement without ngspice.
+#[cfg(test)]
+pub mod formula {
+    use super::*;
+    use crate::cell::arcs::Sense;
+
+    pub fn arc(states: usize) -> Arc {
+        let state = SideState { levels: vec![], inverting: true };
+        Arc { input: "B1".into(), output: "Y".into(), sense: Sense::Negative, states: vec![state; states] }
+    }
+
+    /// Points from a formula, refusing any point asked for twice.
+    pub struct Formula {
+        pub arcs: Vec<Arc>,
+        pub delay: fn(f64, f64) -> f64,
+        pub points: BTreeMap<Key, Point>,
+        pub asked: usize,
+    }
+
+    impl Formula {
+        pub fn new(delay: fn(f64, f64) -> f64) -> Formula {
+            Formula { arcs: vec![arc(1)], delay, points: BTreeMap::new(), asked: 0 }
+        }
+    }
+
+    impl Points for Formula {
+        fn arcs(&self) -> &[Arc] {
+            &self.arcs
+        }
+
+        fn ensure_points(&mut self, points: &[(f64, f64)]) -> Result<()> {
+            let mut fresh: Vec<(f64, f64)> = Vec::new();
+            for point in points {
+                if !self.points.contains_key(&Key::new(0, 0, true, point.0, point.1)) && !fresh.contains(point) {
+                    fresh.push(*point);
+                }
+            }
+            for (slew, load) in fresh {
+                for input_rises in [true, false] {
+                    let value = (self.delay)(slew, load);
+                    let point = Point { delay: value, transition: value };
+                    if self.points.insert(Key::new(0, 0, input_rises, slew, load), point).is_some() {
+                        bail!("point simulated twice");
+                    }
+                    self.asked += 1;
+                }
+            }
+            Ok(())
+        }
+
+        fn point(&self, key: &Key) -> Option<Point> {
+            self.points.get(key).copied()
+        }
+
+        fn simulated(&self) -> usize {
+            self.asked
+        }
     }
 }
 
 #[cfg(test)]
 mod tests {
+    use super::formula::{Formula, arc};
     use super::*;
-    use crate::cell::arcs::Sense;
 
     fn edge(state: usize, rises: bool, delay: f64, transition: f64) -> EdgeTables {
         EdgeTables { state, input_rises: !rises, output_rises: rises, delay: vec![vec![delay]], transition: vec![vec![transition]] }
-    }
-
-    fn arc(states: usize) -> Arc {
-        let state = SideState { levels: vec![], inverting: true };
-        Arc { input: "B1".into(), output: "Y".into(), sense: Sense::Negative, states: vec![state; states] }
     }
 
     #[test]
@@ -570,13 +597,6 @@ mod tests {
     }
 
     #[test]
-    fn step_bounds() {
-        assert_eq!(max_step(100e-12), MIN_STEP);
-        assert_eq!(max_step(10e-9), MAX_STEP);
-        assert!((max_step(1.5e-9) - 6e-12).abs() < 1e-20);
-    }
-
-    #[test]
     fn pool_needs_both_output_edges() {
         assert!(pool(&arc(1), vec![edge(0, true, 1.0, 1.0)], 1, 1).is_err());
     }
@@ -598,5 +618,56 @@ mod tests {
         assert!((th.ramp(40e-12, false) - 100e-12).abs() < 1e-18);
         let derated = Thresholds { slew_derate: 0.5, ..th };
         assert!((derated.ramp(120e-12, true) - 100e-12).abs() < 1e-18);
+    }
+
+    fn kit_grid() -> Grid {
+        Grid { slews: vec![10e-12, 100e-12, 1000e-12], loads: vec![1e-15, 10e-15, 100e-15] }
+    }
+
+    #[test]
+    fn plane_needs_no_round() {
+        let mut plane = Formula::new(|slew, load| 20e-12 + 0.3 * slew + 2e3 * load);
+        let done = refine(&mut plane, &kit_grid(), ROUNDS).unwrap();
+        assert_eq!((done.rounds, done.grid, done.misses.len()), (0, kit_grid(), 0));
+        // 9 grid points and 4 centres, both edges
+        assert_eq!(done.simulated, 26);
+    }
+
+    #[test]
+    fn split_centre_becomes_a_grid_point_and_is_not_simulated_again() {
+        // curved along both axes, so the first round splits both axes of the missing intervals
+        let mut bowl = Formula::new(|slew, load| 20e-12 + 1e8 * slew * slew + 1e18 * load * load);
+        let done = refine(&mut bowl, &kit_grid(), ROUNDS).unwrap();
+        assert!(done.rounds >= 1, "{}", done.rounds);
+        let centre = (0.5 * (100e-12 + 1000e-12), 0.5 * (10e-15 + 100e-15));
+        assert!(done.grid.slews.contains(&centre.0) && done.grid.loads.contains(&centre.1), "{:?}", done.grid);
+        // every key once, so the count equals the points held
+        assert_eq!(done.simulated, bowl.points.len());
+    }
+
+    #[test]
+    fn a_step_that_cannot_converge_is_a_miss_at_the_round_cap() {
+        // a 40 ps step in delay between two slew points never falls on a grid line
+        let mut step = Formula::new(|slew, _| if slew > 333.3e-12 { 140e-12 } else { 100e-12 });
+        let done = refine(&mut step, &kit_grid(), ROUNDS).unwrap();
+        assert_eq!(done.rounds, ROUNDS);
+        assert!(!done.misses.is_empty());
+        assert!(done.misses.iter().all(|m| m.share > 1.0 && m.arc == "B1-Y"));
+
+        // the same table with no round left is a miss too
+        let mut again = Formula::new(|slew, _| if slew > 333.3e-12 { 140e-12 } else { 100e-12 });
+        assert!(!refine(&mut again, &kit_grid(), 0).unwrap().misses.is_empty());
+    }
+
+    #[test]
+    fn a_centre_just_past_the_bound_is_a_miss() {
+        // 100 ps and 110.2 ps at the two slew points: 105.1 ps at the centre against 100 ps,
+        // in each of the four tables
+        let mut kink = Formula::new(|slew, _| if slew > 600e-12 { 110.2e-12 } else { 100e-12 });
+        let grid = Grid { slews: vec![100e-12, 1000e-12], loads: vec![1e-15, 2e-15] };
+        let done = refine(&mut kink, &grid, 0).unwrap();
+        assert_eq!(done.misses.len(), 4, "{:?}", done.between);
+        let mut inside = Formula::new(|slew, _| if slew > 600e-12 { 109.8e-12 } else { 100e-12 });
+        assert!(refine(&mut inside, &grid, 0).unwrap().misses.is_empty());
     }
 }

@@ -1,13 +1,18 @@
 use super::Cell;
-use super::arcs::Arc;
-use super::nominal::{Thresholds, ramp_source, side_sources};
-use crate::spice::deck::{self, Deck, num};
+use super::arcs::{Arc, SideState};
+use super::bench::{BenchRun, INTEGRATOR, Probe, Ramp, START, bench_deck, charge_times};
+use super::nominal::Thresholds;
+use crate::spice::measure::Measures;
 use crate::spice::runner::Runner;
 use anyhow::{Result, anyhow, bail};
 use std::collections::BTreeMap;
 
-const SETTLE: f64 = 2e-9; // after the ramp, at the least load
-const MAX_STEP: f64 = 2e-12;
+// The charge counts as settled at the first reading that moved less than SETTLED_MOVE of itself
+// since the reading before and moves less than that again by the next, with the output within
+// RAIL_SHARE of the supply from its rail. Both steady states are then reached, so the rising and
+// the falling charge of a state agree.
+const SETTLED_MOVE: f64 = 1e-5;
+const RAIL_SHARE: f64 = 1e-3;
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct PinCap {
@@ -15,47 +20,108 @@ pub struct PinCap {
     pub fall: f64,
 }
 
-/// Charge deck for one input: a rising and a falling copy at the arc's first side state.
-pub fn pincap_deck(cell: &Cell, arc: &Arc, slew: f64, load: f64, th: &Thresholds) -> Result<Deck> {
-    let state = arc.states.first().ok_or_else(|| anyhow!("{} has no side state", arc.input))?;
-    let vdd = cell.vdd();
-    let (mut sources, side_nets) = side_sources(cell, state);
-    let mut instances = String::new();
-    let mut measures = String::new();
-    let mut stop: f64 = 0.0;
-    for rising in [true, false] {
-        let tag = if rising { "r" } else { "f" };
-        let ramp = th.ramp(slew, rising);
-        let end = 50e-12 + ramp + SETTLE;
-        stop = stop.max(end);
-        let net = format!("in_{tag}");
-        sources.push_str(&ramp_source(&format!("vin_{tag}"), &net, vdd, ramp, rising));
-        let mut nets: BTreeMap<&str, String> = side_nets.iter().map(|(p, n)| (p.as_str(), n.clone())).collect();
-        nets.insert(arc.input.as_str(), net);
-        for output in &cell.outputs {
-            nets.insert(output.as_str(), format!("y{tag}_{}", output.to_ascii_lowercase()));
-            instances.push_str(&format!("c{tag}_{0} y{tag}_{0} 0 {1}\n", output.to_ascii_lowercase(), num(load)));
-        }
-        instances.push_str(&cell.instance(tag, &nets)?);
-        measures.push_str(&format!(".measure tran q{tag} integ i(vin_{tag}) from=0 to={}\n", num(end)));
+impl PinCap {
+    pub fn mean(&self) -> f64 {
+        0.5 * (self.rise + self.fall)
     }
-    let mut values = cell.common();
-    values.insert("input", arc.input.clone());
-    values.insert("state", state.label());
-    values.insert("options", super::OPTIONS.to_string());
-    values.insert("sources", sources);
-    values.insert("instances", instances);
-    values.insert("step", num(MAX_STEP));
-    values.insert("stop", num(stop + 10e-12));
-    values.insert("max_step", num(MAX_STEP));
-    values.insert("measures", measures);
-    Ok(Deck {
-        label: format!("pincap-{}-{}", cell.name(), arc.input),
-        text: deck::fill(deck::PINCAP, &values)?,
-        spiceinit: cell.spiceinit.clone(),
-        measures: vec!["qr".into(), "qf".into()],
-        raw: None,
-    })
+}
+
+/// Capacitance of one input at each side state, and what the library gets.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinCaps {
+    pub states: Vec<(String, PinCap)>, // side state label and its capacitance
+    pub rise: f64,                     // largest over the states
+    pub fall: f64,
+    pub capacitance: f64, // largest mean of rise and fall over the states
+}
+
+/// Largest rise, fall and mean capacitance over the side states.
+pub fn largest(states: Vec<(String, PinCap)>) -> Result<PinCaps> {
+    if states.is_empty() {
+        bail!("no side state to take the capacitance from");
+    }
+    let most = |value: &dyn Fn(&PinCap) -> f64| states.iter().map(|(_, c)| value(c)).fold(f64::NEG_INFINITY, f64::max);
+    let (rise, fall, capacitance) = (most(&|c| c.rise), most(&|c| c.fall), most(&|c| c.mean()));
+    Ok(PinCaps { states, rise, fall, capacitance })
+}
+
+/// Side states under which an output follows the pin, with that output, each state once.
+pub fn pin_states(arcs: &[Arc], pin: &str) -> Vec<(String, SideState)> {
+    let mut found: Vec<(String, SideState)> = Vec::new();
+    for arc in arcs.iter().filter(|a| a.input == pin) {
+        for state in &arc.states {
+            if !found.iter().any(|(_, s)| s.levels == state.levels) {
+                found.push((arc.output.clone(), state.clone()));
+            }
+        }
+    }
+    found
+}
+
+/// Rising and falling charge runs of one pin at each of its side states.
+pub fn charge_runs(cell: &Cell, pin: &str, states: &[(String, SideState)], slew: f64, load: f64, th: &Thresholds) -> Vec<BenchRun> {
+    let mut runs = Vec::new();
+    for (output, state) in states {
+        for rising in [true, false] {
+            runs.push(BenchRun {
+                ramp: Ramp { pin: pin.to_string(), rising, time: th.ramp(slew, rising) },
+                levels: state.levels.clone(),
+                loads: cell.outputs.iter().map(|o| (o.clone(), load)).collect(),
+                shifts: vec![],
+                probe: Probe::Charge { output: output.clone() },
+            });
+        }
+    }
+    runs
+}
+
+/// Readings of one pin charge run at the `charge_times`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Readings {
+    pub times: Vec<f64>,
+    pub charge: Vec<f64>, // coulombs on the integrator, leakage included
+    pub output: Vec<f64>, // volts
+    pub start_current: f64,
+}
+
+impl Readings {
+    pub fn from_run(run: &Measures, ramp: f64) -> Result<Readings> {
+        let value = |name: &str| run.get(name).copied().ok_or_else(|| anyhow!("pin charge run has no {name}"));
+        let times = charge_times(ramp);
+        let mut charge = Vec::new();
+        let mut output = Vec::new();
+        for k in 0..times.len() {
+            charge.push(value(&format!("q{k}"))? * INTEGRATOR);
+            output.push(value(&format!("y{k}"))?);
+        }
+        Ok(Readings { times, charge, output, start_current: value("start_current")? })
+    }
+}
+
+/// Charge delivered between the two steady states of a run and the time it settled at. The DC
+/// current of the start state flows until the middle of the ramp and that of the end state
+/// after it, and both are taken off. `end_current` is the start current of the opposite edge.
+pub fn settled_charge(readings: &Readings, end_current: f64, ramp: f64, output_high: bool, vdd: f64) -> Result<(f64, f64)> {
+    let middle = START + 0.5 * ramp;
+    let count = readings.times.len();
+    if readings.charge.len() != count || readings.output.len() != count || count < 3 {
+        bail!("pin charge readings of unequal or short length");
+    }
+    let charge: Vec<f64> =
+        (0..count).map(|k| readings.charge[k] - readings.start_current * middle - end_current * (readings.times[k] - middle)).collect();
+    for k in 1..count - 1 {
+        let rail = if output_high { vdd } else { 0.0 };
+        let moved = (charge[k] - charge[k - 1]).abs().max((charge[k + 1] - charge[k]).abs());
+        if moved <= SETTLED_MOVE * charge[k].abs() && (readings.output[k] - rail).abs() <= RAIL_SHARE * vdd {
+            return Ok((charge[k], readings.times[k]));
+        }
+    }
+    bail!(
+        "pin charge has not settled by {:e} s (last readings {:e} and {:e} C)",
+        readings.times[count - 1],
+        charge[count - 2],
+        charge[count - 1]
+    )
 }
 
 /// Capacitance from the charge a ramp source delivers over the swing.
@@ -69,17 +135,40 @@ pub fn from_charge(charge_rise: f64, charge_fall: f64, vdd: f64) -> Result<PinCa
     Ok(PinCap { rise, fall })
 }
 
-pub fn measure(cell: &Cell, arcs: &[Arc], slew: f64, load: f64, th: &Thresholds, runner: &Runner) -> Result<BTreeMap<String, PinCap>> {
-    let mut chosen: Vec<&Arc> = Vec::new();
-    for input in &cell.inputs {
-        let arc = arcs.iter().find(|a| a.input == *input).ok_or_else(|| anyhow!("{} input {input} has no arc", cell.name()))?;
-        chosen.push(arc);
+/// Capacitance of every input, one deck per input holding every side state and both edges.
+pub fn measure(cell: &Cell, arcs: &[Arc], slew: f64, load: f64, th: &Thresholds, runner: &Runner) -> Result<BTreeMap<String, PinCaps>> {
+    let mut decks = Vec::new();
+    let mut plans = Vec::new();
+    for pin in &cell.inputs {
+        let states = pin_states(arcs, pin);
+        if states.is_empty() {
+            bail!("{} input {pin} has no arc", cell.name());
+        }
+        let runs = charge_runs(cell, pin, &states, slew, load, th);
+        let title = format!("pin charge {} {pin}, {} side states", cell.name(), states.len());
+        decks.push(bench_deck(cell, &format!("pincap-{}-{pin}", cell.name()), &title, &runs, th)?);
+        plans.push((pin.clone(), states));
     }
-    let decks: Vec<Deck> = chosen.iter().map(|arc| pincap_deck(cell, arc, slew, load, th)).collect::<Result<_>>()?;
     let outputs = runner.run_all_ok(&decks)?;
+    let vdd = cell.vdd();
     let mut caps = BTreeMap::new();
-    for (arc, output) in chosen.iter().zip(outputs) {
-        caps.insert(arc.input.clone(), from_charge(output.measures["qr"], output.measures["qf"], cell.vdd())?);
+    for ((pin, states), output) in plans.into_iter().zip(outputs) {
+        let mut per_state = Vec::new();
+        for (k, (_, state)) in states.iter().enumerate() {
+            let reading = |edge: usize, rising: bool| -> Result<Readings> {
+                let run = output.runs.get(2 * k + edge).ok_or_else(|| anyhow!("pin charge deck of {pin} ended early"))?;
+                Readings::from_run(run, th.ramp(slew, rising))
+            };
+            let (rise, fall) = (reading(0, true)?, reading(1, false)?);
+            let high_after_rise = !state.inverting;
+            let context = |edge: &str| format!("{} {pin} {edge} at {}", cell.name(), state.label());
+            let (charge_rise, _) = settled_charge(&rise, fall.start_current, th.ramp(slew, true), high_after_rise, vdd)
+                .map_err(|e| e.context(context("rise")))?;
+            let (charge_fall, _) = settled_charge(&fall, rise.start_current, th.ramp(slew, false), !high_after_rise, vdd)
+                .map_err(|e| e.context(context("fall")))?;
+            per_state.push((state.label(), from_charge(charge_rise, charge_fall, vdd)?));
+        }
+        caps.insert(pin, largest(per_state)?);
     }
     Ok(caps)
 }
@@ -94,5 +183,66 @@ mod tests {
         assert!((cap.rise - 2.0e-15).abs() < 1e-21 && (cap.fall - 1.8e-15).abs() < 1e-21);
         assert!(from_charge(3.6e-15, 3.24e-15, 1.8).is_err());
         assert!(from_charge(-3.6e-15, -3.24e-15, 1.8).is_err());
+    }
+
+    fn state(rise: f64, fall: f64) -> PinCap {
+        PinCap { rise, fall }
+    }
+
+    fn readings(charge: &[f64], output: &[f64]) -> Readings {
+        let times: Vec<f64> = (0..charge.len()).map(|k| 1e-9 * 2f64.powi(k as i32)).collect();
+        Readings { times, charge: charge.to_vec(), output: output.to_vec(), start_current: 0.0 }
+    }
+
+    #[test]
+    fn settles_at_the_first_steady_reading() {
+        let charge = [-6.40e-15, -6.50e-15, -6.60e-15, -6.600_01e-15, -6.600_02e-15, -6.600_02e-15];
+        let low = [0.0; 6];
+        let (value, time) = settled_charge(&readings(&charge, &low), 0.0, 1e-10, false, 1.2).unwrap();
+        assert_eq!((value, time), (-6.600_01e-15, 8e-9));
+
+        // one move just past the limit holds it off by a reading
+        let late = [-6.40e-15, -6.50e-15, -6.60e-15, -6.600_07e-15, -6.600_08e-15, -6.600_08e-15];
+        assert_eq!(settled_charge(&readings(&late, &low), 0.0, 1e-10, false, 1.2).unwrap().1, 1.6e-8);
+
+        // an output away from its rail is not settled, and a charge still moving is an error
+        let high_again = [0.0, 0.0, 0.0, 0.0013, 0.0, 0.0];
+        assert_eq!(settled_charge(&readings(&charge, &high_again), 0.0, 1e-10, false, 1.2).unwrap().1, 1.6e-8);
+        assert!(settled_charge(&readings(&charge, &low), 0.0, 1e-10, true, 1.2).is_err());
+        let creeping = [-6.0e-15, -6.1e-15, -6.2e-15, -6.3e-15, -6.4e-15, -6.5e-15];
+        assert!(settled_charge(&readings(&creeping, &low), 0.0, 1e-10, false, 1.2).is_err());
+        assert!(settled_charge(&readings(&charge[..2], &low[..2]), 0.0, 1e-10, false, 1.2).is_err());
+    }
+
+    #[test]
+    fn leakage_of_both_states_is_taken_off() {
+        // 40 pA before the middle of the ramp, -50 pA after it, on top of -6.6 fC
+        let mut with = readings(&[0.0; 5], &[0.0; 5]);
+        with.start_current = 40e-12;
+        let middle = START + 0.5 * 1e-10;
+        with.charge = with.times.iter().map(|t| -6.6e-15 + 40e-12 * middle - 50e-12 * (t - middle)).collect();
+        let (value, _) = settled_charge(&with, -50e-12, 1e-10, false, 1.2).unwrap();
+        assert!((value + 6.6e-15).abs() < 1e-24, "{value:e}");
+        // leakage left in moves the charge at every reading, so it never settles
+        assert!(settled_charge(&with, 0.0, 1e-10, false, 1.2).is_err());
+    }
+
+    #[test]
+    fn largest_over_states_in_both_orders() {
+        // mux2i_2 S: the second state charges more on both edges
+        let forward = vec![("A0=0 A1=1".to_string(), state(5.5, 5.75)), ("A0=1 A1=0".to_string(), state(6.0, 6.5))];
+        let caps = largest(forward.clone()).unwrap();
+        assert_eq!((caps.rise, caps.fall, caps.capacitance), (6.0, 6.5, 6.25));
+        let backward: Vec<_> = forward.into_iter().rev().collect();
+        let caps = largest(backward).unwrap();
+        assert_eq!((caps.rise, caps.fall, caps.capacitance), (6.0, 6.5, 6.25));
+
+        // rise and fall may peak at different states
+        let crossed = vec![("x".to_string(), state(3.0, 1.0)), ("y".to_string(), state(1.0, 2.0))];
+        let caps = largest(crossed.clone()).unwrap();
+        assert_eq!((caps.rise, caps.fall, caps.capacitance), (3.0, 2.0, 2.0));
+        let caps = largest(crossed.into_iter().rev().collect()).unwrap();
+        assert_eq!((caps.rise, caps.fall, caps.capacitance), (3.0, 2.0, 2.0));
+        assert!(largest(vec![]).is_err());
     }
 }

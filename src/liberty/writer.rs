@@ -31,6 +31,7 @@ pub struct CellModel {
 #[derive(Debug, Clone)]
 pub struct InputPin {
     pub name: String,
+    pub capacitance: f64,
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
 }
@@ -179,7 +180,7 @@ impl Library {
         for pin in &cell.inputs {
             let _ = writeln!(out, "    pin ({}) {{", pin.name);
             out.push_str("      direction : input;\n");
-            let _ = writeln!(out, "      capacitance : {};", number(0.5 * (pin.rise_capacitance + pin.fall_capacitance)));
+            let _ = writeln!(out, "      capacitance : {};", number(pin.capacitance));
             let _ = writeln!(out, "      rise_capacitance : {};", number(pin.rise_capacitance));
             let _ = writeln!(out, "      fall_capacitance : {};", number(pin.fall_capacitance));
             related(out);
@@ -233,7 +234,7 @@ mod tests {
             slews: vec![0.0186, 0.0966],
             loads: vec![0.001, 0.0234, 0.039],
             rails: vec!["VDD".into(), "VSS".into()],
-            inputs: vec![InputPin { name: "A".into(), rise_capacitance: 0.0065, fall_capacitance: 0.0066 }],
+            inputs: vec![InputPin { name: "A".into(), capacitance: 0.00655, rise_capacitance: 0.0065, fall_capacitance: 0.0066 }],
             outputs: vec![OutputPin { name: "Y".into(), function: "(!A&!B)".into(), timing: vec![timing] }],
         };
         let rails = vec![

@@ -10,6 +10,8 @@ use std::sync::atomic::{AtomicU64, Ordering};
 pub struct Output {
     pub measures: BTreeMap<String, f64>,
     pub plots: Vec<RawPlot>,
+    #[serde(default)]
+    pub runs: Vec<BTreeMap<String, f64>>, // measures of each run of a loop deck
 }
 
 pub struct Cache {
@@ -67,7 +69,7 @@ mod tests {
     #[test]
     fn round_trip() {
         let cache = Cache::new(scratch("trip")).unwrap();
-        let mut output = Output { measures: BTreeMap::new(), plots: vec![] };
+        let mut output = Output { measures: BTreeMap::new(), plots: vec![], runs: vec![] };
         output.measures.insert("d1".into(), 1.5e-11);
         assert!(cache.get("k").unwrap().is_none());
         cache.put("k", &output).unwrap();

@@ -1,13 +1,13 @@
 use crate::kit::{self, Corner, Kit, Load};
+use crate::spice::control::Run;
 use anyhow::{Context, Result, anyhow, bail};
 use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::process::Command;
 use std::sync::OnceLock;
 
-pub const ARC: &str = include_str!("../../templates/arc.sp");
+pub const CELL: &str = include_str!("../../templates/cell.sp");
 pub const TRUTH: &str = include_str!("../../templates/truth.sp");
-pub const PINCAP: &str = include_str!("../../templates/pincap.sp");
 pub const CHARGE: &str = include_str!("../../templates/charge.sp");
 
 /// One ngspice run: the deck text, its .spiceinit and what it must give back.
@@ -16,11 +16,20 @@ pub struct Deck {
     pub label: String,
     pub text: String,
     pub spiceinit: String,
-    pub measures: Vec<String>,
-    pub raw: Option<String>, // rawfile the deck writes
+    pub measures: Vec<String>, // .measure names of a deck with one analysis
+    pub raw: Option<String>,   // rawfile the deck writes
+    pub runs: Vec<Run>,        // transients of a loop deck's .control block
+    pub allowed: Vec<String>,  // warnings that a loop deck may print
+    pub reads: usize,          // values that a read deck prints
+    pub transients: usize,
 }
 
 impl Deck {
+    /// A deck whose results are its .measure lines or a rawfile.
+    pub fn plain(label: String, text: String, spiceinit: String, transients: usize) -> Deck {
+        Deck { label, text, spiceinit, measures: vec![], raw: None, runs: vec![], allowed: vec![], reads: 0, transients }
+    }
+
     pub fn key(&self) -> String {
         let mut hasher = Sha256::new();
         hasher.update(self.text.as_bytes());
@@ -102,8 +111,7 @@ mod tests {
 
     #[test]
     fn key_covers_spiceinit() {
-        let deck =
-            Deck { label: "t".into(), text: "* t\n.end\n".into(), spiceinit: "set num_threads=1\n".into(), measures: vec![], raw: None };
+        let deck = Deck::plain("t".into(), "* t\n.end\n".into(), "set num_threads=1\n".into(), 0);
         let mut other = deck.clone();
         other.spiceinit.push_str("osdi 'x'\n");
         assert_ne!(deck.key(), other.key());

@@ -1,4 +1,5 @@
 pub mod cache;
+pub mod control;
 pub mod deck;
 pub mod measure;
 pub mod raw;

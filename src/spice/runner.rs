@@ -1,20 +1,30 @@
 use crate::spice::cache::{Cache, Output};
+use crate::spice::control;
 use crate::spice::deck::Deck;
 use crate::spice::measure;
 use crate::spice::raw;
 use anyhow::{Context, Result, anyhow, bail};
 use rayon::prelude::*;
+use std::fs::File;
+use std::os::unix::process::ExitStatusExt;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Command, ExitStatus, Stdio};
 use std::sync::Mutex;
-use std::time::Instant;
 
 #[derive(Debug, Clone, Copy, Default)]
 pub struct Stats {
     pub runs: usize,
     pub cached: usize,
     pub failed: usize,
-    pub wall_seconds: f64,
+}
+
+/// Cost of one finished ngspice process.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Cost {
+    pub transients: usize,
+    pub cpu_seconds: f64,      // user and system time of the process
+    pub analysis_seconds: f64, // transient analysis time that ngspice reported
+    pub peak_megabytes: f64,   // largest program size that a loop deck reported, 0 where none did
 }
 
 pub struct Runner {
@@ -22,6 +32,7 @@ pub struct Runner {
     pub cache: Cache,
     pool: rayon::ThreadPool,
     stats: Mutex<Stats>,
+    costs: Mutex<Vec<Cost>>,
 }
 
 impl Runner {
@@ -30,11 +41,16 @@ impl Runner {
         std::fs::create_dir_all(&runs).with_context(|| format!("creating {}", runs.display()))?;
         let cache = Cache::new(Cache::default_dir(build))?;
         let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build()?;
-        Ok(Runner { runs, cache, pool, stats: Mutex::new(Stats::default()) })
+        Ok(Runner { runs, cache, pool, stats: Mutex::new(Stats::default()), costs: Mutex::new(Vec::new()) })
     }
 
     pub fn stats(&self) -> Stats {
         *self.stats.lock().unwrap()
+    }
+
+    /// Costs of the runs simulated so far, in the order they ended.
+    pub fn costs(&self) -> Vec<Cost> {
+        self.costs.lock().unwrap().clone()
     }
 
     pub fn run_all(&self, decks: &[Deck]) -> Vec<Result<Output>> {
@@ -60,19 +76,17 @@ impl Runner {
         let result = self.simulate(deck, &key);
         let mut stats = self.stats.lock().unwrap();
         match &result {
-            Ok((_, seconds)) => {
-                stats.runs += 1;
-                stats.wall_seconds += seconds;
-            }
+            Ok(_) => stats.runs += 1,
             Err(_) => stats.failed += 1,
         }
         drop(stats);
-        let (output, _) = result?;
+        let (output, cost) = result?;
+        self.costs.lock().unwrap().push(cost);
         self.cache.put(&key, &output)?;
         Ok(output)
     }
 
-    fn simulate(&self, deck: &Deck, key: &str) -> Result<(Output, f64)> {
+    fn simulate(&self, deck: &Deck, key: &str) -> Result<(Output, Cost)> {
         let folder = self.runs.join(format!("{}-{}", sanitize(&deck.label), &key[..12]));
         if folder.exists() {
             std::fs::remove_dir_all(&folder)?;
@@ -82,30 +96,42 @@ impl Runner {
         std::fs::write(&deck_path, &deck.text)?;
         std::fs::write(folder.join(".spiceinit"), &deck.spiceinit)?;
 
-        let start = Instant::now();
-        let child = Command::new("ngspice")
-            .arg("-b")
-            .arg("deck.sp")
-            .current_dir(&folder)
-            .env("OMP_NUM_THREADS", "1")
-            .env("HOME", &folder)
-            .output()
-            .map_err(|e| anyhow!("cannot start ngspice for {}: {e}", deck_path.display()))?;
-        let seconds = start.elapsed().as_secs_f64();
-        let mut log = String::from_utf8_lossy(&child.stdout).into_owned();
-        log.push_str(&String::from_utf8_lossy(&child.stderr));
-        std::fs::write(folder.join("run.log"), &log)?;
+        let (status, cpu_seconds) = ngspice(&folder).map_err(|e| anyhow!("ngspice on {}: {e:#}", deck_path.display()))?;
+        let stdout = String::from_utf8_lossy(&std::fs::read(folder.join("stdout.txt"))?).into_owned();
+        let stderr = String::from_utf8_lossy(&std::fs::read(folder.join("stderr.txt"))?).into_owned();
+        let log = format!("{stdout}{stderr}");
+        let mut cost = Cost { transients: deck.transients, cpu_seconds, analysis_seconds: 0.0, peak_megabytes: 0.0 };
 
         let fail = |why: String| -> anyhow::Error {
-            let lines = measure::error_lines(&log);
-            let shown = if lines.is_empty() { tail(&log, 8) } else { lines.join("\n    ") };
+            let shown = if deck.runs.is_empty() {
+                let lines = measure::error_lines(&log);
+                if lines.is_empty() { tail(&log, 8) } else { lines.join("\n    ") }
+            } else {
+                // the stop lines of a loop deck say nothing about a failure
+                control::unexpected_lines(&log, &deck.allowed).join("\n    ")
+            };
             anyhow!("ngspice run {} failed: {why}\n    {shown}", deck_path.display())
         };
-        if !child.status.success() {
-            return Err(fail(format!("exit status {}", child.status)));
+        if !status.success() {
+            return Err(fail(format!("exit status {status}")));
         }
-        if !measure::error_lines(&log).is_empty() {
-            return Err(fail("error lines in the log".into()));
+        let mut runs = Vec::new();
+        if deck.runs.is_empty() {
+            if !measure::error_lines(&log).is_empty() {
+                return Err(fail("error lines in the log".into()));
+            }
+            if deck.reads > 0 {
+                let values = control::parse_reads(&stdout, deck.reads).map_err(|e| fail(format!("{e:#}")))?;
+                runs.push(values.into_iter().enumerate().map(|(k, v)| (format!("setting_{k}"), v)).collect());
+            }
+        } else {
+            let unexpected = control::unexpected_lines(&log, &deck.allowed);
+            if !unexpected.is_empty() {
+                bail!("ngspice run {} failed: lines outside the allowed list\n    {}", deck_path.display(), unexpected.join("\n    "));
+            }
+            runs = control::parse_runs(&stdout, &deck.runs).map_err(|e| fail(format!("{e:#}")))?;
+            cost.analysis_seconds = control::analysis_seconds(&stdout).map_err(|e| fail(format!("{e:#}")))?;
+            cost.peak_megabytes = control::peak_megabytes(&stdout).map_err(|e| fail(format!("{e:#}")))?;
         }
         let measures = if deck.measures.is_empty() {
             Default::default()
@@ -123,8 +149,42 @@ impl Runner {
                 raw::parse_raw(&text).map_err(|e| fail(format!("rawfile {name}: {e:#}")))?
             }
         };
-        Ok((Output { measures, plots }, seconds))
+        Ok((Output { measures, plots, runs }, cost))
     }
+}
+
+/// Runs `ngspice -b deck.sp` in a run folder and waits for it with wait4, which gives the
+/// process's own CPU time where the children totals of the parent would mix the parallel runs.
+/// Its peak resident set is not used, because it counts the pages of the parent at the fork.
+fn ngspice(folder: &Path) -> Result<(ExitStatus, f64)> {
+    let child = Command::new("ngspice")
+        .arg("-b")
+        .arg("deck.sp")
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .env("HOME", folder)
+        .stdin(Stdio::null())
+        .stdout(File::create(folder.join("stdout.txt"))?)
+        .stderr(File::create(folder.join("stderr.txt"))?)
+        .spawn()
+        .map_err(|e| anyhow!("cannot start ngspice: {e}"))?;
+    let pid = child.id() as libc::pid_t;
+    let mut status: libc::c_int = 0;
+    // SAFETY: rusage is plain data, and the pid is our own unwaited child
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        let done = unsafe { libc::wait4(pid, &mut status, 0, &mut usage) };
+        if done == pid {
+            break;
+        }
+        let error = std::io::Error::last_os_error();
+        if error.kind() != std::io::ErrorKind::Interrupted {
+            bail!("waiting for ngspice: {error}");
+        }
+    }
+    let seconds = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    let cpu = seconds(usage.ru_utime) + seconds(usage.ru_stime);
+    Ok((ExitStatus::from_raw(status), cpu))
 }
 
 fn sanitize(label: &str) -> String {
@@ -134,17 +194,6 @@ fn sanitize(label: &str) -> String {
 fn tail(log: &str, count: usize) -> String {
     let lines: Vec<&str> = log.lines().filter(|l| !l.trim().is_empty()).collect();
     lines[lines.len().saturating_sub(count)..].join("\n    ")
-}
-
-/// CPU seconds of every child process waited for so far (Linux /proc).
-pub fn children_cpu_seconds() -> Result<f64> {
-    let stat = std::fs::read_to_string("/proc/self/stat")?;
-    let after = stat.rfind(')').ok_or_else(|| anyhow!("unreadable /proc/self/stat"))?;
-    let fields: Vec<&str> = stat[after + 2..].split_whitespace().collect();
-    // cutime and cstime are fields 16 and 17 of the whole line
-    let cutime: f64 = fields.get(13).ok_or_else(|| anyhow!("short /proc/self/stat"))?.parse()?;
-    let cstime: f64 = fields.get(14).ok_or_else(|| anyhow!("short /proc/self/stat"))?.parse()?;
-    Ok((cutime + cstime) / 100.0)
 }
 
 #[cfg(test)]
@@ -161,7 +210,9 @@ mod tests {
         let text = format!(
             "* rc\nv1 in 0 pwl(0 0 1n 0 1.1n 1)\nr1 in out 1k\nc1 out 0 {value}\n.tran 10p 10n\n.measure tran tdel trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1\n.end\n"
         );
-        Deck { label: "rc".into(), text, spiceinit: "set num_threads=1\n".into(), measures: vec!["tdel".into()], raw: None }
+        let mut deck = Deck::plain("rc".into(), text, "set num_threads=1\n".into(), 1);
+        deck.measures = vec!["tdel".into()];
+        deck
     }
 
     #[test]

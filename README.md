@@ -27,19 +27,33 @@ The tests run with:
 make test
 ```
 
-CI runs `.ci/run`, which builds, runs `make test`, writes the models for the fixed sample in .ci/sample.toml, runs signoff on both configurations, checks one pin capacitance against a second simulation, and prints the pending list with the ngspice run count and CPU minutes of each stage.
+CI runs `.ci/run`, which builds, runs `make test`, writes the models for the fixed sample in .ci/sample.toml, runs signoff on both configurations, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage.
 
 ## Method
 
 Every number comes from ngspice runs of decks that ceslope fills from the templates in templates/. The kit files in kits/ name the model sections, supplies, device flavours with their size limits, and cells. Paths go through $PDK_ROOT.
 
 - The sky130 deck keeps the tt section's own .param lines and its FET includes, read from sky130.lib.spice. The sg13g2 deck loads psp103.osdi and the mos_tt section of cornerMOSlv.lib.
-- Each run has its own folder, runs `ngspice -b` on one thread, and is cached under the SHA-256 of its deck and .spiceinit. The deck's first comment lines hold the ngspice version and the SHA-256 of every model file it loads. A failed run is reported with its deck path and error lines, and is never cached.
+- Each run has its own folder, runs `ngspice -b` on one thread, and is cached under the SHA-256 of its deck and .spiceinit. The deck's first comment lines hold the ngspice version and the SHA-256 of the model files it loads. A failed run is reported with its deck path and error lines, and is never cached.
 - The function of a cell comes from a DC truth table of the kit netlist. The side states of an arc are the input vectors under which the output follows the input, and each one is simulated.
 - The input is a straight ramp whose time between the slew thresholds of the kit header equals the index slew. Units, thresholds and operating conditions are read from the kit's Liberty header and written back by value.
 - The delay tables hold the slowest side state at each point. The transition tables hold the largest transition over the side states.
-- The grid starts from the kit's own index axes. The centre of every interval is simulated, and where the bilinear lookup misses it by more than 80% of the specification's bound (5% or 2 ps), the interval is split along the axis that its edge midpoints show to be at fault. At most three rounds are run.
-- Pin capacitance is charge over swing, at the second slew point and the least load of the kit grid, with the other inputs at the pin's first side state. CI compares one pin (sg13g2_nor2_2 A) read back from the written file with a second simulation that integrates an ammeter current, within 0.5%. Area comes from the cell's LEF.
+- The grid starts from the kit's own index axes. The centre of every interval is simulated, and where the bilinear lookup misses it by more than 80% of the specification's bound (5% or 2 ps), the interval is split along the axis that its edge midpoints show to be at fault. At most three rounds are run. A cell whose table still misses a centre by more than the bound after the last round is left out of the written library, ceslope prints the pending row that it needs (`NAME:liberty:CELL/CORNER/present` with the measured error), and the run fails unless signoff/pending holds that row.
+- Area comes from the cell's LEF.
+
+### Cell decks
+
+A cell deck holds one copy of the cell, so the models and the netlist are read once, and its `.control` block runs every point of one arc and side state as a transient of its own. Each run is written out with literal values and sets, with `alter`, the load capacitor and the PWL source of every input (side inputs get a constant PWL). A run can also set instance parameters of the cell's transistors, such as delvto. A run ends once its input ramp is over and its output is halfway from the last slew threshold to the rail (`stop when`), and its plot is destroyed once its results are printed.
+
+Each run prints its measures, the least and greatest voltage of every input and the read-back of every value it set. The parser compares them with what the run asked for, and a mismatch, a missing or failed measure, or a warning outside the kit's allowed list fails the whole deck. sg13g2 decks may print "Model issue on line" warnings, one for each RF card of pspnqs103va, which the decks do not load.
+
+`ceslope` prints, for each stage, the decks, the transients, the CPU minutes, the CPU seconds per transient, the ratio of CPU time to ngspice's own transient analysis time, and the peak memory of an ngspice process. `ceslope benchmark` runs one nand3_4 arc point in decks of 1, 50 and 250 runs and prints how the CPU time of a run changes with the length of its deck.
+
+### Pin capacitance
+
+Pin capacitance is charge over swing at the second slew point and the least load of the kit grid, at every side state under which an output follows the pin. The library gets the largest rise, fall and mean capacitance over the states. The ramp source current is integrated in the circuit, onto a capacitor driven by a behavioural source, and the run lasts 20 ms because an internal node that an edge leaves floating can take microseconds to milliseconds to reach its DC level through subthreshold current. The DC current of each steady state is taken off, and the charge is read at the first of the doubling read times where it has settled to 1e-5 of itself and the output lies within 0.1% of the supply from its rail. So rise and fall capacitance are those between two steady states, and they agree. Note that this includes charge that arrives long after the edge: on sg13g2_nor2_2 A the rising charge over the first 2 ns is 2% below the settled value.
+
+`ceslope check-pincap` reads one pin's capacitance back from a written file and compares it, within 0.5%, with a second simulation at every side state of the pin. That deck runs one edge through an ammeter, writes a rawfile, and reads the charge at the end of a fixed 50 ms window, with the leakage of each state taken from the first and last points of the same run. CI checks sg13g2_nor2_2 A and sky130_fd_sc_hd__mux2i_2 S.
 
 ## Tools
 
