@@ -156,7 +156,7 @@ fn main() -> Result<()> {
             }
             let growth = ceslope::benchmark::growth(&repeats)?;
             println!(
-                "benchmark {cell}: CPU of a run late in the longest deck over one early in the middle deck {growth:.3} (within 1.10 is steady)"
+                "benchmark {cell}: CPU of a run late in the longest deck over one early in the middle deck {growth:.3} (over 1.10 if runs grow dearer)"
             );
             Ok(())
         }
