@@ -123,8 +123,14 @@ Findings
        1 um or less, and the sizes are checked at the slow corner. A
        synthetic square-law case with no interior peak must report an
        extraction failure.
-     - Step 1 size plan and the step 2 synthetic failure case. Not built
-       yet, so both stand on the pending list.
+     - Step 1: the kit file sets ``plan_l_max = 1.0`` for pfet_01v8_hvt,
+       and unit test
+       ``device::plan::tests::the_high_threshold_plan_stays_at_or_below_one_micron``
+       refuses L = 1.01 um and takes 1.0 um. The sizes are not checked at
+       the slow corner, because no kit has a slow corner yet
+       (ceslope:corner:sky130-slow stands on the pending list). The step 2
+       synthetic failure case is not built yet and stands on the pending
+       list.
    * - 7
      - The bin check refused every sg13g2 size. The PSP cards in
        sg13g2_moslv_parm.lib hold no lmin, lmax, wmin or wmax, so sg13_lv_nmos
@@ -135,8 +141,12 @@ Findings
        sg13g2 limits come from the valid range stated in cornerMOSlv.lib
        (L 0.13 to 10 um, W 0.15 to 10 um), taken per finger in
        kits/sg13g2.toml. Every cell transistor is checked before any run.
-     - Cargo test ``kit::tests::size_limits_just_past_each_edge`` tries a
-       size just past each limit.
+     - Unit test ``kit::tests::size_limits_just_past_each_edge`` tries a
+       size just past each limit of every device of both kits beside the
+       nearest legal size, and ``kit::tests::refuses_nokit`` the made-up
+       kit. Unit tests ``device::plan::tests::a_planned_size_outside_the_kit_names_itself``
+       and ``a_plan_needs_five_sizes_and_a_decade`` check the size plan
+       before any deck is written.
    * - 8
      - The sky130 FET includes alone fail to load with "Undefined parameter
        [corner_factor]", because only the .param lines of the section set
@@ -539,12 +549,49 @@ by counting the folders that ``make test`` leaves.
      - The whole ``make test`` run leaves no ceslope-* folder (counted
        before and after). A failing test keeps its folder and prints it.
 
+Device sweeps
+-------------
+
+Two more faults were found while the step 1 sweeps were built, each with a
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - At the default reltol the DC sweep of an sg13g2 die left the PSP
+       currents short of convergence. sg13_lv_pmos 1.12/0.13 um at
+       \|Vg\| = 0.6 V and \|Vd\| = 0.05 V gave 4.957229 uA in the die and
+       4.958478 uA in a single operating point, 2.5e-4 apart, which is noise
+       on a log slope. sky130 agreed to every printed digit.
+     - medium
+     - The die decks run at ``reltol=1e-5``, which costs about 0.1 CPU s of
+       a 0.8 s sky130 die.
+     - Cargo test ``devices::die_currents_equal_single_device_operating_points``,
+       which now gives equal values to seven digits on both kits.
+   * - 32
+     - The second simulation at Vg = VDD/2 alone cannot see a PMOS gate
+       referred to ground instead of VDD, because both give the same
+       \|Vgs\| there. With that fault the test passed.
+     - medium
+     - The test also runs \|Vg\| = 3 VDD/4.
+     - Cargo test ``devices::die_currents_equal_single_device_operating_points``
+       fails with the gate source referred to ground, with a gate source of
+       the wrong sign, and with a drain source referred to ground, each put
+       in by hand.
+
 Not built yet
 -------------
 
 Built so far are the crate, the kit files, the deck templates, the ngspice
-runner and cache with its model file resolver, the cell deck engine, the
-pending check, the rawfile and .measure parsers, the
+runner and cache with its model file resolver, the step 1 device sweeps, the
+cell deck engine, the pending check, the rawfile and .measure parsers, the
 Liberty header reader and the Liberty writer. Nominal NLDM tables, pin
 capacitance and area exist for all eight cells of the two kits at the typical
 corner. The signoff configurations, signoff/pending and .ci/run are in place.
@@ -552,7 +599,6 @@ corner. The signoff configurations, signoff/pending and .ci/run are in place.
 The following parts are not built yet, and each stands on the pending list
 until it is:
 
-- step 1 Id-Vg sweeps
 - step 2 extraction and its synthetic curves
 - step 3 mismatch statistics and the hand check
 - sensitivity sigma and direct Monte Carlo LVF tables

@@ -297,6 +297,7 @@ pub struct Sample {
 pub struct SampleKit {
     pub name: String,
     pub corner: String,
+    pub dies: u32, // mismatch dies of the device sweep
     pub cells: Vec<String>,
 }
 

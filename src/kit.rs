@@ -18,7 +18,8 @@ pub struct Kit {
     #[serde(default)]
     pub osdi: Vec<String>,
     pub seed_base: u64,
-    pub device_element: String, // element letter of the model card inside each device subcircuit
+    pub device_element: String,   // element letter of the model card inside each device subcircuit
+    pub finger_parameter: String, // instance parameter that carries the finger count
     #[serde(default)]
     pub allowed_warnings: Vec<String>, // warnings that a cell deck may print
     #[serde(rename = "rail")]
@@ -72,6 +73,16 @@ pub struct Device {
     pub polarity: String,
     pub flavour: String,
     pub limits: Option<Limits>,
+    #[serde(default)]
+    pub sizes: Vec<PlannedSize>, // Id-Vg size plan, one finger each
+    pub plan_l_max: Option<f64>, // um, longest planned L where the sweep end limits it
+}
+
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct PlannedSize {
+    pub w: f64, // um
+    pub l: f64,
 }
 
 #[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
@@ -258,7 +269,16 @@ impl Kit {
                     .iter()
                     .any(|bin| l >= bin.l_min - 1e-9 && l < bin.l_max - 1e-9 && finger >= bin.w_min - 1e-9 && finger < bin.w_max - 1e-9);
                 if !inside {
-                    bail!("{device} at W/L {w}/{l} um with {fingers} finger(s) lies in no model bin");
+                    let least = |pick: fn(&Bin) -> f64| bins.iter().map(pick).fold(f64::INFINITY, f64::min);
+                    let most = |pick: fn(&Bin) -> f64| bins.iter().map(pick).fold(f64::NEG_INFINITY, f64::max);
+                    bail!(
+                        "{device} at W/L {w}/{l} um with {fingers} finger(s) lies in none of its {} model bins (L from {} to below {} um, finger W from {} to below {} um)",
+                        bins.len(),
+                        least(|bin| bin.l_min),
+                        most(|bin| bin.l_max),
+                        least(|bin| bin.w_min),
+                        most(|bin| bin.w_max)
+                    );
                 }
             }
         }
@@ -398,11 +418,26 @@ mod tests {
         assert!(kit.check_size(nmos, 10.01, 0.13, 1).is_err());
         kit.check_size(nmos, 8.96, 0.13, 8).unwrap();
 
+        let pmos = "sg13_lv_pmos";
+        kit.check_size(pmos, 10.0, 10.0, 1).unwrap();
+        kit.check_size(pmos, 0.15, 0.13, 1).unwrap();
+        assert!(kit.check_size(pmos, 10.0, 10.01, 1).is_err());
+        assert!(kit.check_size(pmos, 0.149, 0.13, 1).is_err());
+
+        // sky130 bins as models_fet.spice states them: L from 0.15 um (0.35 um for
+        // pfet_01v8_lvt) to below 20.2 um, finger W from 0.42 um
         let sky = Kit::load("sky130").unwrap();
-        let hvt = "sky130_fd_pr__pfet_01v8_hvt";
-        sky.check_size(hvt, 1.0, 0.15, 1).unwrap();
-        assert!(sky.check_size(hvt, 1.0, 0.149, 1).is_err());
-        assert!(sky.check_size(hvt, 0.419, 0.15, 1).is_err());
+        for device in &sky.devices {
+            let name = device.name.as_str();
+            let shortest = if name.ends_with("pfet_01v8_lvt") { 0.35 } else { 0.15 };
+            sky.check_size(name, 1.0, shortest, 1).unwrap();
+            sky.check_size(name, 0.42, shortest, 1).unwrap();
+            sky.check_size(name, 1.0, 20.19, 1).unwrap();
+            for (w, l) in [(1.0, shortest - 0.001), (0.419, shortest), (1.0, 20.2)] {
+                let message = sky.check_size(name, w, l, 1).unwrap_err().to_string();
+                assert!(message.contains(&format!("{name} at W/L {w}/{l} um")) && message.contains("model bins"), "{message}");
+            }
+        }
         assert!(sky.check_size("sky130_fd_pr__nfet_05v0_nvt", 1.0, 0.9, 1).is_err());
     }
 

@@ -1,6 +1,7 @@
 pub mod benchmark;
 pub mod cell;
 pub mod check;
+pub mod device;
 pub mod flow;
 pub mod kit;
 pub mod liberty;

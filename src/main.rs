@@ -4,7 +4,7 @@ use ceslope::kit::{Kit, project_root};
 use ceslope::pending::Code;
 use ceslope::spice::runner::Runner;
 use clap::{CommandFactory, Parser, Subcommand};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
 #[command(name = "ceslope", about = "Constant-slope threshold, mismatch and LVF characterisation with ngspice")]
@@ -35,6 +35,22 @@ enum Command {
         cells: Vec<String>,
         #[arg(long, default_value = "sensitivity")]
         method: String,
+    },
+    /// Id-Vg sweeps of every device and size of a kit, one deck per die
+    Devices {
+        #[arg(long)]
+        kit: String,
+        #[arg(long)]
+        corner: Option<String>,
+        /// Mismatch dies beside the nominal die
+        #[arg(long, default_value_t = ceslope::device::MOST_DIES)]
+        dies: u32,
+        /// The nominal die alone
+        #[arg(long, conflicts_with = "dies")]
+        nominal: bool,
+        /// Print the size plan as a markdown table and run nothing
+        #[arg(long, conflicts_with_all = ["dies", "nominal"])]
+        plan: bool,
     },
     /// Every kit at its typical corner, or the kits and cells of a sample file
     All {
@@ -88,16 +104,30 @@ fn print_reports(reports: &[StageReport]) {
     println!("{}", total.line());
 }
 
-fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str) -> Result<()> {
+fn runner(cli: &Cli) -> Result<Runner> {
+    let jobs = cli.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    Runner::new(&cli.build, jobs)
+}
+
+/// Device sweeps when asked, then the Liberty of every kit.
+fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, devices: bool) -> Result<()> {
     if method != "sensitivity" {
         bail!("method '{method}' is not built yet (only sensitivity, whose file holds the nominal tables)");
     }
-    let jobs = cli.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-    let runner = Runner::new(&cli.build, jobs)?;
+    let runner = runner(cli)?;
     let out = cli.build.join("lib");
     std::fs::create_dir_all(&out)?;
     let mut reports = Vec::new();
     let mut needed = Vec::new();
+    if devices {
+        for entry in kits {
+            let kit = Kit::load(&entry.name)?;
+            let corner = kit.corner(Some(&entry.corner))?;
+            ceslope::device::check_dies(entry.dies)?;
+            ceslope::device::sweep(&kit, corner, entry.dies, &runner, &cli.build, &mut reports)
+                .with_context(|| format!("device sweep of kit {} at {}", kit.name, corner.name))?;
+        }
+    }
     for entry in kits {
         let kit = Kit::load(&entry.name)?;
         let corner = kit.corner(Some(&entry.corner))?.clone();
@@ -113,7 +143,7 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str) -> Result<()> {
 }
 
 /// Fails when a part left out of a library has no row on the pending list.
-fn check_needed(file: &PathBuf, needed: &[flow::Needed]) -> Result<()> {
+fn check_needed(file: &Path, needed: &[flow::Needed]) -> Result<()> {
     if needed.is_empty() {
         return Ok(());
     }
@@ -128,7 +158,7 @@ fn check_needed(file: &PathBuf, needed: &[flow::Needed]) -> Result<()> {
     Ok(())
 }
 
-fn pending(file: &PathBuf) -> Result<()> {
+fn pending(file: &Path) -> Result<()> {
     let commands = Cli::command().get_subcommands().map(|command| command.get_name().to_string()).collect();
     let methods = flow::SIGMA_METHODS.iter().map(|method| method.to_string()).collect();
     let code = Code::gather(&project_root(), commands, methods)?;
@@ -199,11 +229,27 @@ fn main() -> Result<()> {
             }
             Ok(())
         }
+        Command::Devices { kit, corner, dies, nominal, plan } => {
+            let kit = Kit::load(kit)?;
+            if *plan {
+                print!("{}", ceslope::device::plan::plan_table(&kit, &ceslope::device::plan::size_plan(&kit)?, &command_line()));
+                return Ok(());
+            }
+            let corner = kit.corner(corner.as_deref())?;
+            let count = if *nominal { 0 } else { *dies };
+            if !*nominal {
+                ceslope::device::check_dies(count)?;
+            }
+            let mut reports = Vec::new();
+            ceslope::device::sweep(&kit, corner, count, &runner(&cli)?, &cli.build, &mut reports)?;
+            print_reports(&reports);
+            Ok(())
+        }
         Command::Cells { kit, corner, cells, method } => {
             let loaded = Kit::load(kit)?;
             let corner = loaded.corner(corner.as_deref())?.name.clone();
-            let entry = SampleKit { name: kit.clone(), corner, cells: cells.clone() };
-            build_kits(&cli, &[entry], method)
+            let entry = SampleKit { name: kit.clone(), corner, dies: 0, cells: cells.clone() };
+            build_kits(&cli, &[entry], method, false)
         }
         Command::All { sample, method } => {
             let kits = match sample {
@@ -212,11 +258,12 @@ fn main() -> Result<()> {
                     .iter()
                     .map(|name| {
                         let kit = Kit::load(name)?;
-                        Ok(SampleKit { name: name.to_string(), corner: kit.corners[0].name.clone(), cells: vec![] })
+                        let corner = kit.corners[0].name.clone();
+                        Ok(SampleKit { name: name.to_string(), corner, dies: ceslope::device::MOST_DIES, cells: vec![] })
                     })
                     .collect::<Result<_>>()?,
             };
-            build_kits(&cli, &kits, method)
+            build_kits(&cli, &kits, method, true)
         }
     }
 }

@@ -72,7 +72,7 @@ enum Part {
 }
 
 const OWN: [(&str, Part); 14] = [
-    ("step1", Part::Command("sweep")),
+    ("step1", Part::Command("devices")),
     ("step2", Part::Command("extract")),
     ("step3", Part::Command("statistics")),
     ("plots", Part::Command("plots")),

@@ -206,7 +206,7 @@ fn delvto_shift_moves_only_its_own_run() {
 
     let device = cell.subckt.devices.iter().find(|d| d.gate == "B1" && d.model == "sky130_fd_pr__nfet_01v8").unwrap();
     let target = format!("{}[delvto]", transistor_path(&cell, &device.name).unwrap());
-    let present = instance_values(&cell, &[target.clone()], &runner).unwrap()[0];
+    let present = instance_values(&cell, std::slice::from_ref(&target), &runner).unwrap()[0];
 
     let plain = rising(&cell, &arc, state, slew, load, &th);
     let shifted = |value: f64| BenchRun { shifts: vec![(target.clone(), value)], ..plain.clone() };

@@ -20,7 +20,7 @@ fn each_listed_row_fails() {
     let committed = std::fs::read_to_string("signoff/pending").unwrap();
     let cases = std::fs::read_to_string("tests/cases/pending/rows_that_fail.txt").unwrap();
     let rows: Vec<&str> = cases.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()).collect();
-    assert_eq!(rows.len(), 7);
+    assert_eq!(rows.len(), 8);
     for row in rows {
         let output = pending(&format!("{committed}{row}\n"), &scratch);
         assert!(!output.status.success(), "passed with {row}");
@@ -33,7 +33,7 @@ fn an_empty_list_fails_while_parts_are_missing() {
     for text in ["", "# nothing open\n"] {
         let output = pending(text, &scratch);
         assert!(!output.status.success());
-        assert!(String::from_utf8_lossy(&output.stdout).contains("missing: ceslope:step1 is not built and has no row"));
+        assert!(String::from_utf8_lossy(&output.stdout).contains("missing: ceslope:step2 is not built and has no row"));
     }
     let missing = Command::new(env!("CARGO_BIN_EXE_ceslope")).arg("pending").arg(scratch.join("none")).output().unwrap();
     assert!(!missing.status.success());

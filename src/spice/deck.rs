@@ -1,6 +1,7 @@
 use crate::kit::{Corner, Kit, Load};
 use crate::spice::control::Run;
 use crate::spice::includes;
+use crate::spice::raw::Expect;
 use anyhow::{Context, Result, anyhow, bail};
 use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
@@ -10,6 +11,7 @@ use std::sync::OnceLock;
 pub const CELL: &str = include_str!("../../templates/cell.sp");
 pub const TRUTH: &str = include_str!("../../templates/truth.sp");
 pub const CHARGE: &str = include_str!("../../templates/charge.sp");
+pub const IDVG: &str = include_str!("../../templates/idvg.sp");
 
 /// One ngspice run: the deck text, its .spiceinit and what it must give back.
 #[derive(Debug, Clone)]
@@ -17,18 +19,19 @@ pub struct Deck {
     pub label: String,
     pub text: String,
     pub spiceinit: String,
-    pub measures: Vec<String>, // .measure names of a deck with one analysis
-    pub raw: Option<String>,   // rawfile the deck writes
-    pub runs: Vec<Run>,        // transients of a loop deck's .control block
-    pub allowed: Vec<String>,  // warnings that a loop deck may print
-    pub reads: usize,          // values that a read deck prints
+    pub measures: Vec<String>,  // .measure names of a deck with one analysis
+    pub raw: Option<String>,    // rawfile the deck writes
+    pub expect: Option<Expect>, // what the rawfile must hold before the run is cached
+    pub runs: Vec<Run>,         // transients of a loop deck's .control block
+    pub allowed: Vec<String>,   // warnings that a loop deck may print
+    pub reads: usize,           // values that a read deck prints
     pub transients: usize,
 }
 
 impl Deck {
     /// A deck whose results are its .measure lines or a rawfile.
     pub fn plain(label: String, text: String, spiceinit: String, transients: usize) -> Deck {
-        Deck { label, text, spiceinit, measures: vec![], raw: None, runs: vec![], allowed: vec![], reads: 0, transients }
+        Deck { label, text, spiceinit, measures: vec![], raw: None, expect: None, runs: vec![], allowed: vec![], reads: 0, transients }
     }
 
     pub fn key(&self) -> String {

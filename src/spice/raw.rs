@@ -31,6 +31,32 @@ impl RawPlot {
     }
 }
 
+/// What the rawfile of a run must hold: vectors by name, and the sweep values that the
+/// analysis was asked for.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Expect {
+    pub vectors: Vec<String>,
+    pub sweeps: Vec<(String, Vec<f64>)>,
+    pub tolerance: f64, // largest difference from a sweep value
+}
+
+/// Fails unless the file holds one plot with every expected vector and sweep value.
+pub fn check(plots: &[RawPlot], expect: &Expect) -> Result<()> {
+    ensure!(plots.len() == 1, "rawfile holds {} plots where one was expected", plots.len());
+    let plot = &plots[0];
+    for name in &expect.vectors {
+        plot.vector(name)?;
+    }
+    for (name, wanted) in &expect.sweeps {
+        let found = plot.vector(name)?;
+        ensure!(found.len() == wanted.len(), "{name} has {} points where the sweep asks for {}", found.len(), wanted.len());
+        if let Some(at) = found.iter().zip(wanted).position(|(value, want)| (value - want).abs() > expect.tolerance) {
+            bail!("{name} point {at} is {} where the sweep asks for {}", found[at], wanted[at]);
+        }
+    }
+    Ok(())
+}
+
 pub fn parse_raw(text: &str) -> Result<Vec<RawPlot>> {
     // ngspice ends every line with a newline. Without one the last value
     // may have been cut short and would still read as a number.
@@ -336,6 +362,32 @@ mod tests {
             let error = parse_raw(&TRAN[..end]).unwrap_err().to_string();
             assert!(error.contains("truncated"), "{error}");
         }
+    }
+
+    #[test]
+    fn check_holds_vectors_and_sweep_values() {
+        let dc = parse_raw(DC).unwrap();
+        let sweep = vec![0.0, 0.6, 1.2, 1.8, 0.0, 0.6, 1.2, 1.8];
+        let expect = |vectors: &[&str], values: Vec<f64>| Expect {
+            vectors: vectors.iter().map(|name| name.to_string()).collect(),
+            sweeps: vec![("v(a)".to_string(), values)],
+            tolerance: 1e-9,
+        };
+        check(&dc, &expect(&["v(y)"], sweep.clone())).unwrap();
+
+        let message = check(&dc, &expect(&["v(y)", "i(vam7)"], sweep.clone())).unwrap_err().to_string();
+        assert!(message.contains("no vector i(vam7)"), "{message}");
+
+        // a sweep value just past the tolerance, and a sweep one point short
+        let mut moved = sweep.clone();
+        moved[5] += 2e-9;
+        let message = check(&dc, &expect(&[], moved)).unwrap_err().to_string();
+        assert!(message.contains("point 5"), "{message}");
+        let message = check(&dc, &expect(&[], sweep[..7].to_vec())).unwrap_err().to_string();
+        assert!(message.contains("has 8 points where the sweep asks for 7"), "{message}");
+
+        let two = parse_raw(&format!("{DC}{DC}")).unwrap();
+        assert!(check(&two, &expect(&[], sweep)).is_err());
     }
 
     #[test]

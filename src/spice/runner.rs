@@ -146,7 +146,13 @@ impl Runner {
             Some(name) => {
                 let path = folder.join(name);
                 let text = std::fs::read_to_string(&path).map_err(|e| fail(format!("no rawfile {name}: {e}")))?;
-                raw::parse_raw(&text).map_err(|e| fail(format!("rawfile {name}: {e:#}")))?
+                let plots = raw::parse_raw(&text).map_err(|e| fail(format!("rawfile {name}: {e:#}")))?;
+                if let Some(expect) = &deck.expect {
+                    raw::check(&plots, expect).map_err(|e| fail(format!("rawfile {name}: {e:#}")))?;
+                }
+                // The cache keeps the parsed copy. A failed run keeps its rawfile.
+                std::fs::remove_file(&path)?;
+                plots
             }
         };
         Ok((Output { measures, plots, runs }, cost))

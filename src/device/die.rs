@@ -1,0 +1,199 @@
+use super::plan::Size;
+use crate::kit::{Corner, Kit};
+use crate::spice::cache::Output;
+use crate::spice::deck::{self, Deck, num};
+use crate::spice::raw::Expect;
+use anyhow::{Context, Result, anyhow, bail, ensure};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+pub const STEP: f64 = 0.005; // V, gate sweep
+pub const VD_LOW: f64 = 0.05; // V
+// At the default reltol the sweep left the sg13g2 PSP currents 2.5e-4 away from a single
+// operating point, which is noise on a log slope.
+pub const OPTIONS: &str = "reltol=1e-5 itl1=500 itl2=200";
+pub const RAW: &str = "die.raw";
+
+/// One device on the die: a size of the plan and which of its copies.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Placed {
+    pub size: usize,
+    pub copy: u32,
+}
+
+pub fn placements(plan: &[Size]) -> Vec<Placed> {
+    let mut placed = Vec::new();
+    for (size, entry) in plan.iter().enumerate() {
+        placed.extend((0..entry.copies).map(|copy| Placed { size, copy }));
+    }
+    placed
+}
+
+/// Gate points from 0 to VDD. VDD must lie on the step grid.
+pub fn gate_points(vdd: f64) -> Result<usize> {
+    let steps = (vdd / STEP).round();
+    ensure!((steps * STEP - vdd).abs() < 1e-9 && steps >= 1.0, "VDD {vdd} V is not a whole number of {STEP} V steps");
+    Ok(steps as usize + 1)
+}
+
+/// Seed of a die. Die 0 is the nominal die.
+pub fn seed(kit: &Kit, die: u32) -> u64 {
+    kit.seed_base + die as u64
+}
+
+fn length(kit: &Kit, um: f64) -> String {
+    num(um * 1e-6 / kit.netlist_scale)
+}
+
+/// Deck of one die. `models` is the model block and .spiceinit of the die's section.
+pub fn die_deck(kit: &Kit, corner: &Corner, plan: &[Size], die: u32, models: &(String, String)) -> Result<Deck> {
+    let points = gate_points(corner.vdd)?;
+    let placed = placements(plan);
+    let mut devices = String::new();
+    let mut currents = Vec::new();
+    for (k, place) in placed.iter().enumerate() {
+        let size = &plan[place.size];
+        writeln!(devices, "* {} copy {}", size.label(), place.copy)?;
+        let params = format!("w={} l={} {}={}", length(kit, size.w), length(kit, size.l), kit.finger_parameter, size.fingers);
+        if size.pmos {
+            writeln!(devices, "vam{k} d{k} dp 0")?;
+            writeln!(devices, "x{k} d{k} gp vdd vdd {} {params}", size.device)?;
+        } else {
+            writeln!(devices, "vam{k} d d{k} 0")?;
+            writeln!(devices, "x{k} d{k} g 0 0 {} {params}", size.device)?;
+        }
+        currents.push(format!("i(vam{k})"));
+    }
+
+    let mut values = BTreeMap::new();
+    values.insert("die", die.to_string());
+    values.insert("kit", kit.name.clone());
+    values.insert("corner", corner.name.clone());
+    values.insert("models", models.0.clone());
+    values.insert("temp", format!("{}", corner.temp));
+    values.insert("options", OPTIONS.to_string());
+    values.insert("seed", seed(kit, die).to_string());
+    values.insert("vd_low", num(VD_LOW));
+    values.insert("vdd", num(corner.vdd));
+    values.insert("step", num(STEP));
+    values.insert("vd_step", num(corner.vdd - VD_LOW));
+    values.insert("devices", devices);
+    values.insert("vectors", format!("v(g) v(d) {}", currents.join(" ")));
+    let text = deck::fill(deck::IDVG, &values)?;
+
+    let gate: Vec<f64> = (0..points).map(|k| k as f64 * STEP).collect();
+    let mut sweeps = vec![("v(g)".to_string(), [gate.clone(), gate].concat())];
+    sweeps.push(("v(d)".to_string(), [vec![VD_LOW; points], vec![corner.vdd; points]].concat()));
+    let mut deck = Deck::plain(format!("die-{}-{}-{die}", kit.name, corner.name), text, models.1.clone(), 0);
+    deck.raw = Some(RAW.to_string());
+    deck.expect = Some(Expect { vectors: currents, sweeps, tolerance: 1e-9 });
+    Ok(deck)
+}
+
+/// Drain current of one device at low and high Vd, positive for both polarities.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Curve {
+    pub place: Placed,
+    pub current: [Vec<f64>; 2],
+}
+
+/// The curves of one die.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Die {
+    pub index: u32,
+    pub seed: u64,
+    pub vg: Vec<f64>, // |Vgs|, V
+    pub vd: [f64; 2], // |Vds|, V
+    pub curves: Vec<Curve>,
+}
+
+impl Die {
+    /// Reads a die from its parsed rawfile. A device whose on-current at high Vd is not
+    /// positive is an error, because a wrong drain or gate sense gives one.
+    pub fn from_output(output: &Output, plan: &[Size], index: u32, seed: u64, vdd: f64) -> Result<Die> {
+        let points = gate_points(vdd)?;
+        let plot = output.plots.first().ok_or_else(|| anyhow!("die {index} has no plot"))?;
+        let gate = plot.vector("v(g)")?;
+        ensure!(gate.len() == 2 * points, "die {index} has {} points where {} were expected", gate.len(), 2 * points);
+        let mut curves = Vec::new();
+        for (k, place) in placements(plan).into_iter().enumerate() {
+            let values = plot.vector(&format!("i(vam{k})")).with_context(|| format!("die {index}"))?;
+            let (low, high) = values.split_at(points);
+            if high[points - 1] <= 0.0 {
+                bail!(
+                    "die {index}: {} copy {} has an on-current of {:e} A at high Vd",
+                    plan[place.size].label(),
+                    place.copy,
+                    high[points - 1]
+                );
+            }
+            curves.push(Curve { place, current: [low.to_vec(), high.to_vec()] });
+        }
+        Ok(Die { index, seed, vg: gate[..points].to_vec(), vd: [VD_LOW, vdd], curves })
+    }
+
+    /// One row per curve: the device, its size and copy, Vd, then the current at every gate point.
+    pub fn write_csv(&self, plan: &[Size], path: &Path) -> Result<()> {
+        let mut text = String::from("kind,device,w_um,l_um,fingers,copy,vd_v");
+        for vg in &self.vg {
+            write!(text, ",{vg:.3}")?;
+        }
+        text.push('\n');
+        for curve in &self.curves {
+            let size = &plan[curve.place.size];
+            for (vd, current) in self.vd.iter().zip(&curve.current) {
+                write!(text, "{},{},{},{},{},{},{vd}", size.kind.name(), size.device, size.w, size.l, size.fingers, curve.place.copy)?;
+                for value in current {
+                    write!(text, ",{value:e}")?;
+                }
+                text.push('\n');
+            }
+        }
+        std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device::plan::Kind;
+    use crate::scratch::Scratch;
+
+    fn size(device: &str, pmos: bool, copies: u32) -> Size {
+        Size { device: device.into(), pmos, w: 1.0, l: 0.15, fingers: 1, copies, kind: Kind::Grid, cells: vec![] }
+    }
+
+    #[test]
+    fn gate_points_need_a_whole_number_of_steps() {
+        assert_eq!(gate_points(1.8).unwrap(), 361);
+        assert_eq!(gate_points(1.2).unwrap(), 241);
+        assert!(gate_points(1.202).is_err());
+        assert!(gate_points(0.0).is_err());
+    }
+
+    #[test]
+    fn copies_are_placed_in_plan_order() {
+        let plan = [size("a", false, 2), size("b", true, 1)];
+        let placed = placements(&plan);
+        assert_eq!(placed, [Placed { size: 0, copy: 0 }, Placed { size: 0, copy: 1 }, Placed { size: 1, copy: 0 }]);
+    }
+
+    #[test]
+    fn csv_holds_a_row_per_curve_and_vd() {
+        let plan = [size("nfet", false, 1), size("pfet", true, 1)];
+        let curve = |size, scale: f64| Curve {
+            place: Placed { size, copy: 0 },
+            current: [vec![1e-9 * scale, 2e-6 * scale], vec![3e-9 * scale, 4e-6 * scale]],
+        };
+        let die = Die { index: 3, seed: 7, vg: vec![0.0, 0.005], vd: [0.05, 1.8], curves: vec![curve(0, 1.0), curve(1, 0.5)] };
+        let scratch = Scratch::new("die-csv").unwrap();
+        let path = scratch.join("die.csv");
+        die.write_csv(&plan, &path).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[0], "kind,device,w_um,l_um,fingers,copy,vd_v,0.000,0.005");
+        assert_eq!(lines.len(), 5);
+        assert_eq!(lines[4], "grid,pfet,1,0.15,1,0,1.8,1.5e-9,2e-6");
+    }
+}

@@ -2,13 +2,14 @@
 
 ceslope characterises standard cells and MOSFETs of the sky130A and ihp-sg13g2 kits with ngspice. It extracts threshold voltage by the constant-slope definition of "A new definition of threshold voltage by constant slope for analysis of statistical variations of MOSFETs" (Tanaka, Suzuki and Yamasaki), measures its spread on the kits' own mismatch models, and writes NLDM and LVF Liberty that OpenSTA, Yosys and signoff read.
 
-This release writes the nominal NLDM library of every cell of both kits at the typical corner. The threshold extraction, the mismatch statistics and the LVF sigma tables are not built yet, and stand on the pending list (signoff/pending) with the rest of what is open.
+This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, and writes the nominal NLDM library of every cell of both kits at the typical corner. The threshold extraction, the mismatch statistics and the LVF sigma tables are not built yet, and stand on the pending list (signoff/pending) with the rest of what is open.
 
 ## Running
 
-The main job is one command. `make` builds ceslope and runs `ceslope all`, which writes the nominal library of both kits at their typical corners (sky130 tt_025C_1v80, sg13g2 typ_1p20V_25C). Fresh Liberty goes to build/lib/, with the run folders and the cache under build/. One cell or kit can be built alone:
+The main job is one command. `make` builds ceslope and runs `ceslope all`, which sweeps the devices of both kits on the nominal die and 200 mismatch dies, and writes the nominal library of both kits at their typical corners (sky130 tt_025C_1v80, sg13g2 typ_1p20V_25C). Fresh Liberty goes to build/lib/ and die curves to build/devices/, with the run folders and the cache under build/. One kit's devices, or one cell, can be run alone:
 
 ```
+target/release/ceslope devices --kit sg13g2 --dies 50
 target/release/ceslope cells --kit sky130 --cells sky130_fd_sc_hd__a21oi_1
 ```
 
@@ -23,7 +24,7 @@ On a fresh machine both commands need:
 - `PDK_ROOT` set to the folder that holds sky130A and ihp-sg13g2
 - make
 
-CI runs `.ci/run`, which builds, runs `make test`, writes the models for the fixed sample in .ci/sample.toml, runs signoff on both configurations, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
+CI runs `.ci/run`, which builds, runs `make test`, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, runs signoff on both configurations, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
 
 ## Method
 
@@ -37,6 +38,23 @@ Every number comes from ngspice runs of decks that ceslope fills from the templa
 - The delay tables hold the slowest side state at each point. The transition tables hold the largest transition over the side states.
 - The grid starts from the kit's own index axes. The centre of every interval is simulated, and where the bilinear lookup misses it by more than 80% of the specification's bound (5% or 2 ps), the interval is split along the axis that its edge midpoints show to be at fault. At most three rounds are run. A cell whose table still misses a centre by more than the bound after the last round is left out of the written library, ceslope prints the pending row that it needs (`NAME:liberty:CELL/CORNER/present` with the measured error), and the run fails unless signoff/pending holds that row.
 - Area comes from the cell's LEF.
+
+### Device sweeps
+
+A die is one deck that holds every device of a kit, like one die of a test chip, so the models are read once. Each device has its own zero-volt ammeter in the drain, and a nested DC sweep steps Vg from 0 to VDD in 5 mV steps at Vd = 50 mV and Vd = VDD. The PMOS gates and drains are driven by voltage-controlled sources referred to VDD, so |Vgs| and |Vds| follow the NMOS sweep and every current is written as a positive |Ids|.
+
+Die 0 is the nominal die and loads the nominal section. Die k loads the mismatch section (sky130 tt_mm with its own .param lines, sg13g2 mos_tt_mismatch) with `.option seed=` the kit's seed base plus k, and ngspice draws the mismatch of every instance on its own. `ceslope devices --kit KIT` runs the nominal die and 200 mismatch dies (`--dies` takes 50 to 200, `--nominal` runs die 0 alone). The decks run at `reltol=1e-5`, because at the default the sweep left the sg13g2 PSP currents 2.5e-4 away from a single operating point.
+
+The die holds two kinds of device:
+
+| kind | sizes | copies |
+|---|---|---|
+| grid | the size plan of each device in the kit file, at least five W x L sizes spanning a decade in sqrt(WL) | 1 |
+| cell | every distinct (device, W, L, finger count) of the kit's cells, read from the kit netlist | 10 |
+
+Every size is checked against the kit's limits before any deck is written, and a size outside them is an error that names it. sky130 sizes must lie in a model bin (lmin <= L < lmax, and the same for the finger width), and sg13g2 sizes within the valid range that cornerMOSlv.lib states (L from 0.13 to 10 um, finger W from 0.15 to 10 um), because its PSP cards hold no bins. sky130_fd_pr__pfet_01v8_hvt keeps L at 1 um or less and reaches its decade through W, because from L = 2 um the peak of d(sqrt Ids)/dVg at high Vd lies at the end of the sweep, or so near its level there that mismatch can move it to the edge. The cell sizes keep the finger count of the netlist (sg13g2 ng) and take W, L and fingers alone, so the kit's subcircuits compute the junction areas. The plans are in reports/size-plan-sky130.md and reports/size-plan-sg13g2.md, written by `make reports`, and CI fails when they differ from the kit files.
+
+The rawfile of each die is parsed before the run is cached, and a die fails with its deck path, and is not cached, when the file is truncated, an ammeter vector or sweep point is missing, or a device's on-current at high Vd is not positive. The curves of each die go to build/devices/KIT/CORNER/die-NNNN.csv (die-0000.csv is the nominal die), one row per device and Vd with the current at every gate point. ceslope prints the devices per die, the dies simulated and cached, and the CPU seconds per simulated die.
 
 ### Cell decks
 
@@ -73,7 +91,7 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | a signoff configuration (sky130hd, sg13g2) | lock, logic, liberty, arcs, reference, spec, rebuilt, goals, faults |
 | ceslope | step1, step2, step3, plots, lvf, heldout, paths, yosys, fault, corner, hv, pelgrom, pocv, asap7 |
 
-Whether a part of ceslope is built is read from the code, not from the row. A step or gate is built when ceslope has its subcommand, an LVF item when its method writes sigma tables, a fault when a signoff configuration plants it, a corner when its kit has a corner of that process, hv when the sg13g2 kit has sg13_hv_nmos, and asap7 when there is an asap7 kit. The check fails on any of these:
+Whether a part of ceslope is built is read from the code, not from the row. A step or gate is built when ceslope has its subcommand (step1 is `devices`), an LVF item when its method writes sigma tables, a fault when a signoff configuration plants it, a corner when its kit has a corner of that process, hv when the sg13g2 kit has sg13_hv_nmos, and asap7 when there is an asap7 kit. The check fails on any of these:
 
 - a key outside the set, or an lvf, fault or corner row whose item is not one of the specification's
 - a signoff arcs or reference row, because a missed delay, slew or median is never an open item
