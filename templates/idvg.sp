@@ -19,6 +19,8 @@ edrain dp vdd d 0 -1
 set filetype=ascii
 dc vg 0 {{vdd}} {{step}} vd {{vd_low}} {{vdd}} {{vd_step}}
 write die.raw {{vectors}}
+rusage time
+rusage space
 quit
 .endc
 .end

@@ -88,6 +88,7 @@ pub fn die_deck(kit: &Kit, corner: &Corner, plan: &[Size], die: u32, models: &(S
     let mut deck = Deck::plain(format!("die-{}-{}-{die}", kit.name, corner.name), text, models.1.clone(), 0);
     deck.raw = Some(RAW.to_string());
     deck.expect = Some(Expect { vectors: currents, sweeps, tolerance: 1e-9 });
+    deck.usage = true;
     Ok(deck)
 }
 
@@ -159,6 +160,7 @@ mod tests {
     use super::*;
     use crate::device::plan::Kind;
     use crate::scratch::Scratch;
+    use crate::spice::raw::RawPlot;
 
     fn size(device: &str, pmos: bool, copies: u32) -> Size {
         Size { device: device.into(), pmos, w: 1.0, l: 0.15, fingers: 1, copies, kind: Kind::Grid, cells: vec![] }
@@ -177,6 +179,36 @@ mod tests {
         let plan = [size("a", false, 2), size("b", true, 1)];
         let placed = placements(&plan);
         assert_eq!(placed, [Placed { size: 0, copy: 0 }, Placed { size: 0, copy: 1 }, Placed { size: 1, copy: 0 }]);
+    }
+
+    /// A parsed die of two gate points per Vd, with the given on-currents at high Vd.
+    fn output(on: &[f64]) -> Output {
+        let mut variables = vec![("v(g)".to_string(), "voltage".to_string())];
+        variables.extend((0..on.len()).map(|k| (format!("i(vam{k})"), "current".to_string())));
+        let point = |vg: f64, currents: Vec<f64>| [vec![vg], currents].concat();
+        let points = vec![
+            point(0.0, vec![1e-12; on.len()]),
+            point(STEP, vec![2e-12; on.len()]),
+            point(0.0, vec![3e-12; on.len()]),
+            point(STEP, on.to_vec()),
+        ];
+        let plot = RawPlot { title: "die".into(), plotname: "DC transfer characteristic".into(), flags: "real".into(), variables, points };
+        Output { measures: Default::default(), plots: vec![plot], runs: vec![] }
+    }
+
+    #[test]
+    fn a_device_with_no_on_current_fails_the_die() {
+        let plan = [size("nfet", false, 1), size("pfet", true, 1)];
+        let die = Die::from_output(&output(&[1e-30, 2e-4]), &plan, 4, 9, STEP).unwrap();
+        assert_eq!(die.curves[1].current, [vec![1e-12, 2e-12], vec![3e-12, 2e-4]]);
+        assert_eq!((die.vg.clone(), die.vd), (vec![0.0, STEP], [VD_LOW, STEP]));
+        for on in [[0.0, 2e-4], [2e-4, -1e-30]] {
+            let message = Die::from_output(&output(&on), &plan, 4, 9, STEP).unwrap_err().to_string();
+            assert!(message.contains("die 4") && message.contains("on-current"), "{message}");
+        }
+        let message = format!("{:#}", Die::from_output(&output(&[2e-4]), &plan, 4, 9, STEP).unwrap_err());
+        assert!(message.contains("no vector i(vam1)"), "{message}");
+        assert!(Die::from_output(&output(&[2e-4, 2e-4]), &plan, 4, 9, 2.0 * STEP).is_err());
     }
 
     #[test]

@@ -220,6 +220,11 @@ fn program_size(line: &str) -> IResult<&str, f64> {
     all_consuming(terminated(preceded(head, double), (space0, tag("MB."), space0))).parse(line)
 }
 
+fn total_analysis_time(line: &str) -> IResult<&str, f64> {
+    let head = (space0, tag("Total analysis time (seconds)"), space0, tag("="), space0);
+    all_consuming(terminated(preceded(head, double), space0)).parse(line)
+}
+
 fn analysis_time(line: &str) -> IResult<&str, f64> {
     all_consuming(terminated(preceded((space0, tag("Transient analysis time"), space0, tag("="), space0), double), space0)).parse(line)
 }
@@ -324,6 +329,12 @@ pub fn parse_runs(stdout: &str, runs: &[Run]) -> Result<Vec<Measures>> {
 pub fn analysis_seconds(stdout: &str) -> Result<f64> {
     let found: Vec<f64> = stdout.lines().filter_map(|line| analysis_time(line).ok().map(|(_, v)| v)).collect();
     found.last().copied().ok_or_else(|| anyhow!("the deck printed no transient analysis time"))
+}
+
+/// Time of every analysis of a deck that ran `rusage time`, which leaves out reading the netlist.
+pub fn total_analysis_seconds(stdout: &str) -> Result<f64> {
+    let found: Vec<f64> = stdout.lines().filter_map(|line| total_analysis_time(line).ok().map(|(_, v)| v)).collect();
+    found.last().copied().ok_or_else(|| anyhow!("the deck printed no total analysis time"))
 }
 
 /// Largest memory, in MB, that ngspice reported for itself at the end of the deck.
@@ -486,5 +497,8 @@ mod tests {
         assert!(analysis_seconds("Transient analysis time = x\n").is_err());
         assert_eq!(peak_megabytes("Maximum ngspice program size =   72.047 MB.\n").unwrap(), 72.047);
         assert!(peak_megabytes("Current ngspice program size =   66.254 MB.\n").is_err());
+        assert_eq!(total_analysis_seconds("Total analysis time (seconds) = 0.404413\n").unwrap(), 0.404413);
+        assert!(total_analysis_seconds("Total elapsed time (seconds) = 0.893 \n").is_err());
+        assert!(total_analysis_seconds("Total analysis time (seconds) = 0.4x\n").is_err());
     }
 }

@@ -25,13 +25,26 @@ pub struct Deck {
     pub runs: Vec<Run>,         // transients of a loop deck's .control block
     pub allowed: Vec<String>,   // warnings that a loop deck may print
     pub reads: usize,           // values that a read deck prints
+    pub usage: bool,            // a plain deck that prints `rusage time` and `rusage space`
     pub transients: usize,
 }
 
 impl Deck {
     /// A deck whose results are its .measure lines or a rawfile.
     pub fn plain(label: String, text: String, spiceinit: String, transients: usize) -> Deck {
-        Deck { label, text, spiceinit, measures: vec![], raw: None, expect: None, runs: vec![], allowed: vec![], reads: 0, transients }
+        Deck {
+            label,
+            text,
+            spiceinit,
+            measures: vec![],
+            raw: None,
+            expect: None,
+            runs: vec![],
+            allowed: vec![],
+            reads: 0,
+            usage: false,
+            transients,
+        }
     }
 
     pub fn key(&self) -> String {

@@ -120,6 +120,10 @@ impl Runner {
             if !measure::error_lines(&log).is_empty() {
                 return Err(fail("error lines in the log".into()));
             }
+            if deck.usage {
+                cost.analysis_seconds = control::total_analysis_seconds(&stdout).map_err(|e| fail(format!("{e:#}")))?;
+                cost.peak_megabytes = control::peak_megabytes(&stdout).map_err(|e| fail(format!("{e:#}")))?;
+            }
             if deck.reads > 0 {
                 let values = control::parse_reads(&stdout, deck.reads).map_err(|e| fail(format!("{e:#}")))?;
                 runs.push(values.into_iter().enumerate().map(|(k, v)| (format!("setting_{k}"), v)).collect());
