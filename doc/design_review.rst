@@ -552,7 +552,7 @@ by counting the folders that ``make test`` leaves.
 Device sweeps
 -------------
 
-Two more faults were found while the step 1 sweeps were built, each with a
+Three more faults were found while the step 1 sweeps were built, each with a
 run.
 
 .. list-table::
@@ -585,6 +585,16 @@ run.
        fails with the gate source referred to ground, with a gate source of
        the wrong sign, and with a drain source referred to ground, each put
        in by hand.
+   * - 33
+     - A die deck took only error lines as failures, as plain decks did, so
+       a warning such as an index past the end of a vector passed with exit
+       0 and the die was cached.
+     - medium
+     - Die decks fail on any warning outside the kit's allowed list, as loop
+       decks do. sky130 dies print none, and sg13g2 dies print only the
+       "Model issue on line" warnings of the RF cards.
+     - Cargo test ``devices::a_die_with_a_warning_outside_the_kit_list_fails``,
+       which fails with the check turned off by hand.
 
 Not built yet
 -------------

@@ -61,6 +61,22 @@ fn a_die_without_one_ammeter_vector_fails() {
 }
 
 #[test]
+fn a_die_with_a_warning_outside_the_kit_list_fails() {
+    let (kit, corner, plan) = setup("sg13g2");
+    let (runner, _scratch) = runner("warning");
+    let good = nominal_deck(&kit, &corner, &plan);
+    assert_eq!(good.allowed, kit.allowed_warnings);
+    runner.run(&good).unwrap();
+
+    // an index past the end of a vector is a warning, and ngspice still exits with status 0
+    let mut warned = good.clone();
+    warned.text = good.text.replace("\nrusage time\n", "\nlet probe = v(g)[100000000]\nrusage time\n");
+    assert_ne!(warned.text, good.text);
+    let message = failure(&runner, &warned);
+    assert!(message.contains("Warning: upper limit 100000000"), "{message}");
+}
+
+#[test]
 fn a_die_that_ngspice_aborts_fails() {
     let (kit, corner, mut plan) = setup("sky130");
     let (runner, _scratch) = runner("abort");

@@ -89,6 +89,8 @@ pub fn die_deck(kit: &Kit, corner: &Corner, plan: &[Size], die: u32, models: &(S
     deck.raw = Some(RAW.to_string());
     deck.expect = Some(Expect { vectors: currents, sweeps, tolerance: 1e-9 });
     deck.usage = true;
+    deck.strict = true;
+    deck.allowed = kit.allowed_warnings.clone();
     Ok(deck)
 }
 

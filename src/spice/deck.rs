@@ -26,6 +26,7 @@ pub struct Deck {
     pub allowed: Vec<String>,   // warnings that a loop deck may print
     pub reads: usize,           // values that a read deck prints
     pub usage: bool,            // a plain deck that prints `rusage time` and `rusage space`
+    pub strict: bool,           // a plain deck that fails on a warning outside `allowed`, as loop decks do
     pub transients: usize,
 }
 
@@ -43,6 +44,7 @@ impl Deck {
             allowed: vec![],
             reads: 0,
             usage: false,
+            strict: false,
             transients,
         }
     }

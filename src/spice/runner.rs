@@ -120,6 +120,12 @@ impl Runner {
             if !measure::error_lines(&log).is_empty() {
                 return Err(fail("error lines in the log".into()));
             }
+            if deck.strict {
+                let unexpected = control::unexpected_lines(&log, &deck.allowed);
+                if !unexpected.is_empty() {
+                    return Err(fail(format!("warnings outside the allowed list: {}", unexpected.join(" | "))));
+                }
+            }
             if deck.usage {
                 cost.analysis_seconds = control::total_analysis_seconds(&stdout).map_err(|e| fail(format!("{e:#}")))?;
                 cost.peak_megabytes = control::peak_megabytes(&stdout).map_err(|e| fail(format!("{e:#}")))?;
@@ -155,7 +161,7 @@ impl Runner {
                     raw::check(&plots, expect).map_err(|e| fail(format!("rawfile {name}: {e:#}")))?;
                 }
                 // The cache keeps the parsed copy. A failed run keeps its rawfile.
-                std::fs::remove_file(&path)?;
+                std::fs::remove_file(&path).with_context(|| format!("removing {}", path.display()))?;
                 plots
             }
         };

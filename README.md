@@ -54,7 +54,7 @@ The die holds two kinds of device:
 
 Every size is checked against the kit's limits before any deck is written, and a size outside them is an error that names it. sky130 sizes must lie in a model bin (lmin <= L < lmax, and the same for the finger width), and sg13g2 sizes within the valid range that cornerMOSlv.lib states (L from 0.13 to 10 um, finger W from 0.15 to 10 um), because its PSP cards hold no bins. sky130_fd_pr__pfet_01v8_hvt keeps L at 1 um or less and reaches its decade through W, because from L = 2 um the peak of d(sqrt Ids)/dVg at high Vd lies at the end of the sweep, or so near its level there that mismatch can move it to the edge. The cell sizes keep the finger count of the netlist (sg13g2 ng) and take W, L and fingers alone, so the kit's subcircuits compute the junction areas. The plans are in reports/size-plan-sky130.md and reports/size-plan-sg13g2.md, written by `make reports`, and CI fails when they differ from the kit files.
 
-The rawfile of each die is parsed before the run is cached, and a die fails with its deck path, and is not cached, when the file is truncated, an ammeter vector or sweep point is missing, or a device's on-current at high Vd is not positive. The curves of each die go to build/devices/KIT/CORNER/die-NNNN.csv (die-0000.csv is the nominal die), one row per device and Vd with the current at every gate point. ceslope prints the devices per die, the dies simulated and cached, and the CPU seconds per simulated die. Each die deck also prints ngspice's own analysis time and program size, so its stage line gives the ratio of CPU time to analysis time. The rest is reading and expanding the netlist, which is why a sky130 die, with its large model files, runs at about 2.8 times its analysis time and an sg13g2 die at about 1.4 (the nominal dies of `ceslope devices --kit KIT --nominal` on one machine).
+The rawfile of each die is parsed before the run is cached, and a die fails with its deck path, and is not cached, when the file is truncated, an ammeter vector or sweep point is missing, a device's on-current at high Vd is not positive, or ngspice prints a warning outside the kit's allowed list. The curves of each die go to build/devices/KIT/CORNER/die-NNNN.csv (die-0000.csv is the nominal die), one row per device and Vd with the current at every gate point. ceslope prints the devices per die, the dies simulated and cached, and the CPU seconds per simulated die. Each die deck also prints ngspice's own analysis time and program size, so its stage line gives the ratio of CPU time to analysis time. The rest is reading and expanding the netlist, which is why a sky130 die, with its large model files, runs at about 2.8 times its analysis time and an sg13g2 die at about 1.4 (the nominal dies of `ceslope devices --kit KIT --nominal` on one machine).
 
 ### Cell decks
 
