@@ -67,7 +67,7 @@ mod tests {
     use super::*;
 
     fn deck(runs: usize, cpu_seconds: f64) -> Repeat {
-        Repeat { runs, cost: Cost { transients: runs, cpu_seconds, analysis_seconds: 0.0, peak_megabytes: 0.0 } }
+        Repeat { runs, cost: Cost { transients: runs, cpu_seconds, floor_seconds: 0.0, peak_megabytes: 0.0 } }
     }
 
     #[test]

@@ -6,6 +6,7 @@ use crate::cell::nominal::Thresholds;
 use crate::flow;
 use crate::kit::{Kit, Load};
 use crate::liberty::reader::parse_liberty;
+use crate::spice::control;
 use crate::spice::deck::{self, Deck, num};
 use crate::spice::runner::Runner;
 use anyhow::{Context, Result, anyhow, bail};
@@ -72,9 +73,13 @@ pub fn charge_deck(cell: &Cell, pin: &str, state: &SideState, rising: bool, slew
     values.insert("step", num(step));
     values.insert("stop", num(CHECK_WINDOW));
     values.insert("max_step", num(CHECK_MAX_STEP));
+    values.insert("cpu_start", control::CPU_START.to_string());
+    values.insert("cpu_end", control::CPU_END.to_string());
     let label = format!("charge-{}-{pin}-{}-{}", cell.name(), state.label(), if rising { "rise" } else { "fall" });
     let mut deck = Deck::plain(label, deck::fill(deck::CHARGE, &values)?, cell.spiceinit.clone(), 1);
     deck.raw = Some("charge.raw".into());
+    deck.usage = true;
+    deck.allowed = cell.kit.allowed_model_issues.clone();
     Ok(deck)
 }
 

@@ -17,7 +17,7 @@ pub struct StageReport {
     pub cached: usize,
     pub transients: usize,
     pub cpu_seconds: f64,
-    pub analysis_seconds: f64,
+    pub floor_seconds: f64,
     pub peak_megabytes: f64,
 }
 
@@ -27,13 +27,13 @@ impl StageReport {
         self.cached += other.cached;
         self.transients += other.transients;
         self.cpu_seconds += other.cpu_seconds;
-        self.analysis_seconds += other.analysis_seconds;
+        self.floor_seconds += other.floor_seconds;
         self.peak_megabytes = self.peak_megabytes.max(other.peak_megabytes);
     }
 
-    /// CPU time over ngspice's own transient analysis time, the floor that no deck layout can beat.
+    /// CPU time over the CPU time after the netlist was read, the floor that no deck layout can beat.
     pub fn floor_ratio(&self) -> Option<f64> {
-        (self.analysis_seconds > 0.0).then(|| self.cpu_seconds / self.analysis_seconds)
+        (self.floor_seconds > 0.0).then(|| self.cpu_seconds / self.floor_seconds)
     }
 
     pub fn line(&self) -> String {
@@ -78,7 +78,7 @@ impl<'a> Meter<'a> {
         for cost in &costs[self.costs..] {
             report.transients += cost.transients;
             report.cpu_seconds += cost.cpu_seconds;
-            report.analysis_seconds += cost.analysis_seconds;
+            report.floor_seconds += cost.floor_seconds;
             report.peak_megabytes = report.peak_megabytes.max(cost.peak_megabytes);
         }
         Ok(report)

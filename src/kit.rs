@@ -1,3 +1,4 @@
+use crate::spice::filter::ModelIssue;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 use std::collections::HashMap;
@@ -20,8 +21,8 @@ pub struct Kit {
     pub seed_base: u64,
     pub device_element: String,   // element letter of the model card inside each device subcircuit
     pub finger_parameter: String, // instance parameter that carries the finger count
-    #[serde(default)]
-    pub allowed_warnings: Vec<String>, // warnings that a cell deck may print
+    #[serde(default, rename = "allowed_model_issue")]
+    pub allowed_model_issues: Vec<ModelIssue>, // model card warnings that its decks may print
     #[serde(rename = "rail")]
     pub rails: Vec<Rail>,
     #[serde(rename = "corner")]

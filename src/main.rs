@@ -193,8 +193,8 @@ fn main() -> Result<()> {
             for repeat in &repeats {
                 let cost = &repeat.cost;
                 println!(
-                    "benchmark {cell}: deck of {:>4} runs {:>8.3} CPU s {:>8.3} s analysis {:>7.1} MB peak",
-                    repeat.runs, cost.cpu_seconds, cost.analysis_seconds, cost.peak_megabytes
+                    "benchmark {cell}: deck of {:>4} runs {:>8.3} CPU s {:>8.3} CPU s after reading {:>7.1} MB peak",
+                    repeat.runs, cost.cpu_seconds, cost.floor_seconds, cost.peak_megabytes
                 );
             }
             let growth = ceslope::benchmark::growth(&repeats)?;

@@ -17,9 +17,10 @@ bcharge 0 charge i=i(vmeter)
 ccharge charge 0 1e-12
 .ic v(charge)=0
 .control
-tran {{step}} {{stop}} 0 {{max_step}}
+{{cpu_start}}tran {{step}} {{stop}} 0 {{max_step}}
 set filetype=ascii
 write charge.raw time v(charge) i(vmeter)
+{{cpu_end}}rusage space
 quit
 .endc
 .end

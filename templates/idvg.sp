@@ -16,11 +16,10 @@ edrain dp vdd d 0 -1
 * DEVICES, EACH WITH ITS DRAIN AMMETER
 {{devices}}
 .control
-set filetype=ascii
+{{cpu_start}}set filetype=ascii
 dc vg 0 {{vdd}} {{step}} vd {{vd_low}} {{vdd}} {{vd_step}}
 write die.raw {{vectors}}
-rusage time
-rusage space
+{{cpu_end}}rusage space
 quit
 .endc
 .end

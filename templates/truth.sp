@@ -11,9 +11,10 @@
 * ONE COPY PER INPUT VECTOR
 {{instances}}
 .control
-set filetype=ascii
+{{cpu_start}}set filetype=ascii
 op
 write truth.raw {{vectors}}
+{{cpu_end}}rusage space
 quit
 .endc
 .end

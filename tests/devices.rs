@@ -65,12 +65,12 @@ fn a_die_with_a_warning_outside_the_kit_list_fails() {
     let (kit, corner, plan) = setup("sg13g2");
     let (runner, _scratch) = runner("warning");
     let good = nominal_deck(&kit, &corner, &plan);
-    assert_eq!(good.allowed, kit.allowed_warnings);
+    assert_eq!(good.allowed, kit.allowed_model_issues);
     runner.run(&good).unwrap();
 
     // an index past the end of a vector is a warning, and ngspice still exits with status 0
     let mut warned = good.clone();
-    warned.text = good.text.replace("\nrusage time\n", "\nlet probe = v(g)[100000000]\nrusage time\n");
+    warned.text = good.text.replace("\nrusage space\n", "\nlet probe = v(g)[100000000]\nrusage space\n");
     assert_ne!(warned.text, good.text);
     let message = failure(&runner, &warned);
     assert!(message.contains("Warning: upper limit 100000000"), "{message}");
@@ -109,6 +109,7 @@ fn operating_point(kit: &Kit, corner: &Corner, size: &Size, gate: f64, drain: f6
     );
     let mut deck = Deck::plain("op".into(), text, spiceinit, 0);
     deck.raw = Some("op.raw".into());
+    deck.allowed = kit.allowed_model_issues.clone();
     let output = runner.run(&deck).unwrap();
     output.plots[0].vector("i(vam)").unwrap()[0]
 }
@@ -131,9 +132,10 @@ fn die_currents_equal_single_device_operating_points() {
             for (which, vd) in die.vd.iter().enumerate() {
                 let swept = curve.current[which][point];
                 let single = operating_point(&kit, &corner, &plan[at], gate, *vd, &runner);
-                println!("{name} {} at |Vg| {gate} V, |Vd| {vd} V: die {swept:.6e} A, single {single:.6e} A", plan[at].label());
+                println!("{name} {} at |Vg| {gate} V, |Vd| {vd} V: die {swept:.8e} A, single {single:.8e} A", plan[at].label());
                 assert!(swept > 1e-7, "{swept:e} A is not an on-current");
-                assert!(((swept - single) / single).abs() < 1e-3, "die {swept:e} A against single device {single:e} A");
+                // at the default reltol the sweep left a PSP current 2.5e-4 from its operating point
+                assert!(((swept - single) / single).abs() < 1e-5, "die {swept:e} A against single device {single:e} A");
             }
         }
     }

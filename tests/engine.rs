@@ -290,6 +290,7 @@ fn single_deck(cell: &Cell, point: &GridPoint, input_rises: bool, output_rises: 
     values.insert("slew_second", num(vdd * second));
     let label = format!("single-{}-{}", cell.name(), edge(input_rises));
     let mut deck = Deck::plain(label, deck::fill(SINGLE, &values).unwrap(), cell.spiceinit.clone(), 1);
+    deck.allowed = cell.kit.allowed_model_issues.clone();
     deck.measures = vec!["delay".into(), "slew".into()];
     deck
 }

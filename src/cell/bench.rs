@@ -244,7 +244,8 @@ pub fn bench_deck(cell: &Cell, label: &str, title: &str, runs: &[BenchRun], th: 
     values.insert("runs", control::block(&control_runs)?);
     let mut deck = Deck::plain(label.to_string(), deck::fill(deck::CELL, &values)?, cell.spiceinit.clone(), control_runs.len());
     deck.runs = control_runs;
-    deck.allowed = cell.kit.allowed_warnings.clone();
+    deck.usage = true;
+    deck.allowed = cell.kit.allowed_model_issues.clone();
     Ok(deck)
 }
 
@@ -270,6 +271,8 @@ pub fn instance_values(cell: &Cell, targets: &[String], runner: &Runner) -> Resu
     values.insert("runs", control::read_block(&reads)?);
     let mut deck = Deck::plain(format!("instances-{}", cell.name()), deck::fill(deck::CELL, &values)?, cell.spiceinit.clone(), 0);
     deck.reads = targets.len();
+    deck.usage = true;
+    deck.allowed = cell.kit.allowed_model_issues.clone();
     let output = runner.run(&deck)?;
     let read = output.runs.first().ok_or_else(|| anyhow!("the read deck of {} returned nothing", cell.name()))?;
     (0..targets.len()).map(|k| read.get(&format!("setting_{k}")).copied().ok_or_else(|| anyhow!("no value for {}", targets[k]))).collect()

@@ -1,5 +1,6 @@
 use super::Cell;
 use super::arcs::TruthTable;
+use crate::spice::control;
 use crate::spice::deck::{self, Deck};
 use crate::spice::runner::Runner;
 use anyhow::{Result, anyhow, bail};
@@ -34,8 +35,12 @@ pub fn truth_deck(cell: &Cell) -> Result<Deck> {
     values.insert("options", super::OPTIONS.to_string());
     values.insert("instances", instances);
     values.insert("vectors", vectors.join(" "));
+    values.insert("cpu_start", control::CPU_START.to_string());
+    values.insert("cpu_end", control::CPU_END.to_string());
     let mut deck = Deck::plain(format!("truth-{}", cell.name()), deck::fill(deck::TRUTH, &values)?, cell.spiceinit.clone(), 0);
     deck.raw = Some("truth.raw".into());
+    deck.usage = true;
+    deck.allowed = cell.kit.allowed_model_issues.clone();
     Ok(deck)
 }
 

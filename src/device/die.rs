@@ -1,6 +1,7 @@
 use super::plan::Size;
 use crate::kit::{Corner, Kit};
 use crate::spice::cache::Output;
+use crate::spice::control;
 use crate::spice::deck::{self, Deck, num};
 use crate::spice::raw::Expect;
 use anyhow::{Context, Result, anyhow, bail, ensure};
@@ -80,6 +81,8 @@ pub fn die_deck(kit: &Kit, corner: &Corner, plan: &[Size], die: u32, models: &(S
     values.insert("vd_step", num(corner.vdd - VD_LOW));
     values.insert("devices", devices);
     values.insert("vectors", format!("v(g) v(d) {}", currents.join(" ")));
+    values.insert("cpu_start", control::CPU_START.to_string());
+    values.insert("cpu_end", control::CPU_END.to_string());
     let text = deck::fill(deck::IDVG, &values)?;
 
     let gate: Vec<f64> = (0..points).map(|k| k as f64 * STEP).collect();
@@ -89,8 +92,7 @@ pub fn die_deck(kit: &Kit, corner: &Corner, plan: &[Size], die: u32, models: &(S
     deck.raw = Some(RAW.to_string());
     deck.expect = Some(Expect { vectors: currents, sweeps, tolerance: 1e-9 });
     deck.usage = true;
-    deck.strict = true;
-    deck.allowed = kit.allowed_warnings.clone();
+    deck.allowed = kit.allowed_model_issues.clone();
     Ok(deck)
 }
 

@@ -1,5 +1,5 @@
 use crate::spice::deck::num;
-use crate::spice::measure::{self, Measures};
+use crate::spice::measure::Measures;
 use anyhow::{Result, anyhow, bail, ensure};
 use nom::{
     IResult, Parser,
@@ -117,7 +117,7 @@ pub fn block(runs: &[Run]) -> Result<String> {
     let names: Vec<&str> = first.measures.iter().map(|(name, _)| name.as_str()).collect();
     let nodes: Vec<&str> = first.levels.iter().map(|level| level.node.as_str()).collect();
 
-    let mut text = String::from(".control\nset numdgt=10\n");
+    let mut text = format!(".control\n{CPU_START}set numdgt=10\n");
     for (r, run) in runs.iter().enumerate() {
         // the same parameters, measures and nodes in every run, so no run inherits a value
         let these: Vec<String> = run.settings.iter().map(Setting::target).collect();
@@ -170,21 +170,22 @@ pub fn block(runs: &[Run]) -> Result<String> {
         let _ = writeln!(text, "echo {RUN_CLOSE} {r}");
         text.push_str("destroy all\n");
     }
-    text.push_str("rusage trantime\nrusage space\nquit\n.endc\n");
+    text.push_str(CPU_END);
+    text.push_str("rusage space\nquit\n.endc\n");
     Ok(text)
 }
 
 /// `.control` block that prints the listed `@device[param]` values after an operating point.
 pub fn read_block(targets: &[String]) -> Result<String> {
     ensure!(!targets.is_empty(), "nothing to read");
-    let mut text = String::from(".control\nset numdgt=10\nop\n");
+    let mut text = format!(".control\n{CPU_START}set numdgt=10\nop\n");
     for (k, target) in targets.iter().enumerate() {
         let _ = writeln!(text, "let {} = {target}", setting_name(k));
     }
     let _ = writeln!(text, "echo {RUN_OPEN} 0");
     let names: Vec<String> = (0..targets.len()).map(setting_name).collect();
     let _ = writeln!(text, "print {}", names.join(" "));
-    let _ = writeln!(text, "echo {RUN_CLOSE} 0\nquit\n.endc");
+    let _ = writeln!(text, "echo {RUN_CLOSE} 0\n{CPU_END}rusage space\nquit\n.endc");
     Ok(text)
 }
 
@@ -220,13 +221,10 @@ fn program_size(line: &str) -> IResult<&str, f64> {
     all_consuming(terminated(preceded(head, double), (space0, tag("MB."), space0))).parse(line)
 }
 
-fn total_analysis_time(line: &str) -> IResult<&str, f64> {
-    let head = (space0, tag("Total analysis time (seconds)"), space0, tag("="), space0);
-    all_consuming(terminated(preceded(head, double), space0)).parse(line)
-}
-
-fn analysis_time(line: &str) -> IResult<&str, f64> {
-    all_consuming(terminated(preceded((space0, tag("Transient analysis time"), space0, tag("="), space0), double), space0)).parse(line)
+fn cpu_line(line: &str) -> IResult<&str, (&str, &str, u64)> {
+    let word = || take_till1(|c: char| c.is_whitespace());
+    let fields = (preceded((tag(CPU_MARK), space1), word()), preceded(space1, word()), preceded(space1, nom::character::complete::u64));
+    all_consuming(terminated(fields, space0)).parse(line)
 }
 
 /// What one run printed: its measures, level and read-back values.
@@ -325,43 +323,44 @@ pub fn parse_runs(stdout: &str, runs: &[Run]) -> Result<Vec<Measures>> {
     Ok(results)
 }
 
-/// Transient analysis CPU seconds that the deck reported at its end.
-pub fn analysis_seconds(stdout: &str) -> Result<f64> {
-    let found: Vec<f64> = stdout.lines().filter_map(|line| analysis_time(line).ok().map(|(_, v)| v)).collect();
-    found.last().copied().ok_or_else(|| anyhow!("the deck printed no transient analysis time"))
-}
+// CPU TIME AFTER THE NETLIST IS READ
+// ngspice takes its analysis time from the wall clock, so load on the core stretches it. The
+// deck prints its own CPU time from /proc instead, at the start and end of its .control block.
+// The runner starts ngspice as the leader of a process group, so the group of any command that
+// the deck runs is the ngspice process. Each line names that process, to catch any other.
+const CPU_MARK: &str = "ceslope-cpu";
+pub const CPU_START: &str = "set ceslope_pid = `cut -d \" \" -f 5 /proc/self/stat`\necho ceslope-cpu start `cat /proc/$ceslope_pid/comm` `cut -d \" \" -f 1 /proc/$ceslope_pid/schedstat`\n";
+pub const CPU_END: &str = "echo ceslope-cpu end `cat /proc/$ceslope_pid/comm` `cut -d \" \" -f 1 /proc/$ceslope_pid/schedstat`\n";
 
-/// Time of every analysis of a deck that ran `rusage time`, which leaves out reading the netlist.
-pub fn total_analysis_seconds(stdout: &str) -> Result<f64> {
-    let found: Vec<f64> = stdout.lines().filter_map(|line| total_analysis_time(line).ok().map(|(_, v)| v)).collect();
-    found.last().copied().ok_or_else(|| anyhow!("the deck printed no total analysis time"))
+/// CPU seconds of ngspice between the start and end of the deck's .control block, which leaves
+/// out reading and expanding the netlist.
+pub fn floor_seconds(stdout: &str) -> Result<f64> {
+    let mut start = None;
+    let mut end = None;
+    for (number, raw) in stdout.lines().enumerate() {
+        let line = raw.trim();
+        if !line.starts_with(CPU_MARK) {
+            continue;
+        }
+        let (_, (which, process, nanoseconds)) =
+            cpu_line(line).map_err(|_| anyhow!("line {}: unrecognised CPU line {line:?}", number + 1))?;
+        ensure!(process == "ngspice", "line {}: the CPU line reads process {process}, not ngspice", number + 1);
+        let slot = match which {
+            "start" => &mut start,
+            "end" => &mut end,
+            _ => bail!("line {}: unrecognised CPU line {line:?}", number + 1),
+        };
+        ensure!(slot.replace(nanoseconds).is_none(), "line {}: a second {which} CPU line", number + 1);
+    }
+    let (Some(start), Some(end)) = (start, end) else { bail!("the deck printed no start and end CPU lines") };
+    ensure!(end > start, "the CPU time falls from {start} ns to {end} ns");
+    Ok((end - start) as f64 * 1e-9)
 }
 
 /// Largest memory, in MB, that ngspice reported for itself at the end of the deck.
 pub fn peak_megabytes(stdout: &str) -> Result<f64> {
     let found: Vec<f64> = stdout.lines().filter_map(|line| program_size(line).ok().map(|(_, v)| v)).collect();
     found.last().copied().ok_or_else(|| anyhow!("the deck printed no program size"))
-}
-
-// LOG LINES A LOOP DECK MAY PRINT
-
-/// Lines that `stop when` prints each time it ends a run.
-const STOP_LINES: &[&str] = &["condition met: stop", "doanalyses: pause requested", "tran simulation interrupted"];
-
-/// Error lines, and warning lines outside the allowed list, of a loop deck's log.
-pub fn unexpected_lines(log: &str, allowed: &[String]) -> Vec<String> {
-    let allowed: Vec<String> = allowed.iter().map(|a| a.to_lowercase()).collect();
-    let mut found = Vec::new();
-    for line in log.lines().map(str::trim) {
-        let lower = line.to_lowercase();
-        if STOP_LINES.iter().any(|stop| lower.contains(stop)) || allowed.iter().any(|a| lower.contains(a.as_str())) {
-            continue;
-        }
-        if lower.contains("warning") || !measure::error_lines(line).is_empty() {
-            found.push(line.to_string());
-        }
-    }
-    found
 }
 
 #[cfg(test)]
@@ -471,16 +470,6 @@ mod tests {
     }
 
     #[test]
-    fn warnings_outside_the_list_are_found() {
-        let log = "1 : condition met: stop  when v(y) < 0.18\ndoAnalyses: pause requested\ntran simulation interrupted\n\
-                   Warning: Model issue on line 12\n";
-        assert!(unexpected_lines(log, &["Model issue on line".into()]).is_empty());
-        assert_eq!(unexpected_lines(log, &[]).len(), 1);
-        assert_eq!(unexpected_lines("Warning: vector index out of range\n", &["Model issue".into()]).len(), 1);
-        assert_eq!(unexpected_lines("Error: &d0: no such variable.\n", &[]).len(), 1);
-    }
-
-    #[test]
     fn reads_are_parsed_in_order() {
         let text = read_block(&["@m.xdut.x0.mn[delvto]".into(), "@c_y[capacitance]".into()]).unwrap();
         assert!(text.contains("let setting_1 = @c_y[capacitance]\n"));
@@ -492,13 +481,18 @@ mod tests {
     }
 
     #[test]
-    fn analysis_time_is_read() {
-        assert_eq!(analysis_seconds("x\nTransient analysis time = 0.0521588\n").unwrap(), 0.0521588);
-        assert!(analysis_seconds("Transient analysis time = x\n").is_err());
+    fn floor_and_size_are_read() {
+        let log = "x\nceslope-cpu start ngspice 12666168\nTotal analysis time (seconds) = 0.258817\nceslope-cpu end ngspice 223562129\n";
+        assert!((floor_seconds(log).unwrap() - 0.210895961).abs() < 1e-12);
+        // missing, repeated, garbled, falling or from another process
+        assert!(floor_seconds("ceslope-cpu start ngspice 12666168\n").is_err());
+        assert!(floor_seconds(&format!("{log}ceslope-cpu end ngspice 323562129\n")).is_err());
+        assert!(floor_seconds(&log.replace("223562129", "22356x129")).is_err());
+        assert!(floor_seconds(&log.replace("end ngspice", "end")).is_err());
+        assert!(floor_seconds(&log.replace("223562129", "2666168")).is_err());
+        assert!(floor_seconds(&log.replace("start ngspice", "start bash")).is_err());
+        assert!(floor_seconds(&log.replace("end ngspice", "finish ngspice")).is_err());
         assert_eq!(peak_megabytes("Maximum ngspice program size =   72.047 MB.\n").unwrap(), 72.047);
         assert!(peak_megabytes("Current ngspice program size =   66.254 MB.\n").is_err());
-        assert_eq!(total_analysis_seconds("Total analysis time (seconds) = 0.404413\n").unwrap(), 0.404413);
-        assert!(total_analysis_seconds("Total elapsed time (seconds) = 0.893 \n").is_err());
-        assert!(total_analysis_seconds("Total analysis time (seconds) = 0.4x\n").is_err());
     }
 }

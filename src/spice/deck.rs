@@ -1,5 +1,6 @@
 use crate::kit::{Corner, Kit, Load};
 use crate::spice::control::Run;
+use crate::spice::filter::{self, ModelIssue};
 use crate::spice::includes;
 use crate::spice::raw::Expect;
 use anyhow::{Context, Result, anyhow, bail};
@@ -19,14 +20,13 @@ pub struct Deck {
     pub label: String,
     pub text: String,
     pub spiceinit: String,
-    pub measures: Vec<String>,  // .measure names of a deck with one analysis
-    pub raw: Option<String>,    // rawfile the deck writes
-    pub expect: Option<Expect>, // what the rawfile must hold before the run is cached
-    pub runs: Vec<Run>,         // transients of a loop deck's .control block
-    pub allowed: Vec<String>,   // warnings that a loop deck may print
-    pub reads: usize,           // values that a read deck prints
-    pub usage: bool,            // a plain deck that prints `rusage time` and `rusage space`
-    pub strict: bool,           // a plain deck that fails on a warning outside `allowed`, as loop decks do
+    pub measures: Vec<String>,    // .measure names of a deck with one analysis
+    pub raw: Option<String>,      // rawfile the deck writes
+    pub expect: Option<Expect>,   // what the rawfile must hold before the run is cached
+    pub runs: Vec<Run>,           // transients of a loop deck's .control block
+    pub allowed: Vec<ModelIssue>, // model issues that the deck may print
+    pub reads: usize,             // values that a read deck prints
+    pub usage: bool,              // a plain deck that prints `rusage time` and `rusage space`
     pub transients: usize,
 }
 
@@ -44,7 +44,6 @@ impl Deck {
             allowed: vec![],
             reads: 0,
             usage: false,
-            strict: false,
             transients,
         }
     }
@@ -54,6 +53,8 @@ impl Deck {
         hasher.update(self.text.as_bytes());
         hasher.update(b"\n.spiceinit\n");
         hasher.update(self.spiceinit.as_bytes());
+        hasher.update(b"\n");
+        hasher.update(filter::key_text(&self.allowed).as_bytes());
         hex::encode(hasher.finalize())
     }
 }
@@ -134,6 +135,14 @@ mod tests {
         let deck = Deck::plain("t".into(), "* t\n.end\n".into(), "set num_threads=1\n".into(), 0);
         let mut other = deck.clone();
         other.spiceinit.push_str("osdi 'x'\n");
+        assert_ne!(deck.key(), other.key());
+    }
+
+    #[test]
+    fn key_covers_the_allowed_model_issues() {
+        let deck = Deck::plain("t".into(), "* t\n.end\n".into(), "set num_threads=1\n".into(), 0);
+        let mut other = deck.clone();
+        other.allowed.push(ModelIssue { card: "*_rf".into(), model_type: "x".into(), message: "y".into() });
         assert_ne!(deck.key(), other.key());
     }
 }

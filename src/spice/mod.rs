@@ -1,6 +1,7 @@
 pub mod cache;
 pub mod control;
 pub mod deck;
+pub mod filter;
 pub mod includes;
 pub mod measure;
 pub mod raw;

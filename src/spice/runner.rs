@@ -1,12 +1,13 @@
 use crate::spice::cache::{Cache, Output};
 use crate::spice::control;
 use crate::spice::deck::Deck;
+use crate::spice::filter;
 use crate::spice::measure;
 use crate::spice::raw;
 use anyhow::{Context, Result, anyhow, bail};
 use rayon::prelude::*;
 use std::fs::File;
-use std::os::unix::process::ExitStatusExt;
+use std::os::unix::process::{CommandExt, ExitStatusExt};
 use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
 use std::sync::Mutex;
@@ -22,9 +23,9 @@ pub struct Stats {
 #[derive(Debug, Clone, Copy, Default, PartialEq)]
 pub struct Cost {
     pub transients: usize,
-    pub cpu_seconds: f64,      // user and system time of the process
-    pub analysis_seconds: f64, // transient analysis time that ngspice reported
-    pub peak_megabytes: f64,   // largest program size that a loop deck reported, 0 where none did
+    pub cpu_seconds: f64,    // user and system time of the process
+    pub floor_seconds: f64,  // CPU time after the netlist was read, 0 where the deck does not report it
+    pub peak_megabytes: f64, // largest program size that the deck reported, 0 where none did
 }
 
 pub struct Runner {
@@ -100,48 +101,30 @@ impl Runner {
         let stdout = String::from_utf8_lossy(&std::fs::read(folder.join("stdout.txt"))?).into_owned();
         let stderr = String::from_utf8_lossy(&std::fs::read(folder.join("stderr.txt"))?).into_owned();
         let log = format!("{stdout}{stderr}");
-        let mut cost = Cost { transients: deck.transients, cpu_seconds, analysis_seconds: 0.0, peak_megabytes: 0.0 };
+        let mut cost = Cost { transients: deck.transients, cpu_seconds, floor_seconds: 0.0, peak_megabytes: 0.0 };
 
+        // Every deck fails on an error line, a warning or a model issue outside the kit's list.
+        let unexpected = filter::unexpected_lines(&log, &deck.allowed);
         let fail = |why: String| -> anyhow::Error {
-            let shown = if deck.runs.is_empty() {
-                let lines = measure::error_lines(&log);
-                if lines.is_empty() { tail(&log, 8) } else { lines.join("\n    ") }
-            } else {
-                // the stop lines of a loop deck say nothing about a failure
-                control::unexpected_lines(&log, &deck.allowed).join("\n    ")
-            };
+            let shown = if unexpected.is_empty() { tail(&log, 8) } else { head(&unexpected, 12) };
             anyhow!("ngspice run {} failed: {why}\n    {shown}", deck_path.display())
         };
         if !status.success() {
             return Err(fail(format!("exit status {status}")));
         }
-        let mut runs = Vec::new();
-        if deck.runs.is_empty() {
-            if !measure::error_lines(&log).is_empty() {
-                return Err(fail("error lines in the log".into()));
-            }
-            if deck.strict {
-                let unexpected = control::unexpected_lines(&log, &deck.allowed);
-                if !unexpected.is_empty() {
-                    return Err(fail(format!("warnings outside the allowed list: {}", unexpected.join(" | "))));
-                }
-            }
-            if deck.usage {
-                cost.analysis_seconds = control::total_analysis_seconds(&stdout).map_err(|e| fail(format!("{e:#}")))?;
-                cost.peak_megabytes = control::peak_megabytes(&stdout).map_err(|e| fail(format!("{e:#}")))?;
-            }
-            if deck.reads > 0 {
-                let values = control::parse_reads(&stdout, deck.reads).map_err(|e| fail(format!("{e:#}")))?;
-                runs.push(values.into_iter().enumerate().map(|(k, v)| (format!("setting_{k}"), v)).collect());
-            }
-        } else {
-            let unexpected = control::unexpected_lines(&log, &deck.allowed);
-            if !unexpected.is_empty() {
-                bail!("ngspice run {} failed: lines outside the allowed list\n    {}", deck_path.display(), unexpected.join("\n    "));
-            }
-            runs = control::parse_runs(&stdout, &deck.runs).map_err(|e| fail(format!("{e:#}")))?;
-            cost.analysis_seconds = control::analysis_seconds(&stdout).map_err(|e| fail(format!("{e:#}")))?;
+        if !unexpected.is_empty() {
+            return Err(fail(format!("{} lines outside the allowed list", unexpected.len())));
+        }
+        if deck.usage {
+            cost.floor_seconds = control::floor_seconds(&stdout).map_err(|e| fail(format!("{e:#}")))?;
             cost.peak_megabytes = control::peak_megabytes(&stdout).map_err(|e| fail(format!("{e:#}")))?;
+        }
+        let mut runs = Vec::new();
+        if !deck.runs.is_empty() {
+            runs = control::parse_runs(&stdout, &deck.runs).map_err(|e| fail(format!("{e:#}")))?;
+        } else if deck.reads > 0 {
+            let values = control::parse_reads(&stdout, deck.reads).map_err(|e| fail(format!("{e:#}")))?;
+            runs.push(values.into_iter().enumerate().map(|(k, v)| (format!("setting_{k}"), v)).collect());
         }
         let measures = if deck.measures.is_empty() {
             Default::default()
@@ -174,6 +157,7 @@ impl Runner {
 /// Its peak resident set is not used, because it counts the pages of the parent at the fork.
 fn ngspice(folder: &Path) -> Result<(ExitStatus, f64)> {
     let child = Command::new("ngspice")
+        .process_group(0)
         .arg("-b")
         .arg("deck.sp")
         .current_dir(folder)
@@ -205,6 +189,11 @@ fn ngspice(folder: &Path) -> Result<(ExitStatus, f64)> {
 
 fn sanitize(label: &str) -> String {
     label.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' || c == '.' { c } else { '-' }).collect()
+}
+
+fn head(lines: &[String], count: usize) -> String {
+    let more = if lines.len() > count { format!("\n    and {} more lines", lines.len() - count) } else { String::new() };
+    lines[..count.min(lines.len())].join("\n    ") + &more
 }
 
 fn tail(log: &str, count: usize) -> String {
