@@ -425,7 +425,7 @@ mod tests {
         assert!(kit.check_size(pmos, 0.149, 0.13, 1).is_err());
 
         // sky130 bins as models_fet.spice states them: L from 0.15 um (0.35 um for
-        // pfet_01v8_lvt) to below 20.2 um, finger W from 0.42 um
+        // pfet_01v8_lvt) to below 20.2 um, finger W from 0.42 um to below 1010 um
         let sky = Kit::load("sky130").unwrap();
         for device in &sky.devices {
             let name = device.name.as_str();
@@ -433,8 +433,21 @@ mod tests {
             sky.check_size(name, 1.0, shortest, 1).unwrap();
             sky.check_size(name, 0.42, shortest, 1).unwrap();
             sky.check_size(name, 1.0, 20.19, 1).unwrap();
-            for (w, l) in [(1.0, shortest - 0.001), (0.419, shortest), (1.0, 20.2)] {
-                let message = sky.check_size(name, w, l, 1).unwrap_err().to_string();
+            sky.check_size(name, 1009.99, shortest, 1).unwrap();
+            sky.check_size(name, 1009.99, 20.19, 1).unwrap();
+            sky.check_size(name, 2019.98, shortest, 2).unwrap();
+            for (w, l, fingers) in [
+                (1.0, shortest - 0.001, 1),
+                (0.419, shortest, 1),
+                (1.0, 20.2, 1),
+                (1010.0, shortest, 1),
+                (1010.0, 20.19, 1),
+                (2020.0, shortest, 2),
+            ] {
+                let message = match sky.check_size(name, w, l, fingers) {
+                    Ok(()) => panic!("{name} at W/L {w}/{l} um with {fingers} finger(s) passed"),
+                    Err(error) => error.to_string(),
+                };
                 assert!(message.contains(&format!("{name} at W/L {w}/{l} um")) && message.contains("model bins"), "{message}");
             }
         }
