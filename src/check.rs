@@ -1,5 +1,5 @@
 use crate::cell::Cell;
-use crate::cell::arcs::SideState;
+use crate::cell::arcs::{SideState, TruthTable};
 use crate::cell::bench::max_step;
 use crate::cell::logic;
 use crate::cell::nominal::Thresholds;
@@ -118,6 +118,45 @@ fn state_capacitance(
     Ok((rise, fall))
 }
 
+/// Levels of the other inputs under which some output changes when the pin toggles, in row
+/// order, found from the truth table apart from the arcs.
+pub fn following_states(table: &TruthTable, pin: &str) -> Result<Vec<SideState>> {
+    let count = table.inputs.len();
+    if u32::try_from(count).ok().and_then(|count| 1usize.checked_shl(count)) != Some(table.rows.len()) {
+        bail!("the truth table has {} rows for {count} inputs", table.rows.len());
+    }
+    if let Some(row) = table.rows.iter().position(|row| row.len() != table.outputs.len()) {
+        bail!("truth table row {row} has {} levels for {} outputs", table.rows[row].len(), table.outputs.len());
+    }
+    let mut names = table.inputs.clone();
+    names.sort();
+    names.dedup();
+    if names.len() != count {
+        bail!("the truth table names an input twice: {}", table.inputs.join(" "));
+    }
+    let bit = table.inputs.iter().position(|input| input == pin).ok_or_else(|| anyhow!("{pin} is not an input of the truth table"))?;
+
+    let mut states = Vec::new();
+    for vector in (0..table.rows.len()).filter(|vector| vector & (1 << bit) == 0) {
+        let (low, high) = (&table.rows[vector], &table.rows[vector | (1 << bit)]);
+        let Some(output) = (0..low.len()).find(|&output| low[output] != high[output]) else {
+            continue;
+        };
+        let levels = table
+            .inputs
+            .iter()
+            .enumerate()
+            .filter(|&(position, _)| position != bit)
+            .map(|(position, input)| (input.clone(), vector & (1 << position) != 0))
+            .collect();
+        states.push(SideState { levels, inverting: low[output] });
+    }
+    if states.is_empty() {
+        bail!("no output follows {pin} at any level of the other inputs");
+    }
+    Ok(states)
+}
+
 /// Largest rise, largest fall and largest mean over the states, found apart from the product's own pick.
 pub fn greatest(states: &[(f64, f64)]) -> Result<(f64, f64, f64)> {
     if states.is_empty() {
@@ -154,18 +193,8 @@ pub fn pincap(kit: &Kit, corner_name: Option<&str>, cell_name: &str, pin: &str, 
     let written = (rise * unit.capacitance, fall * unit.capacitance, capacitance * unit.capacitance);
 
     let cell = Cell::prepare(kit, corner, cell_name, Load::Nominal)?;
-    let arcs = logic::truth_table(&cell, runner)?.arcs();
-    let mut states: Vec<SideState> = Vec::new();
-    for arc in arcs.iter().filter(|a| a.input == pin) {
-        for state in &arc.states {
-            if !states.iter().any(|s| s.levels == state.levels) {
-                states.push(state.clone());
-            }
-        }
-    }
-    if states.is_empty() {
-        bail!("{cell_name} pin {pin} has no arc");
-    }
+    let table = logic::truth_table(&cell, runner)?;
+    let states = following_states(&table, pin).with_context(|| format!("{cell_name} pin {pin}"))?;
     let (slew, load) = flow::pincap_point(&header, &unit);
     let th = flow::thresholds(&header);
     let mut measured = Vec::new();
@@ -202,6 +231,76 @@ mod tests {
         assert!(window_charge(&time, &integrated[..2], &current, 1e-10).is_err());
         assert!(window_charge(&[0.0, 2e-10, 1e-10], &integrated, &current, 1e-10).is_err());
         assert!(window_charge(&[0.0, 1e-11, 5e-11], &integrated, &current, 1e-10).is_err());
+    }
+
+    // Input i is bit i of the row number, and each row holds one level per output.
+    fn table(inputs: &[&str], outputs: &[&str], rows: &[&str]) -> TruthTable {
+        TruthTable {
+            inputs: inputs.iter().map(|name| name.to_string()).collect(),
+            outputs: outputs.iter().map(|name| name.to_string()).collect(),
+            rows: rows.iter().map(|row| row.chars().map(|level| level == '1').collect()).collect(),
+        }
+    }
+
+    fn states(table: &TruthTable, pin: &str) -> Vec<(String, bool)> {
+        following_states(table, pin).unwrap().iter().map(|state| (state.label(), state.inverting)).collect()
+    }
+
+    #[test]
+    fn nand2_has_one_state_per_pin() {
+        let nand2 = table(&["A", "B"], &["Y"], &["1", "1", "1", "0"]);
+        assert_eq!(states(&nand2, "A"), [("B=1".to_string(), true)]);
+        assert_eq!(states(&nand2, "B"), [("A=1".to_string(), true)]);
+    }
+
+    #[test]
+    fn mux2_select_follows_where_the_data_differ() {
+        let mux2 = table(&["A0", "A1", "S"], &["X"], &["0", "1", "0", "1", "0", "0", "1", "1"]);
+        assert_eq!(states(&mux2, "S"), [("A0=1 A1=0".to_string(), true), ("A0=0 A1=1".to_string(), false)]);
+        assert_eq!(states(&mux2, "A0"), [("A1=0 S=0".to_string(), false), ("A1=1 S=0".to_string(), false)]);
+        assert_eq!(states(&mux2, "A1"), [("A0=0 S=1".to_string(), false), ("A0=1 S=1".to_string(), false)]);
+    }
+
+    #[test]
+    fn xor2_follows_both_ways() {
+        let xor2 = table(&["A", "B"], &["X"], &["0", "1", "1", "0"]);
+        assert_eq!(states(&xor2, "A"), [("B=0".to_string(), false), ("B=1".to_string(), true)]);
+        assert_eq!(states(&xor2, "B"), [("A=0".to_string(), false), ("A=1".to_string(), true)]);
+    }
+
+    #[test]
+    fn any_output_may_follow() {
+        // X = A&B follows A only at B=1 and Z = A|B only at B=0
+        let two = table(&["A", "B"], &["X", "Z"], &["00", "01", "01", "11"]);
+        assert_eq!(states(&two, "A"), [("B=0".to_string(), false), ("B=1".to_string(), false)]);
+    }
+
+    #[test]
+    fn pin_no_output_follows_is_an_error() {
+        let buffer = table(&["A", "B"], &["X"], &["0", "1", "0", "1"]);
+        assert_eq!(states(&buffer, "A"), [("B=0".to_string(), false), ("B=1".to_string(), false)]);
+        let message = following_states(&buffer, "B").unwrap_err().to_string();
+        assert!(message.contains("no output follows B"), "{message}");
+        let constant = table(&["A"], &["X"], &["1", "1"]);
+        assert!(following_states(&constant, "A").is_err());
+    }
+
+    #[test]
+    fn garbled_or_empty_table_is_an_error() {
+        let nand2 = table(&["A", "B"], &["Y"], &["1", "1", "1", "0"]);
+        assert!(following_states(&nand2, "C").is_err());
+        assert!(following_states(&table(&["A", "B"], &["Y"], &["1", "1", "1"]), "A").is_err());
+        assert!(following_states(&table(&["A", "B"], &["Y"], &["1", "1", "1", "0", "1"]), "A").is_err());
+        assert!(following_states(&table(&["A", "B"], &["Y"], &["1", "1", "10", "0"]), "A").is_err());
+        assert!(following_states(&table(&["A", "B"], &["Y"], &["1", "", "1", "0"]), "A").is_err());
+        assert!(following_states(&table(&["A", "A"], &["Y"], &["1", "1", "1", "0"]), "A").is_err());
+        assert!(following_states(&table(&["A", "B"], &[], &["", "", "", ""]), "A").is_err());
+        assert!(following_states(&table(&["A", "B"], &["Y"], &[]), "A").is_err());
+        assert!(following_states(&table(&[], &["Y"], &["1"]), "A").is_err());
+        assert!(following_states(&table(&[], &[], &[]), "A").is_err());
+        let many: Vec<String> = (0..64).map(|k| format!("A{k}")).collect();
+        let names: Vec<&str> = many.iter().map(|name| name.as_str()).collect();
+        assert!(following_states(&table(&names, &["Y"], &["0"]), "A0").is_err());
     }
 
     #[test]
