@@ -4,7 +4,7 @@ use crate::cell::{Cell, bench};
 use crate::flow;
 use crate::kit::{Kit, Load};
 use crate::spice::runner::{Cost, Runner};
-use anyhow::{Result, anyhow};
+use anyhow::{Context, Result, anyhow};
 use std::path::Path;
 
 /// Cost of one deck that repeats a single arc point `runs` times.
@@ -42,7 +42,7 @@ pub fn repeat(kit: &Kit, cell_name: &str, lengths: &[usize], build: &Path) -> Re
 
     let folder = build.join("benchmark");
     if folder.exists() {
-        std::fs::remove_dir_all(&folder)?;
+        std::fs::remove_dir_all(&folder).with_context(|| format!("removing {}", folder.display()))?;
     }
     let runner = Runner::new(&folder, 1)?;
     let cell = Cell::prepare(kit, &corner, cell_name, Load::Nominal)?;

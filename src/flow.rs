@@ -149,11 +149,12 @@ pub fn nominal_cell(
     let worst = done.between.iter().max_by(|a, b| a.share.total_cmp(&b.share));
     if let Some(w) = worst {
         println!(
-            "{name}: grid {}x{} after {} rounds, {} points simulated, worst between points {} {} {:.1}% of the bound at slew {:.4} ns, load {:.5} pF",
+            "{name}: grid {}x{} after {} rounds, {} points simulated, {} cached, worst between points {} {} {:.1}% of the bound at slew {:.4} ns, load {:.5} pF",
             done.grid.slews.len(),
             done.grid.loads.len(),
             done.rounds,
             done.simulated,
+            done.cached,
             w.arc,
             w.table,
             100.0 * w.share,

@@ -116,7 +116,7 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, devices: bool) -> Res
     }
     let runner = runner(cli)?;
     let out = cli.build.join("lib");
-    std::fs::create_dir_all(&out)?;
+    std::fs::create_dir_all(&out).with_context(|| format!("creating {}", out.display()))?;
     let mut reports = Vec::new();
     let mut needed = Vec::new();
     if devices {

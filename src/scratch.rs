@@ -1,3 +1,4 @@
+use anyhow::{Context, Result};
 use std::path::{Path, PathBuf};
 
 /// A folder named ceslope-NAME-PID in the system temporary folder, emptied when made and
@@ -8,12 +9,12 @@ pub struct Scratch {
 }
 
 impl Scratch {
-    pub fn new(name: &str) -> std::io::Result<Scratch> {
+    pub fn new(name: &str) -> Result<Scratch> {
         let path = std::env::temp_dir().join(format!("ceslope-{name}-{}", std::process::id()));
         if path.exists() {
-            std::fs::remove_dir_all(&path)?;
+            std::fs::remove_dir_all(&path).with_context(|| format!("removing {}", path.display()))?;
         }
-        std::fs::create_dir_all(&path)?;
+        std::fs::create_dir_all(&path).with_context(|| format!("creating {}", path.display()))?;
         Ok(Scratch { path })
     }
 

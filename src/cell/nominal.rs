@@ -166,6 +166,9 @@ pub trait Points {
 
     /// Points simulated so far, each counted once per arc, side state and edge.
     fn simulated(&self) -> usize;
+
+    /// Points taken from the cache so far, counted as `simulated` is.
+    fn cached(&self) -> usize;
 }
 
 fn point_at(points: &dyn Points, arc: usize, state: usize, input_rises: bool, slew: f64, load: f64) -> Result<Point> {
@@ -218,11 +221,12 @@ pub struct Sweep<'a> {
     runner: &'a Runner,
     points: BTreeMap<Key, Point>,
     simulated: usize,
+    cached: usize,
 }
 
 impl<'a> Sweep<'a> {
     pub fn new(cell: &'a Cell, arcs: &'a [Arc], th: &'a Thresholds, runner: &'a Runner) -> Sweep<'a> {
-        Sweep { cell, arcs, th, runner, points: BTreeMap::new(), simulated: 0 }
+        Sweep { cell, arcs, th, runner, points: BTreeMap::new(), simulated: 0, cached: 0 }
     }
 }
 
@@ -237,6 +241,10 @@ impl Points for Sweep<'_> {
 
     fn simulated(&self) -> usize {
         self.simulated
+    }
+
+    fn cached(&self) -> usize {
+        self.cached
     }
 
     /// Simulates the listed (slew, load) points not simulated yet, one deck per arc and side state.
@@ -264,8 +272,9 @@ impl Points for Sweep<'_> {
                 plans.push((a, state, missing));
             }
         }
-        let outputs = self.runner.run_all_ok(&decks)?;
-        for ((a, state, points), output) in plans.into_iter().zip(outputs) {
+        let outputs = self.runner.run_all_fetched(&decks, &|| ())?;
+        for ((a, state, points), ran) in plans.into_iter().zip(outputs) {
+            let output = ran.output;
             let expected = 2 * points.len();
             if output.runs.len() != expected {
                 bail!("arc deck gave {} runs where {expected} were due", output.runs.len());
@@ -279,7 +288,11 @@ impl Points for Sweep<'_> {
                     if self.points.insert(key, point).is_some() {
                         bail!("point at slew {slew:e} s, load {load:e} F simulated twice");
                     }
-                    self.simulated += 1;
+                    if ran.cached {
+                        self.cached += 1;
+                    } else {
+                        self.simulated += 1;
+                    }
                 }
             }
         }
@@ -358,6 +371,7 @@ pub struct Characterized {
     pub misses: Vec<Between>,  // worst centres over the bound after the last round
     pub rounds: usize,
     pub simulated: usize, // points simulated, each once
+    pub cached: usize,    // points taken from the cache, each once
 }
 
 /// Centres of every grid interval, as (slew interval, load interval, slew, load).
@@ -443,7 +457,15 @@ pub fn refine(sweep: &mut dyn Points, grid: &Grid, rounds: usize) -> Result<Char
         if failing.is_empty() || round == rounds {
             let between = worst_centres(&tables, &truth, &centre_shares, &grid, &points)?;
             let misses = between.iter().filter(|b| b.share > 1.0).cloned().collect();
-            return Ok(Characterized { grid, tables, between, misses, rounds: round, simulated: sweep.simulated() });
+            return Ok(Characterized {
+                grid,
+                tables,
+                between,
+                misses,
+                rounds: round,
+                simulated: sweep.simulated(),
+                cached: sweep.cached(),
+            });
         }
 
         // EDGE MIDPOINTS PICK THE AXIS TO SPLIT
@@ -527,6 +549,10 @@ pub mod formula {
 
         fn simulated(&self) -> usize {
             self.asked
+        }
+
+        fn cached(&self) -> usize {
+            0
         }
     }
 }

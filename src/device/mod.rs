@@ -1,13 +1,15 @@
 pub mod die;
 pub mod plan;
+pub mod progress;
 
 use crate::flow::{Meter, StageReport};
 use crate::kit::{Corner, Kit, Load};
 use crate::spice::deck;
 use crate::spice::runner::Runner;
-use anyhow::{Result, ensure};
+use anyhow::{Context, Result, ensure};
 use die::Die;
 use plan::Size;
+use progress::Progress;
 use std::path::{Path, PathBuf};
 
 pub const LEAST_DIES: u32 = 50;
@@ -31,7 +33,10 @@ pub fn run_dies(kit: &Kit, corner: &Corner, plan: &[Size], dies: &[u32], runner:
             die::die_deck(kit, corner, plan, die, models)
         })
         .collect::<Result<Vec<_>>>()?;
-    let outputs = runner.run_all_ok(&decks)?;
+    let progress = Progress::new(format!("dies of {} {}", kit.name, corner.name), decks.len());
+    let ran = runner.run_all_fetched(&decks, &|| progress.tick());
+    progress.finish();
+    let outputs: Vec<_> = ran?.into_iter().map(|ran| ran.output).collect();
     dies.iter().zip(&outputs).map(|(&die, output)| Die::from_output(output, plan, die, die::seed(kit, die), corner.vdd)).collect()
 }
 
@@ -48,10 +53,7 @@ pub fn sweep(kit: &Kit, corner: &Corner, count: u32, runner: &Runner, build: &Pa
     let report = meter.stop(&format!("devices {} {}", kit.name, corner.name))?;
 
     let out = folder(build, kit, corner);
-    std::fs::create_dir_all(&out)?;
-    for die in &swept {
-        die.write_csv(&plan, &out.join(format!("die-{:04}.csv", die.index)))?;
-    }
+    write_dies(&swept, &plan, &out)?;
     let per_die = if report.decks > 0 { format!("{:.3}", report.cpu_seconds / report.decks as f64) } else { "-".into() };
     println!(
         "devices {} {}: {} devices per die, {} dies ({} simulated, {} cached), {per_die} CPU s per simulated die, curves in {}",
@@ -67,9 +69,83 @@ pub fn sweep(kit: &Kit, corner: &Corner, count: u32, runner: &Runner, build: &Pa
     Ok(swept)
 }
 
+/// Writes the CSV file of every die into a fresh folder beside `out` and renames it over `out`,
+/// so the folder holds exactly these dies. An interrupted write leaves the earlier folder whole,
+/// or, between the two renames, no folder at all, never a mix of two runs.
+pub fn write_dies(dies: &[Die], plan: &[Size], out: &Path) -> Result<()> {
+    let name = out.file_name().and_then(|name| name.to_str()).with_context(|| format!("{} has no folder name", out.display()))?;
+    let parent = out.parent().with_context(|| format!("{} has no parent folder", out.display()))?;
+    let fresh = parent.join(format!(".{name}.part"));
+    let old = parent.join(format!(".{name}.old"));
+
+    // LEFTOVERS OF AN INTERRUPTED WRITE
+    for path in [&fresh, &old] {
+        if path.exists() {
+            std::fs::remove_dir_all(path).with_context(|| format!("removing {}", path.display()))?;
+        }
+    }
+
+    // FRESH FOLDER
+    std::fs::create_dir_all(&fresh).with_context(|| format!("creating {}", fresh.display()))?;
+    for die in dies {
+        die.write_csv(plan, &fresh.join(format!("die-{:04}.csv", die.index)))?;
+    }
+
+    // SWAP
+    if out.exists() {
+        std::fs::rename(out, &old).with_context(|| format!("renaming {} to {}", out.display(), old.display()))?;
+    }
+    std::fs::rename(&fresh, out).with_context(|| format!("renaming {} to {}", fresh.display(), out.display()))?;
+    if old.exists() {
+        std::fs::remove_dir_all(&old).with_context(|| format!("removing {}", old.display()))?;
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::device::die::{Curve, Placed};
+    use crate::device::plan::Kind;
+    use crate::scratch::Scratch;
+
+    fn fake_dies(count: u32) -> Vec<Die> {
+        let curve = Curve { place: Placed { size: 0, copy: 0 }, current: [vec![1e-9, 2e-6], vec![3e-9, 4e-6]] };
+        (0..=count)
+            .map(|index| Die { index, seed: 7 + index as u64, vg: vec![0.0, 0.005], vd: [0.05, 1.8], curves: vec![curve.clone()] })
+            .collect()
+    }
+
+    fn names(folder: &Path) -> Vec<String> {
+        let mut names: Vec<String> =
+            std::fs::read_dir(folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        names.sort();
+        names
+    }
+
+    #[test]
+    fn a_shorter_sweep_leaves_exactly_its_own_dies() {
+        let plan = [Size { device: "nfet".into(), pmos: false, w: 1.0, l: 0.15, fingers: 1, copies: 1, kind: Kind::Grid, cells: vec![] }];
+        let scratch = Scratch::new("write-dies").unwrap();
+        let out = scratch.join("devices/sky130/tt");
+        write_dies(&fake_dies(5), &plan, &out).unwrap();
+        assert_eq!(names(&out).len(), 6);
+
+        write_dies(&fake_dies(2), &plan, &out).unwrap();
+        assert_eq!(names(&out), ["die-0000.csv", "die-0001.csv", "die-0002.csv"]);
+        assert_eq!(names(&scratch.join("devices/sky130")), ["tt"]);
+
+        // leftovers of an interrupted write are cleared, and a file in the way fails with its path
+        std::fs::create_dir_all(scratch.join("devices/sky130/.tt.part/stale")).unwrap();
+        std::fs::create_dir_all(scratch.join("devices/sky130/.tt.old")).unwrap();
+        write_dies(&fake_dies(1), &plan, &out).unwrap();
+        assert_eq!(names(&scratch.join("devices/sky130")), ["tt"]);
+        assert_eq!(names(&out).len(), 2);
+        let blocked = scratch.join("file");
+        std::fs::write(&blocked, "").unwrap();
+        let message = format!("{:#}", write_dies(&fake_dies(1), &plan, &blocked.join("tt")).unwrap_err());
+        assert!(message.contains(&blocked.join(".tt.part").display().to_string()), "{message}");
+    }
 
     #[test]
     fn die_count_just_past_each_limit() {

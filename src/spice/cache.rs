@@ -2,6 +2,7 @@ use crate::spice::raw::RawPlot;
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
+use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicU64, Ordering};
 
@@ -26,7 +27,12 @@ impl Cache {
     }
 
     pub fn default_dir(build: &Path) -> PathBuf {
-        std::env::var_os("CESLOPE_CACHE").map(PathBuf::from).unwrap_or_else(|| build.join("cache"))
+        Cache::dir_for(std::env::var_os("CESLOPE_CACHE"), build)
+    }
+
+    /// An empty CESLOPE_CACHE counts as unset, because the empty path is the working folder.
+    fn dir_for(variable: Option<OsString>, build: &Path) -> PathBuf {
+        variable.filter(|value| !value.is_empty()).map(PathBuf::from).unwrap_or_else(|| build.join("cache"))
     }
 
     fn entry(&self, key: &str) -> PathBuf {
@@ -85,6 +91,15 @@ mod tests {
         cache.put("k", &output).unwrap();
         assert_eq!(cache.get("k").unwrap().unwrap().measures, output.measures);
         assert!(part_files(&cache.dir).is_empty());
+    }
+
+    #[test]
+    fn empty_cache_variable_counts_as_unset() {
+        let build = Path::new("scratch/build");
+        assert_eq!(Cache::dir_for(None, build), build.join("cache"));
+        assert_eq!(Cache::dir_for(Some(OsString::new()), build), build.join("cache"));
+        assert_eq!(Cache::dir_for(Some(" ".into()), build), PathBuf::from(" "));
+        assert_eq!(Cache::dir_for(Some("/shared/cache".into()), build), PathBuf::from("/shared/cache"));
     }
 
     #[test]

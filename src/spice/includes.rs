@@ -1,9 +1,9 @@
 use crate::scratch::Scratch;
+use crate::spice::runner::ngspice_command;
 use anyhow::{Context, Result, anyhow, bail};
 use sha2::{Digest, Sha256};
 use std::collections::HashMap;
 use std::path::{Component, Path, PathBuf};
-use std::process::Command;
 use std::sync::Mutex;
 use std::time::SystemTime;
 
@@ -303,9 +303,13 @@ pub fn sourcepath(spiceinit: &str) -> Result<Vec<PathBuf>> {
         return Ok(paths.clone());
     }
     let folder = Scratch::new(&format!("sourcepath-{}", known.as_ref().map_or(0, |map| map.len())))?;
-    std::fs::write(folder.join(".spiceinit"), spiceinit)?;
-    std::fs::write(folder.join("deck.sp"), "* sourcepath\n.control\necho \"ceslope-sourcepath $sourcepath\"\n.endc\n.end\n")?;
-    let output = Command::new("ngspice")
+    let write = |name: &str, text: &str| {
+        let path = folder.join(name);
+        std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))
+    };
+    write(".spiceinit", spiceinit)?;
+    write("deck.sp", "* sourcepath\n.control\necho \"ceslope-sourcepath $sourcepath\"\n.endc\n.end\n")?;
+    let output = ngspice_command()
         .arg("-b")
         .arg("deck.sp")
         .current_dir(folder.path())

@@ -6,7 +6,7 @@ use crate::spice::raw;
 use anyhow::{Context, Result, anyhow, bail};
 use rayon::prelude::*;
 use std::fs::File;
-use std::os::unix::process::ExitStatusExt;
+use std::os::unix::process::{CommandExt, ExitStatusExt};
 use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
 use std::sync::Mutex;
@@ -25,6 +25,13 @@ pub struct Cost {
     pub cpu_seconds: f64,      // user and system time of the process
     pub analysis_seconds: f64, // transient analysis time that ngspice reported
     pub peak_megabytes: f64,   // largest program size that a loop deck reported, 0 where none did
+}
+
+/// Output of one deck and whether the cache held it.
+#[derive(Debug, Clone)]
+pub struct Ran {
+    pub output: Output,
+    pub cached: bool,
 }
 
 pub struct Runner {
@@ -53,13 +60,23 @@ impl Runner {
         self.costs.lock().unwrap().clone()
     }
 
-    pub fn run_all(&self, decks: &[Deck]) -> Vec<Result<Output>> {
-        self.pool.install(|| decks.par_iter().map(|deck| self.run(deck)).collect())
-    }
-
     /// Runs every deck and fails with every failed run listed.
     pub fn run_all_ok(&self, decks: &[Deck]) -> Result<Vec<Output>> {
-        let results = self.run_all(decks);
+        Ok(self.run_all_fetched(decks, &|| ())?.into_iter().map(|ran| ran.output).collect())
+    }
+
+    /// Runs every deck, calls `done` as each one ends, and fails with every failed run listed.
+    pub fn run_all_fetched(&self, decks: &[Deck], done: &(dyn Fn() + Sync)) -> Result<Vec<Ran>> {
+        let results: Vec<Result<Ran>> = self.pool.install(|| {
+            decks
+                .par_iter()
+                .map(|deck| {
+                    let result = self.fetch(deck);
+                    done();
+                    result
+                })
+                .collect()
+        });
         let failures: Vec<String> = results.iter().filter_map(|r| r.as_ref().err()).map(|e| format!("{e:#}")).collect();
         if !failures.is_empty() {
             bail!("{} of {} runs failed:\n{}", failures.len(), decks.len(), failures.join("\n"));
@@ -68,10 +85,15 @@ impl Runner {
     }
 
     pub fn run(&self, deck: &Deck) -> Result<Output> {
+        self.fetch(deck).map(|ran| ran.output)
+    }
+
+    /// Output of a deck from the cache, or from a fresh run that is then cached.
+    pub fn fetch(&self, deck: &Deck) -> Result<Ran> {
         let key = deck.key();
         if let Some(output) = self.cache.get(&key)? {
             self.stats.lock().unwrap().cached += 1;
-            return Ok(output);
+            return Ok(Ran { output, cached: true });
         }
         let result = self.simulate(deck, &key);
         let mut stats = self.stats.lock().unwrap();
@@ -83,22 +105,22 @@ impl Runner {
         let (output, cost) = result?;
         self.costs.lock().unwrap().push(cost);
         self.cache.put(&key, &output)?;
-        Ok(output)
+        Ok(Ran { output, cached: false })
     }
 
     fn simulate(&self, deck: &Deck, key: &str) -> Result<(Output, Cost)> {
         let folder = self.runs.join(format!("{}-{}", sanitize(&deck.label), &key[..12]));
         if folder.exists() {
-            std::fs::remove_dir_all(&folder)?;
+            std::fs::remove_dir_all(&folder).with_context(|| format!("removing {}", folder.display()))?;
         }
-        std::fs::create_dir_all(&folder)?;
+        std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
         let deck_path = folder.join("deck.sp");
-        std::fs::write(&deck_path, &deck.text)?;
-        std::fs::write(folder.join(".spiceinit"), &deck.spiceinit)?;
+        write(&deck_path, &deck.text)?;
+        write(&folder.join(".spiceinit"), &deck.spiceinit)?;
 
         let (status, cpu_seconds) = ngspice(&folder).map_err(|e| anyhow!("ngspice on {}: {e:#}", deck_path.display()))?;
-        let stdout = String::from_utf8_lossy(&std::fs::read(folder.join("stdout.txt"))?).into_owned();
-        let stderr = String::from_utf8_lossy(&std::fs::read(folder.join("stderr.txt"))?).into_owned();
+        let stdout = read(&folder.join("stdout.txt"))?;
+        let stderr = read(&folder.join("stderr.txt"))?;
         let log = format!("{stdout}{stderr}");
         let mut cost = Cost { transients: deck.transients, cpu_seconds, analysis_seconds: 0.0, peak_megabytes: 0.0 };
 
@@ -169,19 +191,54 @@ impl Runner {
     }
 }
 
+fn write(path: &Path, text: &str) -> Result<()> {
+    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}
+
+fn read(path: &Path) -> Result<String> {
+    let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+    Ok(String::from_utf8_lossy(&bytes).into_owned())
+}
+
+/// An ngspice command that the kernel kills when ceslope ends, so a ceslope stopped by a signal
+/// takes its running simulations with it.
+pub fn ngspice_command() -> Command {
+    let mut command = Command::new("ngspice");
+    let parent = std::process::id() as libc::pid_t;
+    // SAFETY: prctl, getppid and _exit are async-signal-safe
+    unsafe {
+        command.pre_exec(move || {
+            // PDEATHSIG fires when the forking thread exits, which is fine while the rayon pool lives.
+            if libc::prctl(libc::PR_SET_PDEATHSIG, libc::SIGKILL) != 0 {
+                return Err(std::io::Error::last_os_error());
+            }
+            // the parent may have died before the prctl
+            if libc::getppid() != parent {
+                libc::_exit(1);
+            }
+            Ok(())
+        });
+    }
+    command
+}
+
 /// Runs `ngspice -b deck.sp` in a run folder and waits for it with wait4, which gives the
 /// process's own CPU time where the children totals of the parent would mix the parallel runs.
 /// Its peak resident set is not used, because it counts the pages of the parent at the fork.
 fn ngspice(folder: &Path) -> Result<(ExitStatus, f64)> {
-    let child = Command::new("ngspice")
+    let create = |name: &str| {
+        let path = folder.join(name);
+        File::create(&path).with_context(|| format!("creating {}", path.display()))
+    };
+    let child = ngspice_command()
         .arg("-b")
         .arg("deck.sp")
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
         .env("HOME", folder)
         .stdin(Stdio::null())
-        .stdout(File::create(folder.join("stdout.txt"))?)
-        .stderr(File::create(folder.join("stderr.txt"))?)
+        .stdout(create("stdout.txt")?)
+        .stderr(create("stderr.txt")?)
         .spawn()
         .map_err(|e| anyhow!("cannot start ngspice: {e}"))?;
     let pid = child.id() as libc::pid_t;
@@ -239,9 +296,19 @@ mod tests {
         let delay = first.measures["tdel"];
         // RC of 1 ns gives about 0.69 ns plus half the ramp offset
         assert!(delay > 0.6e-9 && delay < 0.8e-9, "{delay}");
-        runner.run(&deck).unwrap();
+        let again = runner.run_all_fetched(std::slice::from_ref(&deck), &|| ()).unwrap();
+        assert!(again[0].cached);
         let stats = runner.stats();
         assert_eq!((stats.runs, stats.cached), (1, 1));
+    }
+
+    #[test]
+    fn a_run_folder_that_cannot_be_made_is_named() {
+        let (runner, _scratch) = runner("blocked");
+        std::fs::remove_dir(&runner.runs).unwrap();
+        std::fs::write(&runner.runs, "").unwrap();
+        let message = format!("{:#}", runner.run(&rc_deck("1p")).unwrap_err());
+        assert!(message.contains(&runner.runs.join("rc-").display().to_string()) && message.contains("Not a directory"), "{message}");
     }
 
     #[test]
