@@ -54,15 +54,21 @@ The die holds two kinds of device:
 
 Every size is checked against the kit's limits before any deck is written, and a size outside them is an error that names it. sky130 sizes must lie in a model bin (lmin <= L < lmax, and the same for the finger width), and sg13g2 sizes within the valid range that cornerMOSlv.lib states (L from 0.13 to 10 um, finger W from 0.15 to 10 um), because its PSP cards hold no bins. sky130_fd_pr__pfet_01v8_hvt keeps L at 1 um or less and reaches its decade through W, because from L = 2 um the peak of d(sqrt Ids)/dVg at high Vd lies at the end of the sweep, or so near its level there that mismatch can move it to the edge. The cell sizes keep the finger count of the netlist (sg13g2 ng) and take W, L and fingers alone, so the kit's subcircuits compute the junction areas. The plans are in reports/size-plan-sky130.md and reports/size-plan-sg13g2.md, written by `make reports`, and CI fails when they differ from the kit files.
 
-The rawfile of each die is parsed before the run is cached, and a die fails with its deck path, and is not cached, when the file is truncated, an ammeter vector or sweep point is missing, a device's on-current at high Vd is not positive, or ngspice prints a warning outside the kit's allowed list. The curves of each die go to build/devices/KIT/CORNER/die-NNNN.csv (die-0000.csv is the nominal die), one row per device and Vd with the current at every gate point. ceslope prints the devices per die, the dies simulated and cached, and the CPU seconds per simulated die. Each die deck also prints ngspice's own analysis time and program size, so its stage line gives the ratio of CPU time to analysis time. The rest is reading and expanding the netlist, which is why a sky130 die, with its large model files, runs at about 2.8 times its analysis time and an sg13g2 die at about 1.4 (the nominal dies of `ceslope devices --kit KIT --nominal` on one machine).
+The rawfile of each die is parsed before the run is cached, and a die fails with its deck path, and is not cached, when the file is truncated, an ammeter vector or sweep point is missing, a device's on-current at high Vd is not positive, or ngspice prints a warning outside the kit's allowed list (see "Warnings" below). The curves of each die go to build/devices/KIT/CORNER/die-NNNN.csv (die-0000.csv is the nominal die), one row per device and Vd with the current at every gate point. ceslope prints the devices per die, the dies simulated and cached, and the CPU seconds per simulated die. Each die deck also prints its own CPU time after the netlist is read and its program size, so its stage line gives the ratio of all its CPU time to that floor. The rest is reading and expanding the netlist, which is why a sky130 die, with its large model files, runs at 2.2 to 3.0 times its floor and an sg13g2 die at 1.3 to 1.4 (six nominal dies of `ceslope devices --kit KIT --nominal` on one core of one machine, three of them beside a busy loop on the same core).
 
 ### Cell decks
 
 A cell deck holds one copy of the cell, so the models and the netlist are read once, and its `.control` block runs every point of one arc and side state as a transient of its own. Each run is written out with literal values and sets, with `alter`, the load capacitor and the PWL source of every input (side inputs get a constant PWL). A run can also set instance parameters of the cell's transistors, such as delvto. A run ends once its input ramp is over and its output is halfway from the last slew threshold to the rail (`stop when`), and its plot is destroyed once its results are printed.
 
-Each run prints its measures, the least and greatest voltage of every input and the read-back of every value it set. The parser compares them with what the run asked for, and a mismatch, a missing or failed measure, or a warning outside the kit's allowed list fails the whole deck. sg13g2 decks may print "Model issue on line" warnings, one for each RF card of pspnqs103va, which the decks do not load.
+Each run prints its measures, the least and greatest voltage of every input and the read-back of every value it set. The parser compares them with what the run asked for, and a mismatch, a missing or failed measure, or a warning outside the kit's allowed list fails the whole deck.
 
-`ceslope` prints, for each stage, the decks, the transients, the CPU minutes, the CPU seconds per transient, the ratio of CPU time to ngspice's own transient analysis time, and the peak memory of an ngspice process. `ceslope benchmark` runs one nand3_4 arc point in decks of 1, 50 and 250 runs and prints how the CPU time of a run changes with the length of its deck.
+### Warnings
+
+Every deck, whether a die, a truth table, a cell loop, a read-back or a charge deck, fails on an error line, a warning, or a line that says a parameter or model type is unknown or ignored, unless the kit's allowed list covers it. A parameter that a model card does not know is dropped with only such a message and exit status 0. With `toxo` of the sg13g2 NMOS card renamed in a copy of the kit, a nominal die that only failed on lines with the word "warning" passed, and its NMOS on-current at Vd = VDD came out 11.8% to 15.1% high at every grid size.
+
+The list holds whole model issue blocks: the "Model issue on line" line, the card's `.model` line and its message. sg13g2 allows only a card named `*_psp_rf` of type pspnqs103va with the single message "Unknown model type pspnqs103va - ignored", which ngspice prints once for each RF card of each transistor because the decks do not load that model. sky130 allows nothing. The list is part of the cache key, so a stricter list judges cached decks again.
+
+`ceslope` prints, for each stage, the decks, the transients, the CPU minutes, the CPU seconds per transient, the ratio of CPU time to the floor, and the peak memory of an ngspice process. The floor is the CPU time that ngspice spends after it has read the netlist, in the deck's `.control` block. ngspice reports its analysis time from the wall clock, which load on the core stretches, so every deck prints its own CPU time from /proc/PID/schedstat at the start and end of its `.control` block instead. ceslope starts each ngspice as the leader of a process group, so the commands that the deck runs find it as their group, and the parser refuses a line that names another process. `ceslope benchmark` runs one nand3_4 arc point in decks of 1, 50 and 250 runs and prints how the CPU time of a run changes with the length of its deck.
 
 ### Pin capacitance
 
