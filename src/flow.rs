@@ -5,7 +5,7 @@ use crate::kit::{Corner, Kit, Load};
 use crate::liberty::header::{self, Header};
 use crate::liberty::writer::{CellModel, InputPin, Library, OutputPin, Rail, Timing};
 use crate::spice::runner::{Runner, Stats};
-use anyhow::{Context, Result, anyhow};
+use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
 
@@ -237,9 +237,54 @@ pub fn miss_row(signoff: &str, corner: &str, cell: &str, misses: &[Between], rou
 /// Liberty methods whose files carry ocv_sigma tables.
 pub const SIGMA_METHODS: [&str; 0] = [];
 
-/// Needed rows that the pending list does not hold.
-pub fn unlisted<'a>(needed: &'a [Needed], rows: &[crate::pending::Row]) -> Vec<&'a Needed> {
-    needed.iter().filter(|n| !rows.iter().any(|r| r.key.eq_ignore_ascii_case(&n.key))).collect()
+/// Needed rows that the pending list lacks, or holds with another reason.
+#[derive(Debug, Default)]
+pub struct Unlisted<'a> {
+    pub missing: Vec<&'a Needed>, // no row has the key
+    pub stale: Vec<&'a Needed>,   // a row has the key and another reason
+}
+
+impl Unlisted<'_> {
+    pub fn is_empty(&self) -> bool {
+        self.missing.is_empty() && self.stale.is_empty()
+    }
+}
+
+/// Holds the needed rows against the pending list. A listed row must carry the fresh reason
+/// word for word, whitespace aside. The reason prints every figure at its written precision
+/// and also names the arc, table and point, so a stale figure or a row for another point
+/// fails, and the printed fresh row can be pasted as it stands.
+pub fn unlisted<'a>(needed: &'a [Needed], rows: &[crate::pending::Row]) -> Unlisted<'a> {
+    let words = |text: &str| text.split_whitespace().collect::<Vec<_>>().join(" ");
+    let mut unlisted = Unlisted::default();
+    for fresh in needed {
+        let listed: Vec<_> = rows.iter().filter(|row| row.key.eq_ignore_ascii_case(&fresh.key)).collect();
+        if listed.is_empty() {
+            unlisted.missing.push(fresh);
+        } else if listed.iter().any(|row| words(&row.reason) != words(&fresh.reason)) {
+            unlisted.stale.push(fresh);
+        }
+    }
+    unlisted
+}
+
+/// Fails when a part left out of a library has no row, or a row whose reason is not the fresh
+/// one, and prints the fresh row of each.
+pub fn check_listed(file: &Path, needed: &[Needed], rows: &[crate::pending::Row]) -> Result<()> {
+    let unlisted = unlisted(needed, rows);
+    if unlisted.is_empty() {
+        return Ok(());
+    }
+    let mut message = format!("{} does not hold the measured row of every left-out part", file.display());
+    for (what, list) in [("missing, add", &unlisted.missing), ("stale, replace with", &unlisted.stale)] {
+        if !list.is_empty() {
+            message.push_str(&format!("\n{} {what}:", list.len()));
+            for fresh in list {
+                message.push_str(&format!("\n{:<56} {}", fresh.key, fresh.reason));
+            }
+        }
+    }
+    bail!(message)
 }
 
 /// The written library of a kit and corner. Each cell keeps the index axes of its own kit tables.
@@ -325,11 +370,9 @@ mod tests {
 
         let needed = vec![row];
         let without = pending::parse("ceslope:paths  not built yet: path deck\n").unwrap();
-        assert_eq!(unlisted(&needed, &without).len(), 1);
+        assert_eq!(unlisted(&needed, &without).missing.len(), 1);
         let listed = pending::parse(&format!("{}  {}\n", needed[0].key, needed[0].reason)).unwrap();
         assert!(unlisted(&needed, &listed).is_empty());
-        let other_cell = pending::parse("sg13g2:liberty:sg13g2_buf_8/typ_1p20V_25C/present  left out\n").unwrap();
-        assert_eq!(unlisted(&needed, &other_cell).len(), 1);
 
         // a cell that converges needs no row
         let mut plane = Formula::new(|slew, load| 20e-12 + 0.3 * slew + 2e3 * load);
@@ -337,17 +380,51 @@ mod tests {
         assert!(miss_row("sg13g2", "typ_1p20V_25C", "sg13g2_inv_1", &done.misses, done.rounds).is_none());
     }
 
+    fn miss(table: &'static str, share: f64) -> Between {
+        Between { arc: "A-Y".into(), table, slew: 1e-10, load: 1e-15, table_value: 3e-11, simulated: 2e-11, share }
+    }
+
+    #[test]
+    fn a_listed_row_stands_with_the_fresh_figure() {
+        let fresh = miss_row("sky130hd", "tt_025C_1v80", "sky130_fd_sc_hd__inv_1", &[miss("cell_rise", 2.82)], 3).unwrap();
+        assert!(fresh.reason.contains("by 282% of the bound"), "{}", fresh.reason);
+        let needed = vec![fresh.clone()];
+        let judge = |reason: &str| {
+            let rows = pending::parse(&format!("ceslope:paths  not built yet: path deck\n{}  {reason}\n", fresh.key)).unwrap();
+            unlisted(&needed, &rows)
+        };
+
+        // the fresh row, also in other case and spacing
+        assert!(judge(&fresh.reason).is_empty());
+        let upper = pending::parse(&format!("{}\t{}\n", fresh.key.to_uppercase(), fresh.reason.replace(' ', "  "))).unwrap();
+        assert!(unlisted(&needed, &upper).is_empty());
+
+        // the right key with a reason of its own, or a stale figure
+        for reason in ["left out", &fresh.reason.replace("282%", "104%"), &fresh.reason.replace("282%", "283%")] {
+            let verdict = judge(reason);
+            assert_eq!((verdict.missing.len(), verdict.stale.len()), (0, 1), "{reason}");
+        }
+
+        // a stale row beside the fresh one
+        let both = pending::parse(&format!("{0}  {1}\n{0}  left out\n", fresh.key, fresh.reason)).unwrap();
+        assert_eq!(unlisted(&needed, &both).stale.len(), 1);
+
+        // the row of another cell
+        let other = pending::parse(&format!("{}  {}\n", fresh.key.replace("inv_1", "inv_2"), fresh.reason)).unwrap();
+        assert_eq!(unlisted(&needed, &other).missing.len(), 1);
+
+        // the message names each kind and prints the fresh row
+        let rows = pending::parse(&format!("{}  left out\n", fresh.key)).unwrap();
+        let two = vec![fresh.clone(), Needed { key: fresh.key.replace("inv_1", "inv_2"), reason: fresh.reason.clone() }];
+        let message = check_listed(Path::new("signoff/pending"), &two, &rows).unwrap_err().to_string();
+        let fresh_line = format!("{:<56} {}", fresh.key, fresh.reason);
+        assert!(message.contains(&format!("1 stale, replace with:\n{fresh_line}")), "{message}");
+        assert!(message.contains("1 missing, add:\nsky130hd:liberty:sky130_fd_sc_hd__inv_2/"), "{message}");
+        assert!(check_listed(Path::new("signoff/pending"), &needed, &pending::parse(&format!("{fresh_line}\n")).unwrap()).is_ok());
+    }
+
     #[test]
     fn worst_miss_names_the_row_in_both_orders() {
-        let miss = |table: &'static str, share: f64| Between {
-            arc: "A-Y".into(),
-            table,
-            slew: 1e-10,
-            load: 1e-15,
-            table_value: 3e-11,
-            simulated: 2e-11,
-            share,
-        };
         let forward = [miss("cell_rise", 1.2), miss("cell_fall", 2.8)];
         let row = miss_row("sky130hd", "tt_025C_1v80", "x", &forward, 3).unwrap();
         assert!(row.reason.contains("cell_fall misses an interval centre by 280%") && row.reason.contains("and 1 more"), "{}", row.reason);

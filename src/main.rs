@@ -142,18 +142,14 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, devices: bool) -> Res
     check_needed(&cli.pending, &needed)
 }
 
-/// Fails when a part left out of a library has no row on the pending list.
+/// Fails when a part left out of a library has no row on the pending list, or a stale one.
 fn check_needed(file: &Path, needed: &[flow::Needed]) -> Result<()> {
     if needed.is_empty() {
         return Ok(());
     }
     let text = std::fs::read_to_string(file).with_context(|| format!("reading {}", file.display()))?;
-    let rows = ceslope::pending::parse(&text)?;
-    let missing = flow::unlisted(needed, &rows);
-    if !missing.is_empty() {
-        let lines: Vec<String> = missing.iter().map(|n| format!("{:<56} {}", n.key, n.reason)).collect();
-        bail!("{} has no row for {} left-out part(s); add:\n{}", file.display(), missing.len(), lines.join("\n"));
-    }
+    let rows = ceslope::pending::parse(&text).with_context(|| format!("parsing {}", file.display()))?;
+    flow::check_listed(file, needed, &rows)?;
     println!("{} left-out part(s), each listed in {}", needed.len(), file.display());
     Ok(())
 }

@@ -183,9 +183,97 @@ impl Verdict {
 
 const NOT_BUILT: &str = "not built yet: ";
 
+// PLAN TEXT
+
+/// Units of a measured figure besides the percent sign, case aside
+const UNITS: [&str; 3] = ["ps", "ff", "mv"];
+
+/// Forms of "miss", case aside.
+const MISS: [&str; 4] = ["miss", "misses", "missed", "missing"];
+
+/// Words of a text with their byte ranges: runs of letters, digits and '_', and a '.' that a
+/// digit follows (0.5, .5, v1.5).
+fn words(text: &str) -> Vec<(usize, usize)> {
+    let chars: Vec<(usize, char)> = text.char_indices().collect();
+    let in_word = |index: usize| {
+        let (_, c) = chars[index];
+        c.is_alphanumeric() || c == '_' || (c == '.' && chars.get(index + 1).is_some_and(|(_, next)| next.is_ascii_digit()))
+    };
+    let mut words = Vec::new();
+    let mut start = None;
+    for index in 0..=chars.len() {
+        let at = chars.get(index).map_or(text.len(), |(at, _)| *at);
+        match (start, index < chars.len() && in_word(index)) {
+            (None, true) => start = Some(at),
+            (Some(from), false) => {
+                words.push((from, at));
+                start = None;
+            }
+            _ => {}
+        }
+    }
+    words
+}
+
+/// Length of the number that a word starts with (12, 0.5, .5), or 0.
+fn number_length(word: &str) -> usize {
+    let bytes = word.as_bytes();
+    let digits = |from: usize| bytes[from..].iter().take_while(|b| b.is_ascii_digit()).count();
+    let whole = digits(0);
+    if bytes.get(whole) == Some(&b'.') {
+        let fraction = digits(whole + 1);
+        if fraction > 0 {
+            return whole + 1 + fraction;
+        }
+    }
+    whole
+}
+
+fn is_unit(word: &str) -> bool {
+    UNITS.iter().any(|unit| word.eq_ignore_ascii_case(unit))
+}
+
+/// The first measured figure of a text: a word that is a number followed by a unit, with or
+/// without a space. Digits inside a word (sg13g2, 1v95) and a unit that runs on into a longer
+/// word (2 pseudo) are not figures.
+fn measured_figure(text: &str) -> Option<&str> {
+    let words = words(text);
+    for (index, &(start, end)) in words.iter().enumerate() {
+        let word = &text[start..end];
+        let length = number_length(word);
+        if length == 0 {
+            continue;
+        }
+        if length < word.len() {
+            if is_unit(&word[length..]) {
+                return Some(word);
+            }
+            continue;
+        }
+        let after = &text[end..];
+        let gap = after.len() - after.trim_start().len();
+        if after[gap..].starts_with('%') {
+            return Some(&text[start..end + gap + 1]);
+        }
+        if let Some(&(next, next_end)) = words.get(index + 1)
+            && next == end + gap
+            && is_unit(&text[next..next_end])
+        {
+            return Some(&text[start..next_end]);
+        }
+    }
+    None
+}
+
+/// The first form of "miss" in a text, as a whole word.
+fn miss_word(text: &str) -> Option<&str> {
+    words(text).into_iter().map(|(start, end)| &text[start..end]).find(|word| MISS.iter().any(|miss| word.eq_ignore_ascii_case(miss)))
+}
+
 /// Holds every row against the closed set of checks and what the code has. A part that the
-/// code lacks must have a row that reads "not built yet: PLAN"; a built part's row may not
-/// say so, and a built accuracy gate can never stand open.
+/// code lacks must have a row that reads "not built yet: PLAN", and the plan may hold no
+/// measured figure and no form of "miss". A built part's row may not say that it is unbuilt,
+/// and a built accuracy gate can never stand open.
 pub fn judge(rows: &[Row], code: &Code) -> Verdict {
     let mut verdict = Verdict::default();
     for row in rows {
@@ -221,8 +309,13 @@ pub fn judge(rows: &[Row], code: &Code) -> Verdict {
         }
         let built = code.built(*part, item.as_deref());
         let says_unbuilt = row.reason.to_ascii_lowercase().starts_with(NOT_BUILT.trim_end_matches([':', ' ']));
-        if !built && !row.reason.starts_with(NOT_BUILT) {
+        let plan = row.reason.strip_prefix(NOT_BUILT);
+        if !built && plan.is_none() {
             verdict.refused.push(format!("{at}: the code has no {check} yet, so the reason must read '{NOT_BUILT}PLAN' and nothing else"));
+        } else if !built && let Some(figure) = plan.and_then(measured_figure) {
+            verdict.refused.push(format!("{at}: the plan of an unbuilt part holds the measured figure '{figure}'"));
+        } else if !built && let Some(word) = plan.and_then(miss_word) {
+            verdict.refused.push(format!("{at}: the plan of an unbuilt part says '{word}', and a miss is never a plan"));
         } else if built && says_unbuilt {
             verdict.refused.push(format!("{at}: the code has {check} built, so the row is stale"));
         } else if built && matches!(part, Part::Gate(_)) {
@@ -343,6 +436,77 @@ mod tests {
         ];
         for row in rows {
             assert_eq!(verdict(row, &code()).refused.len(), 1, "{row}");
+        }
+    }
+
+    #[test]
+    fn unbuilt_plans_hold_no_figure_and_no_miss() {
+        let refused = [
+            "ceslope:heldout  not built yet: and the built part misses 14% at B1\n",
+            "ceslope:paths  not built yet: path deck, 13 % off\n",
+            "ceslope:paths  not built yet: path deck, 0.5ps off\n",
+            "ceslope:yosys  not built yet: 2.1 fF more load\n",
+            "ceslope:step2:synthetic  not built yet: lands 3.9mV from the threshold\n",
+            "ceslope:plots  not built yet: the histograms missed\n",
+        ];
+        for row in refused {
+            assert_eq!(verdict(row, &code()).refused.len(), 1, "{row}");
+        }
+        let plans = ["ceslope:paths  not built yet: at the specification's path bound, 400-sample path sigma, 6 stages\n"];
+        for row in plans {
+            assert!(verdict(row, &code()).passes(), "{row}");
+        }
+    }
+
+    #[test]
+    fn measured_figures_just_past_the_edge() {
+        let figures = [
+            ("misses 14% at B1", "14%"),
+            ("off by 14 %", "14 %"),
+            ("0.5 ps late", "0.5 ps"),
+            ("0.5ps late", "0.5ps"),
+            ("by .5 ps.", ".5 ps"),
+            ("shift of -2 mV", "2 mV"),
+            ("3.9 mV um", "3.9 mV"),
+            ("3.9 mv", "3.9 mv"),
+            ("1 fF", "1 fF"),
+            ("12FF", "12FF"),
+            ("at 1e-3 ps", "3 ps"),
+            ("pin cap\t4\tfF", "4\tfF"),
+        ];
+        for (text, figure) in figures {
+            assert_eq!(measured_figure(text), Some(figure), "{text}");
+        }
+        let plain = [
+            "200 dies",
+            "at most 11 points",
+            "4 mVth steps",
+            "2 pseudo-random seeds",
+            "3 fFmax",
+            "sg13g2 ff corner",
+            "ff_n40C_1v95 with its mismatch section",
+            "log10 ps",
+            "v1.5 ps",
+            "400-sample path sigma",
+            "14",
+            "%",
+            "ps",
+            "",
+        ];
+        for text in plain {
+            assert_eq!(measured_figure(text), None, "{text}");
+        }
+    }
+
+    #[test]
+    fn miss_in_any_form_as_a_whole_word() {
+        for (text, word) in
+            [("miss", "miss"), ("it Misses", "Misses"), ("missed.", "missed"), ("a near-miss", "miss"), ("MISSING rows", "MISSING")]
+        {
+            assert_eq!(miss_word(text), Some(word), "{text}");
+        }
+        for text in ["mismatch section", "dismissed", "mission", "misses_table", "mis-set", ""] {
+            assert_eq!(miss_word(text), None, "{text}");
         }
     }
 

@@ -36,7 +36,7 @@ Every number comes from ngspice runs of decks that ceslope fills from the templa
 - The function of a cell comes from a DC truth table of the kit netlist. The side states of an arc are the input vectors under which the output follows the input, and each one is simulated.
 - The input is a straight ramp whose time between the slew thresholds of the kit header equals the index slew. Units, thresholds and operating conditions are read from the kit's Liberty header and written back by value.
 - The delay tables hold the slowest side state at each point. The transition tables hold the largest transition over the side states.
-- The grid starts from the kit's own index axes. The centre of every interval is simulated, and where the bilinear lookup misses it by more than 80% of the specification's bound (5% or 2 ps), the interval is split along the axis that its edge midpoints show to be at fault. At most three rounds are run. A cell whose table still misses a centre by more than the bound after the last round is left out of the written library, ceslope prints the pending row that it needs (`NAME:liberty:CELL/CORNER/present` with the measured error), and the run fails unless signoff/pending holds that row.
+- The grid starts from the kit's own index axes. The centre of every interval is simulated, and where the bilinear lookup misses it by more than 80% of the specification's bound (5% or 2 ps), the interval is split along the axis that its edge midpoints show to be at fault. At most three rounds are run. A cell whose table still misses a centre by more than the bound after the last round is left out of the written library, ceslope prints the pending row that it needs (`NAME:liberty:CELL/CORNER/present` with the measured error), and the run fails unless signoff/pending holds that row with that error.
 - Area comes from the cell's LEF.
 
 ### Device sweeps
@@ -97,6 +97,11 @@ Whether a part of ceslope is built is read from the code, not from the row. A st
 - a signoff arcs or reference row, because a missed delay, slew or median is never an open item
 - a row of a built accuracy gate (heldout, paths)
 - a row of a part that the code lacks whose reason is not "not built yet: PLAN", or a row of a built part that still says it is not built
+- a plan that holds a measured figure or the word "miss" in any form (miss, misses, missed, missing)
 - a part that the code lacks with no row, so an empty list fails while anything is missing
+
+A measured figure is a number followed by %, ps, fF or mV, case aside, with or without a space ("14%", "0.5ps", "3.9 mV"). Digits inside a word (sg13g2, 1v95) and a unit that runs on into a longer word do not count, and "miss" counts only as a whole word (mismatch and dismissed pass). A bound or kit parameter would read as a figure too, so plans name it in words ("at the specification's held-out bound").
+
+A cell left out of the library needs more than its key. `ceslope cells` and `ceslope all` compare each row's reason with the fresh one, word for word with whitespace aside, so every figure must match as printed (the share to 1%, times to 0.01 ps). A missing row and a stale one (such as "left out", or a share of 104% where the build measured 282%) both fail the run, which prints the fresh row for each.
 
 The faults that the specification plants are `[[fault]]` entries of the signoff configurations. signoff applies each patch of tests/faults/ to a copy of the project, runs its build, and needs the named check to fail. The doubled-length fault doubles the length of the n-channel transistor of sky130_fd_sc_hd__inv_1 in the decks that ceslope writes. Its build is `make sample`, which recompiles ceslope and simulates only the inv_1 decks, because the copied cache holds the rest. signoff arcs catches it on inv_1 A-Y cell_fall.
