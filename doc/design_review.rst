@@ -595,6 +595,125 @@ run.
        "Model issue on line" warnings of the RF cards.
      - Cargo test ``devices::a_die_with_a_warning_outside_the_kit_list_fails``,
        which fails with the check turned off by hand.
+   * - 34
+     - The sg13g2 kit allowed every line holding "Model issue on line", and
+       a message without the word "warning" was never read. With ``toxo``
+       renamed to ``toxx`` on the NMOS card sg13g2_lv_nmos_psp in a copy of
+       the kit, ngspice printed ``unrecognized parameter (toxx) - ignored``
+       under a model issue line, and the nominal die passed and was cached.
+       Its NMOS on-current at Vd = VDD came out 11.8% to 15.1% high at every
+       grid size. Truth-table, read-back and charge decks read no warnings
+       at all.
+     - high
+     - The kit allows whole model issue blocks only: a card named
+       ``*_psp_rf`` of type pspnqs103va with the one message "Unknown model
+       type pspnqs103va - ignored". Every deck fails on any other model
+       issue, warning or error, and on a line that says unrecognized,
+       unknown or ignored. The allowed list is part of the cache key.
+     - Cargo test ``kit_fault::a_renamed_card_parameter_fails_every_deck``
+       runs a die, a truth table, an arc deck, a charge deck and a
+       read-back deck on the faulty copy. Each fails with nothing cached.
+       With the old filter put back by hand, the die passes. Unit tests in
+       ``spice::filter`` change the card name, type and message in turn.
+   * - 35
+     - The test of the die reltol compared the die with single-device
+       operating points within 1e-3, which the default reltol also passes
+       (a PSP current 2.5e-4 away).
+     - medium
+     - The bound is 1e-5. With ``reltol=1e-5`` the eight currents agree to
+       the nine printed digits.
+     - Cargo test ``devices::die_currents_equal_single_device_operating_points``.
+       With the options put back to ``itl1=500 itl2=200`` it fails on sky130
+       nfet_01v8 1/0.15 at \|Vg\| 1.35 V, \|Vd\| 0.05 V (3.99378741e-5 A
+       in the die against 3.99371680e-5 A, 1.8e-5 apart).
+   * - 36
+     - The pending check read only the words "not built yet: ", so the row
+       ``ceslope:heldout  not built yet: and the built part misses 14% at
+       B1`` passed. The case file refused its row only for a comma.
+     - medium
+     - The plan of an unbuilt part is refused when it holds a number with
+       %, ps, fF or mV, or the word miss in any form. Five committed rows
+       that quoted a bound were reworded.
+     - Cargo tests ``pending::tests::unbuilt_plans_hold_no_figure_and_no_miss``,
+       ``measured_figures_just_past_the_edge`` and
+       ``miss_in_any_form_as_a_whole_word``, and ``pending::each_listed_row_fails``
+       on the colon form and one row for each unit.
+   * - 37
+     - A left-out cell's row was matched by key alone, so a row reading
+       ``left out``, or a stale 104% where the build measured 282%, was
+       accepted.
+     - medium
+     - The row must carry the reason of the fresh build, which prints every
+       figure to its written precision. A stale row fails and the fresh row
+       is printed.
+     - Cargo test ``flow::tests::a_listed_row_stands_with_the_fresh_figure``.
+   * - 38
+     - The floor ratio divided CPU time by ngspice's analysis time, which is
+       wall-clock. Load on the core moved it, and it could fall below 1.
+     - medium
+     - Every deck prints the CPU time of its ngspice process from
+       /proc/PID/schedstat at the start and end of its ``.control`` block,
+       and the floor is the difference. ngspice runs as the leader of a
+       process group so that the deck's commands find it, and a line naming
+       another process fails the deck. Six nominal dies of each kit
+       (``ceslope devices --kit KIT --nominal`` on one core, three of them
+       beside a busy loop on that core) gave 2.2 to 3.0 for sky130 and 1.3
+       to 1.4 for sg13g2, with no shift under load.
+     - Cargo test ``spice::control::tests::floor_and_size_are_read``, and
+       the stage lines of CI.
+   * - 39
+     - The size limit test had no case just past the largest finger width
+       of the sky130 bins.
+     - low
+     - Cases at 1009.99 um and 1010 um for every sky130 device, at the
+       shortest and a long L, and on two fingers.
+     - Cargo test ``kit::tests::size_limits_just_past_each_edge``, which
+       fails with the width limit taken out of ``check_size``.
+   * - 40
+     - ``check-pincap`` took its side states from the product's arcs, so a
+       state missing from the arcs was missing from both. With only the
+       first side state kept in ``TruthTable::arcs``, the library wrote
+       mux2i_2 S at 5.70 fF and the old check passed it.
+     - medium
+     - The check finds its states on its own from the DC truth table: every
+       vector of the other inputs under which an output follows the pin.
+       On the same library it simulates 6.06 fF at A0=0 A1=1 and fails by
+       5.9%.
+     - Unit tests in ``check::tests`` on NAND2, a 2:1 mux, XOR2, a pin that
+       no output follows and garbled tables. The fault is kept as
+       tests/faults/first_side_state.patch.
+   * - 41
+     - A 50-die run after a 200-die run left dies 51 to 200 in the curve
+       folder.
+     - medium
+     - The curves are written into a fresh folder and renamed over the old
+       one.
+     - Cargo test ``device::tests::a_shorter_sweep_leaves_exactly_its_own_dies``.
+   * - 42
+     - SIGTERM to ceslope left its running ngspice alive for about 15 s.
+     - low
+     - Each ngspice is started with PR_SET_PDEATHSIG, so the kernel kills
+       it with ceslope.
+     - Cargo test ``command::sigterm_stops_the_ngspice_children``.
+   * - 43
+     - ``CESLOPE_CACHE=`` put cache entries in the checkout root, and I/O
+       errors such as a read-only build folder were printed without their
+       path.
+     - low
+     - An empty variable counts as unset, and every file operation of the
+       run path names its path in its error.
+     - Cargo tests ``spice::cache::tests::empty_cache_variable_counts_as_unset``,
+       ``spice::runner::tests::a_run_folder_that_cannot_be_made_is_named``,
+       ``command::check_pincap_names_the_build_path_it_cannot_write`` and
+       ``command::a_die_folder_that_cannot_be_made_is_named``.
+   * - 44
+     - The device stage printed nothing for minutes, and a fully cached cell
+       reported its points as simulated.
+     - low
+     - Progress is shown per die, and cell lines count simulated and cached
+       points apart.
+     - Cargo tests ``device::progress::tests::plain_lines_about_every_tenth_and_at_the_end``
+       and ``cached_points::a_cached_cell_counts_no_simulated_points``.
 
 Not built yet
 -------------
