@@ -5,7 +5,7 @@ use crate::kit::{Corner, Kit, Load};
 use crate::liberty::header::{self, Header};
 use crate::liberty::writer::{CellModel, InputPin, Library, OutputPin, Rail, Timing};
 use crate::spice::runner::{Runner, Stats};
-use anyhow::{Context, Result, anyhow};
+use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
 
@@ -302,9 +302,52 @@ pub struct SampleKit {
 }
 
 impl Sample {
+    /// Reads a sample and checks every name and die count in it, so that a bad entry stops the run before any deck.
     pub fn read(path: &Path) -> Result<Sample> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-        toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+        let sample: Sample = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+        sample.check().map_err(|error| anyhow!("{}: {error:#}", path.display()))?;
+        Ok(sample)
+    }
+
+    pub fn check(&self) -> Result<()> {
+        if self.kits.is_empty() {
+            bail!("no kit");
+        }
+        let known = crate::kit::known_kits();
+        for entry in &self.kits {
+            if !known.contains(&entry.name) {
+                bail!("unknown kit '{}' (known kits: {})", entry.name, known.join(", "));
+            }
+            let kit = Kit::load(&entry.name)?;
+            entry.check(&kit)?;
+            crate::device::check_dies(entry.dies).map_err(|error| anyhow!("kit {}: {error:#}", kit.name))?;
+        }
+        Ok(())
+    }
+}
+
+impl SampleKit {
+    /// Corner and cells against the kit file. No cells means every cell of the kit.
+    pub fn check(&self, kit: &Kit) -> Result<()> {
+        kit.corner(Some(&self.corner))?;
+        let mut seen = Vec::new();
+        for cell in &self.cells {
+            if !kit.has_cell(cell) {
+                let names: Vec<&str> = kit.cells.iter().map(|entry| entry.name.as_str()).collect();
+                bail!("kit {} has no cell '{cell}' (cells: {})", kit.name, names.join(", "));
+            }
+            if seen.contains(&cell) {
+                bail!("kit {} lists cell '{cell}' twice", kit.name);
+            }
+            seen.push(cell);
+        }
+        Ok(())
+    }
+
+    /// Whether the cells cover the kit, so the library may stand for the whole kit.
+    pub fn whole_kit(&self, kit: &Kit) -> bool {
+        self.cells.is_empty() || kit.cells.iter().all(|entry| self.cells.contains(&entry.name))
     }
 }
 
@@ -335,6 +378,30 @@ mod tests {
         let mut plane = Formula::new(|slew, load| 20e-12 + 0.3 * slew + 2e3 * load);
         let done = refine(&mut plane, &grid, ROUNDS).unwrap();
         assert!(miss_row("sg13g2", "typ_1p20V_25C", "sg13g2_inv_1", &done.misses, done.rounds).is_none());
+    }
+
+    fn entry(cells: &[&str]) -> SampleKit {
+        SampleKit { name: "sg13g2".into(), corner: "typ_1p20V_25C".into(), dies: 50, cells: cells.iter().map(|c| c.to_string()).collect() }
+    }
+
+    #[test]
+    fn sample_cells_against_the_kit() {
+        let kit = Kit::load("sg13g2").unwrap();
+        entry(&["sg13g2_inv_1"]).check(&kit).unwrap();
+        let twice = entry(&["sg13g2_inv_1", "sg13g2_buf_8", "sg13g2_inv_1"]).check(&kit).unwrap_err();
+        assert_eq!(twice.to_string(), "kit sg13g2 lists cell 'sg13g2_inv_1' twice");
+        let foreign = entry(&["sky130_fd_sc_hd__inv_1"]).check(&kit).unwrap_err();
+        assert!(foreign.to_string().starts_with("kit sg13g2 has no cell 'sky130_fd_sc_hd__inv_1'"), "{foreign}");
+    }
+
+    #[test]
+    fn a_library_stands_for_the_whole_kit_only_with_every_cell() {
+        let kit = Kit::load("sg13g2").unwrap();
+        assert!(entry(&[]).whole_kit(&kit));
+        assert!(entry(&["sg13g2_nor2_2", "sg13g2_buf_8", "sg13g2_inv_1"]).whole_kit(&kit));
+        assert!(entry(&["sg13g2_inv_1", "sg13g2_buf_8", "sg13g2_nor2_2"]).whole_kit(&kit));
+        assert!(!entry(&["sg13g2_nor2_2", "sg13g2_buf_8"]).whole_kit(&kit));
+        assert!(!entry(&["sg13g2_buf_8", "sg13g2_inv_1"]).whole_kit(&kit));
     }
 
     #[test]

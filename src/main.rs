@@ -1,21 +1,28 @@
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, anyhow, bail};
+use ceslope::device::{LEAST_DIES, MOST_DIES};
 use ceslope::flow::{self, Sample, SampleKit, StageReport};
-use ceslope::kit::{Kit, project_root};
+use ceslope::kit::{Kit, known_kits, project_root};
 use ceslope::pending::Code;
 use ceslope::spice::runner::Runner;
 use clap::{CommandFactory, Parser, Subcommand};
+use std::fs::File;
+use std::io::Write;
 use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
-#[command(name = "ceslope", about = "Constant-slope threshold, mismatch and LVF characterisation with ngspice")]
+#[command(
+    name = "ceslope",
+    version,
+    about = "Id-Vg die sweeps of the sky130 and sg13g2 devices and nominal NLDM Liberty of their cells, run with ngspice. \
+             Threshold extraction, mismatch statistics and LVF sigma tables are not built yet."
+)]
 struct Cli {
-    /// Folder for runs, cache and fresh Liberty
+    /// Folder for run folders, the cache, device curves and fresh Liberty
     #[arg(long, default_value = "build", global = true)]
     build: PathBuf,
-    /// Parallel ngspice runs (one thread each)
-    #[arg(long, global = true)]
+    #[arg(long, global = true, help = jobs_help())]
     jobs: Option<usize>,
-    /// Pending list that must hold a row for every part left out of a library
+    /// Pending list that must hold a row for every cell left out of a library
     #[arg(long, default_value = "signoff/pending", global = true)]
     pending: PathBuf,
     #[command(subcommand)]
@@ -26,24 +33,26 @@ struct Cli {
 enum Command {
     /// Nominal Liberty for cells of one kit and corner
     Cells {
-        #[arg(long)]
+        #[arg(long, help = kit_help())]
         kit: String,
+        /// Corner of the kit file (default: its first corner)
         #[arg(long)]
         corner: Option<String>,
-        /// Cells to build (default: every cell of the kit)
+        /// Cells to build, comma separated (default: every cell of the kit). A library of some cells goes to BUILD/lib/subset/
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
+        /// Liberty method. Only sensitivity is built, and its file holds the nominal tables
         #[arg(long, default_value = "sensitivity")]
         method: String,
     },
     /// Id-Vg sweeps of every device and size of a kit, one deck per die
     Devices {
-        #[arg(long)]
+        #[arg(long, help = kit_help())]
         kit: String,
+        /// Corner of the kit file (default: its first corner)
         #[arg(long)]
         corner: Option<String>,
-        /// Mismatch dies beside the nominal die
-        #[arg(long, default_value_t = ceslope::device::MOST_DIES)]
+        #[arg(long, default_value_t = MOST_DIES, help = format!("Mismatch dies beside the nominal die, {LEAST_DIES} to {MOST_DIES}"))]
         dies: u32,
         /// The nominal die alone
         #[arg(long, conflicts_with = "dies")]
@@ -54,38 +63,59 @@ enum Command {
     },
     /// Every kit at its typical corner, or the kits and cells of a sample file
     All {
+        /// Sample file of kits, corners, die counts and cells, as .ci/sample.toml (default: every cell of both kits at the typical corner and 200 dies)
         #[arg(long)]
         sample: Option<PathBuf>,
+        /// Liberty method. Only sensitivity is built, and its file holds the nominal tables
         #[arg(long, default_value = "sensitivity")]
         method: String,
     },
     /// Written pin capacitance of one pin against a second simulation of its charge
     CheckPincap {
-        #[arg(long)]
+        #[arg(long, help = kit_help())]
         kit: String,
+        /// Corner of the kit file (default: its first corner)
         #[arg(long)]
         corner: Option<String>,
+        /// Cell of the kit
         #[arg(long)]
         cell: String,
+        /// Input pin of the cell
         #[arg(long)]
         pin: String,
+        /// Liberty file to read the written capacitance from
         #[arg(long)]
         liberty: PathBuf,
     },
     /// CPU time of decks that repeat one arc point, to show that a run costs no more late in a long deck
     Benchmark {
-        #[arg(long, default_value = "sky130")]
+        #[arg(long, default_value = "sky130", help = kit_help())]
         kit: String,
+        /// Cell whose first arc point is repeated
         #[arg(long, default_value = "sky130_fd_sc_hd__nand3_4")]
         cell: String,
+        /// Runs per deck, comma separated
         #[arg(long, value_delimiter = ',', default_value = "1,50,250")]
         runs: Vec<usize>,
     },
     /// Prints the open items and fails on a refused row, an accuracy check or an unlisted part
     Pending {
+        /// Pending list to judge
         #[arg(default_value = "signoff/pending")]
         file: PathBuf,
     },
+}
+
+fn cores() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
+fn kit_help() -> String {
+    format!("Kit, one of: {} (the files in kits/)", known_kits().join(", "))
+}
+
+fn jobs_help() -> String {
+    format!("Parallel ngspice runs, one thread each [default: {}, the core count; 2 for check-pincap]", cores())
 }
 
 fn command_line() -> String {
@@ -105,25 +135,21 @@ fn print_reports(reports: &[StageReport]) {
 }
 
 fn runner(cli: &Cli) -> Result<Runner> {
-    let jobs = cli.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-    Runner::new(&cli.build, jobs)
+    Runner::new(&cli.build, cli.jobs.unwrap_or_else(cores))
 }
 
-/// Device sweeps when asked, then the Liberty of every kit.
+/// Device sweeps when asked, then the Liberty of every kit. The entries must have been checked.
 fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, devices: bool) -> Result<()> {
     if method != "sensitivity" {
         bail!("method '{method}' is not built yet (only sensitivity, whose file holds the nominal tables)");
     }
     let runner = runner(cli)?;
-    let out = cli.build.join("lib");
-    std::fs::create_dir_all(&out)?;
     let mut reports = Vec::new();
     let mut needed = Vec::new();
     if devices {
         for entry in kits {
             let kit = Kit::load(&entry.name)?;
             let corner = kit.corner(Some(&entry.corner))?;
-            ceslope::device::check_dies(entry.dies)?;
             ceslope::device::sweep(&kit, corner, entry.dies, &runner, &cli.build, &mut reports)
                 .with_context(|| format!("device sweep of kit {} at {}", kit.name, corner.name))?;
         }
@@ -134,12 +160,52 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, devices: bool) -> Res
         let cells = if entry.cells.is_empty() { kit.cells.iter().map(|c| c.name.clone()).collect() } else { entry.cells.clone() };
         let library = flow::library(&kit, &corner, &cells, method, &command_line(), &runner, &mut reports, &mut needed)
             .with_context(|| format!("kit {} at {}", kit.name, corner.name))?;
+
+        // a library of some cells never takes the name of the whole kit's library
+        let whole = entry.whole_kit(&kit);
+        let out = if whole { library_folder(&cli.build) } else { library_folder(&cli.build).join("subset") };
+        std::fs::create_dir_all(&out).with_context(|| format!("creating {}", out.display()))?;
         let path = flow::library_path(&out, &kit, &corner, method);
-        std::fs::write(&path, library.write()).with_context(|| format!("writing {}", path.display()))?;
-        println!("wrote {}", path.display());
+        let text = library.write();
+        write_file(&path, |file| file.write_all(text.as_bytes()))?;
+        if whole {
+            println!("wrote {}", path.display());
+        } else {
+            println!(
+                "wrote {} with {} of the {} cells of kit {} (a subset, which make liberty does not copy)",
+                path.display(),
+                cells.len(),
+                kit.cells.len(),
+                kit.name
+            );
+        }
     }
     print_reports(&reports);
     check_needed(&cli.pending, &needed)
+}
+
+fn library_folder(build: &Path) -> PathBuf {
+    build.join("lib")
+}
+
+/// Writes a temporary file beside the path and renames it over the path, so a failed write
+/// (a full disk, say) leaves the previous file or none, never a truncated one.
+fn write_file(path: &Path, fill: impl FnOnce(&mut File) -> std::io::Result<()>) -> Result<()> {
+    let name = path.file_name().ok_or_else(|| anyhow!("{} names no file", path.display()))?;
+    let temporary = path.with_file_name(format!(".{}.{}.part", name.to_string_lossy(), std::process::id()));
+    let written = File::create(&temporary)
+        .and_then(|mut file| {
+            fill(&mut file)?;
+            file.sync_all()
+        })
+        .with_context(|| format!("writing {}", temporary.display()))
+        .and_then(|()| {
+            std::fs::rename(&temporary, path).with_context(|| format!("renaming {} to {}", temporary.display(), path.display()))
+        });
+    if written.is_err() {
+        let _ = std::fs::remove_file(&temporary);
+    }
+    written
 }
 
 /// Fails when a part left out of a library has no row on the pending list.
@@ -238,7 +304,7 @@ fn main() -> Result<()> {
             let corner = kit.corner(corner.as_deref())?;
             let count = if *nominal { 0 } else { *dies };
             if !*nominal {
-                ceslope::device::check_dies(count)?;
+                ceslope::device::check_dies(count).map_err(|error| anyhow!("kit {}: {error:#}", kit.name))?;
             }
             let mut reports = Vec::new();
             ceslope::device::sweep(&kit, corner, count, &runner(&cli)?, &cli.build, &mut reports)?;
@@ -249,21 +315,98 @@ fn main() -> Result<()> {
             let loaded = Kit::load(kit)?;
             let corner = loaded.corner(corner.as_deref())?.name.clone();
             let entry = SampleKit { name: kit.clone(), corner, dies: 0, cells: cells.clone() };
+            entry.check(&loaded)?;
             build_kits(&cli, &[entry], method, false)
         }
         Command::All { sample, method } => {
             let kits = match sample {
                 Some(path) => Sample::read(path)?.kits,
-                None => ["sky130", "sg13g2"]
-                    .iter()
-                    .map(|name| {
-                        let kit = Kit::load(name)?;
-                        let corner = kit.corners[0].name.clone();
-                        Ok(SampleKit { name: name.to_string(), corner, dies: ceslope::device::MOST_DIES, cells: vec![] })
-                    })
-                    .collect::<Result<_>>()?,
+                None => {
+                    let kits = ["sky130", "sg13g2"]
+                        .iter()
+                        .map(|name| {
+                            let kit = Kit::load(name)?;
+                            let corner = kit.corners[0].name.clone();
+                            Ok(SampleKit { name: name.to_string(), corner, dies: MOST_DIES, cells: vec![] })
+                        })
+                        .collect::<Result<_>>()?;
+                    let sample = Sample { kits };
+                    sample.check()?;
+                    sample.kits
+                }
             };
             build_kits(&cli, &kits, method, true)
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use ceslope::scratch::Scratch;
+
+    fn leftovers(folder: &Path) -> Vec<PathBuf> {
+        let entries = std::fs::read_dir(folder).unwrap().map(|entry| entry.unwrap().path());
+        entries.filter(|path| path.to_string_lossy().ends_with(".part")).collect()
+    }
+
+    #[test]
+    fn a_written_file_replaces_the_previous_one() {
+        let scratch = Scratch::new("write-file").unwrap();
+        let path = scratch.join("x.lib");
+        std::fs::write(&path, "previous\n").unwrap();
+        write_file(&path, |file| file.write_all(b"library (x) {\n}\n")).unwrap();
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "library (x) {\n}\n");
+        assert!(leftovers(scratch.path()).is_empty());
+    }
+
+    #[test]
+    fn a_failed_write_leaves_the_previous_file() {
+        let scratch = Scratch::new("write-file-full").unwrap();
+        let path = scratch.join("x.lib");
+        std::fs::write(&path, "previous\n").unwrap();
+        let full = write_file(&path, |file| {
+            file.write_all(b"/* Written by ceslope */\nlibrary (x) {\n")?;
+            Err(std::io::Error::from(std::io::ErrorKind::StorageFull))
+        });
+        assert!(full.is_err());
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "previous\n");
+        assert!(leftovers(scratch.path()).is_empty(), "{:?}", leftovers(scratch.path()));
+    }
+
+    #[test]
+    fn a_failed_rename_leaves_no_file() {
+        let scratch = Scratch::new("write-file-rename").unwrap();
+        let path = scratch.join("x.lib");
+        std::fs::create_dir(&path).unwrap();
+        let error = write_file(&path, |file| file.write_all(b"library (x) {\n}\n")).unwrap_err();
+        assert!(format!("{error:#}").contains("renaming"), "{error:#}");
+        assert!(path.is_dir() && std::fs::read_dir(&path).unwrap().next().is_none());
+        assert!(leftovers(scratch.path()).is_empty(), "{:?}", leftovers(scratch.path()));
+    }
+
+    #[test]
+    fn a_folder_that_is_a_file_fails_and_names_the_path() {
+        let scratch = Scratch::new("write-file-parent").unwrap();
+        std::fs::write(scratch.join("lib"), "not a folder\n").unwrap();
+        let path = scratch.join("lib").join("x.lib");
+        let error = write_file(&path, |file| file.write_all(b"library (x) {\n}\n")).unwrap_err();
+        assert!(format!("{error:#}").contains(&scratch.join("lib").display().to_string()), "{error:#}");
+        assert_eq!(std::fs::read_to_string(scratch.join("lib")).unwrap(), "not a folder\n");
+        assert_eq!(std::fs::read_dir(scratch.path()).unwrap().count(), 1);
+    }
+
+    #[test]
+    fn every_option_has_help() {
+        let mut bare = Vec::new();
+        let top = Cli::command();
+        for command in std::iter::once(&top).chain(top.get_subcommands()) {
+            for arg in command.get_arguments() {
+                if arg.get_help().is_none() {
+                    bare.push(format!("{} {}", command.get_name(), arg.get_id()));
+                }
+            }
+        }
+        assert!(bare.is_empty(), "no help text: {}", bare.join(", "));
     }
 }

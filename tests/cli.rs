@@ -1,0 +1,197 @@
+use ceslope::scratch::Scratch;
+use std::path::Path;
+use std::process::{Command, Output};
+
+fn ceslope(build: &Path, args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_ceslope"))
+        .args(args)
+        .arg("--build")
+        .arg(build)
+        .args(["--jobs", "2"])
+        .env_remove("CESLOPE_CACHE")
+        .output()
+        .unwrap()
+}
+
+fn stderr(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stderr).into_owned()
+}
+
+fn stdout(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stdout).into_owned()
+}
+
+fn cells_of(path: &Path) -> Vec<String> {
+    let text = std::fs::read_to_string(path).unwrap();
+    text.lines().filter_map(|line| line.trim().strip_prefix("cell (")?.strip_suffix(") {")).map(str::to_string).collect()
+}
+
+// BAD SAMPLES
+#[test]
+fn a_bad_sample_fails_before_any_run() {
+    let cases = [
+        ("tests/cases/sample/wrong_cell.toml", "sg13g2_nor2_9"),
+        ("tests/cases/sample/wrong_corner.toml", "typ_1p50V_25C"),
+        ("tests/cases/sample/unknown_kit.toml", "nokit"),
+        ("tests/cases/sample/ten_dies.toml", "10 mismatch dies"),
+    ];
+    let scratch = Scratch::new("cli-sample").unwrap();
+    let mut misses = Vec::new();
+    for (file, item) in cases {
+        let build = scratch.join(Path::new(file).file_stem().unwrap());
+        let output = ceslope(&build, &["all", "--sample", file]);
+        let message = stderr(&output);
+        let kit = if item == "nokit" { "nokit" } else { "sg13g2" };
+        if output.status.success()
+            || build.join("runs").exists()
+            || !message.contains(file)
+            || !message.contains(item)
+            || !message.contains(kit)
+        {
+            misses.push(format!("{file}: exit {:?}, runs folder {}, stderr {message}", output.status.code(), build.join("runs").exists()));
+        }
+    }
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+#[test]
+fn a_cell_outside_the_kit_fails_before_any_run() {
+    let scratch = Scratch::new("cli-cells").unwrap();
+    let output = ceslope(scratch.path(), &["cells", "--kit", "sg13g2", "--cells", "sg13g2_inv_1,sg13g2_nor2_9"]);
+    assert!(!output.status.success());
+    assert!(!scratch.join("runs").exists(), "{}", stdout(&output));
+    let message = stderr(&output);
+    assert!(message.contains("kit sg13g2 has no cell 'sg13g2_nor2_9'"), "{message}");
+}
+
+#[test]
+fn a_die_count_out_of_range_names_the_kit() {
+    let scratch = Scratch::new("cli-dies").unwrap();
+    for count in ["49", "201"] {
+        let output = ceslope(scratch.path(), &["devices", "--kit", "sg13g2", "--dies", count]);
+        assert!(!output.status.success());
+        assert!(!scratch.join("runs").exists());
+        let message = stderr(&output);
+        assert!(message.contains(&format!("kit sg13g2: {count} mismatch dies asked for, the range is 50 to 200")), "{message}");
+    }
+}
+
+// SUBSET LIBRARY
+#[test]
+fn a_run_of_some_cells_leaves_the_whole_kit_library() {
+    let scratch = Scratch::new("cli-subset").unwrap();
+    let whole = "sg13g2_typ_1p20V_25C_sensitivity.lib";
+    std::fs::create_dir_all(scratch.join("lib")).unwrap();
+    std::fs::copy(Path::new("liberty").join(whole), scratch.join("lib").join(whole)).unwrap();
+    let before = std::fs::read(scratch.join("lib").join(whole)).unwrap();
+
+    let output = ceslope(scratch.path(), &["cells", "--kit", "sg13g2", "--cells", "sg13g2_inv_1"]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let subset = scratch.join("lib").join("subset").join(whole);
+    assert!(stdout(&output).contains(&format!("wrote {} with 1 of the 3 cells of kit sg13g2", subset.display())), "{}", stdout(&output));
+    assert_eq!(cells_of(&subset), ["sg13g2_inv_1"]);
+    assert_eq!(std::fs::read(scratch.join("lib").join(whole)).unwrap(), before);
+    let names: Vec<_> = std::fs::read_dir(scratch.join("lib")).unwrap().map(|entry| entry.unwrap().file_name()).collect();
+    assert_eq!(names.len(), 2, "{names:?}");
+}
+
+// MAKE LIBERTY
+fn make_liberty(scratch: &Scratch) -> Output {
+    Command::new("make")
+        .args(["-s", "liberty"])
+        .arg(format!("BUILD={}", scratch.join("build").display()))
+        .arg(format!("LIBERTY={}", scratch.join("liberty").display()))
+        .output()
+        .unwrap()
+}
+
+fn committed() -> Vec<(String, String)> {
+    ["sky130hd_tt_025C_1v80_sensitivity.lib", "sg13g2_typ_1p20V_25C_sensitivity.lib"]
+        .iter()
+        .map(|name| (name.to_string(), std::fs::read_to_string(Path::new("liberty").join(name)).unwrap()))
+        .collect()
+}
+
+fn lay_out(scratch: &Scratch, built: &[(String, String)]) {
+    for folder in ["build/lib/subset", "liberty"] {
+        std::fs::create_dir_all(scratch.join(folder)).unwrap();
+    }
+    for (name, _) in committed() {
+        std::fs::write(scratch.join("liberty").join(&name), "previous\n").unwrap();
+    }
+    for (name, text) in built {
+        std::fs::write(scratch.join("build/lib").join(name), text).unwrap();
+    }
+}
+
+fn liberty_folder(scratch: &Scratch) -> Vec<(String, String)> {
+    let mut files: Vec<(String, String)> = std::fs::read_dir(scratch.join("liberty"))
+        .unwrap()
+        .map(|entry| {
+            let path = entry.unwrap().path();
+            (path.file_name().unwrap().to_string_lossy().into_owned(), std::fs::read_to_string(&path).unwrap())
+        })
+        .collect();
+    files.sort();
+    files
+}
+
+#[test]
+fn make_liberty_copies_whole_kit_libraries_only() {
+    let scratch = Scratch::new("cli-make-liberty").unwrap();
+    let mut built = committed();
+    lay_out(&scratch, &built);
+    std::fs::write(scratch.join("build/lib/subset").join(&built[1].0), "subset\n").unwrap();
+    let output = make_liberty(&scratch);
+    assert!(output.status.success(), "{}{}", stdout(&output), stderr(&output));
+    built.sort();
+    assert_eq!(liberty_folder(&scratch), built);
+}
+
+#[test]
+fn make_liberty_refuses_a_library_that_lacks_a_cell_of_its_kit() {
+    let scratch = Scratch::new("cli-make-lacking").unwrap();
+    let mut built = committed();
+    built[1].1 = built[1].1.replace("cell (sg13g2_buf_8) {", "cell (sg13g2_buf_9) {");
+    lay_out(&scratch, &built);
+    let output = make_liberty(&scratch);
+    assert!(!output.status.success());
+    let message = format!("{}{}", stdout(&output), stderr(&output));
+    assert!(message.contains("sg13g2_buf_8"), "{message}");
+    for (name, text) in liberty_folder(&scratch) {
+        assert_eq!(text, "previous\n", "{name} was copied");
+    }
+}
+
+#[test]
+fn make_liberty_refuses_a_library_of_no_kit() {
+    let scratch = Scratch::new("cli-make-nokit").unwrap();
+    let mut built = committed();
+    built.push(("nokit_tt_sensitivity.lib".into(), built[0].1.clone()));
+    lay_out(&scratch, &built);
+    let output = make_liberty(&scratch);
+    assert!(!output.status.success());
+    let message = format!("{}{}", stdout(&output), stderr(&output));
+    assert!(message.contains("nokit_tt_sensitivity.lib"), "{message}");
+    for (name, text) in liberty_folder(&scratch) {
+        assert_eq!(text, "previous\n", "{name} was copied");
+    }
+}
+
+// HELP
+#[test]
+fn help_lists_kits_die_range_and_version() {
+    let run = |args: &[&str]| {
+        let output = Command::new(env!("CARGO_BIN_EXE_ceslope")).args(args).output().unwrap();
+        assert!(output.status.success(), "{args:?}: {}", stderr(&output));
+        stdout(&output)
+    };
+    let top = run(&["--help"]);
+    let cores = std::thread::available_parallelism().unwrap().get();
+    assert!(top.contains("--version") && top.contains(&format!("[default: {cores}, the core count")), "{top}");
+    assert!(top.contains("not built yet"), "{top}");
+    let devices = run(&["devices", "--help"]);
+    assert!(devices.contains("sg13g2, sky130"), "{devices}");
+    assert!(devices.contains("50 to 200"), "{devices}");
+    assert_eq!(run(&["--version"]).trim(), format!("ceslope {}", env!("CARGO_PKG_VERSION")));
+}

@@ -6,14 +6,38 @@ This release runs the Id-Vg sweeps of every device flavour of both kits, on a no
 
 ## Running
 
-The main job is one command. `make` builds ceslope and runs `ceslope all`, which sweeps the devices of both kits on the nominal die and 200 mismatch dies, and writes the nominal library of both kits at their typical corners (sky130 tt_025C_1v80, sg13g2 typ_1p20V_25C). Fresh Liberty goes to build/lib/ and die curves to build/devices/, with the run folders and the cache under build/. One kit's devices, or one cell, can be run alone:
+The main job is one command. `make` builds ceslope and runs `ceslope all`, which sweeps the devices of both kits on the nominal die and 200 mismatch dies, and writes the nominal library of both kits at their typical corners (sky130 tt_025C_1v80, sg13g2 typ_1p20V_25C). It writes these files under build/:
+
+| path | contents |
+|---|---|
+| build/lib/sky130hd_tt_025C_1v80_sensitivity.lib | sky130 library |
+| build/lib/sg13g2_typ_1p20V_25C_sensitivity.lib | sg13g2 library |
+| build/lib/subset/ | library of a run of some cells of a kit, under the kit's file name |
+| build/devices/KIT/CORNER/die-NNNN.csv | Id-Vg curves of one die, die-0000.csv being the nominal die |
+| build/runs/ | one folder per simulated deck, with deck.sp, .spiceinit, the ngspice log and any rawfile |
+| build/cache/ | the output of every finished run, named by the SHA-256 of its deck |
+
+The libraries hold these cells:
+
+| kit | cell library | cells |
+|---|---|---|
+| sky130 | sky130_fd_sc_hd | a21oi_1, mux2i_2, nand3_4, inv_1, nand2_1 |
+| sg13g2 | sg13g2_stdcell | nor2_2, buf_8, inv_1 |
+
+Every cell has delay and transition tables, pin capacitance and area. No power tables are written. The `_sensitivity` in the file name is the method that will add the LVF sigma tables in step 4 of the specification. Until step 4 lands these files hold the nominal tables alone.
+
+A user of the models takes liberty/, which holds the committed copies that signoff compares with a fresh build. build/lib/ holds the files of the last run on this machine, for checking a change before it is committed. A library is written to a temporary file beside its final name and then renamed, so a failed write leaves the previous file. `make sample liberty` rebuilds the sample of .ci/sample.toml and copies build/lib/*.lib over liberty/. The first line of each file names the command that wrote it.
+
+One kit's devices, or some cells, can be run alone:
 
 ```
 target/release/ceslope devices --kit sg13g2 --dies 50
 target/release/ceslope cells --kit sky130 --cells sky130_fd_sc_hd__a21oi_1
 ```
 
-The committed copies in liberty/ are refreshed with `make sample liberty`. The first line of each file names the command that wrote it.
+A library of some of the kit's cells goes to build/lib/subset/, and ceslope prints its path, so it never replaces the library of the whole kit. `make liberty` copies only build/lib/*.lib, and it copies nothing when one of those files belongs to no kit or lacks a cell of its kit file. A library that left a cell out for a pending row is therefore not copied either.
+
+Every kit, corner and cell name of a sample file or of `--cells`, and every die count, is checked against the kit files before the first run, and an error names the sample file, the kit and the entry. `ceslope devices --help` lists the kits and the die range.
 
 The tests are another command, `make test`. They run ngspice on both kits, so they need the same machine as the main job.
 
