@@ -374,9 +374,11 @@ part of either reading of the plan.
      - high
      - A cell deck holds one copy and runs every point of an arc and side
        state in its ``.control`` block, with the fixes of E1 to E4. The
-       stage took 1.32 CPU minutes in 9 decks, 1.10 times ngspice's own
-       analysis time (both stages measured with ``ceslope cells --kit
-       sky130 --cells sky130_fd_sc_hd__nand3_4 --jobs 2`` on one machine).
+       stage took 1.32 CPU minutes in 9 decks (both stages measured with
+       ``ceslope cells --kit sky130 --cells sky130_fd_sc_hd__nand3_4 --jobs
+       2`` on one machine). With the floor taken from CPU time (case 38),
+       the same command on another machine took 2.47 CPU minutes, 1.03
+       times the CPU time that its decks spent after reading the netlist.
        The time step bounds are unchanged.
      - Cargo test ``engine::arc_decks_match_one_transient_per_edge``: at
        three grid points of each kit the loop deck agrees with a one-copy
@@ -659,8 +661,14 @@ run.
        (``ceslope devices --kit KIT --nominal`` on one core, three of them
        beside a busy loop on that core) gave 2.2 to 3.0 for sky130 and 1.3
        to 1.4 for sg13g2, with no shift under load.
-     - Cargo test ``spice::control::tests::floor_and_size_are_read``, and
-       the stage lines of CI.
+     - Cargo test ``floor::the_floor_is_cpu_time_beside_a_busy_core`` pins
+       an rc deck and a busy thread to one core. ngspice's analysis time
+       came out 0.870 s on the wall clock against 0.470 CPU s for the whole
+       process, which the old ratio would have read as 0.54, and the floor
+       0.434 CPU s. A floor above the process CPU time fails the deck
+       (``spice::runner::tests::floor_just_past_the_process_cpu_fails``).
+       Cargo test ``spice::control::tests::floor_and_size_are_read`` for
+       the parser, and the stage lines of CI.
    * - 39
      - The size limit test had no case just past the largest finger width
        of the sky130 bins.
@@ -714,6 +722,43 @@ run.
        points apart.
      - Cargo tests ``device::progress::tests::plain_lines_about_every_tenth_and_at_the_end``
        and ``cached_points::a_cached_cell_counts_no_simulated_points``.
+   * - 45
+     - The Liberty was written straight to its final name. A disk-full
+       error left a truncated file there with a normal first line, and
+       ``ceslope cells --kit sky130 --cells sky130_fd_sc_hd__a21oi_1``
+       replaced the five-cell library with a one-cell file of the same name,
+       which ``make liberty`` would copy over liberty/.
+     - medium
+     - The library is written to a temporary file and renamed. A run of
+       some cells writes to build/lib/subset/, and ``make liberty`` copies
+       nothing when a file lacks a cell of its kit or belongs to no kit.
+     - Cargo tests ``main::tests::a_failed_write_leaves_the_previous_file``,
+       ``main::tests::a_failed_rename_leaves_no_file``,
+       ``cli::a_run_of_some_cells_leaves_the_whole_kit_library`` and the
+       three ``cli::make_liberty_*`` tests. The disk-full error is injected
+       into the write, not made with a small file system.
+   * - 46
+     - A wrong sg13g2 cell or corner name in the sample file was found only
+       after minutes of device sweeps and after the sky130 library was
+       rewritten, and the die range error named neither the file nor the
+       kit.
+     - low
+     - Every kit, corner, cell and die count of the sample file or of
+       ``--cells`` is checked before the first run, and the errors name the
+       file, the kit and the entry.
+     - Cargo tests ``cli::a_bad_sample_fails_before_any_run`` (four files in
+       tests/cases/sample, each leaving no runs folder),
+       ``cli::a_cell_outside_the_kit_fails_before_any_run`` and
+       ``cli::a_die_count_out_of_range_names_the_kit``.
+   * - 47
+     - Most options had no help text, the kit names, the ``--jobs`` default
+       and the ``--dies`` range were not shown, there was no ``--version``,
+       and the top line promised work not built yet.
+     - low
+     - Help text on every option, the kit names and the die range in the
+       help, ``--version``, and a top line that says what is built.
+     - Cargo tests ``cli::help_lists_kits_die_range_and_version`` and
+       ``main::tests::every_option_has_help``.
 
 Not built yet
 -------------

@@ -139,6 +139,7 @@ impl Runner {
         }
         if deck.usage {
             cost.floor_seconds = control::floor_seconds(&stdout).map_err(|e| fail(format!("{e:#}")))?;
+            check_floor(cost.floor_seconds, cpu_seconds).map_err(|e| fail(format!("{e:#}")))?;
             cost.peak_megabytes = control::peak_megabytes(&stdout).map_err(|e| fail(format!("{e:#}")))?;
         }
         let mut runs = Vec::new();
@@ -248,6 +249,17 @@ fn sanitize(label: &str) -> String {
     label.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' || c == '.' { c } else { '-' }).collect()
 }
 
+/// Part of a process's CPU time can never exceed the whole. wait4 gives microseconds and adds the
+/// CPU of the short commands that print the floor, so 1 ms is allowed.
+const FLOOR_SLACK: f64 = 1e-3;
+
+fn check_floor(floor: f64, cpu: f64) -> Result<()> {
+    if floor > cpu + FLOOR_SLACK {
+        bail!("the deck reports {floor:.6} CPU s after reading the netlist, more than the {cpu:.6} s of the whole process");
+    }
+    Ok(())
+}
+
 fn head(lines: &[String], count: usize) -> String {
     let more = if lines.len() > count { format!("\n    and {} more lines", lines.len() - count) } else { String::new() };
     lines[..count.min(lines.len())].join("\n    ") + &more
@@ -275,6 +287,14 @@ mod tests {
         let mut deck = Deck::plain("rc".into(), text, "set num_threads=1\n".into(), 1);
         deck.measures = vec!["tdel".into()];
         deck
+    }
+
+    #[test]
+    fn floor_just_past_the_process_cpu_fails() {
+        check_floor(1.0, 1.0).unwrap();
+        check_floor(1.0009, 1.0).unwrap();
+        assert!(check_floor(1.0011, 1.0).is_err());
+        assert!(check_floor(2.0, 1.0).unwrap_err().to_string().contains("more than"));
     }
 
     #[test]

@@ -15,7 +15,7 @@ The main job is one command. `make` builds ceslope and runs `ceslope all`, which
 | build/lib/subset/ | library of a run of some cells of a kit, under the kit's file name |
 | build/devices/KIT/CORNER/die-NNNN.csv | Id-Vg curves of one die, die-0000.csv being the nominal die |
 | build/runs/ | one folder per simulated deck, with deck.sp, .spiceinit, the ngspice log and any rawfile |
-| build/cache/ | the output of every finished run, named by the SHA-256 of its deck |
+| build/cache/ | the output of every finished run, named by the SHA-256 of its deck, or $CESLOPE_CACHE where that is set and not empty |
 
 The libraries hold these cells:
 
@@ -77,6 +77,8 @@ The die holds two kinds of device:
 | cell | every distinct (device, W, L, finger count) of the kit's cells, read from the kit netlist | 10 |
 
 Every size is checked against the kit's limits before any deck is written, and a size outside them is an error that names it. sky130 sizes must lie in a model bin (lmin <= L < lmax, and the same for the finger width), and sg13g2 sizes within the valid range that cornerMOSlv.lib states (L from 0.13 to 10 um, finger W from 0.15 to 10 um), because its PSP cards hold no bins. sky130_fd_pr__pfet_01v8_hvt keeps L at 1 um or less and reaches its decade through W, because from L = 2 um the peak of d(sqrt Ids)/dVg at high Vd lies at the end of the sweep, or so near its level there that mismatch can move it to the edge. The cell sizes keep the finger count of the netlist (sg13g2 ng) and take W, L and fingers alone, so the kit's subcircuits compute the junction areas. The plans are in reports/size-plan-sky130.md and reports/size-plan-sg13g2.md, written by `make reports`, and CI fails when they differ from the kit files.
+
+The curves of a run are written into a fresh folder beside build/devices/KIT/CORNER and renamed over it, so the folder holds exactly the dies of the last run. While the dies run, ceslope shows a bar on a terminal, and elsewhere prints a line at about every tenth of the dies. If ceslope is stopped by a signal, the kernel kills its running ngspice processes.
 
 The rawfile of each die is parsed before the run is cached, and a die fails with its deck path, and is not cached, when the file is truncated, an ammeter vector or sweep point is missing, a device's on-current at high Vd is not positive, or ngspice prints a warning outside the kit's allowed list (see "Warnings" below). The curves of each die go to build/devices/KIT/CORNER/die-NNNN.csv (die-0000.csv is the nominal die), one row per device and Vd with the current at every gate point. ceslope prints the devices per die, the dies simulated and cached, and the CPU seconds per simulated die. Each die deck also prints its own CPU time after the netlist is read and its program size, so its stage line gives the ratio of all its CPU time to that floor. The rest is reading and expanding the netlist, which is why a sky130 die, with its large model files, runs at 2.2 to 3.0 times its floor and an sg13g2 die at 1.3 to 1.4 (six nominal dies of `ceslope devices --kit KIT --nominal` on one core of one machine, three of them beside a busy loop on the same core).
 
