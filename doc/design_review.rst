@@ -730,12 +730,14 @@ run.
        which ``make liberty`` would copy over liberty/.
      - medium
      - The library is written to a temporary file and renamed. A run of
-       some cells writes to build/lib/subset/, and ``make liberty`` copies
-       nothing when a file lacks a cell of its kit or belongs to no kit.
+       some cells writes to build/lib/subset/, which ``make liberty`` does
+       not copy. A whole-kit library that left a cell out for a pending row
+       is still copied, because the committed copy must follow the fresh
+       build.
      - Cargo tests ``main::tests::a_failed_write_leaves_the_previous_file``,
        ``main::tests::a_failed_rename_leaves_no_file``,
        ``cli::a_run_of_some_cells_leaves_the_whole_kit_library`` and the
-       three ``cli::make_liberty_*`` tests. The disk-full error is injected
+       two ``cli::make_liberty_*`` tests. The disk-full error is injected
        into the write, not made with a small file system.
    * - 46
      - A wrong sg13g2 cell or corner name in the sample file was found only

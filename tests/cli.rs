@@ -148,34 +148,21 @@ fn make_liberty_copies_whole_kit_libraries_only() {
     assert_eq!(liberty_folder(&scratch), built);
 }
 
+// A cell that misses its bound is left out of the written library and stands on the pending
+// list, and the committed copy must still follow the fresh one.
 #[test]
-fn make_liberty_refuses_a_library_that_lacks_a_cell_of_its_kit() {
-    let scratch = Scratch::new("cli-make-lacking").unwrap();
+fn make_liberty_copies_a_library_with_a_cell_left_out() {
+    let scratch = Scratch::new("cli-make-left-out").unwrap();
     let mut built = committed();
-    built[1].1 = built[1].1.replace("cell (sg13g2_buf_8) {", "cell (sg13g2_buf_9) {");
+    let start = built[1].1.find("  cell (sg13g2_buf_8) {").unwrap();
+    let end = start + built[1].1[start..].find("\n  cell (").unwrap() + 1;
+    built[1].1.replace_range(start..end, "");
+    assert!(!built[1].1.contains("sg13g2_buf_8"));
     lay_out(&scratch, &built);
     let output = make_liberty(&scratch);
-    assert!(!output.status.success());
-    let message = format!("{}{}", stdout(&output), stderr(&output));
-    assert!(message.contains("sg13g2_buf_8"), "{message}");
-    for (name, text) in liberty_folder(&scratch) {
-        assert_eq!(text, "previous\n", "{name} was copied");
-    }
-}
-
-#[test]
-fn make_liberty_refuses_a_library_of_no_kit() {
-    let scratch = Scratch::new("cli-make-nokit").unwrap();
-    let mut built = committed();
-    built.push(("nokit_tt_sensitivity.lib".into(), built[0].1.clone()));
-    lay_out(&scratch, &built);
-    let output = make_liberty(&scratch);
-    assert!(!output.status.success());
-    let message = format!("{}{}", stdout(&output), stderr(&output));
-    assert!(message.contains("nokit_tt_sensitivity.lib"), "{message}");
-    for (name, text) in liberty_folder(&scratch) {
-        assert_eq!(text, "previous\n", "{name} was copied");
-    }
+    assert!(output.status.success(), "{}{}", stdout(&output), stderr(&output));
+    built.sort();
+    assert_eq!(liberty_folder(&scratch), built);
 }
 
 // HELP

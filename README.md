@@ -35,7 +35,7 @@ target/release/ceslope devices --kit sg13g2 --dies 50
 target/release/ceslope cells --kit sky130 --cells sky130_fd_sc_hd__a21oi_1
 ```
 
-A library of some of the kit's cells goes to build/lib/subset/, and ceslope prints its path, so it never replaces the library of the whole kit. `make liberty` copies only build/lib/*.lib, and it copies nothing when one of those files belongs to no kit or lacks a cell of its kit file. A library that left a cell out for a pending row is therefore not copied either.
+A library of some of the kit's cells goes to build/lib/subset/, and ceslope prints its path, so it never replaces the library of the whole kit. `make liberty` copies only build/lib/*.lib. A library that left a cell out for a pending row is copied like any other, because the committed copy must follow the fresh build.
 
 Every kit, corner and cell name of a sample file or of `--cells`, and every die count, is checked against the kit files before the first run, and an error names the sample file, the kit and the entry. `ceslope devices --help` lists the kits and the die range.
 
