@@ -128,9 +128,13 @@ Findings
        ``device::plan::tests::the_high_threshold_plan_stays_at_or_below_one_micron``
        refuses L = 1.01 um and takes 1.0 um. The sizes are not checked at
        the slow corner, because no kit has a slow corner yet
-       (ceslope:corner:sky130-slow stands on the pending list). The step 2
-       synthetic failure case is not built yet and stands on the pending
-       list.
+       (ceslope:corner:sky130-slow stands on the pending list). Step 2: the
+       synthetic square_law case, whose gm and d(sqrt Ids)/dVg keep rising
+       to the end of the sweep, reports peak-at-edge for vth_gmmax, gm_max
+       and vth_beta in the synthetic test
+       ``every_definition_lands_on_its_analytic_threshold``, and
+       ``the_cases_hold_each_kind_of_curve`` holds the analytic file to
+       those failures.
    * - 7
      - The bin check refused every sg13g2 size. The PSP cards in
        sg13g2_moslv_parm.lib hold no lmin, lmax, wmin or wmax, so sg13_lv_nmos
@@ -181,9 +185,14 @@ Findings
      - A Savitzky-Golay window of 17 points moved Vth_sl by 1.5 mV on a 5 mV
        grid, against 0.61 mV at 11 points.
      - medium
-     - The window is at most 11 points.
-     - Step 2 synthetic curves, each within 1 mV. Not built yet, so they
-       stand on the pending list.
+     - The window is at most 11 points. The extraction fits 5 points,
+       because on the nominal kit curves the shift between fits of 3, 5
+       and 7 points grows as the bias of the fit, not as noise.
+     - Step 2: unit test
+       ``device::extract::tests::window_just_past_its_limits`` takes 11
+       points and refuses 12. Every synthetic definition lands within
+       1 mV in ``every_definition_lands_on_its_analytic_threshold``, the
+       worst being Vth_sl(0.4) at 0.11 mV.
    * - 12
      - On sky130 pfet_01v8_hvt 1.0/0.15 um at high Vd the drain current falls
        from 3.3 pA at Vg = 0 to 2.9 pA at 0.1 V before it rises. S is
@@ -193,8 +202,14 @@ Findings
      - Vth_sl takes the first upward crossing after the least positive S. A
        synthetic case with a falling leakage floor must give its analytic
        Vth_sl.
-     - Step 2 synthetic curves, including the falling leakage floor. Not
-       built yet, so they stand on the pending list.
+     - Step 2: the synthetic leakage_floor case falls from 3.27 pA at
+       Vg = 0 to 2.89 pA at 0.1 V and passes S_th downwards at 0.134 V, and
+       its extracted Vth_sl lies within 0.11 mV of the analytic 0.987 V and
+       0.883 V in ``every_definition_lands_on_its_analytic_threshold``. With
+       the crossing taken in either direction the case lands at 0.134 V,
+       854 mV off, and the test fails. Unit
+       test ``device::extract::tests::the_least_positive_slope_in_both_orders``
+       puts the steeper stretch first and then second.
 
 Second reading
 --------------

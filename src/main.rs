@@ -1,4 +1,5 @@
 use anyhow::{Context, Result, anyhow, bail};
+use ceslope::device::extract::{S_TH, S_TH_CHOICES, Settings};
 use ceslope::device::{LEAST_DIES, MOST_DIES};
 use ceslope::flow::{self, Sample, SampleKit, StageReport};
 use ceslope::kit::{Kit, known_kits, project_root};
@@ -13,8 +14,8 @@ use std::path::{Path, PathBuf};
 #[command(
     name = "ceslope",
     version,
-    about = "Id-Vg die sweeps of the sky130 and sg13g2 devices and nominal NLDM Liberty of their cells, run with ngspice. \
-             Threshold extraction, mismatch statistics and LVF sigma tables are not built yet."
+    about = "Id-Vg die sweeps of the sky130 and sg13g2 devices with their five threshold definitions, and nominal NLDM \
+             Liberty of their cells, run with ngspice. Mismatch statistics and LVF sigma tables are not built yet."
 )]
 struct Cli {
     /// Folder for run folders, the cache, device curves and fresh Liberty
@@ -60,6 +61,18 @@ enum Command {
         /// Print the size plan as a markdown table and run nothing
         #[arg(long, conflicts_with_all = ["dies", "nominal"])]
         plan: bool,
+        #[arg(long, default_value_t = S_TH, help = s_th_help())]
+        s_th: f64,
+    },
+    /// Thresholds of the die files that `devices` wrote, extracted afresh into thresholds.csv
+    Extract {
+        #[arg(long, help = kit_help())]
+        kit: String,
+        /// Corner of the kit file (default: its first corner)
+        #[arg(long)]
+        corner: Option<String>,
+        #[arg(long, default_value_t = S_TH, help = s_th_help())]
+        s_th: f64,
     },
     /// Every kit at its typical corner, or the kits and cells of a sample file
     All {
@@ -114,6 +127,10 @@ fn kit_help() -> String {
     format!("Kit, one of: {} (the files in kits/)", known_kits().join(", "))
 }
 
+fn s_th_help() -> String {
+    format!("Slope S_th of Vth_sl in V/decade, one of {S_TH_CHOICES:?}")
+}
+
 fn jobs_help() -> String {
     format!("Parallel ngspice runs, one thread each [default: {}, the core count; 2 for check-pincap]", cores())
 }
@@ -150,7 +167,7 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, devices: bool) -> Res
         for entry in kits {
             let kit = Kit::load(&entry.name)?;
             let corner = kit.corner(Some(&entry.corner))?;
-            ceslope::device::sweep(&kit, corner, entry.dies, &runner, &cli.build, &mut reports)
+            ceslope::device::sweep(&kit, corner, entry.dies, Settings::default(), &runner, &cli.build, &mut reports)
                 .with_context(|| format!("device sweep of kit {} at {}", kit.name, corner.name))?;
         }
     }
@@ -291,7 +308,15 @@ fn main() -> Result<()> {
             }
             Ok(())
         }
-        Command::Devices { kit, corner, dies, nominal, plan } => {
+        Command::Extract { kit, corner, s_th } => {
+            let kit = Kit::load(kit)?;
+            let corner = kit.corner(corner.as_deref())?;
+            let settings = Settings { s_th: *s_th, ..Settings::default() };
+            ceslope::device::extract::check_s_th(*s_th)?;
+            ceslope::device::extract_dies(&kit, corner, &ceslope::device::folder(&cli.build, &kit, corner), settings)?;
+            Ok(())
+        }
+        Command::Devices { kit, corner, dies, nominal, plan, s_th } => {
             let kit = Kit::load(kit)?;
             if *plan {
                 print!("{}", ceslope::device::plan::plan_table(&kit, &ceslope::device::plan::size_plan(&kit)?, &command_line()));
@@ -299,11 +324,13 @@ fn main() -> Result<()> {
             }
             let corner = kit.corner(corner.as_deref())?;
             let count = if *nominal { 0 } else { *dies };
+            ceslope::device::extract::check_s_th(*s_th)?;
             if !*nominal {
                 ceslope::device::check_dies(count).map_err(|error| anyhow!("kit {}: {error:#}", kit.name))?;
             }
             let mut reports = Vec::new();
-            ceslope::device::sweep(&kit, corner, count, &runner(&cli)?, &cli.build, &mut reports)?;
+            let settings = Settings { s_th: *s_th, ..Settings::default() };
+            ceslope::device::sweep(&kit, corner, count, settings, &runner(&cli)?, &cli.build, &mut reports)?;
             print_reports(&reports);
             Ok(())
         }

@@ -1,4 +1,5 @@
 use ceslope::device::die::{self, Die};
+use ceslope::device::extract::{self, Definition};
 use ceslope::device::plan::{Kind, Size, size_plan};
 use ceslope::device::run_dies;
 use ceslope::kit::{Corner, Kit, Load};
@@ -174,6 +175,44 @@ fn dies_repeat_and_each_copy_draws_its_own_mismatch() {
             let nominal_currents: Vec<f64> = copies.iter().map(|&k| on_current(nominal, k)).collect();
             let first = nominal_currents[0];
             assert!(nominal_currents.iter().all(|c| (c - first).abs() < 1e-9 * first), "{name}: nominal copies differ");
+        }
+    }
+}
+
+// EXTRACTION AGAINST A PLAIN READING
+
+/// Vth_cW read by linear interpolation of the raw current, and S at Vth_sl from a two-point
+/// difference of the raw log10 current, on a nominal curve of each kit. A factor of two in the
+/// current target or the natural log in S lands far outside these bounds.
+#[test]
+fn extracted_thresholds_agree_with_a_plain_reading_of_the_raw_current() {
+    for (name, device, w, l) in [("sky130", "sky130_fd_pr__nfet_01v8", 1.0, 0.15), ("sg13g2", "sg13_lv_pmos", 1.0, 0.5)] {
+        let (kit, corner, plan) = setup(name);
+        let (runner, _scratch) = runner(&format!("plain-{name}"));
+        let at = plan.iter().position(|size| size.device == device && size.w == w && size.l == l && size.kind == Kind::Grid).unwrap();
+        let die = run_dies(&kit, &corner, &plan, &[0], &runner).unwrap().remove(0);
+        let curve = die.curves.iter().find(|curve| curve.place.size == at).unwrap();
+        let step = die.vg[1] - die.vg[0];
+        for (which, vd) in die.vd.iter().enumerate() {
+            let current = &curve.current[which];
+            let figures =
+                extract::extract(&extract::Curve { vg: &die.vg, current, w, l, low_vd: which == 0 }, extract::Settings::default()).unwrap();
+            let value = |definition| figures.iter().find(|(d, _)| *d == definition).unwrap().1.unwrap();
+
+            // Vth_cW
+            let target = extract::CURRENT_PER_WIDTH * w;
+            let k = (0..current.len() - 1).find(|&k| current[k] < target && current[k + 1] >= target).unwrap();
+            let plain = die.vg[k] + step * (target - current[k]) / (current[k + 1] - current[k]);
+            let extracted = value(Definition::ConstantWidth);
+            println!("{name} {device} {w}/{l} Vd {vd} V: Vth_cW {extracted:.6} V extracted, {plain:.6} V by linear interpolation");
+            assert!((extracted - plain).abs() < 1e-3, "{name} Vd {vd}: Vth_cW {extracted} V against {plain} V");
+
+            // S at Vth_sl
+            let threshold = value(Definition::Slope(extract::S_TH));
+            let k = die.vg.iter().rposition(|&v| v <= threshold).unwrap();
+            let slope = step / (current[k + 1].log10() - current[k].log10());
+            println!("{name} {device} {w}/{l} Vd {vd} V: Vth_sl {threshold:.6} V, two-point S there {slope:.4} V/decade");
+            assert!((slope / extract::S_TH - 1.0).abs() < 0.05, "{name} Vd {vd}: S {slope} V/decade at Vth_sl");
         }
     }
 }

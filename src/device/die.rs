@@ -159,6 +159,75 @@ impl Die {
     }
 }
 
+/// One row of a die file: a device, its size and copy, and its current at one Vd.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub kind: String,
+    pub device: String,
+    pub w: f64, // um
+    pub l: f64, // um
+    pub fingers: u32,
+    pub copy: u32,
+    pub vd: f64,
+    pub current: Vec<f64>,
+}
+
+/// The curves of a die file, as `Die::write_csv` writes them.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub vg: Vec<f64>,
+    pub rows: Vec<Row>,
+}
+
+const COLUMNS: [&str; 7] = ["kind", "device", "w_um", "l_um", "fingers", "copy", "vd_v"];
+
+fn number<T: std::str::FromStr>(field: &str, what: &str, line: usize) -> Result<T> {
+    field.trim().parse::<T>().map_err(|_| anyhow!("line {line}: {what} '{field}' is not a number"))
+}
+
+/// Reads a die file. Comment lines may come before the header. A row with a field short or
+/// over, a number that does not parse or is not finite, or a file that does not end with a
+/// line break (a truncated write) is an error that names the line.
+pub fn read_csv(path: &Path) -> Result<Table> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    parse_csv(&text).with_context(|| format!("reading {}", path.display()))
+}
+
+pub fn parse_csv(text: &str) -> Result<Table> {
+    ensure!(text.ends_with('\n'), "the file does not end with a line break, so it may be truncated");
+    let mut lines = text.lines().enumerate().map(|(k, line)| (k + 1, line)).skip_while(|(_, line)| line.starts_with('#'));
+    let (header_line, header) = lines.next().ok_or_else(|| anyhow!("no header line"))?;
+    let fields: Vec<&str> = header.split(',').collect();
+    ensure!(fields.len() > COLUMNS.len() + 1 && fields[..COLUMNS.len()] == COLUMNS, "the header does not start with {}", COLUMNS.join(","));
+    let vg = fields[COLUMNS.len()..].iter().map(|field| number::<f64>(field, "gate voltage", header_line)).collect::<Result<Vec<_>>>()?;
+    let mut rows = Vec::new();
+    for (line, text) in lines {
+        let fields: Vec<&str> = text.split(',').collect();
+        ensure!(
+            fields.len() == COLUMNS.len() + vg.len(),
+            "line {line} holds {} fields where the header has {}",
+            fields.len(),
+            COLUMNS.len() + vg.len()
+        );
+        let current = fields[COLUMNS.len()..].iter().map(|field| number::<f64>(field, "current", line)).collect::<Result<Vec<_>>>()?;
+        ensure!(current.iter().all(|i| i.is_finite()), "line {line} holds a current that is not finite");
+        let row = Row {
+            kind: fields[0].to_string(),
+            device: fields[1].to_string(),
+            w: number(fields[2], "W", line)?,
+            l: number(fields[3], "L", line)?,
+            fingers: number(fields[4], "fingers", line)?,
+            copy: number(fields[5], "copy", line)?,
+            vd: number(fields[6], "Vd", line)?,
+            current,
+        };
+        ensure!(!row.device.is_empty() && row.w > 0.0 && row.l > 0.0, "line {line} has no device or a size that is not positive");
+        rows.push(row);
+    }
+    ensure!(!rows.is_empty(), "no curves after the header");
+    Ok(Table { vg, rows })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

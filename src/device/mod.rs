@@ -1,6 +1,9 @@
 pub mod die;
+pub mod extract;
 pub mod plan;
 pub mod progress;
+pub mod synthetic;
+pub mod thresholds;
 
 use crate::flow::{Meter, StageReport};
 use crate::kit::{Corner, Kit, Load};
@@ -8,6 +11,7 @@ use crate::spice::deck;
 use crate::spice::runner::Runner;
 use anyhow::{Context, Result, ensure};
 use die::Die;
+use extract::Settings;
 use plan::Size;
 use progress::Progress;
 use std::path::{Path, PathBuf};
@@ -44,8 +48,18 @@ pub fn folder(build: &Path, kit: &Kit, corner: &Corner) -> PathBuf {
     build.join("devices").join(&kit.name).join(&corner.name)
 }
 
-/// The nominal die and mismatch dies 1 to `count` (none with `count` 0), written as CSV.
-pub fn sweep(kit: &Kit, corner: &Corner, count: u32, runner: &Runner, build: &Path, reports: &mut Vec<StageReport>) -> Result<Vec<Die>> {
+/// The nominal die and mismatch dies 1 to `count` (none with `count` 0), written as CSV, and
+/// the thresholds extracted from every curve.
+pub fn sweep(
+    kit: &Kit,
+    corner: &Corner,
+    count: u32,
+    settings: Settings,
+    runner: &Runner,
+    build: &Path,
+    reports: &mut Vec<StageReport>,
+) -> Result<Vec<Die>> {
+    extract::check_s_th(settings.s_th)?;
     let plan = plan::size_plan(kit)?;
     let dies: Vec<u32> = (0..=count).collect();
     let meter = Meter::start(runner)?;
@@ -66,7 +80,26 @@ pub fn sweep(kit: &Kit, corner: &Corner, count: u32, runner: &Runner, build: &Pa
         out.display()
     );
     reports.push(report);
+    extract_dies(kit, corner, &out, settings)?;
     Ok(swept)
+}
+
+/// Extracts every die file of a device folder and prints the failure counts.
+pub fn extract_dies(kit: &Kit, corner: &Corner, folder: &Path, settings: Settings) -> Result<Vec<thresholds::Record>> {
+    let records = thresholds::extract_folder(folder, settings).with_context(|| format!("extracting {}", folder.display()))?;
+    let failed = records.iter().filter(|record| record.result.is_err()).count();
+    println!(
+        "extract {} {}: {} figures at S_th {} V/decade, {failed} failures, in {}",
+        kit.name,
+        corner.name,
+        records.len(),
+        settings.s_th,
+        folder.join(thresholds::FILE).display()
+    );
+    for line in thresholds::count_lines(&records) {
+        println!("{line}");
+    }
+    Ok(records)
 }
 
 /// Writes the CSV file of every die into a fresh folder beside `out` and renames it over `out`,

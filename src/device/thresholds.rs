@@ -1,0 +1,272 @@
+use super::die::{self, Table, VD_LOW};
+use super::extract::{self, Curve, Definition, Failure, Settings};
+use anyhow::{Context, Result, anyhow, ensure};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+pub const FILE: &str = "thresholds.csv";
+const HEADER: &str = "kind,device,w_um,l_um,fingers,copy,die,vd_v,definition,value,failure";
+
+/// One extracted figure of one curve.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Record {
+    pub kind: String,
+    pub device: String,
+    pub w: f64,
+    pub l: f64,
+    pub fingers: u32,
+    pub copy: u32,
+    pub die: u32,
+    pub vd: f64,
+    pub definition: Definition,
+    pub result: Result<f64, Failure>,
+}
+
+impl Record {
+    pub fn low_vd(&self) -> bool {
+        is_low(self.vd)
+    }
+}
+
+fn is_low(vd: f64) -> bool {
+    (vd - VD_LOW).abs() < 1e-9
+}
+
+/// Every definition of every curve of a die file. Vd must be the low Vd of the sweep or the
+/// one high Vd of the file.
+pub fn extract_table(table: &Table, die: u32, settings: Settings) -> Result<Vec<Record>> {
+    let high = table.rows.iter().map(|row| row.vd).filter(|&vd| !is_low(vd)).fold(f64::NAN, f64::max);
+    let mut records = Vec::new();
+    for row in &table.rows {
+        let low_vd = is_low(row.vd);
+        ensure!(
+            low_vd || row.vd == high,
+            "{} W/L {}/{} copy {}: Vd {} V is neither {VD_LOW} V nor the file's high Vd {high} V",
+            row.device,
+            row.w,
+            row.l,
+            row.copy,
+            row.vd
+        );
+        let curve = Curve { vg: &table.vg, current: &row.current, w: row.w, l: row.l, low_vd };
+        let figures = extract::extract(&curve, settings)
+            .with_context(|| format!("{} W/L {}/{} copy {} at Vd {} V of die {die}", row.device, row.w, row.l, row.copy, row.vd))?;
+        for (definition, result) in figures {
+            records.push(Record {
+                kind: row.kind.clone(),
+                device: row.device.clone(),
+                w: row.w,
+                l: row.l,
+                fingers: row.fingers,
+                copy: row.copy,
+                die,
+                vd: row.vd,
+                definition,
+                result,
+            });
+        }
+    }
+    Ok(records)
+}
+
+/// Die files of a device folder in die order, with each die's index.
+pub fn die_files(folder: &Path) -> Result<Vec<(u32, PathBuf)>> {
+    let mut files = Vec::new();
+    for entry in std::fs::read_dir(folder).with_context(|| format!("reading {}", folder.display()))? {
+        let path = entry?.path();
+        let name = path.file_name().unwrap_or_default().to_string_lossy().into_owned();
+        if let Some(index) = name.strip_prefix("die-").and_then(|rest| rest.strip_suffix(".csv")) {
+            let die = index.parse::<u32>().map_err(|_| anyhow!("{}: '{index}' is not a die number", path.display()))?;
+            files.push((die, path));
+        }
+    }
+    files.sort();
+    ensure!(!files.is_empty(), "{} holds no die-NNNN.csv file", folder.display());
+    Ok(files)
+}
+
+/// Extracts every die file of a folder and writes its thresholds.csv.
+pub fn extract_folder(folder: &Path, settings: Settings) -> Result<Vec<Record>> {
+    extract::check_s_th(settings.s_th)?;
+    let files = die_files(folder)?;
+    let dies: Vec<Vec<Record>> = files
+        .par_iter()
+        .map(|(die, path)| {
+            let table = die::read_csv(path)?;
+            extract_table(&table, *die, settings).with_context(|| format!("extracting {}", path.display()))
+        })
+        .collect::<Result<_>>()?;
+    let records: Vec<Record> = dies.into_iter().flatten().collect();
+    write_csv(&records, &folder.join(FILE))?;
+    Ok(records)
+}
+
+// OUTPUT
+
+fn value_text(definition: Definition, value: f64) -> String {
+    match definition {
+        Definition::Gm => format!("{value:.6e}"),
+        _ => format!("{value:.6}"),
+    }
+}
+
+pub fn csv_text(records: &[Record]) -> String {
+    let mut text = format!("{HEADER}\n");
+    for record in records {
+        let (value, failure) = match record.result {
+            Ok(value) => (value_text(record.definition, value), ""),
+            Err(failure) => (String::new(), failure.code()),
+        };
+        let _ = writeln!(
+            text,
+            "{},{},{},{},{},{},{},{},{},{value},{failure}",
+            record.kind, record.device, record.w, record.l, record.fingers, record.copy, record.die, record.vd, record.definition
+        );
+    }
+    text
+}
+
+/// Writes a temporary file beside the path and renames it over the path.
+pub fn write_csv(records: &[Record], path: &Path) -> Result<()> {
+    let temporary = path.with_extension("csv.part");
+    std::fs::write(&temporary, csv_text(records)).with_context(|| format!("writing {}", temporary.display()))?;
+    std::fs::rename(&temporary, path).with_context(|| format!("renaming {} to {}", temporary.display(), path.display()))
+}
+
+// FAILURE COUNTS
+
+/// Curves and failures of one device, definition and Vd.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Count {
+    pub curves: usize,
+    pub failures: BTreeMap<Failure, usize>,
+}
+
+impl Count {
+    pub fn failed(&self) -> usize {
+        self.failures.values().sum()
+    }
+}
+
+/// Counts keyed by device, low or high Vd, and definition, in the order they first appear.
+pub fn counts(records: &[Record]) -> Vec<((String, bool, String), Count)> {
+    let mut counts: Vec<((String, bool, String), Count)> = Vec::new();
+    for record in records {
+        let key = (record.device.clone(), record.low_vd(), record.definition.to_string());
+        let at = match counts.iter().position(|(k, _)| *k == key) {
+            Some(at) => at,
+            None => {
+                counts.push((key, Count::default()));
+                counts.len() - 1
+            }
+        };
+        let count = &mut counts[at].1;
+        count.curves += 1;
+        if let Err(failure) = record.result {
+            *count.failures.entry(failure).or_default() += 1;
+        }
+    }
+    counts
+}
+
+/// One line per device and Vd with the failures of each definition.
+pub fn count_lines(records: &[Record]) -> Vec<String> {
+    let mut lines: Vec<(String, bool, usize, String)> = Vec::new();
+    for ((device, low, definition), count) in counts(records) {
+        let mut part = format!("{definition} {}", count.failed());
+        if count.failed() > 0 {
+            let reasons: Vec<String> = count.failures.iter().map(|(failure, n)| format!("{failure} {n}")).collect();
+            let _ = write!(part, " ({})", reasons.join(", "));
+        }
+        match lines.iter_mut().find(|(d, l, _, _)| *d == device && *l == low) {
+            Some(line) => {
+                line.3.push_str(", ");
+                line.3.push_str(&part);
+            }
+            None => lines.push((device, low, count.curves, part)),
+        }
+    }
+    lines
+        .into_iter()
+        .map(|(device, low, curves, text)| format!("failures {device} {} Vd, {curves} curves: {text}", if low { "low" } else { "high" }))
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device::die::parse_csv;
+    use crate::scratch::Scratch;
+
+    fn table(high_vd: &str) -> Table {
+        let vg: Vec<String> = (0..=40).map(|k| format!("{:.3}", k as f64 * 0.005)).collect();
+        let current = |scale: f64| -> String {
+            (0..=40).map(|k| format!("{:e}", scale * 1e-9 * ((k as f64 * 0.005 - 0.1) / 0.03).exp().ln_1p())).collect::<Vec<_>>().join(",")
+        };
+        let text = format!(
+            "kind,device,w_um,l_um,fingers,copy,vd_v,{}\ngrid,nfet,1,0.15,1,0,0.05,{}\ngrid,nfet,1,0.15,1,0,{high_vd},{}\n",
+            vg.join(","),
+            current(1.0),
+            current(5.0)
+        );
+        parse_csv(&text).unwrap()
+    }
+
+    #[test]
+    fn every_curve_gives_its_definitions_and_the_file_holds_one_row_each() {
+        let records = extract_table(&table("0.2"), 3, Settings::default()).unwrap();
+        let names: Vec<String> = records.iter().map(|r| format!("{} {}", r.vd, r.definition)).collect();
+        assert_eq!(
+            names,
+            [
+                "0.05 vth_sl(0.4)",
+                "0.05 vth_cw",
+                "0.05 vth_clw",
+                "0.05 vth_gmmax",
+                "0.05 gm_max",
+                "0.2 vth_sl(0.4)",
+                "0.2 vth_cw",
+                "0.2 vth_clw",
+                "0.2 vth_beta"
+            ]
+        );
+        let text = csv_text(&records);
+        assert_eq!(text.lines().next().unwrap(), HEADER);
+        assert_eq!(text.lines().count(), 1 + records.len());
+        assert!(text.lines().all(|line| line.split(',').count() == 11), "{text}");
+        assert!(text.contains(",3,0.05,vth_sl(0.4),,never-reaches-s-th\n"), "{text}");
+    }
+
+    #[test]
+    fn a_vd_that_is_neither_low_nor_the_high_vd_fails() {
+        let mut odd = table("0.2");
+        odd.rows[0].vd = 0.06;
+        assert!(extract_table(&odd, 0, Settings::default()).unwrap_err().to_string().contains("Vd 0.06 V"));
+    }
+
+    #[test]
+    fn counts_add_failures_by_reason() {
+        let mut records = extract_table(&table("0.2"), 0, Settings::default()).unwrap();
+        records.extend(extract_table(&table("0.2"), 1, Settings::default()).unwrap());
+        records[0].result = Err(Failure::CurrentNotPositive);
+        let lines = count_lines(&records);
+        assert_eq!(lines.len(), 2);
+        assert!(
+            lines[0].starts_with("failures nfet low Vd, 2 curves: vth_sl(0.4) 2 (never-reaches-s-th 1, current-not-positive 1), vth_cw"),
+            "{}",
+            lines[0]
+        );
+    }
+
+    #[test]
+    fn a_folder_without_die_files_or_with_a_garbled_one_fails() {
+        let scratch = Scratch::new("thresholds-folder").unwrap();
+        assert!(extract_folder(scratch.path(), Settings::default()).unwrap_err().to_string().contains("no die-NNNN.csv"));
+        std::fs::write(scratch.join("die-0000.csv"), "kind,device\n").unwrap();
+        assert!(format!("{:#}", extract_folder(scratch.path(), Settings::default()).unwrap_err()).contains("die-0000.csv"));
+        std::fs::write(scratch.join("die-00x1.csv"), "").unwrap();
+        assert!(extract_folder(scratch.path(), Settings::default()).is_err());
+    }
+}

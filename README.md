@@ -2,7 +2,7 @@
 
 ceslope characterises standard cells and MOSFETs of the sky130A and ihp-sg13g2 kits with ngspice. It extracts threshold voltage by the constant-slope definition of "A new definition of threshold voltage by constant slope for analysis of statistical variations of MOSFETs" (Tanaka, Suzuki and Yamasaki), measures its spread on the kits' own mismatch models, and writes NLDM and LVF Liberty that OpenSTA, Yosys and signoff read.
 
-This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, and writes the nominal NLDM library of every cell of both kits at the typical corner. The threshold extraction, the mismatch statistics and the LVF sigma tables are not built yet, and stand on the pending list (signoff/pending) with the rest of what is open.
+This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, extracts the five threshold definitions of the paper's Table 1 from every curve, and writes the nominal NLDM library of every cell of both kits at the typical corner. The mismatch statistics and the LVF sigma tables are not built yet, and stand on the pending list (signoff/pending) with the rest of what is open.
 
 ## Running
 
@@ -14,6 +14,7 @@ The main job is one command. `make` builds ceslope and runs `ceslope all`, which
 | build/lib/sg13g2_typ_1p20V_25C_sensitivity.lib | sg13g2 library |
 | build/lib/subset/ | library of a run of some cells of a kit, under the kit's file name |
 | build/devices/KIT/CORNER/die-NNNN.csv | Id-Vg curves of one die, die-0000.csv being the nominal die |
+| build/devices/KIT/CORNER/thresholds.csv | the five threshold definitions and gm_max of every curve of every die, or the reason for a failure |
 | build/runs/ | one folder per simulated deck, with deck.sp, .spiceinit, the ngspice log and any rawfile |
 | build/cache/ | the output of every finished run, named by the SHA-256 of its deck, or $CESLOPE_CACHE where that is set and not empty |
 
@@ -32,8 +33,11 @@ One kit's devices, or some cells, can be run alone:
 
 ```
 target/release/ceslope devices --kit sg13g2 --dies 50
+target/release/ceslope extract --kit sg13g2 --s-th 0.2
 target/release/ceslope cells --kit sky130 --cells sky130_fd_sc_hd__a21oi_1
 ```
+
+`ceslope extract` extracts the die files that the last `devices` run left in build/devices/KIT/CORNER afresh, without running ngspice, for instance at the other slope of the paper.
 
 A library of some of the kit's cells goes to build/lib/subset/, and ceslope prints its path, so it never replaces the library of the whole kit. `make liberty` copies only build/lib/*.lib. A library that left a cell out for a pending row is copied like any other, because the committed copy must follow the fresh build.
 
@@ -47,8 +51,9 @@ On a fresh machine both commands need:
 - ngspice 45 on PATH, built with OSDI support for the sg13g2 PSP models
 - `PDK_ROOT` set to the folder that holds sky130A and ihp-sg13g2
 - make
+- python3 with sympy 1.14.0, for scripts/synthetic.py, which writes the synthetic curves of tests/cases/synthetic
 
-CI runs `.ci/run`, which builds, runs `make test`, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, runs signoff on both configurations, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
+CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, runs signoff on both configurations, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
 
 ## Method
 
@@ -82,6 +87,39 @@ The curves of a run are written into a fresh folder beside build/devices/KIT/COR
 
 The rawfile of each die is parsed before the run is cached, and a die fails with its deck path, and is not cached, when the file is truncated, an ammeter vector or sweep point is missing, a device's on-current at high Vd is not positive, or ngspice prints a warning outside the kit's allowed list (see "Warnings" below). The curves of each die go to build/devices/KIT/CORNER/die-NNNN.csv (die-0000.csv is the nominal die), one row per device and Vd with the current at every gate point. ceslope prints the devices per die, the dies simulated and cached, and the CPU seconds per simulated die. Each die deck also prints its own CPU time after the netlist is read and its program size, so its stage line gives the ratio of all its CPU time to that floor. The rest is reading and expanding the netlist, which is why a sky130 die, with its large model files, runs at 2.2 to 3.0 times its floor and an sg13g2 die at 1.3 to 1.4 (six nominal dies of `ceslope devices --kit KIT --nominal` on one core of one machine, three of them beside a busy loop on the same core).
 
+### Threshold extraction
+
+Every curve of every die is extracted as soon as its dies are written, and the figures go to build/devices/KIT/CORNER/thresholds.csv, one row per curve and definition. The definitions are those of Table 1 of the constant-slope paper, each at the Vd where the table allows it:
+
+| definition | Vd | value |
+|---|---|---|
+| vth_sl(0.4) | low and high | Vg where S = dVg/d(log10 Ids) rises through S_th = 0.4 V/decade (`--s-th 0.2` for the other slope) |
+| vth_cw | low and high | Vg where Ids first rises through 1e-7 A per um of W |
+| vth_clw | low and high | Vg where Ids first rises through 1e-7 A x W/L |
+| vth_gmmax | low | intercept at Ids = 0 of the tangent at the peak of gm |
+| gm_max | low | that peak gm in A/V, the current-factor figure of the curve |
+| vth_beta | high | intercept at sqrt(Ids) = 0 of the tangent at the peak of d(sqrt Ids)/dVg |
+
+W is the instance's whole width over all its fingers. gm_max is kept at low Vd only, because at high Vd the peak of gm lies at the end of the sweep for most sky130 sizes.
+
+- Derivatives come from a Savitzky-Golay local quadratic fit over 5 points (25 mV), refitted at every point and taken from the first or last window near the ends of the sweep. A fit over 3, 5 and 7 points moved Vth_sl of the nominal dies by 0.09 and 0.22 mV at 5 and 7 points against 3 (`ceslope extract` at each width, both kits), which scales as the bias of the fit, so the solver noise lies far below it and a wider window only adds bias. The code refuses a window wider than 11 points.
+- Vth_sl starts from the least positive S, the steepest point of log10 Ids, and takes the first upward crossing of S_th after it. A leakage floor that falls at low Vg gives a negative S there, and as S comes down from very large values it passes S_th downwards, so a search that starts from the least S can stop at that false crossing. The sky130 pfet_01v8_hvt at 1.0/0.15 um does this below 0.1 V at high Vd.
+- A crossing is bracketed between two samples and solved with Brent's method on the cubic through the four samples around it: the smoothed 1/S for Vth_sl, and the raw log10 Ids for the constant-current forms.
+- A peak is the greatest smoothed sample, refined by the parabola through it and its two neighbours. The current at the refined peak comes from the cubic of the raw samples.
+
+A curve that gives no value for a definition gets a failure code in the file instead, never a number:
+
+| failure | cause |
+|---|---|
+| never-reaches-s-th | S never falls to S_th, or does not rise back through it before the end of the sweep |
+| no-crossing | the current does not rise through the constant-current target within the sweep |
+| peak-at-edge | the peak of gm or of d(sqrt Ids)/dVg lies on the first or last gate point |
+| current-not-positive | a current that a logarithm or square root needs is zero or negative |
+
+ceslope prints the figures and failures of each kit and corner, then one line per device and Vd with the failures of each definition over all its sizes, copies and dies. `ceslope extract` on the nominal die of each kit gave no failure.
+
+The extraction is checked on closed-form curves. scripts/synthetic.py writes curves of an EKV-like model with mobility degradation, sampled on the deck's 5 mV grid, into tests/cases/synthetic/, with every threshold of every case solved analytically by sympy to 1e-9 V in thresholds.csv beside them. The cases are an NMOS-like and a PMOS-like curve, a curve with a falling leakage floor, a square-law curve whose gm and d(sqrt Ids)/dVg keep rising to the end of the sweep, a curve whose S stays below 0.4 V/decade, a curve whose Vth_sl lies inside the last 5 mV step, and a truncated file that must be refused. `cargo test --release --test synthetic -- --nocapture` prints every figure against its analytic value and the worst error of each definition, and fails when a threshold is more than 1 mV off, gm_max more than 0.1%, or a failure is not the analytic one.
+
 ### Cell decks
 
 A cell deck holds one copy of the cell, so the models and the netlist are read once, and its `.control` block runs every point of one arc and side state as a transient of its own. Each run is written out with literal values and sets, with `alter`, the load capacitor and the PWL source of every input (side inputs get a constant PWL). A run can also set instance parameters of the cell's transistors, such as delvto. A run ends once its input ramp is over and its output is halfway from the last slew threshold to the rail (`stop when`), and its plot is destroyed once its results are printed.
@@ -111,6 +149,7 @@ Pin capacitance is charge over swing at the second slew point and the least load
 | signoff | sign-off of the written Liberty (OpenSTA and Yosys reading, logic, arcs, kit reference) |
 | OpenSTA (sta), Yosys | called by signoff |
 | make | build and test entry points |
+| python3, sympy | synthetic Id-Vg curves and their analytic thresholds |
 
 Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list with its reason.
 
@@ -137,3 +176,5 @@ A measured figure is a number followed by %, ps, fF or mV, case aside, with or w
 A cell left out of the library needs more than its key. `ceslope cells` and `ceslope all` compare each row's reason with the fresh one, word for word with whitespace aside, so every figure must match as printed (the share to 1%, times to 0.01 ps). A missing row and a stale one (such as "left out", or a share of 104% where the build measured 282%) both fail the run, which prints the fresh row for each.
 
 The faults that the specification plants are `[[fault]]` entries of the signoff configurations. signoff applies each patch of tests/faults/ to a copy of the project, runs its build, and needs the named check to fail. The doubled-length fault doubles the length of the n-channel transistor of sky130_fd_sc_hd__inv_1 in the decks that ceslope writes. Its build is `make sample`, which recompiles ceslope and simulates only the inv_1 decks, because the copied cache holds the rest. signoff arcs catches it on inv_1 A-Y cell_fall.
+
+The natural-log fault takes the natural log of the drain current in place of log10 where S is computed, so S comes out 2.3 times too small. Both configurations plant it. Its command runs the synthetic test, which prints a line starting with "synthetic miss: vth_sl(0.4) on nmos" and an error of over 100 mV, so signoff sees it fail on the value.
