@@ -182,3 +182,33 @@ fn help_lists_kits_die_range_and_version() {
     assert!(devices.contains("50 to 200"), "{devices}");
     assert_eq!(run(&["--version"]).trim(), format!("ceslope {}", env!("CARGO_PKG_VERSION")));
 }
+
+// EXTRACTION
+#[test]
+fn devices_write_thresholds_and_extract_redoes_them() {
+    let scratch = Scratch::new("cli-extract").unwrap();
+    let build = scratch.path();
+    let folder = build.join("devices/sky130/tt_025C_1v80");
+
+    let refused = ceslope(build, &["devices", "--kit", "sky130", "--nominal", "--s-th", "0.3"]);
+    assert!(!refused.status.success() && stderr(&refused).contains("S_th 0.3"), "{}", stderr(&refused));
+    assert!(!build.join("runs").exists());
+    let empty = ceslope(build, &["extract", "--kit", "sky130"]);
+    assert!(!empty.status.success() && stderr(&empty).contains(&folder.display().to_string()), "{}", stderr(&empty));
+    let nokit = ceslope(build, &["extract", "--kit", "nokit"]);
+    assert!(!nokit.status.success() && stderr(&nokit).contains("nokit"), "{}", stderr(&nokit));
+
+    let swept = ceslope(build, &["devices", "--kit", "sky130", "--nominal"]);
+    assert!(swept.status.success(), "{}", stderr(&swept));
+    let printed = stdout(&swept);
+    assert!(printed.contains("extract sky130 tt_025C_1v80: 450 figures at S_th 0.4 V/decade"), "{printed}");
+    assert_eq!(printed.lines().filter(|line| line.starts_with("failures sky130_fd_pr__")).count(), 10, "{printed}");
+    let text = std::fs::read_to_string(folder.join("thresholds.csv")).unwrap();
+    assert_eq!(text.lines().count(), 451);
+    assert_eq!(text.matches(",vth_sl(0.4),").count(), 100);
+
+    let again = ceslope(build, &["extract", "--kit", "sky130", "--s-th", "0.2"]);
+    assert!(again.status.success(), "{}", stderr(&again));
+    let text = std::fs::read_to_string(folder.join("thresholds.csv")).unwrap();
+    assert_eq!((text.matches(",vth_sl(0.2),").count(), text.matches(",vth_sl(0.4),").count()), (100, 0));
+}
