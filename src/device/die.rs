@@ -285,6 +285,38 @@ mod tests {
     }
 
     #[test]
+    fn a_written_die_reads_back_and_a_garbled_one_fails() {
+        let plan = [size("nfet", false, 1)];
+        let curve = Curve { place: Placed { size: 0, copy: 0 }, current: [vec![1e-9, 2e-6], vec![3e-9, 4.5e-6]] };
+        let die = Die { index: 0, seed: 7, vg: vec![0.0, 0.005], vd: [0.05, 1.8], curves: vec![curve] };
+        let scratch = Scratch::new("die-read").unwrap();
+        let path = scratch.join("die.csv");
+        die.write_csv(&plan, &path).unwrap();
+        let table = read_csv(&path).unwrap();
+        assert_eq!(table.vg, die.vg);
+        assert_eq!((table.rows[1].vd, table.rows[1].current.clone()), (1.8, vec![3e-9, 4.5e-6]));
+        assert_eq!((table.rows[0].device.as_str(), table.rows[0].w, table.rows[0].l, table.rows[0].fingers), ("nfet", 1.0, 0.15, 1));
+
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert_eq!(parse_csv(&format!("# made by a script\n{text}")).unwrap(), table);
+        let bad = [
+            (text.trim_end().to_string(), "line break"),
+            (text.replace(",4.5e-6", ""), "line 3 holds 8 fields"),
+            (text.replace("4.5e-6", "4.5e-6x"), "current '4.5e-6x'"),
+            (text.replace("3e-9", "NaN"), "not finite"),
+            (text.replace("kind,", "type,"), "header"),
+            (text.replace(",0.15,", ",-0.15,"), "not positive"),
+            (text.lines().next().unwrap().to_string() + "\n", "no curves"),
+            (String::new(), "line break"),
+        ];
+        for (garbled, message) in bad {
+            let error = parse_csv(&garbled).unwrap_err().to_string();
+            assert!(error.contains(message), "{message}: {error}");
+        }
+        assert!(read_csv(&scratch.join("none.csv")).is_err());
+    }
+
+    #[test]
     fn csv_holds_a_row_per_curve_and_vd() {
         let plan = [size("nfet", false, 1), size("pfet", true, 1)];
         let curve = |size, scale: f64| Curve {
