@@ -2,6 +2,7 @@ pub mod benchmark;
 pub mod cell;
 pub mod check;
 pub mod device;
+pub mod files;
 pub mod flow;
 pub mod kit;
 pub mod liberty;

@@ -1,12 +1,12 @@
 use anyhow::{Context, Result, anyhow, bail};
-use ceslope::device::extract::{S_TH, S_TH_CHOICES, Settings};
+use ceslope::device::extract::{S_TH, S_TH_CHOICES, Settings, check_s_th};
 use ceslope::device::{LEAST_DIES, MOST_DIES};
+use ceslope::files::write_file;
 use ceslope::flow::{self, Sample, SampleKit, StageReport};
 use ceslope::kit::{Kit, known_kits, project_root};
 use ceslope::pending::Code;
 use ceslope::spice::runner::Runner;
 use clap::{CommandFactory, Parser, Subcommand};
-use std::fs::File;
 use std::io::Write;
 use std::path::{Path, PathBuf};
 
@@ -61,7 +61,7 @@ enum Command {
         /// Print the size plan as a markdown table and run nothing
         #[arg(long, conflicts_with_all = ["dies", "nominal"])]
         plan: bool,
-        #[arg(long, default_value_t = S_TH, help = s_th_help())]
+        #[arg(long, default_value_t = S_TH, value_parser = s_th, help = s_th_help())]
         s_th: f64,
     },
     /// Thresholds of the die files that `devices` wrote, extracted afresh into thresholds.csv
@@ -71,7 +71,7 @@ enum Command {
         /// Corner of the kit file (default: its first corner)
         #[arg(long)]
         corner: Option<String>,
-        #[arg(long, default_value_t = S_TH, help = s_th_help())]
+        #[arg(long, default_value_t = S_TH, value_parser = s_th, help = s_th_help())]
         s_th: f64,
     },
     /// Every kit at its typical corner, or the kits and cells of a sample file
@@ -125,6 +125,12 @@ fn cores() -> usize {
 
 fn kit_help() -> String {
     format!("Kit, one of: {} (the files in kits/)", known_kits().join(", "))
+}
+
+fn s_th(text: &str) -> Result<f64> {
+    let value = text.parse::<f64>().map_err(|_| anyhow!("'{text}' is not a number"))?;
+    check_s_th(value)?;
+    Ok(value)
 }
 
 fn s_th_help() -> String {
@@ -203,26 +209,6 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, devices: bool) -> Res
 
 fn library_folder(build: &Path) -> PathBuf {
     build.join("lib")
-}
-
-/// Writes a temporary file beside the path and renames it over the path, so a failed write
-/// (a full disk, say) leaves the previous file or none, never a truncated one.
-fn write_file(path: &Path, fill: impl FnOnce(&mut File) -> std::io::Result<()>) -> Result<()> {
-    let name = path.file_name().ok_or_else(|| anyhow!("{} names no file", path.display()))?;
-    let temporary = path.with_file_name(format!(".{}.{}.part", name.to_string_lossy(), std::process::id()));
-    let written = File::create(&temporary)
-        .and_then(|mut file| {
-            fill(&mut file)?;
-            file.sync_all()
-        })
-        .with_context(|| format!("writing {}", temporary.display()))
-        .and_then(|()| {
-            std::fs::rename(&temporary, path).with_context(|| format!("renaming {} to {}", temporary.display(), path.display()))
-        });
-    if written.is_err() {
-        let _ = std::fs::remove_file(&temporary);
-    }
-    written
 }
 
 /// Fails when a part left out of a library has no row on the pending list, or a stale one.
@@ -312,7 +298,6 @@ fn main() -> Result<()> {
             let kit = Kit::load(kit)?;
             let corner = kit.corner(corner.as_deref())?;
             let settings = Settings { s_th: *s_th, ..Settings::default() };
-            ceslope::device::extract::check_s_th(*s_th)?;
             ceslope::device::extract_dies(&kit, corner, &ceslope::device::folder(&cli.build, &kit, corner), settings)?;
             Ok(())
         }
@@ -324,7 +309,6 @@ fn main() -> Result<()> {
             }
             let corner = kit.corner(corner.as_deref())?;
             let count = if *nominal { 0 } else { *dies };
-            ceslope::device::extract::check_s_th(*s_th)?;
             if !*nominal {
                 ceslope::device::check_dies(count).map_err(|error| anyhow!("kit {}: {error:#}", kit.name))?;
             }
@@ -366,58 +350,6 @@ fn main() -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use ceslope::scratch::Scratch;
-
-    fn leftovers(folder: &Path) -> Vec<PathBuf> {
-        let entries = std::fs::read_dir(folder).unwrap().map(|entry| entry.unwrap().path());
-        entries.filter(|path| path.to_string_lossy().ends_with(".part")).collect()
-    }
-
-    #[test]
-    fn a_written_file_replaces_the_previous_one() {
-        let scratch = Scratch::new("write-file").unwrap();
-        let path = scratch.join("x.lib");
-        std::fs::write(&path, "previous\n").unwrap();
-        write_file(&path, |file| file.write_all(b"library (x) {\n}\n")).unwrap();
-        assert_eq!(std::fs::read_to_string(&path).unwrap(), "library (x) {\n}\n");
-        assert!(leftovers(scratch.path()).is_empty());
-    }
-
-    #[test]
-    fn a_failed_write_leaves_the_previous_file() {
-        let scratch = Scratch::new("write-file-full").unwrap();
-        let path = scratch.join("x.lib");
-        std::fs::write(&path, "previous\n").unwrap();
-        let full = write_file(&path, |file| {
-            file.write_all(b"/* Written by ceslope */\nlibrary (x) {\n")?;
-            Err(std::io::Error::from(std::io::ErrorKind::StorageFull))
-        });
-        assert!(full.is_err());
-        assert_eq!(std::fs::read_to_string(&path).unwrap(), "previous\n");
-        assert!(leftovers(scratch.path()).is_empty(), "{:?}", leftovers(scratch.path()));
-    }
-
-    #[test]
-    fn a_failed_rename_leaves_no_file() {
-        let scratch = Scratch::new("write-file-rename").unwrap();
-        let path = scratch.join("x.lib");
-        std::fs::create_dir(&path).unwrap();
-        let error = write_file(&path, |file| file.write_all(b"library (x) {\n}\n")).unwrap_err();
-        assert!(format!("{error:#}").contains("renaming"), "{error:#}");
-        assert!(path.is_dir() && std::fs::read_dir(&path).unwrap().next().is_none());
-        assert!(leftovers(scratch.path()).is_empty(), "{:?}", leftovers(scratch.path()));
-    }
-
-    #[test]
-    fn a_folder_that_is_a_file_fails_and_names_the_path() {
-        let scratch = Scratch::new("write-file-parent").unwrap();
-        std::fs::write(scratch.join("lib"), "not a folder\n").unwrap();
-        let path = scratch.join("lib").join("x.lib");
-        let error = write_file(&path, |file| file.write_all(b"library (x) {\n}\n")).unwrap_err();
-        assert!(format!("{error:#}").contains(&scratch.join("lib").display().to_string()), "{error:#}");
-        assert_eq!(std::fs::read_to_string(scratch.join("lib")).unwrap(), "not a folder\n");
-        assert_eq!(std::fs::read_dir(scratch.path()).unwrap().count(), 1);
-    }
 
     #[test]
     fn every_option_has_help() {

@@ -43,22 +43,22 @@ impl fmt::Display for Definition {
 }
 
 impl Definition {
-    /// The definitions that Table 1 of the constant-slope paper allows at low or high Vd.
-    pub fn at(low_vd: bool, s_th: f64) -> Vec<Definition> {
-        let mut list = vec![Definition::Slope(s_th), Definition::ConstantWidth, Definition::ConstantLengthWidth];
-        if low_vd {
-            list.extend([Definition::GmMax, Definition::Gm]);
-        } else {
-            list.push(Definition::BetaMax);
-        }
-        list
-    }
-
-    pub fn unit(self) -> &'static str {
-        match self {
-            Definition::Gm => "A/V",
-            _ => "V",
-        }
+    pub fn parse(text: &str) -> Result<Definition> {
+        let definition = match text {
+            "vth_cw" => Definition::ConstantWidth,
+            "vth_clw" => Definition::ConstantLengthWidth,
+            "vth_gmmax" => Definition::GmMax,
+            "vth_beta" => Definition::BetaMax,
+            "gm_max" => Definition::Gm,
+            _ => {
+                let s_th = text.strip_prefix("vth_sl(").and_then(|rest| rest.strip_suffix(')')).and_then(|s| s.parse::<f64>().ok());
+                match s_th {
+                    Some(s_th) => Definition::Slope(s_th),
+                    None => bail!("'{text}' is not a threshold definition"),
+                }
+            }
+        };
+        Ok(definition)
     }
 }
 
@@ -567,6 +567,23 @@ mod tests {
         assert!(extract(&Curve { vg: &x, current: &bad, w: 1.0, l: 1.0, low_vd: true }, Settings::default()).is_err());
         let settings = Settings { s_th: 0.3, ..Settings::default() };
         assert!(extract(&Curve { vg: &x, current: &current, w: 1.0, l: 1.0, low_vd: true }, settings).is_err());
+    }
+
+    #[test]
+    fn definitions_read_back() {
+        for definition in [
+            Definition::Slope(0.4),
+            Definition::Slope(0.2),
+            Definition::ConstantWidth,
+            Definition::ConstantLengthWidth,
+            Definition::GmMax,
+            Definition::BetaMax,
+            Definition::Gm,
+        ] {
+            assert_eq!(Definition::parse(&definition.to_string()).unwrap(), definition);
+        }
+        assert!(Definition::parse("vth_sl(x)").is_err());
+        assert!(Definition::parse("vth_gm").is_err());
     }
 
     #[test]

@@ -9,26 +9,6 @@ pub const GM_BOUND: f64 = 1e-3; // relative, gm_max
 pub const EXPECTED: &str = "thresholds.csv";
 const HEADER: &str = "case,w_um,l_um,vd_v,definition,value,failure";
 
-impl Definition {
-    pub fn parse(text: &str) -> Result<Definition> {
-        let definition = match text {
-            "vth_cw" => Definition::ConstantWidth,
-            "vth_clw" => Definition::ConstantLengthWidth,
-            "vth_gmmax" => Definition::GmMax,
-            "vth_beta" => Definition::BetaMax,
-            "gm_max" => Definition::Gm,
-            _ => {
-                let s_th = text.strip_prefix("vth_sl(").and_then(|rest| rest.strip_suffix(')')).and_then(|s| s.parse::<f64>().ok());
-                match s_th {
-                    Some(s_th) => Definition::Slope(s_th),
-                    None => bail!("'{text}' is not a threshold definition"),
-                }
-            }
-        };
-        Ok(definition)
-    }
-}
-
 /// One analytic figure of a synthetic case.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Expected {
@@ -248,23 +228,6 @@ mod tests {
             assert_eq!(worst.len(), 1);
             assert_eq!(worst[0], &large);
         }
-    }
-
-    #[test]
-    fn definitions_read_back() {
-        for definition in [
-            Definition::Slope(0.4),
-            Definition::Slope(0.2),
-            Definition::ConstantWidth,
-            Definition::ConstantLengthWidth,
-            Definition::GmMax,
-            Definition::BetaMax,
-            Definition::Gm,
-        ] {
-            assert_eq!(Definition::parse(&definition.to_string()).unwrap(), definition);
-        }
-        assert!(Definition::parse("vth_sl(x)").is_err());
-        assert!(Definition::parse("vth_gm").is_err());
     }
 
     #[test]

@@ -4,6 +4,7 @@ use anyhow::{Context, Result, anyhow, ensure};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
+use std::io::Write as _;
 use std::path::{Path, PathBuf};
 
 pub const FILE: &str = "thresholds.csv";
@@ -128,11 +129,9 @@ pub fn csv_text(records: &[Record]) -> String {
     text
 }
 
-/// Writes a temporary file beside the path and renames it over the path.
 pub fn write_csv(records: &[Record], path: &Path) -> Result<()> {
-    let temporary = path.with_extension("csv.part");
-    std::fs::write(&temporary, csv_text(records)).with_context(|| format!("writing {}", temporary.display()))?;
-    std::fs::rename(&temporary, path).with_context(|| format!("renaming {} to {}", temporary.display(), path.display()))
+    let text = csv_text(records);
+    crate::files::write_file(path, |file| file.write_all(text.as_bytes()))
 }
 
 // FAILURE COUNTS
