@@ -51,7 +51,7 @@ On a fresh machine both commands need:
 - ngspice 45 on PATH, built with OSDI support for the sg13g2 PSP models
 - `PDK_ROOT` set to the folder that holds sky130A and ihp-sg13g2
 - make
-- python3 with sympy 1.14.0, for scripts/synthetic.py, which writes the synthetic curves of tests/cases/synthetic
+- python3 with sympy 1.14.0 and mpmath 1.3.0 (CI installs both from PyPI), for scripts/synthetic.py, which writes the synthetic curves of tests/cases/synthetic
 
 CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, runs signoff on both configurations, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
 
