@@ -180,7 +180,12 @@ Findings
        against the 3.9 mV um of the kit, 38% apart.
      - medium
      - The hand check runs on the longest and widest device of each flavour.
-     - Step 3 hand check. Not built yet, so it stands on the pending list.
+     - Cargo test
+       ``mismatch::sigma_of_the_largest_sizes_agrees_with_the_kit_mismatch_coefficients``
+       on 200 fresh samples of each flavour, printed by CI. All seven
+       flavours pass, the widest gap being +9.7% (sg13_lv_pmos 10/10 um).
+       A variance written as a sigma and sigma x LW in place of
+       sigma x sqrt(LW) each fail it.
    * - 11
      - A Savitzky-Golay window of 17 points moved Vth_sl by 1.5 mV on a 5 mV
        grid, against 0.61 mV at 11 points.
@@ -782,7 +787,8 @@ Not built yet
 
 Built so far are the crate, the kit files, the deck templates, the ngspice
 runner and cache with its model file resolver, the step 1 device sweeps, the
-cell deck engine, the pending check, the rawfile and .measure parsers, the
+step 2 extraction with its synthetic curves, the step 3 mismatch statistics
+with their hand check and plots, the cell deck engine, the pending check, the rawfile and .measure parsers, the
 Liberty header reader and the Liberty writer. Nominal NLDM tables, pin
 capacitance and area exist for all eight cells of the two kits at the typical
 corner. The signoff configurations, signoff/pending and .ci/run are in place.
@@ -790,8 +796,6 @@ corner. The signoff configurations, signoff/pending and .ci/run are in place.
 The following parts are not built yet, and each stands on the pending list
 until it is:
 
-- step 2 extraction and its synthetic curves
-- step 3 mismatch statistics and the hand check
 - sensitivity sigma and direct Monte Carlo LVF tables
 - the held-out check, including the rules of cases 13 to 16
 - timed paths and POCV

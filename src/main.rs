@@ -74,6 +74,18 @@ enum Command {
         #[arg(long, default_value_t = S_TH, value_parser = s_th, help = s_th_help())]
         s_th: f64,
     },
+    /// Mismatch statistics of the thresholds that `devices` or `extract` wrote, beside them
+    Statistics {
+        /// Kit (default: every kit at its first corner)
+        #[arg(long)]
+        kit: Option<String>,
+        /// Corner of the kit file (default: its first corner)
+        #[arg(long, requires = "kit")]
+        corner: Option<String>,
+        /// Markdown summary of the kits to write, as reports/devices.md
+        #[arg(long)]
+        summary: Option<PathBuf>,
+    },
     /// Every kit at its typical corner, or the kits and cells of a sample file
     All {
         /// Sample file of kits, corners, die counts and cells, as .ci/sample.toml (default: every cell of both kits at the typical corner and 200 dies)
@@ -173,8 +185,9 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, devices: bool) -> Res
         for entry in kits {
             let kit = Kit::load(&entry.name)?;
             let corner = kit.corner(Some(&entry.corner))?;
-            ceslope::device::sweep(&kit, corner, entry.dies, Settings::default(), &runner, &cli.build, &mut reports)
+            let statistics = ceslope::device::sweep(&kit, corner, entry.dies, Settings::default(), &runner, &cli.build, &mut reports)
                 .with_context(|| format!("device sweep of kit {} at {}", kit.name, corner.name))?;
+            needed.extend(statistics.map(|s| s.needed(&kit.name, &corner.name)).unwrap_or_default());
         }
     }
     for entry in kits {
@@ -301,6 +314,28 @@ fn main() -> Result<()> {
             ceslope::device::extract_dies(&kit, corner, &ceslope::device::folder(&cli.build, &kit, corner), settings)?;
             Ok(())
         }
+        Command::Statistics { kit, corner, summary } => {
+            let kits = match kit {
+                Some(kit) => vec![kit.clone()],
+                None => known_kits(),
+            };
+            let mut sections = Vec::new();
+            let mut needed = Vec::new();
+            for name in kits {
+                let kit = Kit::load(&name)?;
+                let corner = kit.corner(corner.as_deref())?;
+                let folder = ceslope::device::folder(&cli.build, &kit, corner);
+                let figures = ceslope::device::statistics_of_folder(&kit, corner, &folder)?;
+                needed.extend(figures.needed(&kit.name, &corner.name));
+                sections.push((kit.name.clone(), corner.name.clone(), figures));
+            }
+            if let Some(path) = summary {
+                let text = ceslope::device::summary::markdown(&sections);
+                write_file(path, |file| file.write_all(text.as_bytes()))?;
+                println!("wrote {}", path.display());
+            }
+            check_needed(&cli.pending, &needed)
+        }
         Command::Devices { kit, corner, dies, nominal, plan, s_th } => {
             let kit = Kit::load(kit)?;
             if *plan {
@@ -314,9 +349,9 @@ fn main() -> Result<()> {
             }
             let mut reports = Vec::new();
             let settings = Settings { s_th: *s_th, ..Settings::default() };
-            ceslope::device::sweep(&kit, corner, count, settings, &runner(&cli)?, &cli.build, &mut reports)?;
+            let statistics = ceslope::device::sweep(&kit, corner, count, settings, &runner(&cli)?, &cli.build, &mut reports)?;
             print_reports(&reports);
-            Ok(())
+            check_needed(&cli.pending, &statistics.map(|s| s.needed(&kit.name, &corner.name)).unwrap_or_default())
         }
         Command::Cells { kit, corner, cells, method } => {
             let loaded = Kit::load(kit)?;

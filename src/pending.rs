@@ -75,7 +75,7 @@ const OWN: [(&str, Part); 14] = [
     ("step1", Part::Command("devices")),
     ("step2", Part::Command("extract")),
     ("step3", Part::Command("statistics")),
-    ("plots", Part::Command("plots")),
+    ("histograms", Part::Command("check-heldout")), // held-out error histograms, from the held-out check's CSV
     ("lvf", Part::Method),
     ("heldout", Part::Gate("check-heldout")),
     ("paths", Part::Gate("check-paths")),
@@ -447,7 +447,7 @@ mod tests {
             "ceslope:paths  not built yet: path deck, 0.5ps off\n",
             "ceslope:yosys  not built yet: 2.1 fF more load\n",
             "ceslope:step2:synthetic  not built yet: lands 3.9mV from the threshold\n",
-            "ceslope:plots  not built yet: the histograms missed\n",
+            "ceslope:histograms  not built yet: the histograms missed\n",
         ];
         for row in refused {
             assert_eq!(verdict(row, &code()).refused.len(), 1, "{row}");
@@ -514,8 +514,10 @@ mod tests {
     fn built_gates_can_never_stand() {
         let mut built = code();
         built.commands.push("check-heldout".into());
-        // a waived or differently worded row of a built gate still fails
-        let without = complete().replace("ceslope:heldout  not built yet: plan\n", "");
+        // a waived or differently worded row of a built gate still fails, and the held-out
+        // check draws its histograms too
+        let without =
+            complete().replace("ceslope:heldout  not built yet: plan\n", "").replace("ceslope:histograms  not built yet: plan\n", "");
         let verdict = judge(&parse(&format!("{without}ceslope:heldout  waived for now\n")).unwrap(), &built);
         assert_eq!(verdict.accuracy.len(), 1);
         assert!(verdict.refused.is_empty());

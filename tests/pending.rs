@@ -33,7 +33,7 @@ fn an_empty_list_fails_while_parts_are_missing() {
     for text in ["", "# nothing open\n"] {
         let output = pending(text, &scratch);
         assert!(!output.status.success());
-        assert!(String::from_utf8_lossy(&output.stdout).contains("missing: ceslope:step3 is not built and has no row"));
+        assert!(String::from_utf8_lossy(&output.stdout).contains("missing: ceslope:histograms is not built and has no row"));
     }
     let missing = Command::new(env!("CARGO_BIN_EXE_ceslope")).arg("pending").arg(scratch.join("none")).output().unwrap();
     assert!(!missing.status.success());

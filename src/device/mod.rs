@@ -2,6 +2,8 @@ pub mod die;
 pub mod extract;
 pub mod plan;
 pub mod progress;
+pub mod statistics;
+pub mod summary;
 pub mod synthetic;
 pub mod thresholds;
 
@@ -48,8 +50,8 @@ pub fn folder(build: &Path, kit: &Kit, corner: &Corner) -> PathBuf {
     build.join("devices").join(&kit.name).join(&corner.name)
 }
 
-/// The nominal die and mismatch dies 1 to `count` (none with `count` 0), written as CSV, and
-/// the thresholds extracted from every curve.
+/// The nominal die and mismatch dies 1 to `count` (none with `count` 0), written as CSV, the
+/// thresholds extracted from every curve, and their statistics when there are mismatch dies.
 pub fn sweep(
     kit: &Kit,
     corner: &Corner,
@@ -58,7 +60,7 @@ pub fn sweep(
     runner: &Runner,
     build: &Path,
     reports: &mut Vec<StageReport>,
-) -> Result<Vec<Die>> {
+) -> Result<Option<statistics::Statistics>> {
     extract::check_s_th(settings.s_th)?;
     let plan = plan::size_plan(kit)?;
     let dies: Vec<u32> = (0..=count).collect();
@@ -80,8 +82,11 @@ pub fn sweep(
         out.display()
     );
     reports.push(report);
-    extract_dies(kit, corner, &out, settings)?;
-    Ok(swept)
+    let records = extract_dies(kit, corner, &out, settings)?;
+    if count == 0 {
+        return Ok(None);
+    }
+    Ok(Some(statistics(kit, corner, &out, &records)?))
 }
 
 /// Extracts every die file of a device folder and prints the failure counts.
@@ -100,6 +105,35 @@ pub fn extract_dies(kit: &Kit, corner: &Corner, folder: &Path, settings: Setting
         println!("{line}");
     }
     Ok(records)
+}
+
+/// Spread of the extracted figures of a device folder, written beside them, with a line for each
+/// size whose failures exceed the share that step 3 allows.
+pub fn statistics(kit: &Kit, corner: &Corner, folder: &Path, records: &[thresholds::Record]) -> Result<statistics::Statistics> {
+    let figures = statistics::summarise(records).with_context(|| format!("statistics of {}", folder.display()))?;
+    statistics::write(&figures, &kit.name, &corner.name, folder)?;
+    println!(
+        "statistics {} {}: {} mismatch dies, {} rows, {} cell sizes, in {}",
+        kit.name,
+        corner.name,
+        figures.dies,
+        figures.rows.len(),
+        figures.cells.len(),
+        folder.join(statistics::FILE).display()
+    );
+    for line in summary::offset_lines(&figures) {
+        println!("{line}");
+    }
+    for miss in figures.misses() {
+        println!("{miss}");
+    }
+    Ok(figures)
+}
+
+/// Reads the thresholds.csv of a device folder and writes its statistics.
+pub fn statistics_of_folder(kit: &Kit, corner: &Corner, folder: &Path) -> Result<statistics::Statistics> {
+    let records = thresholds::read_csv(&folder.join(thresholds::FILE))?;
+    statistics(kit, corner, folder, &records)
 }
 
 /// Writes the CSV file of every die into a fresh folder beside `out` and renames it over `out`,

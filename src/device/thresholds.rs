@@ -1,6 +1,6 @@
 use super::die::{self, Table, VD_LOW};
 use super::extract::{self, Curve, Definition, Failure, Settings};
-use anyhow::{Context, Result, anyhow, ensure};
+use anyhow::{Context, Result, anyhow, bail, ensure};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -134,6 +134,63 @@ pub fn write_csv(records: &[Record], path: &Path) -> Result<()> {
     crate::files::write_file(path, |file| file.write_all(text.as_bytes()))
 }
 
+// INPUT
+
+/// Reads a thresholds.csv file back. Comment lines may come before the header. A field short
+/// or over, a number that does not parse, an unknown definition or failure code, a row with
+/// both or neither of value and failure, or a missing final line break is an error that names
+/// the line.
+pub fn read_csv(path: &Path) -> Result<Vec<Record>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    parse_csv(&text).with_context(|| format!("reading {}", path.display()))
+}
+
+pub fn parse_csv(text: &str) -> Result<Vec<Record>> {
+    ensure!(text.ends_with('\n'), "the file does not end with a line break, so it may be truncated");
+    let mut lines = text.lines().enumerate().map(|(k, line)| (k + 1, line)).skip_while(|(_, line)| line.starts_with('#'));
+    let (_, header) = lines.next().ok_or_else(|| anyhow!("no header line"))?;
+    ensure!(header == HEADER, "the header is not {HEADER}");
+    let columns = HEADER.split(',').count();
+    let mut records = Vec::new();
+    for (line, row) in lines {
+        let fields: Vec<&str> = row.split(',').collect();
+        ensure!(fields.len() == columns, "line {line} holds {} fields where the header has {columns}", fields.len());
+        let number = |at: usize, what: &str| -> Result<f64> {
+            let value: f64 = fields[at].parse().map_err(|_| anyhow!("line {line}: {what} '{}' is not a number", fields[at]))?;
+            ensure!(value.is_finite(), "line {line}: {what} '{}' is not finite", fields[at]);
+            Ok(value)
+        };
+        let whole = |at: usize, what: &str| -> Result<u32> {
+            fields[at].parse().map_err(|_| anyhow!("line {line}: {what} '{}' is not a whole number", fields[at]))
+        };
+        let definition = Definition::parse(fields[8]).with_context(|| format!("line {line}"))?;
+        let result = match (fields[9].is_empty(), fields[10].is_empty()) {
+            (false, true) => Ok(number(9, "value")?),
+            (true, false) => Err(Failure::parse(fields[10]).with_context(|| format!("line {line}"))?),
+            _ => bail!("line {line} must hold exactly one of a value and a failure"),
+        };
+        let record = Record {
+            kind: fields[0].to_string(),
+            device: fields[1].to_string(),
+            w: number(2, "W")?,
+            l: number(3, "L")?,
+            fingers: whole(4, "fingers")?,
+            copy: whole(5, "copy")?,
+            die: whole(6, "die")?,
+            vd: number(7, "Vd")?,
+            definition,
+            result,
+        };
+        ensure!(
+            !record.kind.is_empty() && !record.device.is_empty() && record.w > 0.0 && record.l > 0.0,
+            "line {line} has no kind or device, or a size that is not positive"
+        );
+        records.push(record);
+    }
+    ensure!(!records.is_empty(), "no figures after the header");
+    Ok(records)
+}
+
 // FAILURE COUNTS
 
 /// Curves and failures of one device, definition and Vd.
@@ -257,6 +314,46 @@ mod tests {
             "{}",
             lines[0]
         );
+    }
+
+    #[test]
+    fn the_file_reads_back_as_written() {
+        let mut records = extract_table(&table("0.2"), 4, Settings::default()).unwrap();
+        records[1].result = Err(Failure::NoCrossing);
+        let back = super::parse_csv(&format!("# note\n{}", csv_text(&records))).unwrap();
+        assert_eq!(back.len(), records.len());
+        for (read, written) in back.iter().zip(&records) {
+            assert_eq!(read.definition, written.definition);
+            assert_eq!(read.die, 4);
+            match (read.result, written.result) {
+                (Ok(a), Ok(b)) => assert!((a - b).abs() <= 5e-7 + 1e-6 * b.abs(), "{a} {b}"),
+                (a, b) => assert_eq!(a, b),
+            }
+        }
+    }
+
+    #[test]
+    fn a_garbled_thresholds_file_fails_with_its_line() {
+        let good = csv_text(&extract_table(&table("0.2"), 0, Settings::default()).unwrap());
+        let second = good.lines().nth(1).unwrap().to_string();
+        let cases = [
+            (good.replace("vth_cw", "vth_xx"), "'vth_xx' is not a threshold definition"),
+            (good.replacen(&second, &format!("{second},1"), 1), "line 2 holds 12 fields"),
+            (good.replacen(",,never-reaches-s-th", ",0.5,never-reaches-s-th", 1), "exactly one of a value and a failure"),
+            (good.replacen(",,never-reaches-s-th", ",,", 1), "exactly one of a value and a failure"),
+            (good.replacen(",never-reaches-s-th", ",stuck", 1), "'stuck' is not an extraction failure"),
+            (good.replacen("grid,nfet,1,", "grid,nfet,x,", 1), "W 'x' is not a number"),
+            (good.replacen("grid,nfet,1,0.15,1,0,0,", "grid,nfet,1,0.15,1,0,-1,", 1), "die '-1' is not a whole number"),
+            (good.replacen("kind,", "sort,", 1), "the header is not"),
+            (good.trim_end().to_string(), "truncated"),
+            (format!("{HEADER}\n"), "no figures"),
+        ];
+        for (text, expected) in cases {
+            let message = format!("{:#}", super::parse_csv(&text).unwrap_err());
+            assert!(message.contains(expected), "{expected}: {message}");
+        }
+        let scratch = Scratch::new("thresholds-read").unwrap();
+        assert!(format!("{:#}", read_csv(&scratch.join(FILE)).unwrap_err()).contains(FILE));
     }
 
     #[test]

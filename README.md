@@ -2,7 +2,7 @@
 
 ceslope characterises standard cells and MOSFETs of the sky130A and ihp-sg13g2 kits with ngspice. It extracts threshold voltage by the constant-slope definition of "A new definition of threshold voltage by constant slope for analysis of statistical variations of MOSFETs" (Tanaka, Suzuki and Yamasaki), measures its spread on the kits' own mismatch models, and writes NLDM and LVF Liberty that OpenSTA, Yosys and signoff read.
 
-This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, extracts the five threshold definitions of the paper's Table 1 from every curve, and writes the nominal NLDM library of every cell of both kits at the typical corner. The mismatch statistics and the LVF sigma tables are not built yet, and stand on the pending list (signoff/pending) with the rest of what is open.
+This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, extracts the five threshold definitions of the paper's Table 1 from every curve, reports their mismatch spread with CSV files and plots, and writes the nominal NLDM library of every cell of both kits at the typical corner. The LVF sigma tables are not built yet, and stand on the pending list (signoff/pending) with the rest of what is open.
 
 ## Running
 
@@ -15,6 +15,9 @@ The main job is one command. `make` builds ceslope and runs `ceslope all`, which
 | build/lib/subset/ | library of a run of some cells of a kit, under the kit's file name |
 | build/devices/KIT/CORNER/die-NNNN.csv | Id-Vg curves of one die, die-0000.csv being the nominal die |
 | build/devices/KIT/CORNER/thresholds.csv | the five threshold definitions and gm_max of every curve of every die, or the reason for a failure |
+| build/devices/KIT/CORNER/statistics.csv | mean, sigma, its standard error and sigma x sqrt(LW) of every size, Vd and definition over the mismatch dies |
+| build/devices/KIT/CORNER/pairs.csv | offset of Vth_sl from every other definition at the same Vd, and their correlation |
+| build/devices/KIT/CORNER/cell-sigma.csv | sigma of Vth_sl at high Vd and of ln(gm_max), and their correlation, at every transistor size of the cells |
 | build/runs/ | one folder per simulated deck, with deck.sp, .spiceinit, the ngspice log and any rawfile |
 | build/cache/ | the output of every finished run, named by the SHA-256 of its deck, or $CESLOPE_CACHE where that is set and not empty |
 
@@ -34,10 +37,11 @@ One kit's devices, or some cells, can be run alone:
 ```
 target/release/ceslope devices --kit sg13g2 --dies 50
 target/release/ceslope extract --kit sg13g2 --s-th 0.2
+target/release/ceslope statistics --kit sg13g2
 target/release/ceslope cells --kit sky130 --cells sky130_fd_sc_hd__a21oi_1
 ```
 
-`ceslope extract` extracts the die files that the last `devices` run left in build/devices/KIT/CORNER afresh, without running ngspice, for instance at the other slope of the paper.
+`ceslope extract` extracts the die files that the last `devices` run left in build/devices/KIT/CORNER afresh, without running ngspice, for instance at the other slope of the paper. `ceslope statistics` takes the statistics of the thresholds.csv there afresh (every kit at its typical corner without `--kit`), and with `--summary FILE` writes the Markdown summary that reports/devices.md holds.
 
 A library of some of the kit's cells goes to build/lib/subset/, and ceslope prints its path, so it never replaces the library of the whole kit. `make liberty` copies only build/lib/*.lib. A library that left a cell out for a pending row is copied like any other, because the committed copy must follow the fresh build.
 
@@ -52,8 +56,9 @@ On a fresh machine both commands need:
 - `PDK_ROOT` set to the folder that holds sky130A and ihp-sg13g2
 - make
 - python3 with sympy 1.14.0 and mpmath 1.3.0 (CI installs both from PyPI), for scripts/synthetic.py, which writes the synthetic curves of tests/cases/synthetic
+- matplotlib 3.11.2 for python3 (CI installs it from PyPI with numpy), for scripts/plots.py, which draws the plots of the device statistics
 
-CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, runs signoff on both configurations, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
+CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, compares the fresh mismatch summary and cell-size sigma files with those in reports/, prints the hand check of the device sigma, draws the plots, runs signoff on both configurations, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
 
 ## Method
 
@@ -120,6 +125,28 @@ ceslope prints the figures and failures of each kit and corner, then one line pe
 
 The extraction is checked on closed-form curves. scripts/synthetic.py writes curves of an EKV-like model with mobility degradation, sampled on the deck's 5 mV grid, into tests/cases/synthetic/, with every threshold of every case solved analytically by sympy to 1e-9 V in thresholds.csv beside them. The cases are an NMOS-like and a PMOS-like curve, a curve with a falling leakage floor, a square-law curve whose gm and d(sqrt Ids)/dVg keep rising to the end of the sweep, a curve whose S stays below 0.4 V/decade, a curve whose Vth_sl lies inside the last 5 mV step, and a truncated file that must be refused. `cargo test --release --test synthetic -- --nocapture` prints every figure against its analytic value and the worst error of each definition, and fails when a threshold is more than 1 mV off, gm_max more than 0.1%, or a failure is not the analytic one.
 
+### Mismatch statistics
+
+The statistics are taken as soon as the thresholds of a run with mismatch dies are written, over the mismatch dies alone. Die 0 gives only the nominal column. A sample of a grid size is one die and a sample of a cell size one copy on one die, so 200 dies give 200 samples of every grid size and 2,000 of every cell size. The files are:
+
+| file | one row per | columns |
+|---|---|---|
+| statistics.csv | size, Vd and definition | samples, failures, nominal, mean, sigma (N - 1), its standard error sigma / sqrt(2 (N - 1)), sqrt(LW), sigma x sqrt(LW) |
+| pairs.csv | size, Vd and definition other than Vth_sl | samples, mean and sigma of Vth_sl minus that definition, correlation coefficient with Vth_sl |
+| cell-sigma.csv | transistor size of the cells, with its fingers | samples, sigma of Vth_sl at high Vd and of ln(gm_max) at low Vd, their standard errors, their correlation |
+
+gm_max enters as ln(gm_max), so its sigma is the relative spread. Pairs are taken over the samples where both figures were extracted. Values are in V, and the first line of each file names the command that writes it afresh.
+
+A size whose failed curves exceed 5% of its curves, or that has no sigma left, is a miss. ceslope prints it, and the run fails unless signoff/pending holds its row, keyed `ceslope:step3:KIT/CORNER/KIND/DEVICE/WxL/nfN/VdV/DEFINITION` with the measured count as its reason. No size of either kit has a failed curve today.
+
+reports/devices.md summarises both kits, and reports/cell-sigma-KIT.csv holds the cell-size file of each kit at its typical corner, which the sensitivity step reads. `make reports` writes them from 200 dies of each kit, and CI fails when a fresh run differs from them. From that run:
+
+- sky130 draws only a threshold shift (delvto), and Vth_sl correlates with every other definition at 0.997 or better. Vth_sl and Vth_beta spread less than both constant-current forms at 20 of 30 grid sizes, the ranking of the paper's Figure 8, though by 0.2 to 4.2% only. pfet_01v8_lvt stands apart, with Vth_beta spreading about a third as much as Vth_sl (3.6 against 10.3 mV um at 10/8 um) and Vth_sl - Vth_gmmax at low Vd between -35 and +10 mV. We have not traced this to its model terms.
+- sg13g2 also draws the current factor and the absolute W and L offsets. The ranking holds at 6 of 12 grid sizes, by 0.6% at most. At the smallest size (0.15/0.13 um) the constant-current forms spread least, by up to 15% on sg13_lv_pmos.
+- Vth_sl - Vth_gmmax at low Vd is 0.14 to 0.17 V on both kits outside pfet_01v8_lvt, and Vth_sl - Vth_beta at high Vd is 0.31 to 0.35 V. The constant-slope paper reports 0.21 to 0.22 V and 0.33 to 0.34 V for its 65 nm devices, which we print as context and not as limits.
+
+The hand check holds sigma(Vth_sl) x sqrt(LW) at high Vd on the longest and widest size of each flavour to within 20% of the coefficient of the kit's own mismatch expression, read from the model files. That is sw_mm_vth0 on sky130, times the geometry factor of the delvto expression of nfet_01v8, where the mismatch term sits inside swx_vth, and the delvto_mm parameter of each sg13g2 flavour. The test runs 20 dies that hold ten copies of those sizes alone, 200 samples a flavour, through the same die, extraction and statistics code. `cargo test --release --test mismatch -- --nocapture` prints the arithmetic, and all seven flavours lie within 10% (sky130 -8.7% to +5.5%, sg13g2 +8.0% and +9.7%). A variance written as a sigma, or sigma x LW in place of sigma x sqrt(LW), misses the bound by a factor of 2 or more at these sizes.
+
 ### Cell decks
 
 A cell deck holds one copy of the cell, so the models and the netlist are read once, and its `.control` block runs every point of one arc and side state as a transient of its own. Each run is written out with literal values and sets, with `alter`, the load capacitor and the PWL source of every input (side inputs get a constant PWL). A run can also set instance parameters of the cell's transistors, such as delvto. A run ends once its input ramp is over and its output is halfway from the last slew threshold to the rail (`stop when`), and its plot is destroyed once its results are printed.
@@ -150,6 +177,7 @@ Pin capacitance is charge over swing at the second slew point and the least load
 | OpenSTA (sta), Yosys | called by signoff |
 | make | build and test entry points |
 | python3, sympy | synthetic Id-Vg curves and their analytic thresholds |
+| python3, matplotlib | plots of the device statistics |
 
 Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list with its reason.
 
@@ -160,7 +188,7 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | NAME | checks |
 |---|---|
 | a signoff configuration (sky130hd, sg13g2) | lock, logic, liberty, arcs, reference, spec, rebuilt, goals, faults |
-| ceslope | step1, step2, step3, plots, lvf, heldout, paths, yosys, fault, corner, hv, pelgrom, pocv, asap7 |
+| ceslope | step1, step2, step3, histograms, lvf, heldout, paths, yosys, fault, corner, hv, pelgrom, pocv, asap7 |
 
 Whether a part of ceslope is built is read from the code, not from the row. A step or gate is built when ceslope has its subcommand (step1 is `devices`), an LVF item when its method writes sigma tables, a fault when a signoff configuration plants it, a corner when its kit has a corner of that process, hv when the sg13g2 kit has sg13_hv_nmos, and asap7 when there is an asap7 kit. The check fails on any of these:
 
