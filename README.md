@@ -52,6 +52,7 @@ On a fresh machine both commands need:
 - `PDK_ROOT` set to the folder that holds sky130A and ihp-sg13g2
 - make
 - python3 with sympy 1.14.0 and mpmath 1.3.0 (CI installs both from PyPI), for scripts/synthetic.py, which writes the synthetic curves of tests/cases/synthetic
+- matplotlib 3.11.2 for python3 (CI installs it from PyPI with its numpy), for scripts/plots.py
 
 CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, runs signoff on both configurations, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
 
@@ -120,6 +121,26 @@ ceslope prints the figures and failures of each kit and corner, then one line pe
 
 The extraction is checked on closed-form curves. scripts/synthetic.py writes curves of an EKV-like model with mobility degradation, sampled on the deck's 5 mV grid, into tests/cases/synthetic/, with every threshold of every case solved analytically by sympy to 1e-9 V in thresholds.csv beside them. The cases are an NMOS-like and a PMOS-like curve, a curve with a falling leakage floor, a square-law curve whose gm and d(sqrt Ids)/dVg keep rising to the end of the sweep, a curve whose S stays below 0.4 V/decade, a curve whose Vth_sl lies inside the last 5 mV step, and a truncated file that must be refused. `cargo test --release --test synthetic -- --nocapture` prints every figure against its analytic value and the worst error of each definition, and fails when a threshold is more than 1 mV off, gm_max more than 0.1%, or a failure is not the analytic one.
 
+### Mismatch plots
+
+scripts/plots.py draws the mismatch plots of one kit and corner from thresholds.csv and statistics.csv in its folder, as Section 3 of the constant-slope paper shows them (Figures 4, 5, 7 and 8):
+
+```
+python3 scripts/plots.py devices build/devices/sky130/tt_025C_1v80 build/plots
+```
+
+The kit in the titles and file names is the name of the folder above the corner folder. Three files are written:
+
+| file | contents |
+|---|---|
+| KIT-sigma.png | sigma(Vth) x sqrt(LW) against sqrt(LW) per device, at high Vd for vth_sl, vth_cw, vth_clw and vth_beta and at low Vd with vth_gmmax in place of vth_beta, grid sizes joined and cell sizes as open markers, error bars of sigma_error x sqrt(LW) |
+| KIT-offsets.png | Vth_sl against Vth_gmmax at low Vd and against Vth_beta at high Vd, one point per grid curve of a mismatch die, coloured by size, with the line of the mean offset |
+| KIT-cumulative.png | cumulative probability on a normal axis of each definition minus its own mean, at the smallest and largest grid size of each device by sqrt(LW) |
+
+The paper's 65 nm offsets (0.21 to 0.22 V and 0.33 to 0.34 V) are printed on the offset plot for context and are not limits. Die 0 is left out of every plot. Failed values are skipped, and the script prints for each file the samples used and the failures skipped, the mean offset of each device and Vd, and a note for each statistics row with fewer than 2 samples, which is left out.
+
+Both files are read whole and checked before matplotlib is imported, so a missing matplotlib gives its own message. The script exits with status 1 and one line on stderr naming the file, and the line where there is one, when the folder or a file is missing, a header differs, a row has the wrong field count, a number does not parse or is not finite, a kind, definition, failure code or drain voltage is not one of those allowed, both or neither of value and failure are set, a row repeats, the two files disagree on high Vd, S_th or devices, or a plot would be empty. tests/cases/plots holds a good case, the minimal case, and one variant of the minimal case for each of these faults.
+
 ### Cell decks
 
 A cell deck holds one copy of the cell, so the models and the netlist are read once, and its `.control` block runs every point of one arc and side state as a transient of its own. Each run is written out with literal values and sets, with `alter`, the load capacitor and the PWL source of every input (side inputs get a constant PWL). A run can also set instance parameters of the cell's transistors, such as delvto. A run ends once its input ramp is over and its output is halfway from the last slew threshold to the rail (`stop when`), and its plot is destroyed once its results are printed.
@@ -150,6 +171,7 @@ Pin capacitance is charge over swing at the second slew point and the least load
 | OpenSTA (sta), Yosys | called by signoff |
 | make | build and test entry points |
 | python3, sympy | synthetic Id-Vg curves and their analytic thresholds |
+| python3, matplotlib | mismatch plots from the CSV files |
 
 Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list with its reason.
 
