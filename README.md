@@ -147,6 +147,26 @@ reports/devices.md summarises both kits, and reports/cell-sigma-KIT.csv holds th
 
 The hand check holds sigma(Vth_sl) x sqrt(LW) at high Vd on the longest and widest size of each flavour to within 20% of the coefficient of the kit's own mismatch expression, read from the model files. That is sw_mm_vth0 on sky130, times the geometry factor of the delvto expression of nfet_01v8, where the mismatch term sits inside swx_vth, and the delvto_mm parameter of each sg13g2 flavour. The test runs 20 dies that hold ten copies of those sizes alone, 200 samples a flavour, through the same die, extraction and statistics code. `cargo test --release --test mismatch -- --nocapture` prints the arithmetic, and all seven flavours lie within 10% (sky130 -8.7% to +5.5%, sg13g2 +8.0% and +9.7%). A variance written as a sigma, or sigma x LW in place of sigma x sqrt(LW), misses the bound by a factor of 2 or more at these sizes.
 
+### Mismatch plots
+
+scripts/plots.py draws the mismatch plots of one kit and corner from thresholds.csv and statistics.csv in its folder, as Section 3 of the constant-slope paper shows them (Figures 4, 5, 7 and 8):
+
+```
+python3 scripts/plots.py devices build/devices/sky130/tt_025C_1v80 build/plots
+```
+
+The kit in the titles and file names is the name of the folder above the corner folder. Three files are written:
+
+| file | contents |
+|---|---|
+| KIT-sigma.png | sigma(Vth) x sqrt(LW) against sqrt(LW) per device, at high Vd for vth_sl, vth_cw, vth_clw and vth_beta and at low Vd with vth_gmmax in place of vth_beta, grid sizes joined and cell sizes as open markers, error bars of sigma_error x sqrt(LW) |
+| KIT-offsets.png | Vth_sl against Vth_gmmax at low Vd and against Vth_beta at high Vd, one point per grid curve of a mismatch die, coloured by size, with the line of the mean offset |
+| KIT-cumulative.png | cumulative probability on a normal axis of each definition minus its own mean, at the smallest and largest grid size of each device by sqrt(LW) |
+
+The paper's 65 nm offsets (0.21 to 0.22 V and 0.33 to 0.34 V) are printed on the offset plot for context and are not limits. Die 0 is left out of every plot. Failed values are skipped, and the script prints for each file the samples used and the failures skipped, the mean offset of each device and Vd, and a note for each statistics row with fewer than 2 samples, which is left out.
+
+Both files are read whole and checked before matplotlib is imported, so a missing matplotlib gives its own message. The script exits with status 1 and one line on stderr naming the file, and the line where there is one, when the folder or a file is missing, a header differs, a row has the wrong field count, a number does not parse or is not finite, a kind, definition, failure code or drain voltage is not one of those allowed, both or neither of value and failure are set, a row repeats, the two files disagree on high Vd, S_th or devices, or a plot would be empty. tests/cases/plots holds a good case, the minimal case, and one variant of the minimal case for each of these faults.
+
 ### Cell decks
 
 A cell deck holds one copy of the cell, so the models and the netlist are read once, and its `.control` block runs every point of one arc and side state as a transient of its own. Each run is written out with literal values and sets, with `alter`, the load capacitor and the PWL source of every input (side inputs get a constant PWL). A run can also set instance parameters of the cell's transistors, such as delvto. A run ends once its input ramp is over and its output is halfway from the last slew threshold to the rail (`stop when`), and its plot is destroyed once its results are printed.
