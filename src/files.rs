@@ -1,4 +1,4 @@
-use anyhow::{Context, Result, anyhow};
+use anyhow::{Context, Result, anyhow, ensure};
 use std::fs::File;
 use std::path::Path;
 
@@ -20,6 +20,31 @@ pub fn write_file(path: &Path, fill: impl FnOnce(&mut File) -> std::io::Result<(
         let _ = std::fs::remove_file(&temporary);
     }
     written
+}
+
+/// The rows of a CSV text with a fixed header, each with its line number and fields. Comment
+/// lines may come before the header. A missing final line break (a truncated write), another
+/// header, a row with a field short or over, or no row at all is an error that names the line.
+pub fn csv_rows<'a>(text: &'a str, header: &str) -> Result<Vec<(usize, Vec<&'a str>)>> {
+    ensure!(text.ends_with('\n'), "the file does not end with a line break, so it may be truncated");
+    let mut lines = text.lines().enumerate().map(|(k, line)| (k + 1, line)).skip_while(|(_, line)| line.starts_with('#'));
+    let (_, first) = lines.next().ok_or_else(|| anyhow!("no header line"))?;
+    ensure!(first == header, "the header is not {header}");
+    let columns = header.split(',').count();
+    let mut rows = Vec::new();
+    for (line, row) in lines {
+        let fields: Vec<&str> = row.split(',').collect();
+        ensure!(fields.len() == columns, "line {line} holds {} fields where the header has {columns}", fields.len());
+        rows.push((line, fields));
+    }
+    ensure!(!rows.is_empty(), "no rows after the header");
+    Ok(rows)
+}
+
+/// Reads a file and parses its text, naming the file in any error.
+pub fn read_parsed<T>(path: &Path, parse: impl FnOnce(&str) -> Result<T>) -> Result<T> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    parse(&text).with_context(|| format!("reading {}", path.display()))
 }
 
 #[cfg(test)]

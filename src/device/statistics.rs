@@ -523,20 +523,12 @@ fn slope_value(slope: Definition) -> f64 {
 /// header. A garbled row, a sigma that is not positive, a correlation outside -1 to 1, fewer
 /// than two samples, a size given twice or a file without rows fails with its line.
 pub fn read_cell_sigma(path: &Path) -> Result<Vec<CellSigma>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    parse_cell_sigma(&text).with_context(|| format!("reading {}", path.display()))
+    crate::files::read_parsed(path, parse_cell_sigma)
 }
 
 pub fn parse_cell_sigma(text: &str) -> Result<Vec<CellSigma>> {
-    ensure!(text.ends_with('\n'), "the file does not end with a line break, so it may be truncated");
-    let mut lines = text.lines().enumerate().map(|(k, line)| (k + 1, line)).skip_while(|(_, line)| line.starts_with('#'));
-    let (_, header) = lines.next().ok_or_else(|| anyhow!("no header line"))?;
-    ensure!(header == CELL_HEADER, "the header is not {CELL_HEADER}");
-    let columns = CELL_HEADER.split(',').count();
     let mut cells: Vec<CellSigma> = Vec::new();
-    for (line, row) in lines {
-        let fields: Vec<&str> = row.split(',').collect();
-        ensure!(fields.len() == columns, "line {line} holds {} fields where the header has {columns}", fields.len());
+    for (line, fields) in crate::files::csv_rows(text, CELL_HEADER)? {
         let number = |at: usize| -> Result<f64> {
             let value: f64 = fields[at].parse().map_err(|_| anyhow!("line {line}: '{}' is not a number", fields[at]))?;
             ensure!(value.is_finite(), "line {line}: '{}' is not finite", fields[at]);
@@ -572,7 +564,6 @@ pub fn parse_cell_sigma(text: &str) -> Result<Vec<CellSigma>> {
         );
         cells.push(cell);
     }
-    ensure!(!cells.is_empty(), "no cell sizes after the header");
     Ok(cells)
 }
 
@@ -754,7 +745,7 @@ mod tests {
             (good.replace("device,", "name,"), "the header is not"),
             (format!("{good}nfet,0.65,0.15,1,2000,0,3.0e-02,4.9e-04,2.0e-02,3.2e-04,0.1\n"), "given twice"),
             (good.trim_end().to_string(), "truncated"),
-            (format!("{CELL_HEADER}\n"), "no cell sizes"),
+            (format!("{CELL_HEADER}\n"), "no rows"),
         ];
         for (text, expected) in cases {
             let message = format!("{:#}", parse_cell_sigma(&text).unwrap_err());

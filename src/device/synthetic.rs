@@ -21,19 +21,12 @@ pub struct Expected {
 }
 
 pub fn read_expected(path: &Path) -> Result<Vec<Expected>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    parse_expected(&text).with_context(|| format!("reading {}", path.display()))
+    crate::files::read_parsed(path, parse_expected)
 }
 
 pub fn parse_expected(text: &str) -> Result<Vec<Expected>> {
-    ensure!(text.ends_with('\n'), "the file does not end with a line break, so it may be truncated");
-    let mut lines = text.lines().enumerate().map(|(k, line)| (k + 1, line)).skip_while(|(_, line)| line.starts_with('#'));
-    let (_, header) = lines.next().ok_or_else(|| anyhow!("no header line"))?;
-    ensure!(header == HEADER, "the header is not {HEADER}");
     let mut rows = Vec::new();
-    for (line, text) in lines {
-        let fields: Vec<&str> = text.split(',').collect();
-        ensure!(fields.len() == 7, "line {line} holds {} fields where the header has 7", fields.len());
+    for (line, fields) in crate::files::csv_rows(text, HEADER)? {
         let number = |field: &str, what: &str| field.parse::<f64>().map_err(|_| anyhow!("line {line}: {what} '{field}' is not a number"));
         let result = match (fields[5], fields[6]) {
             (value, "") if !value.is_empty() => Ok(number(value, "value")?),
@@ -49,7 +42,6 @@ pub fn parse_expected(text: &str) -> Result<Vec<Expected>> {
             result,
         });
     }
-    ensure!(!rows.is_empty(), "no rows after the header");
     Ok(rows)
 }
 

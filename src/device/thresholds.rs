@@ -141,20 +141,12 @@ pub fn write_csv(records: &[Record], path: &Path) -> Result<()> {
 /// both or neither of value and failure, or a missing final line break is an error that names
 /// the line.
 pub fn read_csv(path: &Path) -> Result<Vec<Record>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    parse_csv(&text).with_context(|| format!("reading {}", path.display()))
+    crate::files::read_parsed(path, parse_csv)
 }
 
 pub fn parse_csv(text: &str) -> Result<Vec<Record>> {
-    ensure!(text.ends_with('\n'), "the file does not end with a line break, so it may be truncated");
-    let mut lines = text.lines().enumerate().map(|(k, line)| (k + 1, line)).skip_while(|(_, line)| line.starts_with('#'));
-    let (_, header) = lines.next().ok_or_else(|| anyhow!("no header line"))?;
-    ensure!(header == HEADER, "the header is not {HEADER}");
-    let columns = HEADER.split(',').count();
     let mut records = Vec::new();
-    for (line, row) in lines {
-        let fields: Vec<&str> = row.split(',').collect();
-        ensure!(fields.len() == columns, "line {line} holds {} fields where the header has {columns}", fields.len());
+    for (line, fields) in crate::files::csv_rows(text, HEADER)? {
         let number = |at: usize, what: &str| -> Result<f64> {
             let value: f64 = fields[at].parse().map_err(|_| anyhow!("line {line}: {what} '{}' is not a number", fields[at]))?;
             ensure!(value.is_finite(), "line {line}: {what} '{}' is not finite", fields[at]);
@@ -187,7 +179,6 @@ pub fn parse_csv(text: &str) -> Result<Vec<Record>> {
         );
         records.push(record);
     }
-    ensure!(!records.is_empty(), "no figures after the header");
     Ok(records)
 }
 
@@ -346,7 +337,7 @@ mod tests {
             (good.replacen("grid,nfet,1,0.15,1,0,0,", "grid,nfet,1,0.15,1,0,-1,", 1), "die '-1' is not a whole number"),
             (good.replacen("kind,", "sort,", 1), "the header is not"),
             (good.trim_end().to_string(), "truncated"),
-            (format!("{HEADER}\n"), "no figures"),
+            (format!("{HEADER}\n"), "no rows"),
         ];
         for (text, expected) in cases {
             let message = format!("{:#}", super::parse_csv(&text).unwrap_err());
