@@ -197,6 +197,10 @@ fn devices_write_thresholds_and_extract_redoes_them() {
     assert!(!empty.status.success() && stderr(&empty).contains(&folder.display().to_string()), "{}", stderr(&empty));
     let nokit = ceslope(build, &["extract", "--kit", "nokit"]);
     assert!(!nokit.status.success() && stderr(&nokit).contains("nokit"), "{}", stderr(&nokit));
+    let unextracted = ceslope(build, &["statistics", "--kit", "sky130"]);
+    assert!(!unextracted.status.success() && stderr(&unextracted).contains("thresholds.csv"), "{}", stderr(&unextracted));
+    let cornered = ceslope(build, &["statistics", "--corner", "tt_025C_1v80"]);
+    assert!(!cornered.status.success() && stderr(&cornered).contains("--kit"), "{}", stderr(&cornered));
 
     let swept = ceslope(build, &["devices", "--kit", "sky130", "--nominal"]);
     assert!(swept.status.success(), "{}", stderr(&swept));
@@ -206,6 +210,9 @@ fn devices_write_thresholds_and_extract_redoes_them() {
     let text = std::fs::read_to_string(folder.join("thresholds.csv")).unwrap();
     assert_eq!(text.lines().count(), 451);
     assert_eq!(text.matches(",vth_sl(0.4),").count(), 100);
+    assert!(!folder.join("statistics.csv").exists(), "statistics of the nominal die alone");
+    let nominal = ceslope(build, &["statistics", "--kit", "sky130"]);
+    assert!(!nominal.status.success() && stderr(&nominal).contains("no mismatch die"), "{}", stderr(&nominal));
 
     let again = ceslope(build, &["extract", "--kit", "sky130", "--s-th", "0.2"]);
     assert!(again.status.success(), "{}", stderr(&again));

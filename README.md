@@ -155,6 +155,8 @@ scripts/plots.py draws the mismatch plots of one kit and corner from thresholds.
 python3 scripts/plots.py devices build/devices/sky130/tt_025C_1v80 build/plots
 ```
 
+`make plots` draws both kits at their typical corners into build/plots/, and CI does the same after its device run.
+
 The kit in the titles and file names is the name of the folder above the corner folder. Three files are written:
 
 | file | contents |
@@ -210,7 +212,7 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | a signoff configuration (sky130hd, sg13g2) | lock, logic, liberty, arcs, reference, spec, rebuilt, goals, faults |
 | ceslope | step1, step2, step3, histograms, lvf, heldout, paths, yosys, fault, corner, hv, pelgrom, pocv, asap7 |
 
-Whether a part of ceslope is built is read from the code, not from the row. A step or gate is built when ceslope has its subcommand (step1 is `devices`), an LVF item when its method writes sigma tables, a fault when a signoff configuration plants it, a corner when its kit has a corner of that process, hv when the sg13g2 kit has sg13_hv_nmos, and asap7 when there is an asap7 kit. The check fails on any of these:
+Whether a part of ceslope is built is read from the code, not from the row. A step or gate is built when ceslope has its subcommand (step1 is `devices`, step3 `statistics`, and the held-out histograms come with `check-heldout`), an LVF item when its method writes sigma tables, a fault when a signoff configuration plants it, a corner when its kit has a corner of that process, hv when the sg13g2 kit has sg13_hv_nmos, and asap7 when there is an asap7 kit. The check fails on any of these:
 
 - a key outside the set, or an lvf, fault or corner row whose item is not one of the specification's
 - a signoff arcs or reference row, because a missed delay, slew or median is never an open item
