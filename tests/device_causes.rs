@@ -468,6 +468,9 @@ fn low_threshold_pmos_mobility_follows_its_threshold_shift() {
     let sizes: Vec<(f64, f64)> = kit.device(LVT).unwrap().sizes.iter().map(|size| (size.w, size.l)).collect();
     let lvt_cards = cards(&block);
     let pfet_cards = cards(&subcircuit(&text, PFET));
+    let zero_field = lvt_cards.iter().filter(|card| card.needed("mobmod") == 0.0).count();
+    println!("{LVT}: {zero_field} of its {} cards use mobmod 0", lvt_cards.len());
+    assert_eq!(zero_field, lvt_cards.len(), "{LVT}: a card with another mobmod");
     for &(w, l) in &sizes {
         let mut line = format!("cards at W/L {w}/{l} um:");
         for (device, card) in [(LVT, card_for(&lvt_cards, w, l)), (PFET, card_for(&pfet_cards, w, l))] {
@@ -482,7 +485,6 @@ fn low_threshold_pmos_mobility_follows_its_threshold_shift() {
                 card.at_size("ub", w, l),
             ));
             if device == LVT {
-                assert_eq!(card.needed("mobmod"), 0.0, "{device} {}", card.name);
                 assert!(card.at_size("ua", w, l) < 0.0, "{device} {}: ua is not negative", card.name);
             }
         }

@@ -141,11 +141,49 @@ A size whose failed curves exceed 5% of its curves, or that has no sigma left, i
 
 reports/devices.md summarises both kits, and reports/cell-sigma-KIT.csv holds the cell-size file of each kit at its typical corner, which the sensitivity step reads. `make reports` writes them from 200 dies of each kit, and CI fails when a fresh run differs from them. From that run:
 
-- sky130 draws only a threshold shift (delvto), and Vth_sl correlates with every other definition at 0.997 or better. Vth_sl and Vth_beta spread less than both constant-current forms at 20 of 30 grid sizes, the ranking of the paper's Figure 8, though by 0.2 to 4.2% only. pfet_01v8_lvt stands apart, with Vth_beta spreading about a third as much as Vth_sl (3.6 against 10.3 mV um at 10/8 um) and Vth_sl - Vth_gmmax at low Vd between -35 and +10 mV. We have not traced this to its model terms.
+- sky130 draws one value per instance, delvto, and Vth_sl correlates with every other definition at 0.997 or better. Vth_sl and Vth_beta spread less than both constant-current forms at 20 of 30 grid sizes, the ranking of the paper's Figure 8, though by 0.2 to 4.2% only. pfet_01v8_lvt stands apart, with Vth_beta spreading about a third as much as Vth_sl (3.6 against 10.3 mV um at 10/8 um) and Vth_sl - Vth_gmmax at low Vd between -35 and +10 mV. On this card delvto moves the mobility as well as the threshold, as "Two device results" below shows.
 - sg13g2 also draws the current factor and the absolute W and L offsets. The ranking holds at 6 of 12 grid sizes, by 0.6% at most. At the smallest size (0.15/0.13 um) the constant-current forms spread least, by up to 15% on sg13_lv_pmos.
 - Vth_sl - Vth_gmmax at low Vd is 0.14 to 0.17 V on both kits outside pfet_01v8_lvt, and Vth_sl - Vth_beta at high Vd is 0.31 to 0.35 V. The constant-slope paper reports 0.21 to 0.22 V and 0.33 to 0.34 V for its 65 nm devices, which we print as context and not as limits.
 
 The hand check holds sigma(Vth_sl) x sqrt(LW) at high Vd on the longest and widest size of each flavour to within 20% of the coefficient of the kit's own mismatch expression, read from the model files. That is sw_mm_vth0 on sky130, times the geometry factor of the delvto expression of nfet_01v8, where the mismatch term sits inside swx_vth, and the delvto_mm parameter of each sg13g2 flavour. The test runs 20 dies that hold ten copies of those sizes alone, 200 samples a flavour, through the same die, extraction and statistics code. `cargo test --release --test mismatch -- --nocapture` prints the arithmetic, and all seven flavours lie within 10% (sky130 -8.7% to +5.5%, sg13g2 +8.0% and +9.7%). A variance written as a sigma, or sigma x LW in place of sigma x sqrt(LW), misses the bound by a factor of 2 or more at these sizes.
+
+
+#### Two device results
+
+Two results of the summary come from the kits' model cards, not from the decks or the extraction. `cargo test --release --locked --test device_causes -- --nocapture` traces both. It runs die decks of the sizes concerned, shifts the drawn parameters of single instances with `alter` before the sweep, reads every shifted value back after it, and extracts the thresholds with the project's own code. The sigma figures below are those of the 200-die run in reports/devices.md and reports/cell-sigma-sg13g2.csv. The test runs six decks, about 3 CPU s with an empty cache.
+
+**sky130 pfet_01v8_lvt.** The kit draws a single value on this device, added to delvto of its BSIM4 card, and the card's own vth moves exactly one for one with it. Every card of the device uses mobmod 0, whose mobility degradation takes its field from Vgsteff + 2 Vth (the mobility model of the BSIM4 user's manual), and the cards of the six grid sizes hold ua of -2.88e-9 to -3.01e-9 (with the length and width terms of their bins). A delvto that raises |Vth| therefore raises the mobility too, and in strong inversion this gives back much of the shift. The table gives each definition's move per mV of the card's own |vth|, from delvto shifted by 10 mV both ways at every grid size from 0.42/0.35 to 10/8 um. The second column comes from a scratch copy of the cards with ua, ua1 and their length, width and area terms at zero. pfet_01v8 at the same sizes is shown for comparison.
+
+| definition | Vd | pfet_01v8_lvt | pfet_01v8_lvt, ua at zero | pfet_01v8 |
+|---|---|---|---|---|
+| Vth_sl | low | 0.979 to 0.986 | 0.981 to 0.988 | 0.969 to 0.995 |
+| Vth_cW | low | 0.625 to 0.900 | 1.033 to 1.503, none at 10/8 um | 0.970 to 1.046 |
+| Vth_cLW | low | 0.851 to 0.872 | 1.063 to 1.092 | 0.967 to 1.014 |
+| Vth_gmmax | low | 0.142 to 0.343 | 0.964 to 0.983 | 0.929 to 0.989 |
+| Vth_sl | high | 0.935 to 0.978 | 0.974 to 0.982 | 0.947 to 0.991 |
+| Vth_cW | high | 0.831 to 0.921 | 1.020 to 1.138 | 0.968 to 1.018 |
+| Vth_cLW | high | 0.897 to 0.905 | 1.026 to 1.049 | 0.969 to 1.012 |
+| Vth_beta | high | 0.312 to 0.603 | 0.981 to 0.984 | 0.944 to 0.991 |
+
+The short sizes keep the most. Vth_beta moves 0.50 and 0.60 at 0.42/0.35 and 1/0.35 um and 0.31 to 0.42 from L = 1 um on, and Vth_gmmax 0.28 and 0.34 against 0.14 to 0.23.
+
+Because delvto is the only draw, the ratio of two spreads over the mismatch dies is the ratio of two of these slopes, and so is the regression slope of a definition on Vth_sl. Vth_beta over Vth_sl at high Vd comes out 0.330 to 0.624 from the slopes and lies within 0.5% of the ratio of the 200-die sigmas at every size. The sigma of Vth_sl - Vth_gmmax over that of Vth_sl - Vth_beta lies within 0.3%. The test fails at 3%.
+
+With ua at zero, Vth_sl, Vth_gmmax and Vth_beta follow the shift as those of pfet_01v8 do, and the nominal offsets come back to 0.162 to 0.170 V (Vth_sl - Vth_gmmax, low Vd) and 0.341 to 0.347 V (Vth_sl - Vth_beta, high Vd). The other flavours of both kits lie at 0.142 to 0.174 V and 0.307 to 0.348 V in the summary, and the kit's lvt cards at -0.035 to +0.010 V and 0.225 to 0.300 V. Note that the modified card is no model of the device. It carries 4.3 to 7.2 times less current at |Vg| = VDD, its constant-current forms then move more than one per mV, and at 10/8 um its current at low Vd never reaches the Vth_cW level.
+
+The pfet_01v8 cards also use mobmod 0 and hold a negative ua at these sizes (-2.1e-9 to -4.0e-10 with the size terms), yet every figure of that device moves 0.93 to 1.05 per mV. We have not traced which other terms of the lvt cards make the difference.
+
+**sg13g2 multi-finger NMOS.** The kit draws four values on each instance: delvto and factuo, whose sigmas scale with 1/sqrt(LW) (3.9 mV um and 0.5% um), and absolute W and L offsets of 4 nm and 2 nm, which do not. An instance of ng fingers takes one draw of each, so the L part of the sigma does not shrink with fingers or area. Vth_sl of sg13_lv_nmos at L = 0.13 um moves -1.62 mV per nm of L at high Vd (-1.80 at low Vd) at 1, 2, 3 and 8 fingers alike, and L set in the netlist gives the same slope as L set with `alter`. At 2/1 um it moves -0.03 mV per nm. The parts of the sigma of Vth_sl at high Vd are each draw's sigma times the slope of Vth_sl to it, from shifts of one sigma both ways.
+
+| W/L (um) | fingers | delvto (mV) | L (mV) | factuo (mV) | W (mV) | sum in quadrature (mV) | measured over 200 dies (mV) | standard error (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 0.74/0.13 | 1 | 12.574 | 3.237 | 0.168 | 0.066 | 12.985 | 12.716 | 0.201 |
+| 1.48/0.13 | 2 | 8.891 | 3.237 | 0.119 | 0.033 | 9.463 | 9.218 | 0.146 |
+| 2.22/0.13 | 3 | 7.260 | 3.237 | 0.097 | 0.022 | 7.949 | 7.955 | 0.126 |
+| 5.92/0.13 | 8 | 4.446 | 3.237 | 0.059 | 0.008 | 5.499 | 5.478 | 0.087 |
+| 2/1 | 1 | 2.758 | 0.058 | 0.009 | 0.020 | 2.758 | | |
+
+The sums lie within -0.1% to +2.7% of the measured sigma, and the test fails outside 5%, the bound of step 4. Without the L part the nf 8 size (sg13g2_buf_8) would have 4.45 mV, 3.90 mV um, which is 18.8% below the measured 5.48 mV. With it, the sum is 4.83 mV um against the 4.81 mV um measured. Step 4's check of the kit sigmas against the measured sigma at every cell size makes the same sum.
 
 ### Mismatch plots
 
