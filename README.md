@@ -147,7 +147,6 @@ reports/devices.md summarises both kits, and reports/cell-sigma-KIT.csv holds th
 
 The hand check holds sigma(Vth_sl) x sqrt(LW) at high Vd on the longest and widest size of each flavour to within 20% of the coefficient of the kit's own mismatch expression, read from the model files. That is sw_mm_vth0 on sky130, times the geometry factor of the delvto expression of nfet_01v8, where the mismatch term sits inside swx_vth, and the delvto_mm parameter of each sg13g2 flavour. The test runs 20 dies that hold ten copies of those sizes alone, 200 samples a flavour, through the same die, extraction and statistics code. `cargo test --release --test mismatch -- --nocapture` prints the arithmetic, and all seven flavours lie within 10% (sky130 -8.7% to +5.5%, sg13g2 +8.0% and +9.7%). A variance written as a sigma, or sigma x LW in place of sigma x sqrt(LW), misses the bound by a factor of 2 or more at these sizes.
 
-
 #### Two device results
 
 Two results of the summary come from the kits' model cards, not from the decks or the extraction. `cargo test --release --locked --test device_causes -- --nocapture` traces both. It runs die decks of the sizes concerned, shifts the drawn parameters of single instances with `alter` before the sweep, reads every shifted value back after it, and extracts the thresholds with the project's own code. The sigma figures below are those of the 200-die run in reports/devices.md and reports/cell-sigma-sg13g2.csv. The test runs six decks, about 3 CPU s with an empty cache.
