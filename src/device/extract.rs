@@ -3,6 +3,7 @@ use nalgebra::DMatrix;
 use std::fmt;
 
 pub const WINDOW: usize = 5; // points of the Savitzky-Golay fit
+pub const LEAST_WINDOW: usize = 5; // a cubic with one point to spare
 pub const MOST_WINDOW: usize = 11;
 pub const CURRENT_PER_WIDTH: f64 = 1e-7; // A/um, Vth_cW
 pub const CURRENT_LW: f64 = 1e-7; // A, Vth_cLW at W/L = 1
@@ -101,31 +102,37 @@ pub type Figure = (Definition, Result<f64, Failure>);
 
 // SAVITZKY-GOLAY
 
-/// Value and slope of the local quadratic fit at every point. Each point is fitted on the window
-/// centred on it, or on the first or last window of the sweep near its ends.
+/// Value and slope of the local cubic fit at every point. Each point is fitted on the window
+/// centred on it, or on the first or last window of the sweep near its ends. The fit is a cubic
+/// and not a quadratic, because the slope of a quadratic is a straight line across an end
+/// window, which pushes a peak of gm near an end onto the end point. The slope of a quadratic
+/// at a window centre is also off by 17/30 h^2 times the third derivative.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Fit {
     pub value: Vec<f64>,
     pub slope: Vec<f64>,
 }
 
-/// Least-squares weights of a quadratic in x over the given offsets: row 0 gives the value at
+/// Least-squares weights of a cubic in x over the given offsets: row 0 gives the value at
 /// x = 0, row 1 the slope per unit of x.
-fn quadratic_weights(offsets: &[f64]) -> Result<DMatrix<f64>> {
-    let design = DMatrix::from_fn(offsets.len(), 3, |row, column| offsets[row].powi(column as i32));
+fn cubic_weights(offsets: &[f64]) -> Result<DMatrix<f64>> {
+    let design = DMatrix::from_fn(offsets.len(), 4, |row, column| offsets[row].powi(column as i32));
     let normal = design.transpose() * &design;
-    let Some(inverse) = normal.try_inverse() else { bail!("quadratic fit over {} points is singular", offsets.len()) };
+    let Some(inverse) = normal.try_inverse() else { bail!("cubic fit over {} points is singular", offsets.len()) };
     Ok(inverse * design.transpose())
 }
 
-/// Slope of a local quadratic fit at every point, for samples `step` apart. The window is odd
-/// and holds 3 to 11 points.
+/// Slope of a local cubic fit at every point, for samples `step` apart. The window is odd
+/// and holds 5 to 11 points.
 pub fn derivative(values: &[f64], step: f64, window: usize) -> Result<Vec<f64>> {
     Ok(fit(values, step, window)?.slope)
 }
 
 pub fn fit(values: &[f64], step: f64, window: usize) -> Result<Fit> {
-    ensure!(window % 2 == 1 && (3..=MOST_WINDOW).contains(&window), "a window of {window} points, it must be odd and 3 to {MOST_WINDOW}");
+    ensure!(
+        window % 2 == 1 && (LEAST_WINDOW..=MOST_WINDOW).contains(&window),
+        "a window of {window} points, it must be odd and {LEAST_WINDOW} to {MOST_WINDOW}"
+    );
     ensure!(values.len() >= window, "{} points are fewer than the window of {window}", values.len());
     ensure!(step > 0.0 && step.is_finite(), "step {step} is not positive");
     ensure!(values.iter().all(|value| value.is_finite()), "a value to fit is not finite");
@@ -141,7 +148,7 @@ pub fn fit(values: &[f64], step: f64, window: usize) -> Result<Fit> {
             Some((_, weights)) => weights,
             None => {
                 let offsets: Vec<f64> = (0..window).map(|k| k as f64 - place as f64).collect();
-                cached.push((place, quadratic_weights(&offsets)?));
+                cached.push((place, cubic_weights(&offsets)?));
                 &cached.last().unwrap().1
             }
         };
@@ -398,13 +405,13 @@ mod tests {
     // SMOOTHING
 
     #[test]
-    fn the_quadratic_fit_is_exact_on_a_quadratic_at_every_point() {
+    fn the_cubic_fit_is_exact_on_a_cubic_at_every_point() {
         let x = grid(30, 0.005);
-        let values: Vec<f64> = x.iter().map(|v| 2.0 + 3.0 * v - 40.0 * v * v).collect();
-        for window in [3, 7, 11] {
+        let values: Vec<f64> = x.iter().map(|v| 2.0 + 3.0 * v - 40.0 * v * v + 500.0 * v * v * v).collect();
+        for window in [5, 7, 11] {
             let fit = fit(&values, 0.005, window).unwrap();
             for (k, v) in x.iter().enumerate() {
-                assert!((fit.slope[k] - (3.0 - 80.0 * v)).abs() < 1e-9, "window {window} point {k}");
+                assert!((fit.slope[k] - (3.0 - 80.0 * v + 1500.0 * v * v)).abs() < 1e-9, "window {window} point {k}");
                 assert!((fit.value[k] - values[k]).abs() < 1e-12);
             }
         }
@@ -414,20 +421,22 @@ mod tests {
     fn window_just_past_its_limits() {
         let values = vec![1.0; 20];
         derivative(&values, 0.005, 11).unwrap();
-        assert!(derivative(&values, 0.005, 12).unwrap_err().to_string().contains("odd and 3 to 11"));
+        derivative(&values, 0.005, 5).unwrap();
+        assert!(derivative(&values, 0.005, 12).unwrap_err().to_string().contains("odd and 5 to 11"));
         assert!(derivative(&values, 0.005, 13).is_err());
-        assert!(derivative(&values, 0.005, 1).is_err());
+        assert!(derivative(&values, 0.005, 3).unwrap_err().to_string().contains("odd and 5 to 11"));
+        assert!(derivative(&values, 0.005, 4).is_err());
         assert!(derivative(&values[..10], 0.005, 11).unwrap_err().to_string().contains("fewer than the window"));
-        assert!(derivative(&[1.0, f64::NAN, 1.0, 1.0], 0.005, 3).is_err());
+        assert!(derivative(&[1.0, f64::NAN, 1.0, 1.0, 1.0], 0.005, 5).is_err());
     }
 
     #[test]
     fn the_window_smooths_noise_on_a_slope() {
         let x = grid(41, 0.005);
         let noisy: Vec<f64> = x.iter().enumerate().map(|(k, v)| 5.0 * v + if k == 21 { 1e-4 } else { 0.0 }).collect();
-        let narrow = derivative(&noisy, 0.005, 3).unwrap();
+        let narrow = derivative(&noisy, 0.005, 5).unwrap();
         let wide = derivative(&noisy, 0.005, 11).unwrap();
-        assert!((wide[20] - 5.0).abs() < (narrow[20] - 5.0).abs() / 30.0, "{} {}", wide[20], narrow[20]);
+        assert!((wide[20] - 5.0).abs() < (narrow[20] - 5.0).abs() / 10.0, "{} {}", wide[20], narrow[20]);
     }
 
     // ROOT FINDER
@@ -477,6 +486,27 @@ mod tests {
         assert!((place - 2.3).abs() < 1e-12 && (height - 7.0).abs() < 1e-12);
         assert_eq!(peak(&x, &[5.0, 4.0, 3.0, 2.0, 1.0]), None);
         assert_eq!(peak(&x, &[1.0, 2.0, 3.0, 4.0, 5.0]), None);
+    }
+
+    /// A current whose gm is the parabola `top - bend (v - centre)^2`, with the tangent of the
+    /// current at its peak crossing zero at `intercept`.
+    fn bent(x: &[f64], centre: f64, top: f64, bend: f64, intercept: f64) -> Vec<f64> {
+        x.iter().map(|v| top * (centre - intercept) + top * (v - centre) - bend * (v - centre).powi(3) / 3.0).collect()
+    }
+
+    #[test]
+    fn a_peak_one_step_inside_either_end_is_a_value_and_one_on_the_end_is_not() {
+        let x = grid(41, 0.005);
+        let last = x[40];
+        for centre in [x[1], 0.0075, 0.01, last - 0.0125, last - 0.0075, x[39]] {
+            let current = bent(&x, centre, 2e-5, 4e-3, -0.2);
+            let Ok((threshold, height)) = tangent(&x, &current, 0.005, WINDOW).unwrap() else { panic!("{centre}: no peak") };
+            assert!((threshold + 0.2).abs() < 1e-12 && (height - 2e-5).abs() < 1e-15, "{centre}: {threshold} {height}");
+        }
+        for centre in [0.0, last] {
+            let current = bent(&x, centre, 2e-5, 4e-3, -0.2);
+            assert_eq!(tangent(&x, &current, 0.005, WINDOW).unwrap(), Err(Failure::PeakAtEdge), "{centre}");
+        }
     }
 
     // DEFINITIONS
