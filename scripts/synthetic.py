@@ -12,9 +12,13 @@ mp.dps = 40
 STEP_MV = 5
 DENSE = 10  # dense points per sweep step
 LOW_VD = "0.05"
-EDGE_CLEARANCE = mpf("0.05")  # least distance of an interior peak from an end
+STEP = mpf(STEP_MV) / 1000
+PLACE_ROUNDING = mpf("1e-12")  # V, rounding of a placed Vt and dibl
+PLACE_TOLERANCE = mpf("1e-9")  # V, a placed peak from its goal
+EDGE_CLEARANCE = STEP - PLACE_TOLERANCE  # least distance of an interior peak from an end
 EDGE_RISE = mpf("1e-4")  # least rise per step of a derivative that peaks at an end
 EDGE_STEPS = 20
+HUMP_GAP = mpf("0.3")  # least distance of the crossing after a hump below vth_sl
 ROOT_WIDTH = mpf("1e-12")
 RESIDUAL = mpf("1e-20")
 LN10 = mp.log(10)
@@ -24,6 +28,25 @@ HIGH_DEFINITIONS = ["vth_sl(0.4)", "vth_sl(0.2)", "vth_cw", "vth_clw", "vth_beta
 
 # CASES
 NMOS = {"Vt": "0.5", "n": "1.42", "I_spec": "2.6e-6", "theta": "0.8"}
+SHARP = dict(NMOS, theta2="70")  # gm''/gm near -200 per V^2 at the peak of gm
+
+
+def end_case(end, steps):
+    """Peaks of gm at low Vd and of d sqrt(I)/dVg at high Vd placed a number of steps inside one end."""
+    failures = {}
+    if steps == "0":
+        failures = {("low", "vth_gmmax"): "peak-at-edge", ("low", "gm_max"): "peak-at-edge", ("high", "vth_beta"): "peak-at-edge"}
+    if end == "zero":
+        failures.update({(vd, name): "no-crossing" for vd in ("low", "high") for name in ("vth_cw", "vth_clw")})
+        if steps in ("0", "1", "1.5"):
+            failures[("low", "vth_sl(0.2)")] = "never-reaches-s-th"
+    else:
+        failures.update({("low", "vth_sl(0.4)"): "never-reaches-s-th", ("high", "vth_sl(0.4)"): "never-reaches-s-th"})
+        failures[("high", "vth_sl(0.2)")] = "never-reaches-s-th"
+    name = f"end_{end}_{steps.replace('.', '_')}"
+    model = dict(SHARP, Vt="0.2")
+    return {"name": name, "vdd": "0.5", "w": "1", "l": "0.15", "model": model, "failures": failures, "place_peaks": (end, steps)}
+
 CASES = [
     {"name": "nmos", "vdd": "1.8", "w": "1", "l": "0.15", "model": NMOS, "failures": {}},
     {
@@ -74,9 +97,19 @@ CASES = [
         "failures": {},
         "place_high_sl": "0.002",  # distance of vth_sl(0.4) at high Vd below VDD
     },
-]
+    {"name": "curved_peak", "vdd": "1.8", "w": "1", "l": "0.15", "model": SHARP, "failures": {}, "sharp_peak": "-200"},
+    {
+        "name": "hump",
+        "vdd": "1.8",
+        "w": "1",
+        "l": "0.15",
+        "model": dict(NMOS, Vt="0.9", n="1.3", Vt_h="0.15", n_h="1.8", I_h="1e-9", theta_h="10"),
+        "failures": {},
+        "hump": True,
+    },
+] + [end_case(end, steps) for end in ("zero", "vdd") for steps in ("0", "1", "1.5", "2", "2.5")]
 
-UNITS = {"Vt": "V", "I_spec": "A", "theta": "/V", "V_e": "V", "I_leak": "A", "V_leak": "V"}
+UNITS = {"Vt": "V", "I_spec": "A", "I": "A", "theta": "/V", "theta2": "/V^2", "V_e": "V", "I_leak": "A", "V_leak": "V", "dibl": "V/V"}
 
 
 class GeneratorError(Exception):
@@ -90,8 +123,19 @@ def exact(text):
 
 def closed_form(model, vd):
     gate = sympy.Symbol("v")
+    current = channel(gate, model, vd, "")
+    if "I_h" in model:
+        current = current + channel(gate, model, vd, "_h")
+    if "I_leak" in model:
+        current = current + exact(model["I_leak"]) * sympy.exp(-gate / exact(model["V_leak"]))
+    return gate, current
+
+
+def channel(gate, model, vd, suffix):
     phi_t = exact("0.025852")
-    threshold, slope = exact(model["Vt"]), exact(model["n"])
+    threshold, slope = exact(model["Vt" + suffix]), exact(model["n" + suffix])
+    if "dibl" in model:
+        threshold = threshold - exact(model["dibl"]) * exact(vd)
     forward = (gate - threshold) / (slope * phi_t)
     reverse = (gate - threshold - slope * exact(vd)) / (slope * phi_t)
     charge = 2 * slope * phi_t * sympy.log(1 + sympy.exp(forward / 2))
@@ -99,31 +143,39 @@ def closed_form(model, vd):
     def interpolation(x):
         return sympy.log(1 + sympy.exp(x / 2)) ** 2
 
-    current = exact(model["I_spec"]) * (interpolation(forward) - interpolation(reverse))
-    if "theta" in model:
-        current = current / (1 + exact(model["theta"]) * charge)
-    if "V_e" in model:
+    current = exact(model["I_spec" if suffix == "" else "I" + suffix]) * (interpolation(forward) - interpolation(reverse))
+    if "theta2" in model and suffix == "":
+        current = current / (1 + exact(model["theta"]) * charge + exact(model["theta2"]) * charge**2)
+    elif "theta" + suffix in model:
+        current = current / (1 + exact(model["theta" + suffix]) * charge)
+    if "V_e" in model and suffix == "":
         current = current * (1 + charge / exact(model["V_e"])) ** 2
-    if "I_leak" in model:
-        current = current + exact(model["I_leak"]) * sympy.exp(-gate / exact(model["V_leak"]))
-    return gate, current
+    return current
 
 
 def describe(model):
     text = "I = I_spec (F(x_f) - F(x_r))"
-    if "theta" in model:
+    if "theta2" in model:
+        text += " / (1 + theta q + theta2 q^2)"
+    elif "theta" in model:
         text += " / (1 + theta q)"
     if "V_e" in model:
         text += " (1 + q/V_e)^2"
+    if "I_h" in model:
+        text += " + I_h (F(x_fh) - F(x_rh)) / (1 + theta_h q_h)"
     if "I_leak" in model:
         text += " + I_leak exp(-Vg/V_leak)"
     text += (
         " with F(x) = ln(1 + exp(x/2))^2, x_f = (Vg - Vt)/(n phi_t), x_r = (Vg - Vt - n Vd)/(n phi_t),"
         " q = 2 n phi_t ln(1 + exp(x_f/2)) and phi_t = 0.025852 V, "
     )
+    if "I_h" in model:
+        text += "x_fh, x_rh and q_h likewise with Vt_h and n_h, "
+    if "dibl" in model:
+        text += "Vt falling by dibl Vd, "
     values = []
     for name, value in model.items():
-        unit = UNITS.get(name)
+        unit = UNITS.get(name.removesuffix("_h"))
         values.append(f"{name} = {value} {unit}" if unit else f"{name} = {value}")
     return text + ", ".join(values) + "."
 
@@ -207,7 +259,7 @@ def peak(curve, trace):
     if trace.value(*curve.evaluate(location)) < samples[best]:
         raise GeneratorError(f"{label}: refined peak at {nstr(location, 12)} V lies below its best sample")
     if location < EDGE_CLEARANCE or location > curve.vdd - EDGE_CLEARANCE:
-        raise GeneratorError(f"{label}: interior peak at {nstr(location, 12)} V lies within 50 mV of an end")
+        raise GeneratorError(f"{label}: interior peak at {nstr(location, 12)} V lies within one gate step of an end")
     return location
 
 
@@ -263,6 +315,23 @@ def false_crossing(curve, s_th):
             label = f"{curve.label}: false crossing of S_th {s_th}"
             return solve(lambda v: LOG_SLOPE.value(*curve.evaluate(v)) / level - 1, curve.grid[j - 1], curve.grid[j], label)
     return None
+
+
+def early_crossing(curve, s_th):
+    """First rise of S through S_th counted from Vg = 0, which a hump can place below the least positive S."""
+    level = 1 / mpf(s_th)
+    samples = [LOG_SLOPE.value(*values) for values in curve.values]
+    for j in range(1, len(samples)):
+        if samples[j - 1] > level >= samples[j]:
+            label = f"{curve.label}: first rise of S through {s_th} V/decade"
+            return solve(lambda v: LOG_SLOPE.value(*curve.evaluate(v)) / level - 1, curve.grid[j - 1], curve.grid[j], label)
+    return None
+
+
+def peak_curvature(curve, trace, location):
+    """Second derivative of the trace over its value at a peak, per V^2."""
+    second = mp.diff(lambda v: trace.slope(*curve.evaluate(v)), location)
+    return second / trace.value(*curve.evaluate(location))
 
 
 def constant_current(curve, target, name):
@@ -326,8 +395,42 @@ def place_high_slope(case):
     return model
 
 
+def peak_goal(case):
+    end, steps = case["place_peaks"]
+    distance = to_mpf(steps) * STEP
+    return distance if end == "zero" else to_mpf(case["vdd"]) - distance
+
+
+def place_peaks(case):
+    # At each Vd the current depends on Vg less the threshold, which falls by dibl Vd. Vt and
+    # dibl are solved so that both peaks move to the goal.
+    model = case["model"]
+    goal = peak_goal(case)
+    thresholds = []
+    for vd_label, trace in (("low", GM), ("high", ROOT_SLOPE)):
+        vd = LOW_VD if vd_label == "low" else case["vdd"]
+        curve = Curve(f"{case['name']} at Vd = {vd} V", *closed_form(model, vd), case["vdd"])
+        location = peak(curve, trace)
+        if location is None:
+            raise GeneratorError(f"{curve.label}: the peak of {trace.name} lies at an end at the starting Vt")
+        threshold = to_mpf(model["Vt"]) - to_mpf(model.get("dibl", "0")) * to_mpf(vd)
+        thresholds.append(threshold + goal - location)
+    dibl = (thresholds[0] - thresholds[1]) / (to_mpf(case["vdd"]) - to_mpf(LOW_VD))
+    vt = thresholds[0] + dibl * to_mpf(LOW_VD)
+
+    def rounded(value):
+        return str(Decimal(nstr(value, 30)).quantize(Decimal(nstr(PLACE_ROUNDING, 3)), rounding=ROUND_HALF_EVEN))
+
+    return dict(model, Vt=rounded(vt), dibl=rounded(dibl))
+
+
 def run_case(case):
-    model = place_high_slope(case) if "place_high_sl" in case else case["model"]
+    if "place_high_sl" in case:
+        model = place_high_slope(case)
+    elif "place_peaks" in case:
+        model = place_peaks(case)
+    else:
+        model = case["model"]
     result = {"case": case, "model": model, "curves": {}}
     for vd_label in ("low", "high"):
         result["curves"][vd_label] = run_curve(case, model, vd_label)
@@ -355,6 +458,34 @@ def check_expectations(result):
                 raise GeneratorError(f"{curve.label}: the leakage floor never makes S negative")
             if false_crossing(curve, "0.4") is None:
                 raise GeneratorError(f"{curve.label}: S never passes 0.4 V/decade below the least positive S")
+
+    if "place_peaks" in case:
+        goal = peak_goal(case)
+        for vd_label, trace in (("low", GM), ("high", ROOT_SLOPE)):
+            curve = result["curves"][vd_label]["curve"]
+            location = peak(curve, trace)
+            if case["place_peaks"][1] == "0":
+                if location is not None:
+                    raise GeneratorError(f"{curve.label}: the peak of {trace.name} at {nstr(location, 12)} V is not on the end")
+            elif location is None or abs(location - goal) > PLACE_TOLERANCE:
+                raise GeneratorError(f"{curve.label}: the peak of {trace.name} is not within {nstr(PLACE_TOLERANCE, 3)} V of {nstr(goal, 12)} V")
+
+    if "sharp_peak" in case:
+        curve = result["curves"]["low"]["curve"]
+        location = peak(curve, GM)
+        bend = peak_curvature(curve, GM, location)
+        if bend > to_mpf(case["sharp_peak"]):
+            raise GeneratorError(f"{curve.label}: gm''/gm is {nstr(bend, 6)} per V^2 at the peak, above {case['sharp_peak']}")
+
+    if case.get("hump"):
+        for vd_label in ("low", "high"):
+            curve = result["curves"][vd_label]["curve"]
+            for s_th in ("0.4", "0.2"):
+                early = early_crossing(curve, s_th)
+                value = result["curves"][vd_label]["rows"][f"vth_sl({s_th})"][0]
+                if early is None or value - early < HUMP_GAP:
+                    gap = nstr(HUMP_GAP, 3)
+                    raise GeneratorError(f"{curve.label}: S rises through {s_th} V/decade less than {gap} V below vth_sl({s_th})")
 
     if "place_high_sl" in case:
         value = result["curves"]["high"]["rows"]["vth_sl(0.4)"][0]
@@ -427,6 +558,15 @@ def summary(results):
                 false = false_crossing(curve, "0.4")
                 true = run["rows"]["vth_sl(0.4)"][0]
                 lines.append(f"{curve.label}: S falls through 0.4 V/decade at {decimals(false)} V, vth_sl(0.4) {decimals(true)} V")
+            if result["case"].get("hump"):
+                early = early_crossing(curve, "0.4")
+                true = run["rows"]["vth_sl(0.4)"][0]
+                lines.append(f"{curve.label}: S rises through 0.4 V/decade at {decimals(early)} V after the hump, vth_sl(0.4) {decimals(true)} V")
+            trace = GM if vd_label == "low" else ROOT_SLOPE
+            location = peak(curve, trace) if "place_peaks" in result["case"] or "sharp_peak" in result["case"] else None
+            if location is not None:
+                bend = peak_curvature(curve, trace, location)
+                lines.append(f"{curve.label}: peak of {trace.name} at {decimals(location)} V, second derivative over value {nstr(bend, 6)} per V^2")
     return "\n".join(lines)
 
 
@@ -458,14 +598,17 @@ def self_test():
     def raises(text):
         return lambda got: isinstance(got, str) and got.startswith("error") and text in got
 
-    # gm peak clearance, just inside and just past 50 mV from each end
+    # gm peak clearance, just inside and just past one gate step from each end
     def bump(centre, height=1):
         return lambda v: 2 + height * sympy.erf((v - exact(centre)) / exact("0.02"))
 
-    for centre, outcome in (("0.051", near(mpf("0.051"))), ("0.049", raises("within 50 mV"))):
+    for centre, outcome in (("0.00501", near(mpf("0.00501"))), ("0.00499", raises("within one gate step"))):
         expect(f"gm peak at {centre} V", lambda: peak(curve_of("clearance", bump(centre)), GM), outcome)
-    for centre, outcome in (("0.349", near(mpf("0.349"))), ("0.351", raises("within 50 mV"))):
+    for centre, outcome in (("0.39499", near(mpf("0.39499"))), ("0.39501", raises("within one gate step"))):
         expect(f"gm peak at {centre} V", lambda: peak(curve_of("clearance", bump(centre)), GM), outcome)
+    expect("gm peak on the last point", lambda: peak(curve_of("end", bump("0.4")), GM), None)
+    gaussian = curve_of("bend", bump("0.2"))
+    expect("gm''/gm at a Gaussian peak", lambda: peak_curvature(gaussian, GM, mpf("0.2")), near(mpf(-2) / mpf("0.02") ** 2))
 
     # greatest of two unequal gm peaks, in both orders
     def pair(first, second):
@@ -503,6 +646,8 @@ def self_test():
     for first, second, middle in (("6", "5", "0.1"), ("5", "6", "0.3")):
         humps = curve_of("humps", log_current(exact(first), "0.1", exact(second), "0.3"))
         expect(f"least positive S of humps {first} then {second}", lambda: least_positive_slope(humps)[0], near(mpf(middle)))
+        rise = mpf("0.1") + mpf("0.03") * mp.sqrt(mp.log(mpf(first) / mpf("3.5")))
+        expect(f"first rise of S through S_th after humps {first} then {second}", lambda: early_crossing(humps, "0.4"), near(rise))
         expect(
             f"vth_sl(0.4) after humps {first} then {second}",
             lambda: constant_slope(humps, "0.4")[0],

@@ -1,5 +1,5 @@
 use ceslope::device::die;
-use ceslope::device::extract::{Definition, Failure};
+use ceslope::device::extract::{self, Definition, Failure, WINDOW};
 use ceslope::device::synthetic::{self, EXPECTED, Outcome};
 use ceslope::kit::project_root;
 use std::path::PathBuf;
@@ -16,7 +16,8 @@ fn find<'a>(outcomes: &'a [Outcome], case: &str, high: bool, definition: Definit
 
 /// Every definition of every synthetic case at both slopes within 1 mV of its analytic value,
 /// and every analytic failure reported as that failure. The natural log in S moves Vth_sl far
-/// from its analytic value, and the line that shows it starts with "synthetic miss:".
+/// from its analytic value, and the line that shows it starts with "synthetic miss:". A search
+/// for Vth_sl from Vg = 0 misses on the hump case by 820 to 866 mV.
 #[test]
 fn every_definition_lands_on_its_analytic_threshold() {
     let outcomes = synthetic::compare(&folder()).unwrap();
@@ -36,7 +37,7 @@ fn every_definition_lands_on_its_analytic_threshold() {
 fn the_cases_hold_each_kind_of_curve() {
     let outcomes = synthetic::compare(&folder()).unwrap();
     let sl = Definition::Slope(0.4);
-    for case in ["nmos", "pmos", "leakage_floor"] {
+    for case in ["nmos", "pmos", "leakage_floor", "curved_peak", "hump"] {
         for high in [false, true] {
             assert!(find(&outcomes, case, high, sl).expected.is_ok(), "{case}");
         }
@@ -56,6 +57,42 @@ fn the_cases_hold_each_kind_of_curve() {
     let end = *table.vg.last().unwrap();
     let value = last.expected.unwrap();
     assert!(value > end - 0.005 && value < end, "{value} V is not inside the last step below {end} V");
+
+    // peaks on each end point, and one to two and a half steps inside it
+    for end in ["zero", "vdd"] {
+        for steps in ["0", "1", "1_5", "2", "2_5"] {
+            let case = format!("end_{end}_{steps}");
+            let peaks = [(false, Definition::GmMax), (false, Definition::Gm), (true, Definition::BetaMax)];
+            for (high, definition) in peaks {
+                let expected = find(&outcomes, &case, high, definition).expected;
+                assert_eq!(expected.is_ok(), steps != "0", "{case} {definition}: {expected:?}");
+            }
+        }
+    }
+}
+
+/// A search for Vth_sl that starts at Vg = 0 stops where the hump's S rises through S_th, at
+/// least 0.3 V below the analytic Vth_sl.
+#[test]
+fn the_hump_case_has_an_early_crossing() {
+    let outcomes = synthetic::compare(&folder()).unwrap();
+    let table = die::read_csv(&folder().join("hump.csv")).unwrap();
+    let step = table.vg[1] - table.vg[0];
+    for row in &table.rows {
+        let decades: Vec<f64> = row.current.iter().map(|i| i.log10()).collect();
+        let rate = extract::derivative(&decades, step, WINDOW).unwrap();
+        for s_th in [0.4, 0.2] {
+            let target = 1.0 / s_th;
+            let early = (0..rate.len() - 1).find(|&k| rate[k] >= target && rate[k + 1] < target).map(|k| table.vg[k]);
+            let early = early.unwrap_or_else(|| panic!("Vd {} V: S never rises through {s_th} V/decade", row.vd));
+            let value = outcomes
+                .iter()
+                .find(|o| o.case == "hump" && (o.vd - row.vd).abs() < 1e-9 && o.definition == Definition::Slope(s_th))
+                .and_then(|o| o.expected.ok())
+                .unwrap_or_else(|| panic!("hump at Vd {} V has no analytic vth_sl({s_th})", row.vd));
+            assert!(value - early > 0.3, "Vd {} V, S_th {s_th}: the crossing from Vg = 0 at {early} V is near {value} V", row.vd);
+        }
+    }
 }
 
 #[test]
