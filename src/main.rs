@@ -311,8 +311,8 @@ fn main() -> Result<()> {
             let kit = Kit::load(kit)?;
             let corner = kit.corner(corner.as_deref())?;
             let settings = Settings { s_th: *s_th, ..Settings::default() };
-            ceslope::device::extract_dies(&kit, corner, &ceslope::device::folder(&cli.build, &kit, corner), settings)?;
-            Ok(())
+            let statistics = ceslope::device::extract(&kit, corner, &ceslope::device::folder(&cli.build, &kit, corner), settings)?;
+            check_needed(&cli.pending, &statistics.map(|s| s.needed(&kit.name, &corner.name)).unwrap_or_default())
         }
         Command::Statistics { kit, corner, summary } => {
             let kits = match kit {

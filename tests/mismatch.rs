@@ -234,6 +234,7 @@ fn second_computation(folder: &Path, statistics: &Statistics) {
             "sigma ln(gm_max)",
             "r Vth_sl ln(gm_max)",
         ];
+        assert_eq!((ours.len(), numbers.len()), (names.len(), names.len()), "{line}");
         for ((name, a), b) in names.iter().zip(ours).zip(&numbers) {
             println!("second computation {}: {name} {a:.9e} against numpy {b:.9e}", words[0]);
             assert!((a - b).abs() <= 1e-9 * b.abs().max(1e-6), "{}: {name} {a} against numpy {b}", words[0]);
@@ -260,7 +261,8 @@ fn measure(kit_name: &str) -> Vec<Check> {
     thresholds::extract_folder(&folder, Settings::default()).unwrap();
     let records = thresholds::read_csv(&folder.join(thresholds::FILE)).unwrap();
     let statistics = summarise(&records).unwrap();
-    statistics::write(&statistics, kit_name, &corner.name, &folder).unwrap();
+    let digest = thresholds::digest(&std::fs::read(folder.join(thresholds::FILE)).unwrap());
+    statistics::write(&statistics, kit_name, &corner.name, &folder, &digest).unwrap();
     second_computation(&folder, &statistics);
 
     let mismatch = &corner.mismatch;

@@ -52,6 +52,7 @@ pub fn folder(build: &Path, kit: &Kit, corner: &Corner) -> PathBuf {
 
 /// The nominal die and mismatch dies 1 to `count` (none with `count` 0), written as CSV, the
 /// thresholds extracted from every curve, and their statistics when there are mismatch dies.
+/// The statistics are read back from thresholds.csv, so they equal those of `statistics`.
 pub fn sweep(
     kit: &Kit,
     corner: &Corner,
@@ -82,11 +83,20 @@ pub fn sweep(
         out.display()
     );
     reports.push(report);
-    let records = extract_dies(kit, corner, &out, settings)?;
-    if count == 0 {
+    extract(kit, corner, &out, settings)
+}
+
+/// Extracts every die file of a device folder afresh and takes the statistics of its mismatch
+/// dies. A folder that holds the nominal die alone gets no statistics, and loses any that an
+/// earlier run left there.
+pub fn extract(kit: &Kit, corner: &Corner, folder: &Path, settings: Settings) -> Result<Option<statistics::Statistics>> {
+    let records = extract_dies(kit, corner, folder, settings)?;
+    if records.iter().all(|record| record.die == 0) {
+        statistics::remove(folder)?;
+        println!("statistics {} {}: the nominal die alone, no statistics", kit.name, corner.name);
         return Ok(None);
     }
-    Ok(Some(statistics(kit, corner, &out, &records)?))
+    statistics_of_folder(kit, corner, folder).map(Some)
 }
 
 /// Extracts every die file of a device folder and prints the failure counts.
@@ -107,11 +117,14 @@ pub fn extract_dies(kit: &Kit, corner: &Corner, folder: &Path, settings: Setting
     Ok(records)
 }
 
-/// Spread of the extracted figures of a device folder, written beside them, with a line for each
-/// size whose failures exceed the share that step 3 allows.
-pub fn statistics(kit: &Kit, corner: &Corner, folder: &Path, records: &[thresholds::Record]) -> Result<statistics::Statistics> {
-    let figures = statistics::summarise(records).with_context(|| format!("statistics of {}", folder.display()))?;
-    statistics::write(&figures, &kit.name, &corner.name, folder)?;
+/// Spread of the figures in the thresholds.csv of a device folder, written beside it, with a
+/// line for each size whose failures exceed the share that step 3 allows. The earlier
+/// statistics files are removed first, so a refused thresholds.csv leaves none.
+pub fn statistics_of_folder(kit: &Kit, corner: &Corner, folder: &Path) -> Result<statistics::Statistics> {
+    statistics::remove(folder)?;
+    let source = thresholds::read_dies(&folder.join(thresholds::FILE))?;
+    let figures = statistics::summarise(&source.records).with_context(|| format!("statistics of {}", folder.display()))?;
+    statistics::write(&figures, &kit.name, &corner.name, folder, &source.digest)?;
     println!(
         "statistics {} {}: {} mismatch dies, {} rows, {} cell sizes, in {}",
         kit.name,
@@ -128,12 +141,6 @@ pub fn statistics(kit: &Kit, corner: &Corner, folder: &Path, records: &[threshol
         println!("{miss}");
     }
     Ok(figures)
-}
-
-/// Reads the thresholds.csv of a device folder and writes its statistics.
-pub fn statistics_of_folder(kit: &Kit, corner: &Corner, folder: &Path) -> Result<statistics::Statistics> {
-    let records = thresholds::read_csv(&folder.join(thresholds::FILE))?;
-    statistics(kit, corner, folder, &records)
 }
 
 /// Writes the CSV file of every die into a fresh folder beside `out` and renames it over `out`,

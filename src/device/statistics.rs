@@ -13,6 +13,9 @@ pub const PAIRS_FILE: &str = "pairs.csv";
 pub const CELL_FILE: &str = "cell-sigma.csv";
 pub const MISS_SHARE: f64 = 0.05; // failed curves over all curves of a size, above which it is a miss
 pub const LN_GM: &str = "ln(gm_max)";
+const S_TH_KEY: &str = "s_th";
+const DIES_KEY: &str = "mismatch_dies";
+const DIGEST_KEY: &str = "thresholds_sha256";
 
 const HEADER: &str =
     "kind,device,w_um,l_um,fingers,vd_v,definition,samples,failures,nominal,mean,sigma,sigma_error,root_area_um,sigma_root_area";
@@ -453,8 +456,14 @@ pub fn pairs_text(statistics: &Statistics, note: &str) -> String {
     text
 }
 
-pub fn cell_text(statistics: &Statistics, note: &str) -> String {
-    let mut text = format!("# {note}\n{CELL_HEADER}\n");
+/// The cell-size file. Its stated S_th, die count and digest of the thresholds.csv that it was
+/// taken from let the sensitivity step refuse a file that is stale.
+pub fn cell_text(statistics: &Statistics, note: &str, digest: &str) -> String {
+    let mut text = format!("# {note}\n");
+    let _ = writeln!(text, "# {S_TH_KEY} = {}", slope_value(statistics.slope));
+    let _ = writeln!(text, "# {DIES_KEY} = {}", statistics.dies);
+    let _ = writeln!(text, "# {DIGEST_KEY} = {digest}");
+    let _ = writeln!(text, "{CELL_HEADER}");
     for cell in &statistics.cells {
         let _ = writeln!(
             text,
@@ -484,8 +493,9 @@ pub fn command(kit: &str, corner: &str, statistics: &Statistics) -> String {
     format!("ceslope devices --kit {kit} --corner {corner} --dies {}{s_th}", statistics.dies)
 }
 
-/// Writes statistics.csv, pairs.csv and cell-sigma.csv into a device folder.
-pub fn write(statistics: &Statistics, kit: &str, corner: &str, folder: &Path) -> Result<()> {
+/// Writes statistics.csv, pairs.csv and cell-sigma.csv into a device folder. `digest` is the
+/// SHA-256 of the thresholds.csv whose figures they summarise.
+pub fn write(statistics: &Statistics, kit: &str, corner: &str, folder: &Path, digest: &str) -> Result<()> {
     let command = command(kit, corner, statistics);
     let source = format!(
         "{} mismatch dies of {kit} {corner} at S_th {} V/decade, high Vd {} V, written by `{command}`",
@@ -501,11 +511,27 @@ pub fn write(statistics: &Statistics, kit: &str, corner: &str, folder: &Path) ->
             cell_text(
                 statistics,
                 &format!("Cell sizes, {CELL_COPIES} copies a die, over {source}. Vth_sl at high Vd, gm_max at {VD_LOW} V."),
+                digest,
             ),
         ),
     ];
     for (name, text) in files {
         crate::files::write_file(&folder.join(name), |file| file.write_all(text.as_bytes()))?;
+    }
+    Ok(())
+}
+
+/// Removes the statistics files of a device folder, so a failed or skipped run leaves none
+/// that belong to earlier thresholds.
+pub fn remove(folder: &Path) -> Result<()> {
+    for name in [FILE, PAIRS_FILE, CELL_FILE] {
+        let path = folder.join(name);
+        match std::fs::remove_file(&path) {
+            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+                return Err(error).with_context(|| format!("removing {}", path.display()));
+            }
+            _ => {}
+        }
     }
     Ok(())
 }
@@ -519,14 +545,62 @@ fn slope_value(slope: Definition) -> f64 {
 
 // CELL SIGMA INPUT
 
-/// Reads a cell-sigma file back for the sensitivity step. Comment lines may come before the
-/// header. A garbled row, a sigma that is not positive, a correlation outside -1 to 1, fewer
-/// than two samples, a size given twice or a file without rows fails with its line.
-pub fn read_cell_sigma(path: &Path) -> Result<Vec<CellSigma>> {
-    crate::files::read_parsed(path, parse_cell_sigma)
+/// A cell-size file with what it states of its source.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellSigmaFile {
+    pub s_th: f64,          // V/decade
+    pub dies: u32,          // mismatch dies
+    pub thresholds: String, // SHA-256 of the thresholds.csv
+    pub cells: Vec<CellSigma>,
 }
 
-pub fn parse_cell_sigma(text: &str) -> Result<Vec<CellSigma>> {
+/// Reads a cell-sigma file back for the sensitivity step, which must be taken at `s_th` from
+/// the thresholds.csv at `thresholds` (the file or its folder). A garbled row, a sigma that is
+/// not positive, a correlation outside -1 to 1, fewer than two samples, a size given twice, a
+/// file without rows, or a missing or garbled S_th, die count or digest line fails with its line.
+pub fn read_cell_sigma(path: &Path, s_th: f64, thresholds: &Path) -> Result<CellSigmaFile> {
+    let file = crate::files::read_parsed(path, parse_cell_sigma)?;
+    ensure!(file.s_th == s_th, "{} is taken at S_th {} V/decade, where {s_th} is asked for", path.display(), file.s_th);
+    let source = if thresholds.is_dir() { thresholds.join(super::thresholds::FILE) } else { thresholds.to_path_buf() };
+    let bytes = std::fs::read(&source).with_context(|| format!("reading {}", source.display()))?;
+    let digest = super::thresholds::digest(&bytes);
+    ensure!(
+        file.thresholds == digest,
+        "{} states thresholds SHA-256 {}, but {} has {digest}, so it was taken from other thresholds",
+        path.display(),
+        file.thresholds,
+        source.display()
+    );
+    Ok(file)
+}
+
+/// The value of each `# KEY = VALUE` comment line of the given keys, each exactly once.
+fn stated<'a>(text: &'a str, keys: &[&str]) -> Result<Vec<(&'a str, usize)>> {
+    let mut found: Vec<Option<(&str, usize)>> = vec![None; keys.len()];
+    for (line, comment) in text.lines().enumerate().map(|(k, line)| (k + 1, line)).take_while(|(_, line)| line.starts_with('#')) {
+        let Some((key, value)) = comment.trim_start_matches('#').trim().split_once(" = ") else { continue };
+        if let Some(at) = keys.iter().position(|known| *known == key) {
+            ensure!(found[at].is_none(), "line {line} states {key} a second time");
+            found[at] = Some((value.trim(), line));
+        }
+    }
+    keys.iter().zip(found).map(|(key, value)| value.ok_or_else(|| anyhow!("no '# {key} = ' line before the header"))).collect()
+}
+
+pub fn parse_cell_sigma(text: &str) -> Result<CellSigmaFile> {
+    let stated = stated(text, &[S_TH_KEY, DIES_KEY, DIGEST_KEY])?;
+    let (s_th, line) = stated[0];
+    let s_th: f64 = s_th.parse().map_err(|_| anyhow!("line {line}: S_th '{s_th}' is not a number"))?;
+    super::extract::check_s_th(s_th).with_context(|| format!("line {line}"))?;
+    let (dies, line) = stated[1];
+    let dies: u32 = dies.parse().map_err(|_| anyhow!("line {line}: die count '{dies}' is not a whole number"))?;
+    super::check_dies(dies).with_context(|| format!("line {line}"))?;
+    let (digest, line) = stated[2];
+    ensure!(
+        digest.len() == 64 && digest.chars().all(|c| c.is_ascii_digit() || ('a'..='f').contains(&c)),
+        "line {line}: '{digest}' is not a SHA-256 in hex"
+    );
+
     let mut cells: Vec<CellSigma> = Vec::new();
     for (line, fields) in crate::files::csv_rows(text, CELL_HEADER)? {
         let number = |at: usize| -> Result<f64> {
@@ -564,7 +638,7 @@ pub fn parse_cell_sigma(text: &str) -> Result<Vec<CellSigma>> {
         );
         cells.push(cell);
     }
-    Ok(cells)
+    Ok(CellSigmaFile { s_th, dies, thresholds: digest.to_string(), cells })
 }
 
 #[cfg(test)]
@@ -705,10 +779,12 @@ mod tests {
         assert!((cell.ln_gm - Spread::of(&ln).unwrap().sigma.unwrap()).abs() < 1e-15);
         assert!((cell.correlation - correlation(&[0.4, 0.41, 0.42, 0.43], &ln).unwrap()).abs() < 1e-15);
 
-        let back = parse_cell_sigma(&cell_text(&statistics, "note")).unwrap();
-        assert_eq!(back.len(), 1);
-        assert!((back[0].vth_sl / cell.vth_sl - 1.0).abs() < 1e-6);
-        assert!((back[0].correlation - cell.correlation).abs() < 1e-6);
+        let mut whole = statistics.clone();
+        whole.dies = 50;
+        let back = parse_cell_sigma(&cell_text(&whole, "note", &DIGEST)).unwrap();
+        assert_eq!((back.s_th, back.dies, back.thresholds.as_str(), back.cells.len()), (0.4, 50, DIGEST.as_str(), 1));
+        assert!((back.cells[0].vth_sl / cell.vth_sl - 1.0).abs() < 1e-6);
+        assert!((back.cells[0].correlation - cell.correlation).abs() < 1e-6);
     }
 
     #[test]
@@ -730,10 +806,17 @@ mod tests {
         assert!(summarise(&negative).unwrap_err().to_string().contains("not positive"));
     }
 
+    static DIGEST: std::sync::LazyLock<String> = std::sync::LazyLock::new(|| "0123456789abcdef".repeat(4));
+
+    fn stated_lines(s_th: &str, dies: &str, digest: &str) -> String {
+        format!("# note\n# s_th = {s_th}\n# mismatch_dies = {dies}\n# thresholds_sha256 = {digest}\n")
+    }
+
     #[test]
     fn a_garbled_or_missing_cell_sigma_file_fails() {
-        let good = format!("# note\n{CELL_HEADER}\nnfet,0.65,0.15,1,2000,0,3.1e-02,4.9e-04,2.0e-02,3.2e-04,-0.25\n");
-        assert_eq!(parse_cell_sigma(&good).unwrap()[0].samples, 2000);
+        let row = "nfet,0.65,0.15,1,2000,0,3.1e-02,4.9e-04,2.0e-02,3.2e-04,-0.25\n";
+        let good = format!("{}{CELL_HEADER}\n{row}", stated_lines("0.4", "200", &DIGEST));
+        assert_eq!(parse_cell_sigma(&good).unwrap().cells[0].samples, 2000);
         let cases = [
             (good.replace(",-0.25", ",-1.25"), "outside -1 to 1"),
             (good.replace(",3.1e-02,", ",-3.1e-02,"), "not positive"),
@@ -745,13 +828,55 @@ mod tests {
             (good.replace("device,", "name,"), "the header is not"),
             (format!("{good}nfet,0.65,0.15,1,2000,0,3.0e-02,4.9e-04,2.0e-02,3.2e-04,0.1\n"), "given twice"),
             (good.trim_end().to_string(), "truncated"),
-            (format!("{CELL_HEADER}\n"), "no rows"),
+            (format!("{}{CELL_HEADER}\n", stated_lines("0.4", "200", &DIGEST)), "no rows"),
+            (format!("# note\n{CELL_HEADER}\n{row}"), "no '# s_th = ' line"),
+            (good.replace("# mismatch_dies = 200\n", ""), "no '# mismatch_dies = ' line"),
+            (good.replace("# thresholds_sha256", "# thresholds_md5"), "no '# thresholds_sha256 = ' line"),
+            (good.replace("# s_th = 0.4\n", "# s_th = 0.4\n# s_th = 0.2\n"), "line 3 states s_th a second time"),
+            (good.replace("s_th = 0.4", "s_th = 0.3"), "line 2"),
+            (good.replace("s_th = 0.4", "s_th = x"), "S_th 'x' is not a number"),
+            (good.replace("dies = 200", "dies = 49"), "49 mismatch dies"),
+            (good.replace("dies = 200", "dies = 201"), "201 mismatch dies"),
+            (good.replace("dies = 200", "dies = 2.5"), "'2.5' is not a whole number"),
+            (good.replace(&*DIGEST, &DIGEST[1..]), "is not a SHA-256 in hex"),
+            (good.replace(&*DIGEST, &DIGEST.to_uppercase()), "is not a SHA-256 in hex"),
         ];
         for (text, expected) in cases {
             let message = format!("{:#}", parse_cell_sigma(&text).unwrap_err());
             assert!(message.contains(expected), "{expected}: {message}");
         }
+        for dies in ["50", "200"] {
+            assert_eq!(parse_cell_sigma(&good.replace("dies = 200", &format!("dies = {dies}"))).unwrap().dies.to_string(), dies);
+        }
         let scratch = Scratch::new("cell-sigma-read").unwrap();
-        assert!(format!("{:#}", read_cell_sigma(&scratch.join(CELL_FILE)).unwrap_err()).contains(CELL_FILE));
+        let message = format!("{:#}", read_cell_sigma(&scratch.join(CELL_FILE), 0.4, scratch.path()).unwrap_err());
+        assert!(message.contains(CELL_FILE), "{message}");
+    }
+
+    #[test]
+    fn a_cell_sigma_file_of_another_slope_or_other_thresholds_is_refused() {
+        let scratch = Scratch::new("cell-sigma-source").unwrap();
+        let thresholds = scratch.join(super::super::thresholds::FILE);
+        std::fs::write(&thresholds, "thresholds of the run\n").unwrap();
+        let digest = super::super::thresholds::digest(b"thresholds of the run\n");
+        let path = scratch.join(CELL_FILE);
+        let row = "nfet,0.65,0.15,1,2000,0,3.1e-02,4.9e-04,2.0e-02,3.2e-04,-0.25\n";
+        std::fs::write(&path, format!("{}{CELL_HEADER}\n{row}", stated_lines("0.2", "60", &digest))).unwrap();
+
+        // the thresholds file or its folder
+        assert_eq!(read_cell_sigma(&path, 0.2, &thresholds).unwrap().dies, 60);
+        assert_eq!(read_cell_sigma(&path, 0.2, scratch.path()).unwrap().cells.len(), 1);
+
+        let message = format!("{:#}", read_cell_sigma(&path, 0.4, &thresholds).unwrap_err());
+        assert!(message.contains(CELL_FILE) && message.contains("S_th 0.2 V/decade, where 0.4 is asked for"), "{message}");
+
+        std::fs::write(&thresholds, "thresholds of a later run\n").unwrap();
+        let later = super::super::thresholds::digest(b"thresholds of a later run\n");
+        let message = format!("{:#}", read_cell_sigma(&path, 0.2, &thresholds).unwrap_err());
+        assert!(message.contains(CELL_FILE) && message.contains(&digest) && message.contains(&later), "{message}");
+
+        std::fs::remove_file(&thresholds).unwrap();
+        let message = format!("{:#}", read_cell_sigma(&path, 0.2, scratch.path()).unwrap_err());
+        assert!(message.contains(&thresholds.display().to_string()), "{message}");
     }
 }

@@ -1,8 +1,10 @@
 use super::die::{self, Table, VD_LOW};
 use super::extract::{self, Curve, Definition, Failure, Settings};
+use super::{LEAST_DIES, MOST_DIES};
 use anyhow::{Context, Result, anyhow, bail, ensure};
 use rayon::prelude::*;
-use std::collections::BTreeMap;
+use sha2::{Digest, Sha256};
+use std::collections::{BTreeMap, HashMap};
 use std::fmt::Write as _;
 use std::io::Write as _;
 use std::path::{Path, PathBuf};
@@ -180,6 +182,84 @@ pub fn parse_csv(text: &str) -> Result<Vec<Record>> {
         records.push(record);
     }
     Ok(records)
+}
+
+// DIE SET FOR STATISTICS
+
+/// The figures of a thresholds.csv that statistics are taken from, with the SHA-256 of its bytes.
+#[derive(Debug, Clone)]
+pub struct Source {
+    pub records: Vec<Record>,
+    pub digest: String,
+}
+
+pub fn digest(bytes: &[u8]) -> String {
+    hex::encode(Sha256::digest(bytes))
+}
+
+/// Reads a thresholds.csv for statistics. Beyond the checks of `read_csv`, the file must hold
+/// dies 0 to N with N mismatch dies in the range that `devices` takes, and every die must hold
+/// each curve and definition that any die holds, exactly once. A failure code counts as a row.
+pub fn read_dies(path: &Path) -> Result<Source> {
+    let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+    let records = std::str::from_utf8(&bytes)
+        .map_err(|error| anyhow!("the file is not UTF-8 text ({error})"))
+        .and_then(parse_csv)
+        .and_then(|records| check_dies(&records).map(|_| records))
+        .with_context(|| format!("reading {}", path.display()))?;
+    Ok(Source { records, digest: digest(&bytes) })
+}
+
+fn row_label(record: &Record) -> String {
+    format!(
+        "{} {} W/L {}/{} um nf {} copy {} at Vd {} V for {}",
+        record.kind, record.device, record.w, record.l, record.fingers, record.copy, record.vd, record.definition
+    )
+}
+
+/// Mismatch dies of a complete set of figures, or an error that names the first gap.
+pub fn check_dies(records: &[Record]) -> Result<u32> {
+    ensure!(!records.is_empty(), "no figures");
+    let last = records.iter().map(|record| record.die).max().unwrap_or(0);
+    ensure!(last > 0, "the file holds the nominal die alone and no mismatch die, statistics take {LEAST_DIES} to {MOST_DIES}");
+
+    // DIE NUMBERS
+    let mut present = vec![false; last as usize + 1];
+    for record in records {
+        present[record.die as usize] = true;
+    }
+    if let Some(gap) = present.iter().position(|&found| !found) {
+        bail!("die {gap} is missing, the file holds dies up to {last}");
+    }
+
+    // ROWS OF EVERY DIE
+    let mut labels: Vec<&Record> = Vec::new();
+    let mut index: HashMap<String, usize> = HashMap::new();
+    let mut held: Vec<Vec<bool>> = vec![Vec::new(); last as usize + 1];
+    for record in records {
+        let at = *index.entry(row_label(record)).or_insert_with(|| {
+            labels.push(record);
+            labels.len() - 1
+        });
+        let die = &mut held[record.die as usize];
+        if die.len() <= at {
+            die.resize(at + 1, false);
+        }
+        ensure!(!die[at], "die {} holds the row of {} twice", record.die, row_label(record));
+        die[at] = true;
+    }
+    for (die, rows) in held.iter().enumerate() {
+        if let Some(missing) = (0..labels.len()).find(|&at| !rows.get(at).copied().unwrap_or(false)) {
+            bail!("die {die} has no row of {}", row_label(labels[missing]));
+        }
+    }
+
+    // COUNT
+    ensure!(
+        (LEAST_DIES..=MOST_DIES).contains(&last),
+        "{last} mismatch dies, statistics take {LEAST_DIES} to {MOST_DIES} as `devices` does"
+    );
+    Ok(last)
 }
 
 // FAILURE COUNTS
