@@ -194,6 +194,23 @@ fn a_file_cut_partway_through_a_die_is_refused() {
     refused(statistics_of_folder(&folder), "reading");
 }
 
+// CELL SIZE WITHOUT SAMPLES
+
+#[test]
+fn a_cell_size_whose_every_high_vd_vth_sl_failed_is_a_listed_miss() {
+    let scratch = Scratch::new("statistics-cell-miss").unwrap();
+    let mut all = records(50);
+    for record in all.iter_mut().filter(|r| r.kind == "cell" && r.die > 0 && r.vd == 1.8 && r.definition == SL) {
+        record.result = Err(Failure::NoCrossing);
+    }
+    let statistics = statistics_of(&all, &scratch, "cell").unwrap_or_else(|error| panic!("{error:#}"));
+    assert!(statistics.cells.is_empty());
+    let needed = statistics.needed("sky130", CORNER);
+    let keys: Vec<&str> = needed.iter().map(|needed| needed.key.as_str()).collect();
+    assert_eq!(keys, ["ceslope:step3:sky130/tt_025C_1v80/cell/nfet/0.65x0.15/nf1/1.8V/vth_sl(0.4)"]);
+    assert_eq!(needed[0].reason, "150 of 150 curves failed (100.0%), over the 5% that step 3 allows, and no sigma is left");
+}
+
 // EXTRACT COMMAND
 
 fn ceslope(build: &Path, args: &[&str]) -> Output {

@@ -323,7 +323,17 @@ pub fn summarise(records: &[Record]) -> Result<Statistics> {
         let gm = find(index, true, Definition::Gm).ok_or_else(|| anyhow!("{}: no gm_max at low Vd", size.label()))?;
         let (threshold, ln_gm) = paired(sl, gm);
         let everything: std::collections::BTreeSet<&Sample> = sl.keys().chain(gm.keys()).collect();
-        ensure!(threshold.len() >= 2, "{}: {} samples hold both {slope} and gm_max, two are needed", size.label(), threshold.len());
+
+        // A size with fewer than two paired samples is left out, and its Vth_sl or gm_max row must be a miss.
+        if threshold.len() < 2 {
+            let listed = rows.iter().any(|row| {
+                row.size == *size
+                    && row.is_miss()
+                    && ((row.definition == *slope && !row.low_vd()) || (row.definition == Definition::Gm && row.low_vd()))
+            });
+            ensure!(listed, "{}: {} samples hold both {slope} and gm_max, two are needed", size.label(), threshold.len());
+            continue;
+        }
         cells.push(CellSigma {
             device: size.device.clone(),
             w: size.w,
@@ -346,16 +356,17 @@ impl Statistics {
             .iter()
             .filter(|row| row.is_miss())
             .map(|row| {
+                let left_out = row.size.kind == "cell"
+                    && !self.cells.iter().any(|cell| {
+                        cell.device == row.size.device && cell.w == row.size.w && cell.l == row.size.l && cell.fingers == row.size.fingers
+                    });
                 format!(
-                    "miss: {} at Vd {} V, {}: {} of {} curves failed ({:.1}%, more than {:.0}% of a size may not){}",
+                    "miss: {} at Vd {} V, {}: {}{}",
                     row.size.label(),
                     row.vd,
                     row.quantity(),
-                    row.failed(),
-                    row.curves,
-                    100.0 * row.failed() as f64 / row.curves.max(1) as f64,
-                    100.0 * MISS_SHARE,
-                    if row.sigma().is_none() { ", and no sigma is left" } else { "" }
+                    miss_reason(row),
+                    if left_out { ", so cell-sigma.csv leaves the size out" } else { "" }
                 )
             })
             .collect()
@@ -377,14 +388,7 @@ impl Statistics {
                     row.vd,
                     row.quantity()
                 ),
-                reason: format!(
-                    "{} of {} curves failed ({:.1}%), over the {:.0}% that step 3 allows{}",
-                    row.failed(),
-                    row.curves,
-                    100.0 * row.failed() as f64 / row.curves.max(1) as f64,
-                    100.0 * MISS_SHARE,
-                    if row.sigma().is_none() { ", and no sigma is left" } else { "" }
-                ),
+                reason: miss_reason(row),
             })
             .collect()
     }
@@ -399,6 +403,18 @@ impl Statistics {
                 && row.definition == definition
         })
     }
+}
+
+fn miss_reason(row: &Row) -> String {
+    let mut reason =
+        format!("{} of {} curves failed ({:.1}%)", row.failed(), row.curves, 100.0 * row.failed() as f64 / row.curves.max(1) as f64);
+    if row.failed() as f64 > MISS_SHARE * row.curves as f64 {
+        reason += &format!(", over the {:.0}% that step 3 allows", 100.0 * MISS_SHARE);
+    }
+    if row.sigma().is_none() {
+        reason += ", and no sigma is left";
+    }
+    reason
 }
 
 // OUTPUT
@@ -804,6 +820,24 @@ mod tests {
         let mut negative = grid(2);
         negative.push(record("grid", 1, 0, 0.05, Definition::Gm, Ok(-1e-5)));
         assert!(summarise(&negative).unwrap_err().to_string().contains("not positive"));
+    }
+
+    #[test]
+    fn a_miss_says_over_the_share_only_when_the_failures_exceed_it() {
+        let one = summarise(&grid(1)).unwrap();
+        let needed = one.needed("sky130", "tt");
+        assert_eq!(needed.len(), 2);
+        assert_eq!(needed[0].reason, "0 of 1 curves failed (0.0%), and no sigma is left");
+        assert!(!one.misses()[0].contains("5%"), "{}", one.misses()[0]);
+        assert!(one.misses()[0].ends_with("0 of 1 curves failed (0.0%), and no sigma is left"), "{}", one.misses()[0]);
+
+        let mut records = grid(60);
+        records.iter_mut().filter(|r| r.die > 0 && r.definition == SL).take(4).for_each(|r| r.result = Err(Failure::NoCrossing));
+        let over = summarise(&records).unwrap();
+        let needed = over.needed("sky130", "tt");
+        assert_eq!(needed.len(), 1);
+        assert_eq!(needed[0].reason, "4 of 60 curves failed (6.7%), over the 5% that step 3 allows");
+        assert!(over.misses()[0].ends_with("4 of 60 curves failed (6.7%), over the 5% that step 3 allows"), "{}", over.misses()[0]);
     }
 
     static DIGEST: std::sync::LazyLock<String> = std::sync::LazyLock::new(|| "0123456789abcdef".repeat(4));
