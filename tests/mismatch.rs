@@ -202,11 +202,12 @@ for device in sorted({r["device"] for r in rows}):
     a, b, g = (np.array([s[k] for k in keys]) for s in (sl, beta, gm))
     offset = a - b
     print(device, np.std(a, ddof=1), offset.mean(), np.std(offset, ddof=1), np.corrcoef(a, b)[0, 1],
-          np.std(np.log(g), ddof=1), np.corrcoef(a, np.log(g))[0, 1])
+          np.std(np.log(g), ddof=1), np.corrcoef(a, np.log(g))[0, 1], np.polyfit(a, b, 1)[0])
 "##;
 
 /// The figures of every size against the numpy script, within 1e-9 relative, so that a sigma
-/// off by a factor, an offset of the wrong sense or a correlation of the wrong sign fails.
+/// off by a factor, an offset of the wrong sense, a correlation of the wrong sign or a slope
+/// taken the other way round (Vth_sl on Vth_beta) fails.
 fn second_computation(folder: &Path, statistics: &Statistics) {
     let output = Command::new("python3")
         .args(["-c", NUMPY])
@@ -224,8 +225,15 @@ fn second_computation(folder: &Path, statistics: &Statistics) {
         let cell = statistics.cells.iter().find(|cell| cell.device == words[0]).unwrap();
         let sl = statistics.row("cell", &cell.device, cell.w, cell.l, false, statistics.slope).unwrap();
         let pair = statistics.pairs.iter().find(|p| p.size == sl.size && p.vd == sl.vd && p.other == Definition::BetaMax).unwrap();
-        let ours =
-            [sl.sigma().unwrap(), pair.offset.mean, pair.offset.sigma.unwrap(), pair.correlation.unwrap(), cell.ln_gm, cell.correlation];
+        let ours = [
+            sl.sigma().unwrap(),
+            pair.offset.mean,
+            pair.offset.sigma.unwrap(),
+            pair.correlation.unwrap(),
+            cell.ln_gm,
+            cell.correlation,
+            pair.slope.unwrap(),
+        ];
         let names = [
             "sigma Vth_sl",
             "mean Vth_sl - Vth_beta",
@@ -233,6 +241,7 @@ fn second_computation(folder: &Path, statistics: &Statistics) {
             "r Vth_sl Vth_beta",
             "sigma ln(gm_max)",
             "r Vth_sl ln(gm_max)",
+            "slope of Vth_beta on Vth_sl",
         ];
         assert_eq!((ours.len(), numbers.len()), (names.len(), names.len()), "{line}");
         for ((name, a), b) in names.iter().zip(ours).zip(&numbers) {

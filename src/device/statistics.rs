@@ -19,7 +19,7 @@ const DIGEST_KEY: &str = "thresholds_sha256";
 
 const HEADER: &str =
     "kind,device,w_um,l_um,fingers,vd_v,definition,samples,failures,nominal,mean,sigma,sigma_error,root_area_um,sigma_root_area";
-const PAIRS_HEADER: &str = "kind,device,w_um,l_um,fingers,vd_v,other,samples,offset_mean,offset_sigma,correlation";
+const PAIRS_HEADER: &str = "kind,device,w_um,l_um,fingers,vd_v,other,samples,offset_mean,offset_sigma,correlation,slope";
 const CELL_HEADER: &str =
     "device,w_um,l_um,fingers,samples,failures,vth_sl_sigma_v,vth_sl_sigma_error_v,ln_gm_max_sigma,ln_gm_max_sigma_error,correlation";
 
@@ -64,6 +64,21 @@ pub fn correlation(x: &[f64], y: &[f64]) -> Result<f64> {
     }
     ensure!(xx > 0.0 && yy > 0.0, "a correlation with a set whose values are all equal");
     Ok((xy / (xx * yy).sqrt()).clamp(-1.0, 1.0))
+}
+
+/// Least-squares slope of y on x.
+pub fn slope(x: &[f64], y: &[f64]) -> Result<f64> {
+    ensure!(x.len() == y.len(), "{} values paired with {}", x.len(), y.len());
+    ensure!(x.len() >= 2, "a slope needs two pairs at least, there are {}", x.len());
+    let first = Spread::of(x)?;
+    let second = Spread::of(y)?;
+    let (mut xy, mut xx) = (0.0, 0.0);
+    for (a, b) in x.iter().zip(y) {
+        xy += (a - first.mean) * (b - second.mean);
+        xx += (a - first.mean).powi(2);
+    }
+    ensure!(xx > 0.0, "a slope on a set whose values are all equal");
+    Ok(xy / xx)
 }
 
 // SIZES AND SERIES
@@ -236,6 +251,7 @@ pub struct Pair {
     pub other: Definition,
     pub offset: Spread,
     pub correlation: Option<f64>, // none below two pairs
+    pub slope: Option<f64>,       // of the other definition on Vth_sl, V/V
 }
 
 /// Sigma of Vth_sl at high Vd and of ln(gm_max) at low Vd for a size that the cells use, with
@@ -309,12 +325,20 @@ pub fn summarise(records: &[Record]) -> Result<Statistics> {
             continue;
         }
         let offsets: Vec<f64> = first.iter().zip(&second).map(|(a, b)| a - b).collect();
-        let correlation = if first.len() >= 2 {
-            Some(correlation(&first, &second).with_context(|| format!("{} {definition} against {slope}", sizes[*size].label()))?)
+        let (correlation, regression) = if first.len() >= 2 {
+            let context = || format!("{} {definition} against {slope}", sizes[*size].label());
+            (Some(correlation(&first, &second).with_context(context)?), Some(self::slope(&first, &second).with_context(context)?))
         } else {
-            None
+            (None, None)
         };
-        pairs.push(Pair { size: sizes[*size].clone(), vd: vd_of(*low), other: *definition, offset: Spread::of(&offsets)?, correlation });
+        pairs.push(Pair {
+            size: sizes[*size].clone(),
+            vd: vd_of(*low),
+            other: *definition,
+            offset: Spread::of(&offsets)?,
+            correlation,
+            slope: regression,
+        });
     }
 
     let mut cells = Vec::new();
@@ -459,7 +483,7 @@ pub fn pairs_text(statistics: &Statistics, note: &str) -> String {
     for pair in &statistics.pairs {
         let _ = writeln!(
             text,
-            "{},{},{},{},{},{},{}",
+            "{},{},{},{},{},{},{},{}",
             pair.size.csv(),
             pair.vd,
             pair.other,
@@ -467,6 +491,7 @@ pub fn pairs_text(statistics: &Statistics, note: &str) -> String {
             volts(pair.offset.mean),
             optional(pair.offset.sigma, small),
             optional(pair.correlation, |r| format!("{r:.6}")),
+            optional(pair.slope, |slope| format!("{slope:.6}")),
         );
     }
     text
@@ -717,6 +742,23 @@ mod tests {
     }
 
     #[test]
+    fn slope_of_y_on_x_and_not_x_on_y() {
+        let x = [1.0, 2.0, 4.0, 7.0];
+        let y: Vec<f64> = x.iter().map(|v| 0.4 * v + 1.0).collect();
+        assert!((slope(&x, &y).unwrap() - 0.4).abs() < 1e-15);
+        assert!((slope(&y, &x).unwrap() - 2.5).abs() < 1e-12);
+        let scattered = [0.0, 1.0, 1.0, 3.0];
+        let r = correlation(&x, &scattered).unwrap();
+        let fitted = slope(&x, &scattered).unwrap();
+        let back = slope(&scattered, &x).unwrap();
+        assert!((fitted * back - r * r).abs() < 1e-12, "{fitted} x {back} against r squared {}", r * r);
+        assert_eq!(slope(&x, &[2.0; 4]).unwrap(), 0.0);
+        assert!(slope(&[2.0; 4], &x).unwrap_err().to_string().contains("all equal"));
+        assert!(slope(&[1.0], &[2.0]).is_err());
+        assert!(slope(&x, &y[..3]).is_err());
+    }
+
+    #[test]
     fn the_nominal_die_is_left_out_of_the_spread() {
         let statistics = summarise(&grid(4)).unwrap();
         assert_eq!(statistics.dies, 4);
@@ -838,6 +880,35 @@ mod tests {
         assert_eq!(needed.len(), 1);
         assert_eq!(needed[0].reason, "4 of 60 curves failed (6.7%), over the 5% that step 3 allows");
         assert!(over.misses()[0].ends_with("4 of 60 curves failed (6.7%), over the 5% that step 3 allows"), "{}", over.misses()[0]);
+    }
+
+    #[test]
+    fn pairs_carry_the_slope_of_each_definition_on_vth_sl() {
+        let mut records = grid(60);
+        for record in records.iter_mut().filter(|r| r.definition == Definition::BetaMax) {
+            let shift = 1e-3 * record.die as f64;
+            record.result = Ok(0.2 + 0.4 * shift + 1e-5 * ((record.die * 7) % 5) as f64);
+        }
+        let statistics = summarise(&records).unwrap();
+        let text = pairs_text(&statistics, "note");
+        assert_eq!(text.lines().nth(1).unwrap(), format!("{PAIRS_HEADER}"));
+        assert!(PAIRS_HEADER.ends_with(",correlation,slope"), "{PAIRS_HEADER}");
+        let row: Vec<&str> = text.lines().nth(2).unwrap().split(',').collect();
+        let (first, second): (Vec<f64>, Vec<f64>) = records
+            .iter()
+            .filter(|r| r.die > 0 && r.definition == SL)
+            .map(|r| {
+                (r.result.unwrap(), records.iter().find(|b| b.die == r.die && b.definition == Definition::BetaMax).unwrap().result.unwrap())
+            })
+            .unzip();
+        let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
+        let (a, b) = (mean(&first), mean(&second));
+        let expected =
+            first.iter().zip(&second).map(|(x, y)| (x - a) * (y - b)).sum::<f64>() / first.iter().map(|x| (x - a).powi(2)).sum::<f64>();
+        let written: f64 = row[11].parse().unwrap();
+        assert!((written - expected).abs() < 1e-6 && (expected - 0.4).abs() < 0.01, "{written} against {expected}");
+        let correlation: f64 = row[10].parse().unwrap();
+        assert!(correlation > 0.999, "{correlation}");
     }
 
     static DIGEST: std::sync::LazyLock<String> = std::sync::LazyLock::new(|| "0123456789abcdef".repeat(4));

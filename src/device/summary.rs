@@ -180,21 +180,33 @@ pub fn section(kit: &str, corner: &str, statistics: &Statistics) -> String {
     );
 
     // CORRELATION
-    let _ = writeln!(text, "### Correlation of each definition with Vth_sl\n");
-    let _ = writeln!(text, "| device | W/L (um) | vth_cw low | vth_clw low | vth_gmmax low | vth_cw high | vth_clw high | vth_beta high |");
-    text.push_str("|---|---|---|---|---|---|---|---|\n");
+    let _ = writeln!(text, "### Correlation and slope of each definition against Vth_sl\n");
+    let _ = writeln!(
+        text,
+        "The slope is the least-squares slope of the definition on Vth_sl at the same Vd over the mismatch samples, in mV per mV. \
+         A definition can follow Vth_sl at a correlation of 1.000 and still move by less than Vth_sl does.\n"
+    );
+    let mut header = String::from("| device | W/L (um) |");
+    for (low, definitions) in [(true, LOW_VD), (false, HIGH_VD)] {
+        for definition in definitions {
+            let _ = write!(header, " {definition} {} | slope |", if low { "low" } else { "high" });
+        }
+    }
+    let _ = writeln!(text, "{header}");
+    text.push_str(&"|---".repeat(14));
+    text.push_str("|\n");
     for row in &sizes {
-        let r = |low: bool, other: Definition| {
-            statistics
-                .pairs
-                .iter()
-                .find(|p| p.size == row.size && p.other == other && (low == (p.vd == super::die::VD_LOW)))
-                .and_then(|p| p.correlation)
-                .map_or("-".into(), |r| format!("{r:.3}"))
-        };
-        let low: Vec<String> = LOW_VD.iter().map(|&d| r(true, d)).collect();
-        let high_r: Vec<String> = HIGH_VD.iter().map(|&d| r(false, d)).collect();
-        let _ = writeln!(text, "| {} | {} | {} | {} |", row.size.device, size_text(row), low.join(" | "), high_r.join(" | "));
+        let mut cells = Vec::new();
+        for (low, definitions) in [(true, LOW_VD), (false, HIGH_VD)] {
+            for definition in definitions {
+                let found =
+                    statistics.pairs.iter().find(|p| p.size == row.size && p.other == definition && (low == (p.vd == super::die::VD_LOW)));
+                let figure = |value: Option<f64>| value.map_or("-".into(), |value| format!("{value:.3}"));
+                cells.push(figure(found.and_then(|p| p.correlation)));
+                cells.push(figure(found.and_then(|p| p.slope)));
+            }
+        }
+        let _ = writeln!(text, "| {} | {} | {} |", row.size.device, size_text(row), cells.join(" | "));
     }
     text.push('\n');
 
@@ -272,6 +284,67 @@ pub fn markdown(sections: &[(String, String, Statistics)]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    use crate::device::extract::Definition::{BetaMax, ConstantLengthWidth, ConstantWidth, GmMax, Slope};
+    use crate::device::thresholds::Record;
+
+    fn record(die: u32, vd: f64, definition: Definition, value: f64) -> Record {
+        Record { kind: "grid".into(), device: "pfet".into(), w: 10.0, l: 8.0, fingers: 1, copy: 0, die, vd, definition, result: Ok(value) }
+    }
+
+    /// Least-squares slope of y on x.
+    fn slope_of(x: &[f64], y: &[f64]) -> f64 {
+        let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
+        let (a, b) = (mean(x), mean(y));
+        x.iter().zip(y).map(|(p, q)| (p - a) * (q - b)).sum::<f64>() / x.iter().map(|p| (p - a).powi(2)).sum::<f64>()
+    }
+
+    #[test]
+    fn the_correlation_table_gives_the_slope_on_vth_sl_beside_each_correlation() {
+        let mut records = Vec::new();
+        let mut columns: Vec<((f64, Definition), Vec<f64>)> = Vec::new();
+        for die in 0..=60u32 {
+            let shift = 1e-3 * ((die * 37) % 61) as f64;
+            let wobble = 1e-6 * ((die * 11) % 7) as f64;
+            let figures = [
+                (0.05, Slope(0.4), 0.4 + shift),
+                (0.05, ConstantWidth, 0.3 + shift),
+                (0.05, ConstantLengthWidth, 0.31 + 0.9 * shift + wobble),
+                (0.05, GmMax, 0.25 + 0.2 * shift + wobble),
+                (1.8, Slope(0.4), 0.5 + shift),
+                (1.8, ConstantWidth, 0.3 + 1.1 * shift),
+                (1.8, ConstantLengthWidth, 0.31 + shift - wobble),
+                (1.8, BetaMax, 0.2 + 0.4 * shift + wobble),
+            ];
+            for (vd, definition, value) in figures {
+                records.push(record(die, vd, definition, value));
+                if die > 0 {
+                    match columns.iter_mut().find(|(key, _)| *key == (vd, definition)) {
+                        Some((_, values)) => values.push(value),
+                        None => columns.push(((vd, definition), vec![value])),
+                    }
+                }
+            }
+        }
+        let column = |vd: f64, definition: Definition| &columns.iter().find(|(key, _)| *key == (vd, definition)).unwrap().1;
+        let slope = |vd: f64, definition: Definition| format!("{:.3}", slope_of(column(vd, Slope(0.4)), column(vd, definition)));
+
+        let statistics = crate::device::statistics::summarise(&records).unwrap();
+        let text = section("sky130", "tt", &statistics);
+        let header = "| device | W/L (um) | vth_cw low | slope | vth_clw low | slope | vth_gmmax low | slope \
+                      | vth_cw high | slope | vth_clw high | slope | vth_beta high | slope |";
+        assert!(text.contains(header), "{text}");
+        let row = format!(
+            "| pfet | 10/8 | 1.000 | 1.000 | 1.000 | {} | 1.000 | {} | 1.000 | 1.100 | 1.000 | {} | 1.000 | {} |",
+            slope(0.05, ConstantLengthWidth),
+            slope(0.05, GmMax),
+            slope(1.8, ConstantLengthWidth),
+            slope(1.8, BetaMax)
+        );
+        assert_eq!(slope(1.8, BetaMax), "0.400");
+        assert_eq!(slope(0.05, GmMax), "0.200");
+        assert!(text.contains(&row), "{row}\n{text}");
+    }
 
     #[test]
     fn order_is_by_sigma_in_either_input_order() {
