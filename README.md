@@ -16,8 +16,8 @@ The main job is one command. `make` builds ceslope and runs `ceslope all`, which
 | build/devices/KIT/CORNER/die-NNNN.csv | Id-Vg curves of one die, die-0000.csv being the nominal die |
 | build/devices/KIT/CORNER/thresholds.csv | the five threshold definitions and gm_max of every curve of every die, or the reason for a failure |
 | build/devices/KIT/CORNER/statistics.csv | mean, sigma, its standard error and sigma x sqrt(LW) of every size, Vd and definition over the mismatch dies |
-| build/devices/KIT/CORNER/pairs.csv | offset of Vth_sl from every other definition at the same Vd, and their correlation |
-| build/devices/KIT/CORNER/cell-sigma.csv | sigma of Vth_sl at high Vd and of ln(gm_max), and their correlation, at every transistor size of the cells |
+| build/devices/KIT/CORNER/pairs.csv | offset of Vth_sl from every other definition at the same Vd, their correlation, and the slope of each definition on Vth_sl |
+| build/devices/KIT/CORNER/cell-sigma.csv | sigma of Vth_sl at high Vd and of ln(gm_max), and their correlation, at every transistor size of the cells, with the S_th, die count and SHA-256 of the thresholds.csv that they come from |
 | build/runs/ | one folder per simulated deck, with deck.sp, .spiceinit, the ngspice log and any rawfile |
 | build/cache/ | the output of every finished run, named by the SHA-256 of its deck, or $CESLOPE_CACHE where that is set and not empty |
 
@@ -41,7 +41,7 @@ target/release/ceslope statistics --kit sg13g2
 target/release/ceslope cells --kit sky130 --cells sky130_fd_sc_hd__a21oi_1
 ```
 
-`ceslope extract` extracts the die files that the last `devices` run left in build/devices/KIT/CORNER afresh, without running ngspice, for instance at the other slope of the paper. `ceslope statistics` takes the statistics of the thresholds.csv there afresh (every kit at its typical corner without `--kit`), and with `--summary FILE` writes the Markdown summary that reports/devices.md holds.
+`ceslope extract` extracts the die files that the last `devices` run left in build/devices/KIT/CORNER afresh, without running ngspice, for instance at the other slope of the paper, and takes their statistics afresh as `devices` does. A folder that holds the nominal die alone gets no statistics files, and any that an earlier run left there are removed. `ceslope statistics` takes the statistics of the thresholds.csv there afresh (every kit at its typical corner without `--kit`), and with `--summary FILE` writes the Markdown summary that reports/devices.md holds.
 
 A library of some of the kit's cells goes to build/lib/subset/, and ceslope prints its path, so it never replaces the library of the whole kit. `make liberty` copies only build/lib/*.lib. A library that left a cell out for a pending row is copied like any other, because the committed copy must follow the fresh build.
 
@@ -127,21 +127,33 @@ The extraction is checked on closed-form curves. scripts/synthetic.py writes cur
 
 ### Mismatch statistics
 
-The statistics are taken as soon as the thresholds of a run with mismatch dies are written, over the mismatch dies alone. Die 0 gives only the nominal column. A sample of a grid size is one die and a sample of a cell size one copy on one die, so 200 dies give 200 samples of every grid size and 2,000 of every cell size. The files are:
+The statistics are taken as soon as the thresholds of a run with mismatch dies are written, over the mismatch dies alone. Die 0 gives only the nominal column. `devices`, `extract` and `statistics` all read them from thresholds.csv, so they depend on that file alone. A sample of a grid size is one die and a sample of a cell size one copy on one die, so 200 dies give 200 samples of every grid size and 2,000 of every cell size. The files are:
 
 | file | one row per | columns |
 |---|---|---|
 | statistics.csv | size, Vd and definition | samples, failures, nominal, mean, sigma (N - 1), its standard error sigma / sqrt(2 (N - 1)), sqrt(LW), sigma x sqrt(LW) |
-| pairs.csv | size, Vd and definition other than Vth_sl | samples, mean and sigma of Vth_sl minus that definition, correlation coefficient with Vth_sl |
+| pairs.csv | size, Vd and definition other than Vth_sl | samples, mean and sigma of Vth_sl minus that definition, correlation coefficient with Vth_sl, least-squares slope of that definition on Vth_sl |
 | cell-sigma.csv | transistor size of the cells, with its fingers | samples, sigma of Vth_sl at high Vd and of ln(gm_max) at low Vd, their standard errors, their correlation |
 
-gm_max enters as ln(gm_max), so its sigma is the relative spread. Pairs are taken over the samples where both figures were extracted. Values are in V, and the first line of each file names the command that writes it afresh.
+gm_max enters as ln(gm_max), so its sigma is the relative spread. Pairs are taken over the samples where both figures were extracted. The slope tells how far a definition moves per volt of Vth_sl, which a correlation near 1 does not. Values are in V, and the first line of each file names the command that writes it afresh.
 
-A size whose failed curves exceed 5% of its curves, or that has no sigma left, is a miss. ceslope prints it, and the run fails unless signoff/pending holds its row, keyed `ceslope:step3:KIT/CORNER/KIND/DEVICE/WxL/nfN/VdV/DEFINITION` with the measured count as its reason. No size of either kit has a failed curve today.
+The thresholds.csv must hold dies 0 to N with no gap, N from 50 to 200 as `devices` takes, and every die must hold a row (a value or a failure code) for each size, copy, Vd and definition that any die holds. Otherwise the statistics fail with an error that names thresholds.csv and the first missing die or row, and the three statistics files are removed, so a file cut short or pieced together never passes for a smaller run.
+
+cell-sigma.csv states its source in three comment lines before the header:
+
+| line | value |
+|---|---|
+| `# s_th = 0.4` | S_th of Vth_sl in V/decade |
+| `# mismatch_dies = 200` | mismatch dies of the thresholds |
+| `# thresholds_sha256 = HEX` | SHA-256 of the bytes of the thresholds.csv that the file was taken from |
+
+The reader that the sensitivity step will use takes the S_th that it needs and the path of the thresholds.csv, and refuses a file of another S_th, a die count outside 50 to 200, or a digest that differs from that of the thresholds, naming the file and both values.
+
+A size whose failed curves exceed 5% of its curves, or that has no sigma left, is a miss. ceslope prints it, and the run fails unless signoff/pending holds its row, keyed `ceslope:step3:KIT/CORNER/KIND/DEVICE/WxL/nfN/VdV/DEFINITION` with the measured count as its reason (for instance "11 of 200 curves failed (5.5%), over the 5% that step 3 allows"). The reason says "over the 5%" only when the failures exceed it, and ends in "and no sigma is left" when fewer than two values remain. A cell size where fewer than two samples hold both Vth_sl at high Vd and gm_max is left out of cell-sigma.csv, and its Vth_sl or gm_max row stands as the miss. No size of either kit has a failed curve today.
 
 reports/devices.md summarises both kits, and reports/cell-sigma-KIT.csv holds the cell-size file of each kit at its typical corner, which the sensitivity step reads. `make reports` writes them from 200 dies of each kit, and CI fails when a fresh run differs from them. From that run:
 
-- sky130 draws only a threshold shift (delvto), and Vth_sl correlates with every other definition at 0.997 or better. Vth_sl and Vth_beta spread less than both constant-current forms at 20 of 30 grid sizes, the ranking of the paper's Figure 8, though by 0.2 to 4.2% only. pfet_01v8_lvt stands apart, with Vth_beta spreading about a third as much as Vth_sl (3.6 against 10.3 mV um at 10/8 um) and Vth_sl - Vth_gmmax at low Vd between -35 and +10 mV. We have not traced this to its model terms.
+- sky130 draws only a threshold shift (delvto), and Vth_sl correlates with every other definition at 0.997 or better. Vth_sl and Vth_beta spread less than both constant-current forms at 20 of 30 grid sizes, the ranking of the paper's Figure 8, though by 0.2 to 4.2% only. pfet_01v8_lvt stands apart, with Vth_beta spreading about a third as much as Vth_sl (3.6 against 10.3 mV um at 10/8 um) and Vth_sl - Vth_gmmax at low Vd between -35 and +10 mV. Over its grid sizes Vth_beta moves 0.33 to 0.63 mV per mV of Vth_sl and Vth_gmmax 0.14 to 0.35, at correlations of 0.997 or better, so a correlation of 1.000 does not make the two definitions interchangeable. We have not traced this to its model terms.
 - sg13g2 also draws the current factor and the absolute W and L offsets. The ranking holds at 6 of 12 grid sizes, by 0.6% at most. At the smallest size (0.15/0.13 um) the constant-current forms spread least, by up to 15% on sg13_lv_pmos.
 - Vth_sl - Vth_gmmax at low Vd is 0.14 to 0.17 V on both kits outside pfet_01v8_lvt, and Vth_sl - Vth_beta at high Vd is 0.31 to 0.35 V. The constant-slope paper reports 0.21 to 0.22 V and 0.33 to 0.34 V for its 65 nm devices, which we print as context and not as limits.
 
