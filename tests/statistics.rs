@@ -126,6 +126,9 @@ fn a_gap_in_the_die_numbers_is_refused() {
     statistics_of(&last, &scratch, "last").unwrap();
     let nominal: Vec<Record> = records(50).into_iter().filter(|record| record.die != 0).collect();
     refused(statistics_of(&nominal, &scratch, "nominal"), "die 0 is missing");
+    let mut stray = records(50);
+    stray[100].die = 4_000_000_000;
+    refused(statistics_of(&stray, &scratch, "stray"), "4000000000 mismatch dies");
 }
 
 #[test]

@@ -205,7 +205,7 @@ pub fn read_dies(path: &Path) -> Result<Source> {
     let records = std::str::from_utf8(&bytes)
         .map_err(|error| anyhow!("the file is not UTF-8 text ({error})"))
         .and_then(parse_csv)
-        .and_then(|records| check_dies(&records).map(|_| records))
+        .and_then(|records| check_die_set(&records).map(|_| records))
         .with_context(|| format!("reading {}", path.display()))?;
     Ok(Source { records, digest: digest(&bytes) })
 }
@@ -218,10 +218,12 @@ fn row_label(record: &Record) -> String {
 }
 
 /// Mismatch dies of a complete set of figures, or an error that names the first gap.
-pub fn check_dies(records: &[Record]) -> Result<u32> {
+pub fn check_die_set(records: &[Record]) -> Result<u32> {
     ensure!(!records.is_empty(), "no figures");
     let last = records.iter().map(|record| record.die).max().unwrap_or(0);
+    let count = || format!("{last} mismatch dies, statistics take {LEAST_DIES} to {MOST_DIES} as `devices` does");
     ensure!(last > 0, "the file holds the nominal die alone and no mismatch die, statistics take {LEAST_DIES} to {MOST_DIES}");
+    ensure!(last <= MOST_DIES, "{}", count()); // before the die table, which a garbled die number would make huge
 
     // DIE NUMBERS
     let mut present = vec![false; last as usize + 1];
@@ -255,10 +257,7 @@ pub fn check_dies(records: &[Record]) -> Result<u32> {
     }
 
     // COUNT
-    ensure!(
-        (LEAST_DIES..=MOST_DIES).contains(&last),
-        "{last} mismatch dies, statistics take {LEAST_DIES} to {MOST_DIES} as `devices` does"
-    );
+    ensure!(last >= LEAST_DIES, "{}", count());
     Ok(last)
 }
 
