@@ -595,8 +595,8 @@ pub struct CellSigmaFile {
     pub cells: Vec<CellSigma>,
 }
 
-/// Reads a cell-sigma file back for the sensitivity step, which must be taken at `s_th` from
-/// the thresholds.csv at `thresholds` (the file or its folder). A garbled row, a sigma that is
+/// Reads a cell-sigma file back for the sensitivity step. The file must state `s_th` and the
+/// digest of the thresholds.csv at `thresholds` (the file or its folder). A garbled row, a sigma that is
 /// not positive, a correlation outside -1 to 1, fewer than two samples, a size given twice, a
 /// file without rows, or a missing or garbled S_th, die count or digest line fails with its line.
 pub fn read_cell_sigma(path: &Path, s_th: f64, thresholds: &Path) -> Result<CellSigmaFile> {
@@ -891,7 +891,7 @@ mod tests {
         }
         let statistics = summarise(&records).unwrap();
         let text = pairs_text(&statistics, "note");
-        assert_eq!(text.lines().nth(1).unwrap(), format!("{PAIRS_HEADER}"));
+        assert_eq!(text.lines().nth(1).unwrap(), PAIRS_HEADER);
         assert!(PAIRS_HEADER.ends_with(",correlation,slope"), "{PAIRS_HEADER}");
         let row: Vec<&str> = text.lines().nth(2).unwrap().split(',').collect();
         let (first, second): (Vec<f64>, Vec<f64>) = records
