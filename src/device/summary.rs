@@ -193,7 +193,7 @@ pub fn section(kit: &str, corner: &str, statistics: &Statistics) -> String {
         }
     }
     let _ = writeln!(text, "{header}");
-    text.push_str(&"|---".repeat(14));
+    text.push_str(&"|---".repeat(2 + 2 * (LOW_VD.len() + HIGH_VD.len())));
     text.push_str("|\n");
     for row in &sizes {
         let mut cells = Vec::new();
