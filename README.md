@@ -127,7 +127,7 @@ The extraction is checked on closed-form curves. scripts/synthetic.py writes cur
 
 ### Mismatch statistics
 
-The statistics are taken as soon as the thresholds of a run with mismatch dies are written, over the mismatch dies alone. Die 0 gives only the nominal column. `devices`, `extract` and `statistics` all read them from thresholds.csv, so they depend on that file alone. A sample of a grid size is one die and a sample of a cell size one copy on one die, so 200 dies give 200 samples of every grid size and 2,000 of every cell size. The files are:
+The statistics are taken as soon as the thresholds of a run with mismatch dies are written, over the mismatch dies alone. Die 0 gives only the nominal column. `devices`, `extract` and `statistics` all take them from thresholds.csv as written, so they depend on that file alone. A sample of a grid size is one die and a sample of a cell size one copy on one die, so 200 dies give 200 samples of every grid size and 2,000 of every cell size. The files are:
 
 | file | one row per | columns |
 |---|---|---|
