@@ -13,10 +13,13 @@ pub const PAIRS_FILE: &str = "pairs.csv";
 pub const CELL_FILE: &str = "cell-sigma.csv";
 pub const MISS_SHARE: f64 = 0.05; // failed curves over all curves of a size, above which it is a miss
 pub const LN_GM: &str = "ln(gm_max)";
+const S_TH_KEY: &str = "s_th";
+const DIES_KEY: &str = "mismatch_dies";
+const DIGEST_KEY: &str = "thresholds_sha256";
 
 const HEADER: &str =
     "kind,device,w_um,l_um,fingers,vd_v,definition,samples,failures,nominal,mean,sigma,sigma_error,root_area_um,sigma_root_area";
-const PAIRS_HEADER: &str = "kind,device,w_um,l_um,fingers,vd_v,other,samples,offset_mean,offset_sigma,correlation";
+const PAIRS_HEADER: &str = "kind,device,w_um,l_um,fingers,vd_v,other,samples,offset_mean,offset_sigma,correlation,slope";
 const CELL_HEADER: &str =
     "device,w_um,l_um,fingers,samples,failures,vth_sl_sigma_v,vth_sl_sigma_error_v,ln_gm_max_sigma,ln_gm_max_sigma_error,correlation";
 
@@ -61,6 +64,21 @@ pub fn correlation(x: &[f64], y: &[f64]) -> Result<f64> {
     }
     ensure!(xx > 0.0 && yy > 0.0, "a correlation with a set whose values are all equal");
     Ok((xy / (xx * yy).sqrt()).clamp(-1.0, 1.0))
+}
+
+/// Least-squares slope of y on x.
+pub fn slope(x: &[f64], y: &[f64]) -> Result<f64> {
+    ensure!(x.len() == y.len(), "{} values paired with {}", x.len(), y.len());
+    ensure!(x.len() >= 2, "a slope needs two pairs at least, there are {}", x.len());
+    let first = Spread::of(x)?;
+    let second = Spread::of(y)?;
+    let (mut xy, mut xx) = (0.0, 0.0);
+    for (a, b) in x.iter().zip(y) {
+        xy += (a - first.mean) * (b - second.mean);
+        xx += (a - first.mean).powi(2);
+    }
+    ensure!(xx > 0.0, "a slope on a set whose values are all equal");
+    Ok(xy / xx)
 }
 
 // SIZES AND SERIES
@@ -233,6 +251,7 @@ pub struct Pair {
     pub other: Definition,
     pub offset: Spread,
     pub correlation: Option<f64>, // none below two pairs
+    pub slope: Option<f64>,       // of the other definition on Vth_sl, V/V
 }
 
 /// Sigma of Vth_sl at high Vd and of ln(gm_max) at low Vd for a size that the cells use, with
@@ -306,12 +325,20 @@ pub fn summarise(records: &[Record]) -> Result<Statistics> {
             continue;
         }
         let offsets: Vec<f64> = first.iter().zip(&second).map(|(a, b)| a - b).collect();
-        let correlation = if first.len() >= 2 {
-            Some(correlation(&first, &second).with_context(|| format!("{} {definition} against {slope}", sizes[*size].label()))?)
+        let (correlation, regression) = if first.len() >= 2 {
+            let context = || format!("{} {definition} against {slope}", sizes[*size].label());
+            (Some(correlation(&first, &second).with_context(context)?), Some(self::slope(&first, &second).with_context(context)?))
         } else {
-            None
+            (None, None)
         };
-        pairs.push(Pair { size: sizes[*size].clone(), vd: vd_of(*low), other: *definition, offset: Spread::of(&offsets)?, correlation });
+        pairs.push(Pair {
+            size: sizes[*size].clone(),
+            vd: vd_of(*low),
+            other: *definition,
+            offset: Spread::of(&offsets)?,
+            correlation,
+            slope: regression,
+        });
     }
 
     let mut cells = Vec::new();
@@ -320,7 +347,17 @@ pub fn summarise(records: &[Record]) -> Result<Statistics> {
         let gm = find(index, true, Definition::Gm).ok_or_else(|| anyhow!("{}: no gm_max at low Vd", size.label()))?;
         let (threshold, ln_gm) = paired(sl, gm);
         let everything: std::collections::BTreeSet<&Sample> = sl.keys().chain(gm.keys()).collect();
-        ensure!(threshold.len() >= 2, "{}: {} samples hold both {slope} and gm_max, two are needed", size.label(), threshold.len());
+
+        // A size with fewer than two paired samples is left out, and its Vth_sl or gm_max row must be a miss.
+        if threshold.len() < 2 {
+            let listed = rows.iter().any(|row| {
+                row.size == *size
+                    && row.is_miss()
+                    && ((row.definition == *slope && !row.low_vd()) || (row.definition == Definition::Gm && row.low_vd()))
+            });
+            ensure!(listed, "{}: {} samples hold both {slope} and gm_max, two are needed", size.label(), threshold.len());
+            continue;
+        }
         cells.push(CellSigma {
             device: size.device.clone(),
             w: size.w,
@@ -343,16 +380,17 @@ impl Statistics {
             .iter()
             .filter(|row| row.is_miss())
             .map(|row| {
+                let left_out = row.size.kind == "cell"
+                    && !self.cells.iter().any(|cell| {
+                        cell.device == row.size.device && cell.w == row.size.w && cell.l == row.size.l && cell.fingers == row.size.fingers
+                    });
                 format!(
-                    "miss: {} at Vd {} V, {}: {} of {} curves failed ({:.1}%, more than {:.0}% of a size may not){}",
+                    "miss: {} at Vd {} V, {}: {}{}",
                     row.size.label(),
                     row.vd,
                     row.quantity(),
-                    row.failed(),
-                    row.curves,
-                    100.0 * row.failed() as f64 / row.curves.max(1) as f64,
-                    100.0 * MISS_SHARE,
-                    if row.sigma().is_none() { ", and no sigma is left" } else { "" }
+                    miss_reason(row),
+                    if left_out { ", so cell-sigma.csv leaves the size out" } else { "" }
                 )
             })
             .collect()
@@ -374,14 +412,7 @@ impl Statistics {
                     row.vd,
                     row.quantity()
                 ),
-                reason: format!(
-                    "{} of {} curves failed ({:.1}%), over the {:.0}% that step 3 allows{}",
-                    row.failed(),
-                    row.curves,
-                    100.0 * row.failed() as f64 / row.curves.max(1) as f64,
-                    100.0 * MISS_SHARE,
-                    if row.sigma().is_none() { ", and no sigma is left" } else { "" }
-                ),
+                reason: miss_reason(row),
             })
             .collect()
     }
@@ -396,6 +427,18 @@ impl Statistics {
                 && row.definition == definition
         })
     }
+}
+
+fn miss_reason(row: &Row) -> String {
+    let mut reason =
+        format!("{} of {} curves failed ({:.1}%)", row.failed(), row.curves, 100.0 * row.failed() as f64 / row.curves.max(1) as f64);
+    if row.failed() as f64 > MISS_SHARE * row.curves as f64 {
+        reason += &format!(", over the {:.0}% that step 3 allows", 100.0 * MISS_SHARE);
+    }
+    if row.sigma().is_none() {
+        reason += ", and no sigma is left";
+    }
+    reason
 }
 
 // OUTPUT
@@ -440,7 +483,7 @@ pub fn pairs_text(statistics: &Statistics, note: &str) -> String {
     for pair in &statistics.pairs {
         let _ = writeln!(
             text,
-            "{},{},{},{},{},{},{}",
+            "{},{},{},{},{},{},{},{}",
             pair.size.csv(),
             pair.vd,
             pair.other,
@@ -448,13 +491,20 @@ pub fn pairs_text(statistics: &Statistics, note: &str) -> String {
             volts(pair.offset.mean),
             optional(pair.offset.sigma, small),
             optional(pair.correlation, |r| format!("{r:.6}")),
+            optional(pair.slope, |slope| format!("{slope:.6}")),
         );
     }
     text
 }
 
-pub fn cell_text(statistics: &Statistics, note: &str) -> String {
-    let mut text = format!("# {note}\n{CELL_HEADER}\n");
+/// The cell-size file. Its stated S_th, die count and digest of the thresholds.csv that it was
+/// taken from let the sensitivity step refuse a file that is stale.
+pub fn cell_text(statistics: &Statistics, note: &str, digest: &str) -> String {
+    let mut text = format!("# {note}\n");
+    let _ = writeln!(text, "# {S_TH_KEY} = {}", slope_value(statistics.slope));
+    let _ = writeln!(text, "# {DIES_KEY} = {}", statistics.dies);
+    let _ = writeln!(text, "# {DIGEST_KEY} = {digest}");
+    let _ = writeln!(text, "{CELL_HEADER}");
     for cell in &statistics.cells {
         let _ = writeln!(
             text,
@@ -484,8 +534,9 @@ pub fn command(kit: &str, corner: &str, statistics: &Statistics) -> String {
     format!("ceslope devices --kit {kit} --corner {corner} --dies {}{s_th}", statistics.dies)
 }
 
-/// Writes statistics.csv, pairs.csv and cell-sigma.csv into a device folder.
-pub fn write(statistics: &Statistics, kit: &str, corner: &str, folder: &Path) -> Result<()> {
+/// Writes statistics.csv, pairs.csv and cell-sigma.csv into a device folder. `digest` is the
+/// SHA-256 of the thresholds.csv whose figures they summarise.
+pub fn write(statistics: &Statistics, kit: &str, corner: &str, folder: &Path, digest: &str) -> Result<()> {
     let command = command(kit, corner, statistics);
     let source = format!(
         "{} mismatch dies of {kit} {corner} at S_th {} V/decade, high Vd {} V, written by `{command}`",
@@ -501,11 +552,27 @@ pub fn write(statistics: &Statistics, kit: &str, corner: &str, folder: &Path) ->
             cell_text(
                 statistics,
                 &format!("Cell sizes, {CELL_COPIES} copies a die, over {source}. Vth_sl at high Vd, gm_max at {VD_LOW} V."),
+                digest,
             ),
         ),
     ];
     for (name, text) in files {
         crate::files::write_file(&folder.join(name), |file| file.write_all(text.as_bytes()))?;
+    }
+    Ok(())
+}
+
+/// Removes the statistics files of a device folder, so a failed or skipped run leaves none
+/// that belong to earlier thresholds.
+pub fn remove(folder: &Path) -> Result<()> {
+    for name in [FILE, PAIRS_FILE, CELL_FILE] {
+        let path = folder.join(name);
+        match std::fs::remove_file(&path) {
+            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+                return Err(error).with_context(|| format!("removing {}", path.display()));
+            }
+            _ => {}
+        }
     }
     Ok(())
 }
@@ -519,14 +586,62 @@ fn slope_value(slope: Definition) -> f64 {
 
 // CELL SIGMA INPUT
 
-/// Reads a cell-sigma file back for the sensitivity step. Comment lines may come before the
-/// header. A garbled row, a sigma that is not positive, a correlation outside -1 to 1, fewer
-/// than two samples, a size given twice or a file without rows fails with its line.
-pub fn read_cell_sigma(path: &Path) -> Result<Vec<CellSigma>> {
-    crate::files::read_parsed(path, parse_cell_sigma)
+/// A cell-size file with what it states of its source.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellSigmaFile {
+    pub s_th: f64,          // V/decade
+    pub dies: u32,          // mismatch dies
+    pub thresholds: String, // SHA-256 of the thresholds.csv
+    pub cells: Vec<CellSigma>,
 }
 
-pub fn parse_cell_sigma(text: &str) -> Result<Vec<CellSigma>> {
+/// Reads a cell-sigma file back for the sensitivity step. The file must state `s_th` and the
+/// digest of the thresholds.csv at `thresholds` (the file or its folder). A garbled row, a sigma that is
+/// not positive, a correlation outside -1 to 1, fewer than two samples, a size given twice, a
+/// file without rows, or a missing or garbled S_th, die count or digest line fails with its line.
+pub fn read_cell_sigma(path: &Path, s_th: f64, thresholds: &Path) -> Result<CellSigmaFile> {
+    let file = crate::files::read_parsed(path, parse_cell_sigma)?;
+    ensure!(file.s_th == s_th, "{} is taken at S_th {} V/decade, where {s_th} is asked for", path.display(), file.s_th);
+    let source = if thresholds.is_dir() { thresholds.join(super::thresholds::FILE) } else { thresholds.to_path_buf() };
+    let bytes = std::fs::read(&source).with_context(|| format!("reading {}", source.display()))?;
+    let digest = super::thresholds::digest(&bytes);
+    ensure!(
+        file.thresholds == digest,
+        "{} states thresholds SHA-256 {}, but {} has {digest}, so it was taken from other thresholds",
+        path.display(),
+        file.thresholds,
+        source.display()
+    );
+    Ok(file)
+}
+
+/// The value of each `# KEY = VALUE` comment line of the given keys, each exactly once.
+fn stated<'a>(text: &'a str, keys: &[&str]) -> Result<Vec<(&'a str, usize)>> {
+    let mut found: Vec<Option<(&str, usize)>> = vec![None; keys.len()];
+    for (line, comment) in text.lines().enumerate().map(|(k, line)| (k + 1, line)).take_while(|(_, line)| line.starts_with('#')) {
+        let Some((key, value)) = comment.trim_start_matches('#').trim().split_once(" = ") else { continue };
+        if let Some(at) = keys.iter().position(|known| *known == key) {
+            ensure!(found[at].is_none(), "line {line} states {key} a second time");
+            found[at] = Some((value.trim(), line));
+        }
+    }
+    keys.iter().zip(found).map(|(key, value)| value.ok_or_else(|| anyhow!("no '# {key} = ' line before the header"))).collect()
+}
+
+pub fn parse_cell_sigma(text: &str) -> Result<CellSigmaFile> {
+    let stated = stated(text, &[S_TH_KEY, DIES_KEY, DIGEST_KEY])?;
+    let (s_th, line) = stated[0];
+    let s_th: f64 = s_th.parse().map_err(|_| anyhow!("line {line}: S_th '{s_th}' is not a number"))?;
+    super::extract::check_s_th(s_th).with_context(|| format!("line {line}"))?;
+    let (dies, line) = stated[1];
+    let dies: u32 = dies.parse().map_err(|_| anyhow!("line {line}: die count '{dies}' is not a whole number"))?;
+    super::check_dies(dies).with_context(|| format!("line {line}"))?;
+    let (digest, line) = stated[2];
+    ensure!(
+        digest.len() == 64 && digest.chars().all(|c| c.is_ascii_digit() || ('a'..='f').contains(&c)),
+        "line {line}: '{digest}' is not a SHA-256 in hex"
+    );
+
     let mut cells: Vec<CellSigma> = Vec::new();
     for (line, fields) in crate::files::csv_rows(text, CELL_HEADER)? {
         let number = |at: usize| -> Result<f64> {
@@ -564,7 +679,7 @@ pub fn parse_cell_sigma(text: &str) -> Result<Vec<CellSigma>> {
         );
         cells.push(cell);
     }
-    Ok(cells)
+    Ok(CellSigmaFile { s_th, dies, thresholds: digest.to_string(), cells })
 }
 
 #[cfg(test)]
@@ -624,6 +739,23 @@ mod tests {
         assert!(correlation(&x, &up[..3]).is_err());
         assert!(correlation(&[1.0], &[2.0]).is_err());
         assert!(correlation(&x, &[2.0; 4]).is_err());
+    }
+
+    #[test]
+    fn slope_of_y_on_x_and_not_x_on_y() {
+        let x = [1.0, 2.0, 4.0, 7.0];
+        let y: Vec<f64> = x.iter().map(|v| 0.4 * v + 1.0).collect();
+        assert!((slope(&x, &y).unwrap() - 0.4).abs() < 1e-15);
+        assert!((slope(&y, &x).unwrap() - 2.5).abs() < 1e-12);
+        let scattered = [0.0, 1.0, 1.0, 3.0];
+        let r = correlation(&x, &scattered).unwrap();
+        let fitted = slope(&x, &scattered).unwrap();
+        let back = slope(&scattered, &x).unwrap();
+        assert!((fitted * back - r * r).abs() < 1e-12, "{fitted} x {back} against r squared {}", r * r);
+        assert_eq!(slope(&x, &[2.0; 4]).unwrap(), 0.0);
+        assert!(slope(&[2.0; 4], &x).unwrap_err().to_string().contains("all equal"));
+        assert!(slope(&[1.0], &[2.0]).is_err());
+        assert!(slope(&x, &y[..3]).is_err());
     }
 
     #[test]
@@ -705,10 +837,12 @@ mod tests {
         assert!((cell.ln_gm - Spread::of(&ln).unwrap().sigma.unwrap()).abs() < 1e-15);
         assert!((cell.correlation - correlation(&[0.4, 0.41, 0.42, 0.43], &ln).unwrap()).abs() < 1e-15);
 
-        let back = parse_cell_sigma(&cell_text(&statistics, "note")).unwrap();
-        assert_eq!(back.len(), 1);
-        assert!((back[0].vth_sl / cell.vth_sl - 1.0).abs() < 1e-6);
-        assert!((back[0].correlation - cell.correlation).abs() < 1e-6);
+        let mut whole = statistics.clone();
+        whole.dies = 50;
+        let back = parse_cell_sigma(&cell_text(&whole, "note", &DIGEST)).unwrap();
+        assert_eq!((back.s_th, back.dies, back.thresholds.as_str(), back.cells.len()), (0.4, 50, DIGEST.as_str(), 1));
+        assert!((back.cells[0].vth_sl / cell.vth_sl - 1.0).abs() < 1e-6);
+        assert!((back.cells[0].correlation - cell.correlation).abs() < 1e-6);
     }
 
     #[test]
@@ -731,9 +865,63 @@ mod tests {
     }
 
     #[test]
+    fn a_miss_says_over_the_share_only_when_the_failures_exceed_it() {
+        let one = summarise(&grid(1)).unwrap();
+        let needed = one.needed("sky130", "tt");
+        assert_eq!(needed.len(), 2);
+        assert_eq!(needed[0].reason, "0 of 1 curves failed (0.0%), and no sigma is left");
+        assert!(!one.misses()[0].contains("5%"), "{}", one.misses()[0]);
+        assert!(one.misses()[0].ends_with("0 of 1 curves failed (0.0%), and no sigma is left"), "{}", one.misses()[0]);
+
+        let mut records = grid(60);
+        records.iter_mut().filter(|r| r.die > 0 && r.definition == SL).take(4).for_each(|r| r.result = Err(Failure::NoCrossing));
+        let over = summarise(&records).unwrap();
+        let needed = over.needed("sky130", "tt");
+        assert_eq!(needed.len(), 1);
+        assert_eq!(needed[0].reason, "4 of 60 curves failed (6.7%), over the 5% that step 3 allows");
+        assert!(over.misses()[0].ends_with("4 of 60 curves failed (6.7%), over the 5% that step 3 allows"), "{}", over.misses()[0]);
+    }
+
+    #[test]
+    fn pairs_carry_the_slope_of_each_definition_on_vth_sl() {
+        let mut records = grid(60);
+        for record in records.iter_mut().filter(|r| r.definition == Definition::BetaMax) {
+            let shift = 1e-3 * record.die as f64;
+            record.result = Ok(0.2 + 0.4 * shift + 1e-5 * ((record.die * 7) % 5) as f64);
+        }
+        let statistics = summarise(&records).unwrap();
+        let text = pairs_text(&statistics, "note");
+        assert_eq!(text.lines().nth(1).unwrap(), PAIRS_HEADER);
+        assert!(PAIRS_HEADER.ends_with(",correlation,slope"), "{PAIRS_HEADER}");
+        let row: Vec<&str> = text.lines().nth(2).unwrap().split(',').collect();
+        let (first, second): (Vec<f64>, Vec<f64>) = records
+            .iter()
+            .filter(|r| r.die > 0 && r.definition == SL)
+            .map(|r| {
+                (r.result.unwrap(), records.iter().find(|b| b.die == r.die && b.definition == Definition::BetaMax).unwrap().result.unwrap())
+            })
+            .unzip();
+        let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
+        let (a, b) = (mean(&first), mean(&second));
+        let expected =
+            first.iter().zip(&second).map(|(x, y)| (x - a) * (y - b)).sum::<f64>() / first.iter().map(|x| (x - a).powi(2)).sum::<f64>();
+        let written: f64 = row[11].parse().unwrap();
+        assert!((written - expected).abs() < 1e-6 && (expected - 0.4).abs() < 0.01, "{written} against {expected}");
+        let correlation: f64 = row[10].parse().unwrap();
+        assert!(correlation > 0.999, "{correlation}");
+    }
+
+    static DIGEST: std::sync::LazyLock<String> = std::sync::LazyLock::new(|| "0123456789abcdef".repeat(4));
+
+    fn stated_lines(s_th: &str, dies: &str, digest: &str) -> String {
+        format!("# note\n# s_th = {s_th}\n# mismatch_dies = {dies}\n# thresholds_sha256 = {digest}\n")
+    }
+
+    #[test]
     fn a_garbled_or_missing_cell_sigma_file_fails() {
-        let good = format!("# note\n{CELL_HEADER}\nnfet,0.65,0.15,1,2000,0,3.1e-02,4.9e-04,2.0e-02,3.2e-04,-0.25\n");
-        assert_eq!(parse_cell_sigma(&good).unwrap()[0].samples, 2000);
+        let row = "nfet,0.65,0.15,1,2000,0,3.1e-02,4.9e-04,2.0e-02,3.2e-04,-0.25\n";
+        let good = format!("{}{CELL_HEADER}\n{row}", stated_lines("0.4", "200", &DIGEST));
+        assert_eq!(parse_cell_sigma(&good).unwrap().cells[0].samples, 2000);
         let cases = [
             (good.replace(",-0.25", ",-1.25"), "outside -1 to 1"),
             (good.replace(",3.1e-02,", ",-3.1e-02,"), "not positive"),
@@ -745,13 +933,55 @@ mod tests {
             (good.replace("device,", "name,"), "the header is not"),
             (format!("{good}nfet,0.65,0.15,1,2000,0,3.0e-02,4.9e-04,2.0e-02,3.2e-04,0.1\n"), "given twice"),
             (good.trim_end().to_string(), "truncated"),
-            (format!("{CELL_HEADER}\n"), "no rows"),
+            (format!("{}{CELL_HEADER}\n", stated_lines("0.4", "200", &DIGEST)), "no rows"),
+            (format!("# note\n{CELL_HEADER}\n{row}"), "no '# s_th = ' line"),
+            (good.replace("# mismatch_dies = 200\n", ""), "no '# mismatch_dies = ' line"),
+            (good.replace("# thresholds_sha256", "# thresholds_md5"), "no '# thresholds_sha256 = ' line"),
+            (good.replace("# s_th = 0.4\n", "# s_th = 0.4\n# s_th = 0.2\n"), "line 3 states s_th a second time"),
+            (good.replace("s_th = 0.4", "s_th = 0.3"), "line 2"),
+            (good.replace("s_th = 0.4", "s_th = x"), "S_th 'x' is not a number"),
+            (good.replace("dies = 200", "dies = 49"), "49 mismatch dies"),
+            (good.replace("dies = 200", "dies = 201"), "201 mismatch dies"),
+            (good.replace("dies = 200", "dies = 2.5"), "'2.5' is not a whole number"),
+            (good.replace(&*DIGEST, &DIGEST[1..]), "is not a SHA-256 in hex"),
+            (good.replace(&*DIGEST, &DIGEST.to_uppercase()), "is not a SHA-256 in hex"),
         ];
         for (text, expected) in cases {
             let message = format!("{:#}", parse_cell_sigma(&text).unwrap_err());
             assert!(message.contains(expected), "{expected}: {message}");
         }
+        for dies in ["50", "200"] {
+            assert_eq!(parse_cell_sigma(&good.replace("dies = 200", &format!("dies = {dies}"))).unwrap().dies.to_string(), dies);
+        }
         let scratch = Scratch::new("cell-sigma-read").unwrap();
-        assert!(format!("{:#}", read_cell_sigma(&scratch.join(CELL_FILE)).unwrap_err()).contains(CELL_FILE));
+        let message = format!("{:#}", read_cell_sigma(&scratch.join(CELL_FILE), 0.4, scratch.path()).unwrap_err());
+        assert!(message.contains(CELL_FILE), "{message}");
+    }
+
+    #[test]
+    fn a_cell_sigma_file_of_another_slope_or_other_thresholds_is_refused() {
+        let scratch = Scratch::new("cell-sigma-source").unwrap();
+        let thresholds = scratch.join(super::super::thresholds::FILE);
+        std::fs::write(&thresholds, "thresholds of the run\n").unwrap();
+        let digest = super::super::thresholds::digest(b"thresholds of the run\n");
+        let path = scratch.join(CELL_FILE);
+        let row = "nfet,0.65,0.15,1,2000,0,3.1e-02,4.9e-04,2.0e-02,3.2e-04,-0.25\n";
+        std::fs::write(&path, format!("{}{CELL_HEADER}\n{row}", stated_lines("0.2", "60", &digest))).unwrap();
+
+        // the thresholds file or its folder
+        assert_eq!(read_cell_sigma(&path, 0.2, &thresholds).unwrap().dies, 60);
+        assert_eq!(read_cell_sigma(&path, 0.2, scratch.path()).unwrap().cells.len(), 1);
+
+        let message = format!("{:#}", read_cell_sigma(&path, 0.4, &thresholds).unwrap_err());
+        assert!(message.contains(CELL_FILE) && message.contains("S_th 0.2 V/decade, where 0.4 is asked for"), "{message}");
+
+        std::fs::write(&thresholds, "thresholds of a later run\n").unwrap();
+        let later = super::super::thresholds::digest(b"thresholds of a later run\n");
+        let message = format!("{:#}", read_cell_sigma(&path, 0.2, &thresholds).unwrap_err());
+        assert!(message.contains(CELL_FILE) && message.contains(&digest) && message.contains(&later), "{message}");
+
+        std::fs::remove_file(&thresholds).unwrap();
+        let message = format!("{:#}", read_cell_sigma(&path, 0.2, scratch.path()).unwrap_err());
+        assert!(message.contains(&thresholds.display().to_string()), "{message}");
     }
 }
