@@ -1,7 +1,7 @@
 use ceslope::device::die::{self, Die, VD_LOW};
 use ceslope::device::extract::{self, Definition, Failure, S_TH, Settings};
 use ceslope::device::plan::{Kind, Size, size_plan};
-use ceslope::device::statistics::read_cell_sigma;
+use ceslope::device::statistics::parse_cell_sigma;
 use ceslope::kit::{Corner, Kit, Load, expand_path, project_root};
 use ceslope::scratch::Scratch;
 use ceslope::spice::cache::Cache;
@@ -771,7 +771,8 @@ fn multi_finger_nmos_sigma_holds_the_length_offset() {
     }
 
     // MEASURED SIGMA
-    let measured = read_cell_sigma(&project_root().join("reports/cell-sigma-sg13g2.csv")).unwrap();
+    let report = project_root().join("reports/cell-sigma-sg13g2.csv");
+    let measured = parse_cell_sigma(&std::fs::read_to_string(&report).unwrap()).unwrap().cells;
     let mut misses = Vec::new();
     let mut shortfall = None;
     for (k, parts) in all.iter().enumerate() {
