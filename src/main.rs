@@ -6,7 +6,7 @@ use ceslope::flow::{self, Sample, SampleKit, StageReport};
 use ceslope::kit::{Kit, known_kits, project_root};
 use ceslope::pending::Code;
 use ceslope::spice::runner::Runner;
-use clap::{CommandFactory, Parser, Subcommand};
+use clap::{Args, CommandFactory, Parser, Subcommand};
 use std::io::Write;
 use std::path::{Path, PathBuf};
 
@@ -14,20 +14,31 @@ use std::path::{Path, PathBuf};
 #[command(
     name = "ceslope",
     version,
-    about = "Id-Vg die sweeps of the sky130 and sg13g2 devices with their five threshold definitions, and nominal NLDM \
-             Liberty of their cells, run with ngspice. Mismatch statistics and LVF sigma tables are not built yet."
+    about = "Id-Vg die sweeps of the sky130 and sg13g2 devices with their five threshold definitions and mismatch \
+             statistics, and nominal NLDM Liberty of their cells, run with ngspice. LVF sigma tables are not built yet."
 )]
 struct Cli {
     /// Folder for run folders, the cache, device curves and fresh Liberty
     #[arg(long, default_value = "build", global = true)]
     build: PathBuf,
-    #[arg(long, global = true, help = jobs_help())]
-    jobs: Option<usize>,
-    /// Pending list that must hold a row for every cell left out of a library
+    /// Pending list that must hold the row of every cell left out of a library and of every step 3 size whose failed curves exceed the share
     #[arg(long, default_value = "signoff/pending", global = true)]
     pending: PathBuf,
     #[command(subcommand)]
     command: Command,
+}
+
+/// Parallel ngspice runs of a command that simulates.
+#[derive(Args)]
+struct Jobs {
+    #[arg(long, help = jobs_help())]
+    jobs: Option<usize>,
+}
+
+impl Jobs {
+    fn count(&self) -> usize {
+        self.jobs.unwrap_or_else(cores)
+    }
 }
 
 #[derive(Subcommand)]
@@ -45,6 +56,8 @@ enum Command {
         /// Liberty method. Only sensitivity is built, and its file holds the nominal tables
         #[arg(long, default_value = "sensitivity")]
         method: String,
+        #[command(flatten)]
+        jobs: Jobs,
     },
     /// Id-Vg sweeps of every device and size of a kit, one deck per die
     Devices {
@@ -63,6 +76,8 @@ enum Command {
         plan: bool,
         #[arg(long, default_value_t = S_TH, value_parser = s_th, help = s_th_help())]
         s_th: f64,
+        #[command(flatten)]
+        jobs: Jobs,
     },
     /// Thresholds of the die files that `devices` wrote, extracted afresh into thresholds.csv
     Extract {
@@ -76,8 +91,7 @@ enum Command {
     },
     /// Mismatch statistics of the thresholds that `devices` or `extract` wrote, beside them
     Statistics {
-        /// Kit (default: every kit at its first corner)
-        #[arg(long)]
+        #[arg(long, help = format!("{}. Every kit at its first corner when left out", kit_help()))]
         kit: Option<String>,
         /// Corner of the kit file (default: its first corner)
         #[arg(long, requires = "kit")]
@@ -94,6 +108,8 @@ enum Command {
         /// Liberty method. Only sensitivity is built, and its file holds the nominal tables
         #[arg(long, default_value = "sensitivity")]
         method: String,
+        #[command(flatten)]
+        jobs: Jobs,
     },
     /// Written pin capacitance of one pin against a second simulation of its charge
     CheckPincap {
@@ -111,6 +127,9 @@ enum Command {
         /// Liberty file to read the written capacitance from
         #[arg(long)]
         liberty: PathBuf,
+        /// Parallel ngspice runs, one thread each
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
     },
     /// CPU time of decks that repeat one arc point, to show that a run costs no more late in a long deck
     Benchmark {
@@ -150,7 +169,7 @@ fn s_th_help() -> String {
 }
 
 fn jobs_help() -> String {
-    format!("Parallel ngspice runs, one thread each [default: {}, the core count; 2 for check-pincap]", cores())
+    format!("Parallel ngspice runs, one thread each [default: {}, the core count]", cores())
 }
 
 fn command_line() -> String {
@@ -169,16 +188,12 @@ fn print_reports(reports: &[StageReport]) {
     println!("{}", total.line());
 }
 
-fn runner(cli: &Cli) -> Result<Runner> {
-    Runner::new(&cli.build, cli.jobs.unwrap_or_else(cores))
-}
-
 /// Device sweeps when asked, then the Liberty of every kit. The entries must have been checked.
-fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, devices: bool) -> Result<()> {
+fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, jobs: &Jobs, devices: bool) -> Result<()> {
     if method != "sensitivity" {
         bail!("method '{method}' is not built yet (only sensitivity, whose file holds the nominal tables)");
     }
-    let runner = runner(cli)?;
+    let runner = Runner::new(&cli.build, jobs.count())?;
     let mut reports = Vec::new();
     let mut needed = Vec::new();
     if devices {
@@ -281,9 +296,9 @@ fn main() -> Result<()> {
             );
             Ok(())
         }
-        Command::CheckPincap { kit, corner, cell, pin, liberty } => {
+        Command::CheckPincap { kit, corner, cell, pin, liberty, jobs } => {
             let kit = Kit::load(kit)?;
-            let runner = Runner::new(&cli.build, cli.jobs.unwrap_or(2))?;
+            let runner = Runner::new(&cli.build, *jobs)?;
             let result = ceslope::check::pincap(&kit, corner.as_deref(), cell, pin, liberty, &runner)?;
             let pct = |w: f64, s: f64| 100.0 * (w - s) / s;
             for (state, rise, fall) in &result.states {
@@ -336,7 +351,7 @@ fn main() -> Result<()> {
             }
             check_needed(&cli.pending, &needed)
         }
-        Command::Devices { kit, corner, dies, nominal, plan, s_th } => {
+        Command::Devices { kit, corner, dies, nominal, plan, s_th, jobs } => {
             let kit = Kit::load(kit)?;
             if *plan {
                 print!("{}", ceslope::device::plan::plan_table(&kit, &ceslope::device::plan::size_plan(&kit)?, &command_line()));
@@ -349,18 +364,19 @@ fn main() -> Result<()> {
             }
             let mut reports = Vec::new();
             let settings = Settings { s_th: *s_th, ..Settings::default() };
-            let statistics = ceslope::device::sweep(&kit, corner, count, settings, &runner(&cli)?, &cli.build, &mut reports)?;
+            let runner = Runner::new(&cli.build, jobs.count())?;
+            let statistics = ceslope::device::sweep(&kit, corner, count, settings, &runner, &cli.build, &mut reports)?;
             print_reports(&reports);
             check_needed(&cli.pending, &statistics.map(|s| s.needed(&kit.name, &corner.name)).unwrap_or_default())
         }
-        Command::Cells { kit, corner, cells, method } => {
+        Command::Cells { kit, corner, cells, method, jobs } => {
             let loaded = Kit::load(kit)?;
             let corner = loaded.corner(corner.as_deref())?.name.clone();
             let entry = SampleKit { name: kit.clone(), corner, dies: 0, cells: cells.clone() };
             entry.check(&loaded)?;
-            build_kits(&cli, &[entry], method, false)
+            build_kits(&cli, &[entry], method, jobs, false)
         }
-        Command::All { sample, method } => {
+        Command::All { sample, method, jobs } => {
             let kits = match sample {
                 Some(path) => Sample::read(path)?.kits,
                 None => {
@@ -377,7 +393,7 @@ fn main() -> Result<()> {
                     sample.kits
                 }
             };
-            build_kits(&cli, &kits, method, true)
+            build_kits(&cli, &kits, method, jobs, true)
         }
     }
 }

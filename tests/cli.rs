@@ -3,14 +3,12 @@ use std::path::Path;
 use std::process::{Command, Output};
 
 fn ceslope(build: &Path, args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_ceslope"))
-        .args(args)
-        .arg("--build")
-        .arg(build)
-        .args(["--jobs", "2"])
-        .env_remove("CESLOPE_CACHE")
-        .output()
-        .unwrap()
+    let mut command = Command::new(env!("CARGO_BIN_EXE_ceslope"));
+    command.args(args).arg("--build").arg(build).env_remove("CESLOPE_CACHE");
+    if ["cells", "devices", "all", "check-pincap"].contains(&args[0]) {
+        command.args(["--jobs", "2"]);
+    }
+    command.output().unwrap()
 }
 
 fn stderr(output: &Output) -> String {
@@ -166,21 +164,85 @@ fn make_liberty_copies_a_library_with_a_cell_left_out() {
 }
 
 // HELP
+fn help(args: &[&str]) -> String {
+    let output = Command::new(env!("CARGO_BIN_EXE_ceslope")).args(args).output().unwrap();
+    assert!(output.status.success(), "{args:?}: {}", stderr(&output));
+    stdout(&output)
+}
+
 #[test]
 fn help_lists_kits_die_range_and_version() {
-    let run = |args: &[&str]| {
-        let output = Command::new(env!("CARGO_BIN_EXE_ceslope")).args(args).output().unwrap();
-        assert!(output.status.success(), "{args:?}: {}", stderr(&output));
-        stdout(&output)
-    };
-    let top = run(&["--help"]);
-    let cores = std::thread::available_parallelism().unwrap().get();
-    assert!(top.contains("--version") && top.contains(&format!("[default: {cores}, the core count")), "{top}");
+    let top = help(&["--help"]);
+    assert!(top.contains("--version"), "{top}");
     assert!(top.contains("not built yet"), "{top}");
-    let devices = run(&["devices", "--help"]);
+    let devices = help(&["devices", "--help"]);
+    let cores = std::thread::available_parallelism().unwrap().get();
+    assert!(devices.contains(&format!("[default: {cores}, the core count")), "{devices}");
     assert!(devices.contains("sg13g2, sky130"), "{devices}");
     assert!(devices.contains("50 to 200"), "{devices}");
-    assert_eq!(run(&["--version"]).trim(), format!("ceslope {}", env!("CARGO_PKG_VERSION")));
+    assert_eq!(help(&["--version"]).trim(), format!("ceslope {}", env!("CARGO_PKG_VERSION")));
+}
+
+// The sentence that says what is not built yet names the LVF tables alone, and the mismatch
+// statistics stand among the built parts.
+#[test]
+fn top_help_says_what_is_built() {
+    let top = help(&["--help"]);
+    let about = top.lines().next().unwrap();
+    let sentences: Vec<&str> = about.split(". ").collect();
+    let unbuilt: Vec<&&str> = sentences.iter().filter(|sentence| sentence.contains("not built")).collect();
+    assert_eq!(unbuilt.len(), 1, "{about}");
+    assert!(unbuilt[0].contains("LVF sigma") && !unbuilt[0].contains("statistics"), "{about}");
+    let built = sentences.iter().find(|sentence| !sentence.contains("not built")).unwrap();
+    for part in ["Id-Vg", "five threshold definitions", "mismatch statistics", "nominal NLDM Liberty"] {
+        assert!(built.contains(part), "{part}: {about}");
+    }
+}
+
+#[test]
+fn every_kit_option_lists_the_kits() {
+    for command in ["cells", "devices", "extract", "statistics", "check-pincap", "benchmark"] {
+        let text = help(&[command, "--help"]);
+        assert!(text.contains("--kit") && text.contains("sg13g2, sky130"), "{command}: {text}");
+    }
+}
+
+#[test]
+fn pending_option_names_both_kinds_of_row() {
+    let text = help(&["devices", "--help"]);
+    let line = text.lines().find(|line| line.trim_start().starts_with("--pending")).unwrap();
+    assert!(line.contains("left out of a library") && line.contains("step 3"), "{line}");
+}
+
+// Each refused call would fail anyway on its kit or file, so the old parser shows up as
+// another error.
+#[test]
+fn jobs_only_for_commands_that_run_ngspice() {
+    let scratch = Scratch::new("cli-jobs").unwrap();
+    let calls: [&[&str]; 4] = [
+        &["extract", "--kit", "nokit"],
+        &["statistics", "--kit", "nokit"],
+        &["benchmark", "--kit", "nokit"],
+        &["pending", "nokit/pending"],
+    ];
+    for call in calls {
+        let output = Command::new(env!("CARGO_BIN_EXE_ceslope"))
+            .args(call)
+            .arg("--build")
+            .arg(scratch.path())
+            .args(["--jobs", "2"])
+            .env_remove("CESLOPE_CACHE")
+            .output()
+            .unwrap();
+        let message = stderr(&output);
+        assert!(!output.status.success() && message.contains("unexpected argument '--jobs'"), "{call:?}: {message}");
+        assert!(!help(&[call[0], "--help"]).contains("--jobs"), "{call:?}");
+    }
+    for command in ["cells", "devices", "all", "check-pincap"] {
+        assert!(help(&[command, "--help"]).contains("--jobs <JOBS>"), "{command}");
+    }
+    assert!(help(&["check-pincap", "--help"]).contains("[default: 2]"));
+    assert!(!help(&["--help"]).contains("--jobs"));
 }
 
 // EXTRACTION

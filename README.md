@@ -45,7 +45,7 @@ target/release/ceslope cells --kit sky130 --cells sky130_fd_sc_hd__a21oi_1
 
 A library of some of the kit's cells goes to build/lib/subset/, and ceslope prints its path, so it never replaces the library of the whole kit. `make liberty` copies only build/lib/*.lib. A library that left a cell out for a pending row is copied like any other, because the committed copy must follow the fresh build.
 
-Every kit, corner and cell name of a sample file or of `--cells`, and every die count, is checked against the kit files before the first run, and an error names the sample file, the kit and the entry. `ceslope devices --help` lists the kits and the die range.
+Every kit, corner and cell name of a sample file or of `--cells`, and every die count, is checked against the kit files before the first run, and an error names the sample file, the kit and the entry. `ceslope devices --help` lists the kits and the die range. Only the commands that run ngspice in parallel take `--jobs` (devices, cells and all default to the core count, check-pincap to 2). The benchmark runs its decks one at a time so that their CPU times can be compared, and takes no `--jobs`.
 
 The tests are another command, `make test`. They run ngspice on both kits, so they need the same machine as the main job.
 
