@@ -185,8 +185,16 @@ const NOT_BUILT: &str = "not built yet: ";
 
 // PLAN TEXT
 
-/// Units of a measured figure besides the percent sign, case aside
-const UNITS: [&str; 3] = ["ps", "ff", "mv"];
+/// Units of a measured figure besides the percent sign, case aside. Prefixed units of time,
+/// capacitance and voltage, the Pelgrom coefficient written without a space, and the full names.
+const UNITS: [&str; 19] =
+    ["s", "ms", "us", "\u{b5}s", "ns", "ps", "fs", "f", "uf", "\u{b5}f", "nf", "pf", "ff", "v", "mv", "uv", "\u{b5}v", "mvum", "vum"];
+const PREFIXES: [&str; 6] = ["", "milli", "micro", "nano", "pico", "femto"];
+const NAMES: [&str; 6] = ["second", "seconds", "volt", "volts", "farad", "farads"];
+
+/// Second factors that may follow a unit: a length (mV um, mV\u{b7}um) or a decade (mV/decade).
+const PER_LENGTH: [&str; 2] = ["um", "\u{b5}m"];
+const PER_DECADE: [&str; 2] = ["decade", "dec"];
 
 /// Forms of "miss", case aside.
 const MISS: [&str; 4] = ["miss", "misses", "missed", "missing"];
@@ -230,7 +238,30 @@ fn number_length(word: &str) -> usize {
 }
 
 fn is_unit(word: &str) -> bool {
-    UNITS.iter().any(|unit| word.eq_ignore_ascii_case(unit))
+    let lower = word.to_lowercase();
+    UNITS.contains(&lower.as_str())
+        || lower == "percent"
+        || PREFIXES.iter().any(|prefix| lower.strip_prefix(prefix).is_some_and(|name| NAMES.contains(&name)))
+}
+
+/// End of a figure whose unit ends at `end`, past a second factor that follows it, as in
+/// "3.9 mV um" or "85 mV/decade".
+fn unit_end(text: &str, end: usize) -> usize {
+    let whole = |rest: &str, word: &str| {
+        rest.get(..word.len()).is_some_and(|head| head.eq_ignore_ascii_case(word))
+            && !rest[word.len()..].starts_with(|c: char| c.is_alphanumeric() || c == '_')
+    };
+    let after = &text[end..];
+    let joined = after.trim_start_matches([' ', '\t', '\u{b7}', '*']);
+    if let Some(word) = PER_LENGTH.iter().find(|word| whole(joined, word)) {
+        return text.len() - joined.len() + word.len();
+    }
+    if let Some(rest) = after.strip_prefix('/')
+        && let Some(word) = PER_DECADE.iter().find(|word| whole(rest, word))
+    {
+        return end + 1 + word.len();
+    }
+    end
 }
 
 /// The first measured figure of a text: a word that is a number followed by a unit, with or
@@ -246,20 +277,20 @@ fn measured_figure(text: &str) -> Option<&str> {
         }
         if length < word.len() {
             if is_unit(&word[length..]) {
-                return Some(word);
+                return Some(&text[start..unit_end(text, end)]);
             }
             continue;
         }
         let after = &text[end..];
         let gap = after.len() - after.trim_start().len();
         if after[gap..].starts_with('%') {
-            return Some(&text[start..end + gap + 1]);
+            return Some(&text[start..unit_end(text, end + gap + 1)]);
         }
         if let Some(&(next, next_end)) = words.get(index + 1)
             && next == end + gap
             && is_unit(&text[next..next_end])
         {
-            return Some(&text[start..next_end]);
+            return Some(&text[start..unit_end(text, next_end)]);
         }
     }
     None
@@ -467,7 +498,6 @@ mod tests {
             ("0.5ps late", "0.5ps"),
             ("by .5 ps.", ".5 ps"),
             ("shift of -2 mV", "2 mV"),
-            ("3.9 mV um", "3.9 mV"),
             ("3.9 mv", "3.9 mv"),
             ("1 fF", "1 fF"),
             ("12FF", "12FF"),
@@ -492,6 +522,69 @@ mod tests {
             "%",
             "ps",
             "",
+        ];
+        for text in plain {
+            assert_eq!(measured_figure(text), None, "{text}");
+        }
+    }
+
+    #[test]
+    fn every_unit_just_past_the_edge() {
+        let figures = [
+            ("0.12 ns late", "0.12 ns"),
+            ("0.12ns late", "0.12ns"),
+            ("by 2 NS", "2 NS"),
+            ("1.5 pF more", "1.5 pF"),
+            ("1.5pf", "1.5pf"),
+            ("at 1.8 V", "1.8 V"),
+            ("at 1.8V and", "1.8V"),
+            ("1.2 v", "1.2 v"),
+            ("3.9 mV um from the kit", "3.9 mV um"),
+            ("3.9 mV\u{b7}um", "3.9 mV\u{b7}um"),
+            ("3.9 mV*um", "3.9 mV*um"),
+            ("3.9mVum", "3.9mVum"),
+            ("0.004 V um", "0.004 V um"),
+            ("2 %um", "2 %um"),
+            ("85 mV/decade", "85 mV/decade"),
+            ("3.9 mV umbrella", "3.9 mV"),
+            ("85 mV/decades", "85 mV"),
+            ("0.4 V/dec.", "0.4 V/dec"),
+            ("2 s", "2 s"),
+            ("3 ms", "3 ms"),
+            ("3 us", "3 us"),
+            ("3 \u{b5}s", "3 \u{b5}s"),
+            ("40 fs", "40 fs"),
+            ("1 F", "1 F"),
+            ("2 nF", "2 nF"),
+            ("4 uF", "4 uF"),
+            ("50 uV", "50 uV"),
+            ("1.2 volts", "1.2 volts"),
+            ("14 percent", "14 percent"),
+            ("3 picoseconds", "3 picoseconds"),
+            ("1 second", "1 second"),
+            ("2 femtofarads", "2 femtofarads"),
+            ("5 millivolts", "5 millivolts"),
+        ];
+        for (text, figure) in figures {
+            assert_eq!(measured_figure(text), Some(figure), "{text}");
+        }
+        let plain = [
+            "2 nsx",
+            "2 nsamples",
+            "3 pFmax",
+            "4 Vth definitions",
+            "2 Vd points",
+            "1v95",
+            "1p8V",
+            "slow_1p08V_125C",
+            "3.9 mVumx",
+            "2 sums",
+            "5 secondary",
+            "2 volta",
+            "2 ss corners",
+            "2's",
+            "V 1.8",
+            "1.8_V",
         ];
         for text in plain {
             assert_eq!(measured_figure(text), None, "{text}");

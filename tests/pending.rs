@@ -20,7 +20,7 @@ fn each_listed_row_fails() {
     let committed = std::fs::read_to_string("signoff/pending").unwrap();
     let cases = std::fs::read_to_string("tests/cases/pending/rows_that_fail.txt").unwrap();
     let rows: Vec<&str> = cases.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()).collect();
-    assert_eq!(rows.len(), 13);
+    assert_eq!(rows.len(), 17);
     for row in rows {
         let output = pending(&format!("{committed}{row}\n"), &scratch);
         assert!(!output.status.success(), "passed with {row}");
