@@ -301,15 +301,20 @@ fn miss_word(text: &str) -> Option<&str> {
     words(text).into_iter().map(|(start, end)| &text[start..end]).find(|word| MISS.iter().any(|miss| word.eq_ignore_ascii_case(miss)))
 }
 
-/// Holds every row against the closed set of checks and what the code has. A part that the
-/// code lacks must have a row that reads "not built yet: PLAN", and the plan may hold no
-/// measured figure and no form of "miss". A built part's row may not say that it is unbuilt,
-/// and a built accuracy gate can never stand open.
+/// Holds every row against the closed set of checks and what the code has. A key may stand
+/// once, case aside, because a run matches its rows case aside. A part that the code lacks
+/// must have a row that reads "not built yet: PLAN", and the plan may hold no measured figure
+/// and no form of "miss". A built part's row may not say that it is unbuilt, and a built
+/// accuracy gate can never stand open.
 pub fn judge(rows: &[Row], code: &Code) -> Verdict {
     let mut verdict = Verdict::default();
-    for row in rows {
+    for (index, row) in rows.iter().enumerate() {
         let check = row.check();
         let at = format!("line {} {}", row.line, row.key);
+        if let Some(first) = rows[..index].iter().find(|other| other.key.eq_ignore_ascii_case(&row.key)) {
+            verdict.refused.push(format!("{at}: the key of line {} ({}) again, case aside", first.line, first.key));
+            continue;
+        }
         if code.configurations.iter().any(|name| name == row.name()) {
             if !SIGNOFF_CHECKS.contains(&check.as_str()) {
                 verdict.refused.push(format!("{at}: {check} is not a signoff check ({})", SIGNOFF_CHECKS.join(", ")));
@@ -416,8 +421,15 @@ mod tests {
         text
     }
 
+    /// The complete list with each extra row in place of the row of its key.
     fn verdict(extra: &str, code: &Code) -> Verdict {
-        judge(&parse(&format!("{}{extra}", complete())).unwrap(), code)
+        let added = parse(extra).unwrap();
+        let kept: String = complete()
+            .lines()
+            .filter(|line| !added.iter().any(|row| line.split_whitespace().next().is_some_and(|key| key.eq_ignore_ascii_case(&row.key))))
+            .map(|line| format!("{line}\n"))
+            .collect();
+        judge(&parse(&format!("{kept}{extra}")).unwrap(), code)
     }
 
     #[test]
@@ -619,6 +631,35 @@ mod tests {
         assert_eq!(verdict.refused.len(), 1);
         // and a built gate needs no row
         assert!(judge(&parse(&without).unwrap(), &built).passes());
+    }
+
+    #[test]
+    fn a_key_twice_is_refused_naming_both_lines() {
+        let text = format!("{}ceslope:paths  not built yet: path deck\nceslope:PATHS  not built yet: path deck\n", complete());
+        let rows = parse(&text).unwrap();
+        let first = rows.iter().find(|row| row.key == "ceslope:paths").unwrap().line;
+        let judged = judge(&rows, &code());
+        assert_eq!(judged.refused.len(), 2, "{:?}", judged.refused);
+        let count = rows.len();
+        for line in [count - 1, count] {
+            let message = judged.refused.iter().find(|m| m.starts_with(&format!("line {line} "))).unwrap();
+            assert!(message.contains(&format!("line {first} ")), "{message}");
+        }
+        let signoff = "sky130hd:liberty:x/tt/present  left out\nsky130hd:liberty:x/tt/present  left out again\n";
+        let twice = verdict(signoff, &code());
+        assert_eq!(twice.refused.len(), 1, "{:?}", twice.refused);
+        assert!(twice.refused[0].contains("sky130hd:liberty:x/tt/present: the key of line "), "{:?}", twice.refused);
+        // other items of one check are other keys
+        assert!(verdict("sky130hd:liberty:x/tt/present  left out\nsky130hd:liberty:y/tt/present  left out\n", &code()).passes());
+    }
+
+    #[test]
+    fn a_step3_key_with_its_drain_voltage_is_no_figure() {
+        let mut built = code();
+        built.commands.push("statistics".into());
+        let row = "ceslope:step3:sky130/tt_025C_1v80/grid/nfet/2x0.5/nf1/1.8V/vth_sl(0.4)  11 of 200 curves failed (5.5%), over the 5% that step 3 allows\n";
+        let text = complete().replace("ceslope:step3  not built yet: plan\n", row);
+        assert!(judge(&parse(&text).unwrap(), &built).passes());
     }
 
     #[test]

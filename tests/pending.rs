@@ -21,10 +21,31 @@ fn each_listed_row_fails() {
     let cases = std::fs::read_to_string("tests/cases/pending/rows_that_fail.txt").unwrap();
     let rows: Vec<&str> = cases.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()).collect();
     assert_eq!(rows.len(), 17);
+    // each case stands in place of the committed row of its key, so that no case fails for a
+    // key twice alone
     for row in rows {
-        let output = pending(&format!("{committed}{row}\n"), &scratch);
+        let key = row.split_whitespace().next().unwrap();
+        let kept: String = committed
+            .lines()
+            .filter(|line| !line.split_whitespace().next().is_some_and(|other| other.eq_ignore_ascii_case(key)))
+            .map(|line| format!("{line}\n"))
+            .collect();
+        let output = pending(&format!("{kept}{row}\n"), &scratch);
         assert!(!output.status.success(), "passed with {row}");
     }
+}
+
+#[test]
+fn a_key_twice_fails_naming_both_lines() {
+    let scratch = Scratch::new("pending-twice").unwrap();
+    let committed = std::fs::read_to_string("signoff/pending").unwrap();
+    let count = committed.lines().count();
+    let (number, line) = committed.lines().enumerate().find(|(_, line)| line.starts_with("ceslope:pocv ")).unwrap();
+    let output = pending(&format!("{committed}{}\n", line.replace("ceslope:pocv", "ceslope:POCV")), &scratch);
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(!output.status.success(), "{printed}");
+    let expected = format!("refused: line {} ceslope:POCV: the key of line {} (ceslope:pocv) again, case aside", count + 1, number + 1);
+    assert!(printed.contains(&expected), "{printed}");
 }
 
 #[test]

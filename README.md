@@ -215,6 +215,7 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 Whether a part of ceslope is built is read from the code, not from the row. A step or gate is built when ceslope has its subcommand (step1 is `devices`, step3 `statistics`, and the held-out histograms come with `check-heldout`), an LVF item when its method writes sigma tables, a fault when a signoff configuration plants it, a corner when its kit has a corner of that process, hv when the sg13g2 kit has sg13_hv_nmos, and asap7 when there is an asap7 kit. The check fails on any of these:
 
 - a key outside the set, or an lvf, fault or corner row whose item is not one of the specification's
+- a key that an earlier row holds, case aside, because a run matches its rows case aside (the message names both lines)
 - a signoff arcs or reference row, because a missed delay, slew or median is never an open item
 - a row of a built accuracy gate (heldout, paths)
 - a row of a part that the code lacks whose reason is not "not built yet: PLAN", or a row of a built part that still says it is not built
