@@ -110,13 +110,14 @@ impl Code {
     pub fn gather(root: &Path, commands: Vec<String>, sigma_methods: Vec<String>) -> Result<Code> {
         let mut code = Code { commands, sigma_methods, ..Default::default() };
         let folder = root.join("signoff");
-        let mut entries: Vec<_> =
-            std::fs::read_dir(&folder).with_context(|| format!("reading {}", folder.display()))?.collect::<Result<_, _>>()?;
+        let mut entries: Vec<_> = std::fs::read_dir(&folder)
+            .and_then(|listing| listing.collect::<Result<_, _>>())
+            .with_context(|| format!("reading {}", folder.display()))?;
         entries.sort_by_key(|entry| entry.file_name());
         for entry in entries {
             let name = entry.file_name().to_string_lossy().into_owned();
             let Some(stem) = name.strip_suffix(".toml").filter(|stem| !stem.ends_with(".limits")) else { continue };
-            let text = std::fs::read_to_string(entry.path())?;
+            let text = std::fs::read_to_string(entry.path()).with_context(|| format!("reading {}", entry.path().display()))?;
             let value: toml::Table = toml::from_str(&text).with_context(|| format!("parsing {}", entry.path().display()))?;
             code.configurations.push(value.get("name").and_then(|n| n.as_str()).unwrap_or(stem).to_string());
             for fault in value.get("fault").and_then(|f| f.as_array()).into_iter().flatten() {
@@ -660,6 +661,19 @@ mod tests {
         let row = "ceslope:step3:sky130/tt_025C_1v80/grid/nfet/2x0.5/nf1/1.8V/vth_sl(0.4)  11 of 200 curves failed (5.5%), over the 5% that step 3 allows\n";
         let text = complete().replace("ceslope:step3  not built yet: plan\n", row);
         assert!(judge(&parse(&text).unwrap(), &built).passes());
+    }
+
+    #[test]
+    fn an_unreadable_configuration_is_named() {
+        let scratch = crate::scratch::Scratch::new("pending-gather").unwrap();
+        let folder = scratch.join("signoff/broken.toml");
+        std::fs::create_dir_all(&folder).unwrap();
+        let message = format!("{:#}", Code::gather(scratch.path(), vec![], vec![]).unwrap_err());
+        assert!(message.contains(&folder.display().to_string()), "{message}");
+
+        // a folder that cannot be listed
+        let message = format!("{:#}", Code::gather(&scratch.join("none"), vec![], vec![]).unwrap_err());
+        assert!(message.contains(&scratch.join("none/signoff").display().to_string()), "{message}");
     }
 
     #[test]
