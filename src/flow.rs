@@ -232,30 +232,68 @@ pub fn miss_row(signoff: &str, corner: &str, cell: &str, misses: &[Between], rou
         worst.slew * 1e9,
         worst.load * 1e12
     );
-    Some(Needed { key: format!("{signoff}:liberty:{cell}/{corner}/present"), reason })
+    Some(Needed { key: present_key(signoff, corner, cell), reason })
+}
+
+/// Key of the row of a cell left out of the library of a corner.
+pub fn present_key(signoff: &str, corner: &str, cell: &str) -> String {
+    format!("{signoff}:liberty:{cell}/{corner}/present")
+}
+
+/// Pending rows that a run judges, case aside: the row of every cell that it characterised,
+/// and every step 3 row of a kit and corner whose statistics it took.
+#[derive(Debug, Clone, Default)]
+pub struct Scope {
+    pub keys: Vec<String>,
+    pub prefixes: Vec<String>,
+}
+
+impl Scope {
+    pub fn cells(&mut self, signoff: &str, corner: &str, cells: &[String]) {
+        self.keys.extend(cells.iter().map(|cell| present_key(signoff, corner, cell)));
+    }
+
+    // The step 3 keys are written by the statistics code, and the statistics tests of the
+    // command line hold them against this prefix.
+    pub fn statistics(&mut self, kit: &str, corner: &str) {
+        self.prefixes.push(format!("ceslope:step3:{kit}/{corner}/"));
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.keys.is_empty() && self.prefixes.is_empty()
+    }
+
+    pub fn holds(&self, key: &str) -> bool {
+        let key = key.to_ascii_lowercase();
+        self.keys.iter().any(|whole| whole.to_ascii_lowercase() == key)
+            || self.prefixes.iter().any(|prefix| key.starts_with(&prefix.to_ascii_lowercase()))
+    }
 }
 
 /// Liberty methods whose files carry ocv_sigma tables.
 pub const SIGMA_METHODS: [&str; 0] = [];
 
-/// Needed rows that the pending list lacks, or holds with another reason.
+/// Needed rows that the pending list lacks, or holds with another reason, and rows of the
+/// run's scope that no needed row has.
 #[derive(Debug, Default)]
 pub struct Unlisted<'a> {
-    pub missing: Vec<&'a Needed>, // no row has the key
-    pub stale: Vec<&'a Needed>,   // a row has the key and another reason
+    pub missing: Vec<&'a Needed>,          // no row has the key
+    pub stale: Vec<&'a Needed>,            // a row has the key and another reason
+    pub met: Vec<&'a crate::pending::Row>, // the run found no miss under the row
 }
 
 impl Unlisted<'_> {
     pub fn is_empty(&self) -> bool {
-        self.missing.is_empty() && self.stale.is_empty()
+        self.missing.is_empty() && self.stale.is_empty() && self.met.is_empty()
     }
 }
 
 /// Holds the needed rows against the pending list. A listed row must carry the fresh reason
 /// word for word, whitespace aside. The reason prints every figure at its written precision
 /// and also names the arc, table and point, so a stale figure or a row for another point
-/// fails, and the printed fresh row can be pasted as it stands.
-pub fn unlisted<'a>(needed: &'a [Needed], rows: &[crate::pending::Row]) -> Unlisted<'a> {
+/// fails, and the printed fresh row can be pasted as it stands. A row in the run's scope
+/// that no needed row has is met, and must be removed.
+pub fn unlisted<'a>(needed: &'a [Needed], scope: &Scope, rows: &'a [crate::pending::Row]) -> Unlisted<'a> {
     let words = |text: &str| text.split_whitespace().collect::<Vec<_>>().join(" ");
     let mut unlisted = Unlisted::default();
     for fresh in needed {
@@ -266,23 +304,32 @@ pub fn unlisted<'a>(needed: &'a [Needed], rows: &[crate::pending::Row]) -> Unlis
             unlisted.stale.push(fresh);
         }
     }
+    unlisted.met =
+        rows.iter().filter(|row| scope.holds(&row.key) && !needed.iter().any(|fresh| fresh.key.eq_ignore_ascii_case(&row.key))).collect();
     unlisted
 }
 
-/// Fails when a part left out of a library has no row, or a row whose reason is not the fresh
-/// one, and prints the fresh row of each.
-pub fn check_listed(file: &Path, needed: &[Needed], rows: &[crate::pending::Row]) -> Result<()> {
-    let unlisted = unlisted(needed, rows);
+/// Fails when a part left out of a library or a step 3 miss has no row, or a row whose
+/// reason is not the fresh one, and prints the fresh row of each. Fails also on a row of the
+/// run's scope under which the run found no miss, and prints it with its line.
+pub fn check_listed(file: &Path, needed: &[Needed], scope: &Scope, rows: &[crate::pending::Row]) -> Result<()> {
+    let unlisted = unlisted(needed, scope, rows);
     if unlisted.is_empty() {
         return Ok(());
     }
-    let mut message = format!("{} does not hold the measured row of every left-out part", file.display());
+    let mut message = format!("{} does not hold exactly the measured rows of this run", file.display());
     for (what, list) in [("missing, add", &unlisted.missing), ("stale, replace with", &unlisted.stale)] {
         if !list.is_empty() {
             message.push_str(&format!("\n{} {what}:", list.len()));
             for fresh in list {
                 message.push_str(&format!("\n{:<56} {}", fresh.key, fresh.reason));
             }
+        }
+    }
+    if !unlisted.met.is_empty() {
+        message.push_str(&format!("\n{} met, remove:", unlisted.met.len()));
+        for row in &unlisted.met {
+            message.push_str(&format!("\n{:<56} {} (line {})", row.key, row.reason, row.line));
         }
     }
     bail!(message)
@@ -413,10 +460,12 @@ mod tests {
         assert!(row.reason.starts_with("left out: B1-Y ") && row.reason.contains("after 3 rounds"), "{}", row.reason);
 
         let needed = vec![row];
+        let mut scope = Scope::default();
+        scope.cells("sg13g2", "typ_1p20V_25C", &["sg13g2_inv_1".to_string()]);
         let without = pending::parse("ceslope:paths  not built yet: path deck\n").unwrap();
-        assert_eq!(unlisted(&needed, &without).missing.len(), 1);
+        assert_eq!(unlisted(&needed, &scope, &without).missing.len(), 1);
         let listed = pending::parse(&format!("{}  {}\n", needed[0].key, needed[0].reason)).unwrap();
-        assert!(unlisted(&needed, &listed).is_empty());
+        assert!(unlisted(&needed, &scope, &listed).is_empty());
 
         // a cell that converges needs no row
         let mut plane = Formula::new(|slew, load| 20e-12 + 0.3 * slew + 2e3 * load);
@@ -433,38 +482,77 @@ mod tests {
         let fresh = miss_row("sky130hd", "tt_025C_1v80", "sky130_fd_sc_hd__inv_1", &[miss("cell_rise", 2.82)], 3).unwrap();
         assert!(fresh.reason.contains("by 282% of the bound"), "{}", fresh.reason);
         let needed = vec![fresh.clone()];
+        let mut scope = Scope::default();
+        scope.cells("sky130hd", "tt_025C_1v80", &["sky130_fd_sc_hd__inv_1".to_string(), "sky130_fd_sc_hd__inv_2".to_string()]);
         let judge = |reason: &str| {
             let rows = pending::parse(&format!("ceslope:paths  not built yet: path deck\n{}  {reason}\n", fresh.key)).unwrap();
-            unlisted(&needed, &rows)
+            let verdict = unlisted(&needed, &scope, &rows);
+            (verdict.missing.len(), verdict.stale.len(), verdict.met.len())
         };
 
         // the fresh row, also in other case and spacing
-        assert!(judge(&fresh.reason).is_empty());
+        assert_eq!(judge(&fresh.reason), (0, 0, 0));
         let upper = pending::parse(&format!("{}\t{}\n", fresh.key.to_uppercase(), fresh.reason.replace(' ', "  "))).unwrap();
-        assert!(unlisted(&needed, &upper).is_empty());
+        assert!(unlisted(&needed, &scope, &upper).is_empty());
 
         // the right key with a reason of its own, or a stale figure
         for reason in ["left out", &fresh.reason.replace("282%", "104%"), &fresh.reason.replace("282%", "283%")] {
-            let verdict = judge(reason);
-            assert_eq!((verdict.missing.len(), verdict.stale.len()), (0, 1), "{reason}");
+            assert_eq!(judge(reason), (0, 1, 0), "{reason}");
         }
 
         // a stale row beside the fresh one
         let both = pending::parse(&format!("{0}  {1}\n{0}  left out\n", fresh.key, fresh.reason)).unwrap();
-        assert_eq!(unlisted(&needed, &both).stale.len(), 1);
+        assert_eq!(unlisted(&needed, &scope, &both).stale.len(), 1);
 
-        // the row of another cell
+        // the row of another cell of the run, which has no miss
         let other = pending::parse(&format!("{}  {}\n", fresh.key.replace("inv_1", "inv_2"), fresh.reason)).unwrap();
-        assert_eq!(unlisted(&needed, &other).missing.len(), 1);
+        let verdict = unlisted(&needed, &scope, &other);
+        assert_eq!((verdict.missing.len(), verdict.met.len()), (1, 1));
 
-        // the message names each kind and prints the fresh row
+        // the message names each kind, prints the fresh row and the line of the met one
         let rows = pending::parse(&format!("{}  left out\n", fresh.key)).unwrap();
         let two = vec![fresh.clone(), Needed { key: fresh.key.replace("inv_1", "inv_2"), reason: fresh.reason.clone() }];
-        let message = check_listed(Path::new("signoff/pending"), &two, &rows).unwrap_err().to_string();
+        let message = check_listed(Path::new("signoff/pending"), &two, &scope, &rows).unwrap_err().to_string();
         let fresh_line = format!("{:<56} {}", fresh.key, fresh.reason);
         assert!(message.contains(&format!("1 stale, replace with:\n{fresh_line}")), "{message}");
         assert!(message.contains("1 missing, add:\nsky130hd:liberty:sky130_fd_sc_hd__inv_2/"), "{message}");
-        assert!(check_listed(Path::new("signoff/pending"), &needed, &pending::parse(&format!("{fresh_line}\n")).unwrap()).is_ok());
+        let message = check_listed(Path::new("signoff/pending"), &[], &scope, &rows).unwrap_err().to_string();
+        assert!(message.ends_with(&format!("1 met, remove:\n{:<56} left out (line 1)", fresh.key)), "{message}");
+        assert!(check_listed(Path::new("signoff/pending"), &needed, &scope, &pending::parse(&format!("{fresh_line}\n")).unwrap()).is_ok());
+    }
+
+    #[test]
+    fn a_row_of_the_scope_without_a_miss_is_met() {
+        let mut scope = Scope::default();
+        scope.cells("sky130hd", "tt_025C_1v80", &["sky130_fd_sc_hd__inv_1".to_string()]);
+        scope.statistics("sky130", "tt_025C_1v80");
+        let text = "\
+sky130hd:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  left out
+ceslope:step3:sky130/tt_025C_1v80/grid/nfet/2x0.5/nf1/1.8V/vth_sl(0.4)  11 of 200 curves failed
+CESLOPE:STEP3:SKY130/TT_025C_1V80/grid/nfet/2x0.5/nf1/0.05V/vth_cw  11 of 200 curves failed
+sky130hd:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present  left out
+sky130hd:liberty:sky130_fd_sc_hd__inv_1/ss_100C_1v60/present  left out
+sg13g2:liberty:sg13g2_inv_1/typ_1p20V_25C/present  left out
+ceslope:step3:sg13g2/typ_1p20V_25C/grid/sg13_lv_nmos/1x0.13/nf1/1.2V/vth_cw  11 of 200 curves failed
+ceslope:step3:sky130/ss_100C_1v60/grid/nfet/2x0.5/nf1/1.8V/vth_cw  11 of 200 curves failed
+ceslope:step3  not built yet: plan
+sky130hd:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/presently  left out
+";
+        let rows = pending::parse(text).unwrap();
+        let met: Vec<usize> = unlisted(&[], &scope, &rows).met.iter().map(|row| row.line).collect();
+        assert_eq!(met, [1, 2, 3]);
+
+        // a miss under the row keeps it, whatever the case of either key
+        let needed = [Needed {
+            key: "ceslope:step3:sky130/tt_025C_1v80/grid/nfet/2x0.5/nf1/0.05V/vth_cw".into(),
+            reason: "11 of 200 curves failed".into(),
+        }];
+        let verdict = unlisted(&needed, &scope, &rows);
+        assert_eq!(verdict.met.iter().map(|row| row.line).collect::<Vec<_>>(), [1, 2]);
+        assert!(verdict.missing.is_empty() && verdict.stale.is_empty());
+
+        // a run that judged nothing leaves every row
+        assert!(unlisted(&[], &Scope::default(), &rows).is_empty());
     }
 
     fn entry(cells: &[&str]) -> SampleKit {

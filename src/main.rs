@@ -2,7 +2,7 @@ use anyhow::{Context, Result, anyhow, bail};
 use ceslope::device::extract::{S_TH, S_TH_CHOICES, Settings, check_s_th};
 use ceslope::device::{LEAST_DIES, MOST_DIES};
 use ceslope::files::write_file;
-use ceslope::flow::{self, Sample, SampleKit, StageReport};
+use ceslope::flow::{self, Sample, SampleKit, Scope, StageReport};
 use ceslope::kit::{Kit, known_kits, project_root};
 use ceslope::pending::Code;
 use ceslope::spice::runner::Runner;
@@ -21,7 +21,7 @@ struct Cli {
     /// Folder for run folders, the cache, device curves and fresh Liberty
     #[arg(long, default_value = "build", global = true)]
     build: PathBuf,
-    /// Pending list that must hold the row of every cell left out of a library and of every step 3 size whose failed curves exceed the share
+    /// Pending list that must hold the row of every cell left out of a library and of every step 3 size whose failed curves exceed the share, and no such row of the run's kits, corners and cells that the run finds met
     #[arg(long, default_value = "signoff/pending", global = true)]
     pending: PathBuf,
     #[command(subcommand)]
@@ -196,13 +196,17 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, jobs: &Jobs, devices:
     let runner = Runner::new(&cli.build, jobs.count())?;
     let mut reports = Vec::new();
     let mut needed = Vec::new();
+    let mut scope = Scope::default();
     if devices {
         for entry in kits {
             let kit = Kit::load(&entry.name)?;
             let corner = kit.corner(Some(&entry.corner))?;
             let statistics = ceslope::device::sweep(&kit, corner, entry.dies, Settings::default(), &runner, &cli.build, &mut reports)
                 .with_context(|| format!("device sweep of kit {} at {}", kit.name, corner.name))?;
-            needed.extend(statistics.map(|s| s.needed(&kit.name, &corner.name)).unwrap_or_default());
+            if let Some(statistics) = statistics {
+                needed.extend(statistics.needed(&kit.name, &corner.name));
+                scope.statistics(&kit.name, &corner.name);
+            }
         }
     }
     for entry in kits {
@@ -211,6 +215,7 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, jobs: &Jobs, devices:
         let cells = if entry.cells.is_empty() { kit.cells.iter().map(|c| c.name.clone()).collect() } else { entry.cells.clone() };
         let library = flow::library(&kit, &corner, &cells, method, &command_line(), &runner, &mut reports, &mut needed)
             .with_context(|| format!("kit {} at {}", kit.name, corner.name))?;
+        scope.cells(&kit.signoff, &corner.name, &cells);
 
         // a library of some cells never takes the name of the whole kit's library
         let whole = entry.whole_kit(&kit);
@@ -232,22 +237,23 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, jobs: &Jobs, devices:
         }
     }
     print_reports(&reports);
-    check_needed(&cli.pending, &needed)
+    check_needed(&cli.pending, &needed, &scope)
 }
 
 fn library_folder(build: &Path) -> PathBuf {
     build.join("lib")
 }
 
-/// Fails when a part left out of a library has no row on the pending list, or a stale one.
-fn check_needed(file: &Path, needed: &[flow::Needed]) -> Result<()> {
-    if needed.is_empty() {
+/// Fails when a part left out of a library or a step 3 miss has no row on the pending list, a
+/// stale one, or when a row of the run's scope has no miss.
+fn check_needed(file: &Path, needed: &[flow::Needed], scope: &Scope) -> Result<()> {
+    if needed.is_empty() && scope.is_empty() {
         return Ok(());
     }
     let text = std::fs::read_to_string(file).with_context(|| format!("reading {}", file.display()))?;
     let rows = ceslope::pending::parse(&text).with_context(|| format!("parsing {}", file.display()))?;
-    flow::check_listed(file, needed, &rows)?;
-    println!("{} left-out part(s), each listed in {}", needed.len(), file.display());
+    flow::check_listed(file, needed, scope, &rows)?;
+    println!("{} miss(es) of this run listed in {}, and no row of its scope met", needed.len(), file.display());
     Ok(())
 }
 
@@ -336,12 +342,14 @@ fn main() -> Result<()> {
             };
             let mut sections = Vec::new();
             let mut needed = Vec::new();
+            let mut scope = Scope::default();
             for name in kits {
                 let kit = Kit::load(&name)?;
                 let corner = kit.corner(corner.as_deref())?;
                 let folder = ceslope::device::folder(&cli.build, &kit, corner);
                 let figures = ceslope::device::statistics_of_folder(&kit, corner, &folder)?;
                 needed.extend(figures.needed(&kit.name, &corner.name));
+                scope.statistics(&kit.name, &corner.name);
                 sections.push((kit.name.clone(), corner.name.clone(), figures));
             }
             if let Some(path) = summary {
@@ -349,7 +357,7 @@ fn main() -> Result<()> {
                 write_file(path, |file| file.write_all(text.as_bytes()))?;
                 println!("wrote {}", path.display());
             }
-            check_needed(&cli.pending, &needed)
+            check_needed(&cli.pending, &needed, &scope)
         }
         Command::Devices { kit, corner, dies, nominal, plan, s_th, jobs } => {
             let kit = Kit::load(kit)?;
@@ -367,7 +375,13 @@ fn main() -> Result<()> {
             let runner = Runner::new(&cli.build, jobs.count())?;
             let statistics = ceslope::device::sweep(&kit, corner, count, settings, &runner, &cli.build, &mut reports)?;
             print_reports(&reports);
-            check_needed(&cli.pending, &statistics.map(|s| s.needed(&kit.name, &corner.name)).unwrap_or_default())
+            let mut scope = Scope::default();
+            let mut needed = Vec::new();
+            if let Some(statistics) = statistics {
+                needed = statistics.needed(&kit.name, &corner.name);
+                scope.statistics(&kit.name, &corner.name);
+            }
+            check_needed(&cli.pending, &needed, &scope)
         }
         Command::Cells { kit, corner, cells, method, jobs } => {
             let loaded = Kit::load(kit)?;

@@ -281,3 +281,91 @@ fn devices_write_thresholds_and_extract_redoes_them() {
     let text = std::fs::read_to_string(folder.join("thresholds.csv")).unwrap();
     assert_eq!((text.matches(",vth_sl(0.2),").count(), text.matches(",vth_sl(0.4),").count()), (100, 0));
 }
+
+// MET PENDING ROWS
+// A run fails on a row of its own scope under which it finds no miss, and leaves the rows of
+// other kits, corners and cells alone.
+fn with_pending(build: &Path, pending: &Path, args: &[&str]) -> Output {
+    let mut all: Vec<&str> = args.to_vec();
+    all.extend(["--pending", pending.to_str().unwrap()]);
+    ceslope(build, &all)
+}
+
+const STEP3_MISS: &str = "ceslope:step3:sky130/tt_025C_1v80/grid/demo_nfet/1x1/nf1/1.8V/vth_cw";
+const STEP3_MET: &str = "ceslope:step3:sky130/tt_025C_1v80/grid/demo_nfet/1x1/nf1/1.8V/vth_clw";
+const STEP3_OTHER_KIT: &str = "ceslope:step3:sg13g2/typ_1p20V_25C/grid/demo_nfet/1x1/nf1/1.2V/vth_clw";
+const STEP3_OTHER_CORNER: &str = "ceslope:step3:sky130/ss_100C_1v60/grid/demo_nfet/1x1/nf1/1.8V/vth_clw";
+
+/// Two mismatch dies of one size, with one vth_cw curve at high Vd failed when asked.
+fn thresholds_of_two_dies(build: &Path, failed: bool) {
+    let mut text = std::fs::read_to_string("tests/cases/plots/minimal/tt/thresholds.csv").unwrap();
+    if failed {
+        text = text.replace("0,2,1.8,vth_cw,0.297242,", "0,2,1.8,vth_cw,,no-crossing");
+    }
+    let folder = build.join("devices/sky130/tt_025C_1v80");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("thresholds.csv"), text).unwrap();
+}
+
+#[test]
+fn statistics_fail_on_a_met_step3_row_of_their_kit() {
+    let scratch = Scratch::new("cli-met-step3").unwrap();
+    let build = scratch.join("build");
+    let pending = scratch.join("pending");
+    let run = |rows: &[String]| {
+        std::fs::write(&pending, rows.iter().map(|row| format!("{row}\n")).collect::<String>()).unwrap();
+        with_pending(&build, &pending, &["statistics", "--kit", "sky130"])
+    };
+    let reason = "1 of 2 curves failed (50.0%), over the 5% that step 3 allows, and no sigma is left";
+    let miss = format!("{STEP3_MISS}  {reason}");
+    let row = |key: &str| format!("{key}  {reason}");
+
+    // a miss and its row, with the rows of another kit and corner
+    thresholds_of_two_dies(&build, true);
+    let listed = run(&[miss.clone(), row(STEP3_OTHER_KIT), row(STEP3_OTHER_CORNER)]);
+    assert!(listed.status.success(), "{}{}", stdout(&listed), stderr(&listed));
+
+    // a row of the kit and corner that the statistics find met
+    let met = run(&[miss.clone(), row(STEP3_MET), row(STEP3_OTHER_KIT)]);
+    let message = stderr(&met);
+    assert!(!met.status.success(), "{}", stdout(&met));
+    assert!(message.contains(&format!("1 met, remove:\n{STEP3_MET}")) && !message.contains(STEP3_OTHER_KIT), "{message}");
+
+    // a met row with no miss at all still fails
+    thresholds_of_two_dies(&build, false);
+    let none = run(&[miss.clone(), row(STEP3_OTHER_KIT)]);
+    let message = stderr(&none);
+    assert!(!none.status.success(), "{}", stdout(&none));
+    assert!(message.contains(&format!("1 met, remove:\n{STEP3_MISS}")) && !message.contains(STEP3_OTHER_KIT), "{message}");
+    assert!(run(&[row(STEP3_OTHER_KIT), row(STEP3_OTHER_CORNER)]).status.success());
+}
+
+#[test]
+fn a_cells_run_fails_on_a_met_row_of_its_own_cells() {
+    let scratch = Scratch::new("cli-met-cells").unwrap();
+    let build = scratch.join("build");
+    let pending = scratch.join("pending");
+    let inverter = "sg13g2:liberty:sg13g2_inv_1/typ_1p20V_25C/present  left out";
+    let others = [
+        "sg13g2:liberty:sg13g2_buf_8/typ_1p20V_25C/present  left out",
+        "sg13g2:liberty:sg13g2_inv_1/slow_1p08V_125C/present  left out",
+        "sky130hd:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  left out",
+        "ceslope:step3:sg13g2/typ_1p20V_25C/grid/sg13_lv_nmos/1x1/nf1/1.2V/vth_cw  1 of 2 curves failed",
+    ];
+    let run = |rows: &[&str]| {
+        std::fs::write(&pending, rows.iter().map(|row| format!("{row}\n")).collect::<String>()).unwrap();
+        with_pending(&build, &pending, &["cells", "--kit", "sg13g2", "--cells", "sg13g2_inv_1"])
+    };
+
+    let met = run(&[&[inverter][..], &others[..]].concat());
+    let message = stderr(&met);
+    assert!(!met.status.success(), "{}", stdout(&met));
+    assert!(message.contains("1 met, remove:\nsg13g2:liberty:sg13g2_inv_1/typ_1p20V_25C/present"), "{message}");
+    for other in others {
+        assert!(!message.contains(other.split_whitespace().next().unwrap()), "{message}");
+    }
+
+    // the rows of other cells, corners and kits stand, and the cache makes this run cheap
+    let alone = run(&others);
+    assert!(alone.status.success(), "{}{}", stdout(&alone), stderr(&alone));
+}

@@ -234,7 +234,16 @@ A measured figure is a number followed by a unit, case aside, with or without a 
 
 The names in full (volts, picoseconds, millivolt, femtofarads) count as well. Digits inside a word (sg13g2, 1v95, slow_1p08V_125C) and a unit that runs on into a longer word (4 Vth, 3 pFmax, 2 nsamples) do not count, and "miss" counts only as a whole word (mismatch and dismissed pass). A bound or kit parameter would read as a figure too, so plans name it in words ("at the specification's held-out bound", "at the kit's lower supply"). Only the plan after "not built yet:" is read for figures, never the key, so a step 3 key that holds its drain voltage (1.8V) is no figure.
 
-A cell left out of the library needs more than its key. `ceslope cells` and `ceslope all` compare each row's reason with the fresh one, word for word with whitespace aside, so every figure must match as printed (the share to 1%, times to 0.01 ps). A missing row and a stale one (such as "left out", or a share of 104% where the build measured 282%) both fail the run, which prints the fresh row for each.
+A cell left out of the library and a step 3 miss need more than their key. The run that finds them compares each row's reason with the fresh one, word for word with whitespace aside, so every figure must match as printed (the share to 1%, times to 0.01 ps). A missing row and a stale one (such as "left out", or a share of 104% where the build measured 282%) both fail the run, which prints the fresh row for each.
+
+A row under which nothing fails must be removed, as signoff asks of its own keys. Each run judges the rows of its own scope, case aside:
+
+| command | rows judged |
+|---|---|
+| cells, all | `NAME:liberty:CELL/CORNER/present` of every cell characterised, at its corner |
+| devices with mismatch dies, statistics, all | `ceslope:step3:KIT/CORNER/...` of every kit and corner whose statistics were taken |
+
+A row of the scope that has no fresh miss fails the run, which prints it with its line under "met, remove". Rows of other kits, corners and cells are left alone, so a run of one kit never flags the rows of the other, and a run of some cells never flags the rows of the rest. A nominal device run takes no statistics and judges no step 3 row.
 
 The faults that the specification plants are `[[fault]]` entries of the signoff configurations. signoff applies each patch of tests/faults/ to a copy of the project, runs its build, and needs the named check to fail. The doubled-length fault doubles the length of the n-channel transistor of sky130_fd_sc_hd__inv_1 in the decks that ceslope writes. Its build is `make sample`, which recompiles ceslope and simulates only the inv_1 decks, because the copied cache holds the rest. signoff arcs catches it on inv_1 A-Y cell_fall.
 
