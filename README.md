@@ -248,3 +248,5 @@ A row of the scope that has no fresh miss fails the run, which prints it with it
 The faults that the specification plants are `[[fault]]` entries of the signoff configurations. signoff applies each patch of tests/faults/ to a copy of the project, runs its build, and needs the named check to fail. The doubled-length fault doubles the length of the n-channel transistor of sky130_fd_sc_hd__inv_1 in the decks that ceslope writes. Its build is `make sample`, which recompiles ceslope and simulates only the inv_1 decks, because the copied cache holds the rest. signoff arcs catches it on inv_1 A-Y cell_fall.
 
 The natural-log fault takes the natural log of the drain current in place of log10 where S is computed, so S comes out 2.3 times too small. Both configurations plant it. Its command runs the synthetic test, which prints a line starting with "synthetic miss: vth_sl(0.4) on nmos" and an error of over 100 mV, so signoff sees it fail on the value.
+
+The first-side-state fault keeps only the first side state of each arc, so the library takes the pin capacitance of sky130_fd_sc_hd__mux2i_2 S from A0=1 A1=0 (5.70 fF) and never simulates A0=0 A1=1 (6.06 fF). It is planted in sky130hd, because that kit holds the cell. Its build recompiles ceslope, and its command writes the library of mux2i_2 alone with `ceslope cells` and runs `ceslope check-pincap` on pin S of that library. check-pincap finds both states from the truth table, so the written value misses the larger one by 5.9% against a bound of 0.5%, and the command fails with "the written capacitance of sky130_fd_sc_hd__mux2i_2 S misses the second simulation". signoff runs the same command on a clean copy, where it passes.
