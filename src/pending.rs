@@ -187,14 +187,17 @@ const NOT_BUILT: &str = "not built yet: ";
 // PLAN TEXT
 
 /// Units of a measured figure besides the percent sign, case aside. Prefixed units of time,
-/// capacitance and voltage, the Pelgrom coefficient written without a space, and the full names.
-const UNITS: [&str; 19] =
-    ["s", "ms", "us", "\u{b5}s", "ns", "ps", "fs", "f", "uf", "\u{b5}f", "nf", "pf", "ff", "v", "mv", "uv", "\u{b5}v", "mvum", "vum"];
+/// capacitance and voltage, the Pelgrom coefficient written without a space, and the full
+/// names. Micro is written as u, as the micro sign or as the Greek mu.
+const UNITS: [&str; 22] = [
+    "s", "ms", "us", "\u{b5}s", "\u{3bc}s", "ns", "ps", "fs", "f", "uf", "\u{b5}f", "\u{3bc}f", "nf", "pf", "ff", "v", "mv", "uv",
+    "\u{b5}v", "\u{3bc}v", "mvum", "vum",
+];
 const PREFIXES: [&str; 6] = ["", "milli", "micro", "nano", "pico", "femto"];
 const NAMES: [&str; 6] = ["second", "seconds", "volt", "volts", "farad", "farads"];
 
 /// Second factors that may follow a unit: a length (mV um, mV\u{b7}um) or a decade (mV/decade).
-const PER_LENGTH: [&str; 2] = ["um", "\u{b5}m"];
+const PER_LENGTH: [&str; 3] = ["um", "\u{b5}m", "\u{3bc}m"];
 const PER_DECADE: [&str; 2] = ["decade", "dec"];
 
 /// Forms of "miss", case aside.
@@ -566,6 +569,9 @@ mod tests {
             ("3 ms", "3 ms"),
             ("3 us", "3 us"),
             ("3 \u{b5}s", "3 \u{b5}s"),
+            ("3 \u{3bc}s", "3 \u{3bc}s"),
+            ("20 \u{3bc}V", "20 \u{3bc}V"),
+            ("3.9 mV \u{3bc}m", "3.9 mV \u{3bc}m"),
             ("40 fs", "40 fs"),
             ("1 F", "1 F"),
             ("2 nF", "2 nF"),

@@ -232,7 +232,7 @@ A measured figure is a number followed by a unit, case aside, with or without a 
 | voltage | V, mV, uV, µV |
 | Pelgrom coefficient and slope | any of these followed by um or µm ("3.9 mV um", "3.9mVum", "2 %um"), or by /decade or /dec ("85 mV/decade") |
 
-The names in full (volts, picoseconds, millivolt, femtofarads) count as well. Digits inside a word (sg13g2, 1v95, slow_1p08V_125C) and a unit that runs on into a longer word (4 Vth, 3 pFmax, 2 nsamples) do not count, and "miss" counts only as a whole word (mismatch and dismissed pass). A bound or kit parameter would read as a figure too, so plans name it in words ("at the specification's held-out bound", "at the kit's lower supply"). Only the plan after "not built yet:" is read for figures, never the key, so a step 3 key that holds its drain voltage (1.8V) is no figure.
+Micro may be written as u, as the micro sign (µ) or as the Greek mu (μ). The names in full (volts, picoseconds, millivolt, femtofarads) count as well. Digits inside a word (sg13g2, 1v95, slow_1p08V_125C) and a unit that runs on into a longer word (4 Vth, 3 pFmax, 2 nsamples) do not count, and "miss" counts only as a whole word (mismatch and dismissed pass). A bound or kit parameter would read as a figure too, so plans name it in words ("at the specification's held-out bound", "at the kit's lower supply"). Only the plan after "not built yet:" is read for figures, never the key, so a step 3 key that holds its drain voltage (1.8V) is no figure.
 
 A cell left out of the library and a step 3 miss need more than their key. The run that finds them compares each row's reason with the fresh one, word for word with whitespace aside, so every figure must match as printed (the share to 1%, times to 0.01 ps). A missing row and a stale one (such as "left out", or a share of 104% where the build measured 282%) both fail the run, which prints the fresh row for each.
 
