@@ -249,4 +249,4 @@ The faults that the specification plants are `[[fault]]` entries of the signoff 
 
 The natural-log fault takes the natural log of the drain current in place of log10 where S is computed, so S comes out 2.3 times too small. Both configurations plant it. Its command runs the synthetic test, which prints a line starting with "synthetic miss: vth_sl(0.4) on nmos" and an error of over 100 mV, so signoff sees it fail on the value.
 
-The first-side-state fault keeps only the first side state of each arc, so the library takes the pin capacitance of sky130_fd_sc_hd__mux2i_2 S from A0=1 A1=0 (5.70 fF) and never simulates A0=0 A1=1 (6.06 fF). It is planted in sky130hd, because that kit holds the cell. Its build recompiles ceslope, and its command writes the library of mux2i_2 alone with `ceslope cells` and runs `ceslope check-pincap` on pin S of that library. check-pincap finds both states from the truth table, so the written value misses the larger one by 5.9% against a bound of 0.5%, and the command fails with "the written capacitance of sky130_fd_sc_hd__mux2i_2 S misses the second simulation". signoff runs the same command on a clean copy, where it passes.
+The first-side-state fault is the project's own, and tests check-pincap. It keeps only the first side state of each arc, so the library takes the pin capacitance of sky130_fd_sc_hd__mux2i_2 S from A0=1 A1=0 (5.70 fF) and never simulates A0=0 A1=1 (6.06 fF). It is planted in sky130hd, because that kit holds the cell. Its build recompiles ceslope, and its command writes the library of mux2i_2 alone with `ceslope cells` and runs `ceslope check-pincap` on pin S of that library. check-pincap finds both states from the truth table, so the written value misses the larger one by 5.9% against a bound of 0.5%, and the command fails with "the written capacitance of sky130_fd_sc_hd__mux2i_2 S misses the second simulation". signoff runs the same command on a clean copy, where it passes.
