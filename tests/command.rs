@@ -6,9 +6,9 @@ use std::time::Duration;
 
 const POLL: Duration = Duration::from_millis(20);
 
-fn ceslope(build: &Path) -> Command {
+fn ceslope(build: &Path, subcommand: &str) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_ceslope"));
-    command.current_dir(env!("CARGO_MANIFEST_DIR")).env_remove("CESLOPE_CACHE").arg("--build").arg(build).arg("--jobs").arg("2");
+    command.current_dir(env!("CARGO_MANIFEST_DIR")).env_remove("CESLOPE_CACHE").arg("--build").arg(build).args([subcommand, "--jobs", "2"]);
     command
 }
 
@@ -49,7 +49,7 @@ fn sigterm_stops_the_ngspice_children() {
     let scratch = Scratch::new("command-sigterm").unwrap();
     let build = scratch.join("build");
     let mut child =
-        ceslope(&build).args(["devices", "--kit", "sky130", "--dies", "50"]).stdout(Stdio::null()).stderr(Stdio::null()).spawn().unwrap();
+        ceslope(&build, "devices").args(["--kit", "sky130", "--dies", "50"]).stdout(Stdio::null()).stderr(Stdio::null()).spawn().unwrap();
 
     // the sky130 models are read before the first die starts, which takes a few seconds
     let mut running = Vec::new();
@@ -95,7 +95,7 @@ fn check_pincap_names_the_build_path_it_cannot_write() {
     let build = blocked(&scratch);
     let liberty = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty/sg13g2_typ_1p20V_25C_sensitivity.lib");
     let output =
-        run(ceslope(&build).args(["check-pincap", "--kit", "sg13g2", "--cell", "sg13g2_nor2_2", "--pin", "A", "--liberty"]).arg(liberty));
+        run(ceslope(&build, "check-pincap").args(["--kit", "sg13g2", "--cell", "sg13g2_nor2_2", "--pin", "A", "--liberty"]).arg(liberty));
     let message = error_text(&output);
     assert!(message.contains(&build.join("runs").display().to_string()) && message.contains("Not a directory"), "{message}");
 }
@@ -106,7 +106,7 @@ fn a_die_folder_that_cannot_be_made_is_named() {
     let build = scratch.join("build");
     std::fs::create_dir_all(&build).unwrap();
     std::fs::write(build.join("devices"), "").unwrap();
-    let output = run(ceslope(&build).args(["devices", "--kit", "sky130", "--nominal"]));
+    let output = run(ceslope(&build, "devices").args(["--kit", "sky130", "--nominal"]));
     let message = error_text(&output);
     assert!(message.contains(&build.join("devices/sky130").display().to_string()) && message.contains("Not a directory"), "{message}");
 }
