@@ -110,13 +110,14 @@ impl Code {
     pub fn gather(root: &Path, commands: Vec<String>, sigma_methods: Vec<String>) -> Result<Code> {
         let mut code = Code { commands, sigma_methods, ..Default::default() };
         let folder = root.join("signoff");
-        let mut entries: Vec<_> =
-            std::fs::read_dir(&folder).with_context(|| format!("reading {}", folder.display()))?.collect::<Result<_, _>>()?;
+        let mut entries: Vec<_> = std::fs::read_dir(&folder)
+            .and_then(|listing| listing.collect::<Result<_, _>>())
+            .with_context(|| format!("reading {}", folder.display()))?;
         entries.sort_by_key(|entry| entry.file_name());
         for entry in entries {
             let name = entry.file_name().to_string_lossy().into_owned();
             let Some(stem) = name.strip_suffix(".toml").filter(|stem| !stem.ends_with(".limits")) else { continue };
-            let text = std::fs::read_to_string(entry.path())?;
+            let text = std::fs::read_to_string(entry.path()).with_context(|| format!("reading {}", entry.path().display()))?;
             let value: toml::Table = toml::from_str(&text).with_context(|| format!("parsing {}", entry.path().display()))?;
             code.configurations.push(value.get("name").and_then(|n| n.as_str()).unwrap_or(stem).to_string());
             for fault in value.get("fault").and_then(|f| f.as_array()).into_iter().flatten() {
@@ -185,8 +186,19 @@ const NOT_BUILT: &str = "not built yet: ";
 
 // PLAN TEXT
 
-/// Units of a measured figure besides the percent sign, case aside
-const UNITS: [&str; 3] = ["ps", "ff", "mv"];
+/// Units of a measured figure besides the percent sign, case aside. Prefixed units of time,
+/// capacitance and voltage, the Pelgrom coefficient written without a space, and the full
+/// names. Micro is written as u, as the micro sign or as the Greek mu.
+const UNITS: [&str; 22] = [
+    "s", "ms", "us", "\u{b5}s", "\u{3bc}s", "ns", "ps", "fs", "f", "uf", "\u{b5}f", "\u{3bc}f", "nf", "pf", "ff", "v", "mv", "uv",
+    "\u{b5}v", "\u{3bc}v", "mvum", "vum",
+];
+const PREFIXES: [&str; 6] = ["", "milli", "micro", "nano", "pico", "femto"];
+const NAMES: [&str; 6] = ["second", "seconds", "volt", "volts", "farad", "farads"];
+
+/// Second factors that may follow a unit: a length (mV um, mV\u{b7}um) or a decade (mV/decade).
+const PER_LENGTH: [&str; 3] = ["um", "\u{b5}m", "\u{3bc}m"];
+const PER_DECADE: [&str; 2] = ["decade", "dec"];
 
 /// Forms of "miss", case aside.
 const MISS: [&str; 4] = ["miss", "misses", "missed", "missing"];
@@ -230,7 +242,30 @@ fn number_length(word: &str) -> usize {
 }
 
 fn is_unit(word: &str) -> bool {
-    UNITS.iter().any(|unit| word.eq_ignore_ascii_case(unit))
+    let lower = word.to_lowercase();
+    UNITS.contains(&lower.as_str())
+        || lower == "percent"
+        || PREFIXES.iter().any(|prefix| lower.strip_prefix(prefix).is_some_and(|name| NAMES.contains(&name)))
+}
+
+/// End of a figure whose unit ends at `end`, past a second factor that follows it, as in
+/// "3.9 mV um" or "85 mV/decade".
+fn unit_end(text: &str, end: usize) -> usize {
+    let whole = |rest: &str, word: &str| {
+        rest.get(..word.len()).is_some_and(|head| head.eq_ignore_ascii_case(word))
+            && !rest[word.len()..].starts_with(|c: char| c.is_alphanumeric() || c == '_')
+    };
+    let after = &text[end..];
+    let joined = after.trim_start_matches([' ', '\t', '\u{b7}', '*']);
+    if let Some(word) = PER_LENGTH.iter().find(|word| whole(joined, word)) {
+        return text.len() - joined.len() + word.len();
+    }
+    if let Some(rest) = after.strip_prefix('/')
+        && let Some(word) = PER_DECADE.iter().find(|word| whole(rest, word))
+    {
+        return end + 1 + word.len();
+    }
+    end
 }
 
 /// The first measured figure of a text: a word that is a number followed by a unit, with or
@@ -246,20 +281,20 @@ fn measured_figure(text: &str) -> Option<&str> {
         }
         if length < word.len() {
             if is_unit(&word[length..]) {
-                return Some(word);
+                return Some(&text[start..unit_end(text, end)]);
             }
             continue;
         }
         let after = &text[end..];
         let gap = after.len() - after.trim_start().len();
         if after[gap..].starts_with('%') {
-            return Some(&text[start..end + gap + 1]);
+            return Some(&text[start..unit_end(text, end + gap + 1)]);
         }
         if let Some(&(next, next_end)) = words.get(index + 1)
             && next == end + gap
             && is_unit(&text[next..next_end])
         {
-            return Some(&text[start..next_end]);
+            return Some(&text[start..unit_end(text, next_end)]);
         }
     }
     None
@@ -270,15 +305,20 @@ fn miss_word(text: &str) -> Option<&str> {
     words(text).into_iter().map(|(start, end)| &text[start..end]).find(|word| MISS.iter().any(|miss| word.eq_ignore_ascii_case(miss)))
 }
 
-/// Holds every row against the closed set of checks and what the code has. A part that the
-/// code lacks must have a row that reads "not built yet: PLAN", and the plan may hold no
-/// measured figure and no form of "miss". A built part's row may not say that it is unbuilt,
-/// and a built accuracy gate can never stand open.
+/// Holds every row against the closed set of checks and what the code has. A key may stand
+/// once, case aside, because a run matches its rows case aside. A part that the code lacks
+/// must have a row that reads "not built yet: PLAN", and the plan may hold no measured figure
+/// and no form of "miss". A built part's row may not say that it is unbuilt, and a built
+/// accuracy gate can never stand open.
 pub fn judge(rows: &[Row], code: &Code) -> Verdict {
     let mut verdict = Verdict::default();
-    for row in rows {
+    for (index, row) in rows.iter().enumerate() {
         let check = row.check();
         let at = format!("line {} {}", row.line, row.key);
+        if let Some(first) = rows[..index].iter().find(|other| other.key.eq_ignore_ascii_case(&row.key)) {
+            verdict.refused.push(format!("{at}: the key of line {} ({}) again, case aside", first.line, first.key));
+            continue;
+        }
         if code.configurations.iter().any(|name| name == row.name()) {
             if !SIGNOFF_CHECKS.contains(&check.as_str()) {
                 verdict.refused.push(format!("{at}: {check} is not a signoff check ({})", SIGNOFF_CHECKS.join(", ")));
@@ -385,8 +425,15 @@ mod tests {
         text
     }
 
+    /// The complete list with each extra row in place of the row of its key.
     fn verdict(extra: &str, code: &Code) -> Verdict {
-        judge(&parse(&format!("{}{extra}", complete())).unwrap(), code)
+        let added = parse(extra).unwrap();
+        let kept: String = complete()
+            .lines()
+            .filter(|line| !added.iter().any(|row| line.split_whitespace().next().is_some_and(|key| key.eq_ignore_ascii_case(&row.key))))
+            .map(|line| format!("{line}\n"))
+            .collect();
+        judge(&parse(&format!("{kept}{extra}")).unwrap(), code)
     }
 
     #[test]
@@ -467,7 +514,6 @@ mod tests {
             ("0.5ps late", "0.5ps"),
             ("by .5 ps.", ".5 ps"),
             ("shift of -2 mV", "2 mV"),
-            ("3.9 mV um", "3.9 mV"),
             ("3.9 mv", "3.9 mv"),
             ("1 fF", "1 fF"),
             ("12FF", "12FF"),
@@ -492,6 +538,72 @@ mod tests {
             "%",
             "ps",
             "",
+        ];
+        for text in plain {
+            assert_eq!(measured_figure(text), None, "{text}");
+        }
+    }
+
+    #[test]
+    fn every_unit_just_past_the_edge() {
+        let figures = [
+            ("0.12 ns late", "0.12 ns"),
+            ("0.12ns late", "0.12ns"),
+            ("by 2 NS", "2 NS"),
+            ("1.5 pF more", "1.5 pF"),
+            ("1.5pf", "1.5pf"),
+            ("at 1.8 V", "1.8 V"),
+            ("at 1.8V and", "1.8V"),
+            ("1.2 v", "1.2 v"),
+            ("3.9 mV um from the kit", "3.9 mV um"),
+            ("3.9 mV\u{b7}um", "3.9 mV\u{b7}um"),
+            ("3.9 mV*um", "3.9 mV*um"),
+            ("3.9mVum", "3.9mVum"),
+            ("0.004 V um", "0.004 V um"),
+            ("2 %um", "2 %um"),
+            ("85 mV/decade", "85 mV/decade"),
+            ("3.9 mV umbrella", "3.9 mV"),
+            ("85 mV/decades", "85 mV"),
+            ("0.4 V/dec.", "0.4 V/dec"),
+            ("2 s", "2 s"),
+            ("3 ms", "3 ms"),
+            ("3 us", "3 us"),
+            ("3 \u{b5}s", "3 \u{b5}s"),
+            ("3 \u{3bc}s", "3 \u{3bc}s"),
+            ("20 \u{3bc}V", "20 \u{3bc}V"),
+            ("3.9 mV \u{3bc}m", "3.9 mV \u{3bc}m"),
+            ("40 fs", "40 fs"),
+            ("1 F", "1 F"),
+            ("2 nF", "2 nF"),
+            ("4 uF", "4 uF"),
+            ("50 uV", "50 uV"),
+            ("1.2 volts", "1.2 volts"),
+            ("14 percent", "14 percent"),
+            ("3 picoseconds", "3 picoseconds"),
+            ("1 second", "1 second"),
+            ("2 femtofarads", "2 femtofarads"),
+            ("5 millivolts", "5 millivolts"),
+        ];
+        for (text, figure) in figures {
+            assert_eq!(measured_figure(text), Some(figure), "{text}");
+        }
+        let plain = [
+            "2 nsx",
+            "2 nsamples",
+            "3 pFmax",
+            "4 Vth definitions",
+            "2 Vd points",
+            "1v95",
+            "1p8V",
+            "slow_1p08V_125C",
+            "3.9 mVumx",
+            "2 sums",
+            "5 secondary",
+            "2 volta",
+            "2 ss corners",
+            "2's",
+            "V 1.8",
+            "1.8_V",
         ];
         for text in plain {
             assert_eq!(measured_figure(text), None, "{text}");
@@ -526,6 +638,48 @@ mod tests {
         assert_eq!(verdict.refused.len(), 1);
         // and a built gate needs no row
         assert!(judge(&parse(&without).unwrap(), &built).passes());
+    }
+
+    #[test]
+    fn a_key_twice_is_refused_naming_both_lines() {
+        let text = format!("{}ceslope:paths  not built yet: path deck\nceslope:PATHS  not built yet: path deck\n", complete());
+        let rows = parse(&text).unwrap();
+        let first = rows.iter().find(|row| row.key == "ceslope:paths").unwrap().line;
+        let judged = judge(&rows, &code());
+        assert_eq!(judged.refused.len(), 2, "{:?}", judged.refused);
+        let count = rows.len();
+        for line in [count - 1, count] {
+            let message = judged.refused.iter().find(|m| m.starts_with(&format!("line {line} "))).unwrap();
+            assert!(message.contains(&format!("line {first} ")), "{message}");
+        }
+        let signoff = "sky130hd:liberty:x/tt/present  left out\nsky130hd:liberty:x/tt/present  left out again\n";
+        let twice = verdict(signoff, &code());
+        assert_eq!(twice.refused.len(), 1, "{:?}", twice.refused);
+        assert!(twice.refused[0].contains("sky130hd:liberty:x/tt/present: the key of line "), "{:?}", twice.refused);
+        // other items of one check are other keys
+        assert!(verdict("sky130hd:liberty:x/tt/present  left out\nsky130hd:liberty:y/tt/present  left out\n", &code()).passes());
+    }
+
+    #[test]
+    fn a_step3_key_with_its_drain_voltage_is_no_figure() {
+        let mut built = code();
+        built.commands.push("statistics".into());
+        let row = "ceslope:step3:sky130/tt_025C_1v80/grid/nfet/2x0.5/nf1/1.8V/vth_sl(0.4)  11 of 200 curves failed (5.5%), over the 5% that step 3 allows\n";
+        let text = complete().replace("ceslope:step3  not built yet: plan\n", row);
+        assert!(judge(&parse(&text).unwrap(), &built).passes());
+    }
+
+    #[test]
+    fn an_unreadable_configuration_is_named() {
+        let scratch = crate::scratch::Scratch::new("pending-gather").unwrap();
+        let folder = scratch.join("signoff/broken.toml");
+        std::fs::create_dir_all(&folder).unwrap();
+        let message = format!("{:#}", Code::gather(scratch.path(), vec![], vec![]).unwrap_err());
+        assert!(message.contains(&folder.display().to_string()), "{message}");
+
+        // a folder that cannot be listed
+        let message = format!("{:#}", Code::gather(&scratch.join("none"), vec![], vec![]).unwrap_err());
+        assert!(message.contains(&scratch.join("none/signoff").display().to_string()), "{message}");
     }
 
     #[test]

@@ -45,7 +45,7 @@ target/release/ceslope cells --kit sky130 --cells sky130_fd_sc_hd__a21oi_1
 
 A library of some of the kit's cells goes to build/lib/subset/, and ceslope prints its path, so it never replaces the library of the whole kit. `make liberty` copies only build/lib/*.lib. A library that left a cell out for a pending row is copied like any other, because the committed copy must follow the fresh build.
 
-Every kit, corner and cell name of a sample file or of `--cells`, and every die count, is checked against the kit files before the first run, and an error names the sample file, the kit and the entry. `ceslope devices --help` lists the kits and the die range.
+Every kit, corner and cell name of a sample file or of `--cells`, and every die count, is checked against the kit files before the first run, and an error names the sample file, the kit and the entry. `ceslope devices --help` lists the kits and the die range. Only the commands that run ngspice in parallel take `--jobs` (devices, cells and all default to the core count, check-pincap to 2). The benchmark runs its decks one at a time so that their CPU times can be compared, and takes no `--jobs`.
 
 The tests are another command, `make test`. They run ngspice on both kits, so they need the same machine as the main job.
 
@@ -265,16 +265,38 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 Whether a part of ceslope is built is read from the code, not from the row. A step or gate is built when ceslope has its subcommand (step1 is `devices`, step3 `statistics`, and the held-out histograms come with `check-heldout`), an LVF item when its method writes sigma tables, a fault when a signoff configuration plants it, a corner when its kit has a corner of that process, hv when the sg13g2 kit has sg13_hv_nmos, and asap7 when there is an asap7 kit. The check fails on any of these:
 
 - a key outside the set, or an lvf, fault or corner row whose item is not one of the specification's
+- a key that an earlier row holds, case aside, because a run matches its rows case aside (the message names both lines)
 - a signoff arcs or reference row, because a missed delay, slew or median is never an open item
 - a row of a built accuracy gate (heldout, paths)
 - a row of a part that the code lacks whose reason is not "not built yet: PLAN", or a row of a built part that still says it is not built
 - a plan that holds a measured figure or the word "miss" in any form (miss, misses, missed, missing)
 - a part that the code lacks with no row, so an empty list fails while anything is missing
 
-A measured figure is a number followed by %, ps, fF or mV, case aside, with or without a space ("14%", "0.5ps", "3.9 mV"). Digits inside a word (sg13g2, 1v95) and a unit that runs on into a longer word do not count, and "miss" counts only as a whole word (mismatch and dismissed pass). A bound or kit parameter would read as a figure too, so plans name it in words ("at the specification's held-out bound").
+A measured figure is a number followed by a unit, case aside, with or without a space ("14%", "0.5ps", "3.9 mV"). The units are:
 
-A cell left out of the library needs more than its key. `ceslope cells` and `ceslope all` compare each row's reason with the fresh one, word for word with whitespace aside, so every figure must match as printed (the share to 1%, times to 0.01 ps). A missing row and a stale one (such as "left out", or a share of 104% where the build measured 282%) both fail the run, which prints the fresh row for each.
+| quantity | units |
+|---|---|
+| share | %, percent |
+| time | s, ms, us, µs, ns, ps, fs |
+| capacitance | F, uF, µF, nF, pF, fF |
+| voltage | V, mV, uV, µV |
+| Pelgrom coefficient and slope | any of these followed by um or µm ("3.9 mV um", "3.9mVum", "2 %um"), or by /decade or /dec ("85 mV/decade") |
+
+Micro may be written as u, as the micro sign (µ) or as the Greek mu (μ). The names in full (volts, picoseconds, millivolt, femtofarads) count as well. Digits inside a word (sg13g2, 1v95, slow_1p08V_125C) and a unit that runs on into a longer word (4 Vth, 3 pFmax, 2 nsamples) do not count, and "miss" counts only as a whole word (mismatch and dismissed pass). A bound or kit parameter would read as a figure too, so plans name it in words ("at the specification's held-out bound", "at the kit's lower supply"). Only the plan after "not built yet:" is read for figures, never the key, so a step 3 key that holds its drain voltage (1.8V) is no figure.
+
+A cell left out of the library and a step 3 miss need more than their key. The run that finds them compares each row's reason with the fresh one, word for word with whitespace aside, so every figure must match as printed (the share to 1%, times to 0.01 ps). A missing row and a stale one (such as "left out", or a share of 104% where the build measured 282%) both fail the run, which prints the fresh row for each.
+
+A row under which nothing fails must be removed, as signoff asks of its own keys. Each run judges the rows of its own scope, case aside:
+
+| command | rows judged |
+|---|---|
+| cells, all | `NAME:liberty:CELL/CORNER/present` of every cell characterised, at its corner |
+| devices with mismatch dies, statistics, all | `ceslope:step3:KIT/CORNER/...` of every kit and corner whose statistics were taken |
+
+A row of the scope that has no fresh miss fails the run, which prints it with its line under "met, remove". Rows of other kits, corners and cells are left alone, so a run of one kit never flags the rows of the other, and a run of some cells never flags the rows of the rest. A nominal device run takes no statistics and judges no step 3 row.
 
 The faults that the specification plants are `[[fault]]` entries of the signoff configurations. signoff applies each patch of tests/faults/ to a copy of the project, runs its build, and needs the named check to fail. The doubled-length fault doubles the length of the n-channel transistor of sky130_fd_sc_hd__inv_1 in the decks that ceslope writes. Its build is `make sample`, which recompiles ceslope and simulates only the inv_1 decks, because the copied cache holds the rest. signoff arcs catches it on inv_1 A-Y cell_fall.
 
 The natural-log fault takes the natural log of the drain current in place of log10 where S is computed, so S comes out 2.3 times too small. Both configurations plant it. Its command runs the synthetic test, which prints a line starting with "synthetic miss: vth_sl(0.4) on nmos" and an error of over 100 mV, so signoff sees it fail on the value.
+
+The first-side-state fault is the project's own, and tests check-pincap. It keeps only the first side state of each arc, so the library takes the pin capacitance of sky130_fd_sc_hd__mux2i_2 S from A0=1 A1=0 (5.70 fF) and never simulates A0=0 A1=1 (6.06 fF). It is planted in sky130hd, because that kit holds the cell. Its build recompiles ceslope, and its command writes the library of mux2i_2 alone with `ceslope cells` and runs `ceslope check-pincap` on pin S of that library. check-pincap finds both states from the truth table, so the written value misses the larger one by 5.9% against a bound of 0.5%, and the command fails with "the written capacitance of sky130_fd_sc_hd__mux2i_2 S misses the second simulation". signoff runs the same command on a clean copy, where it passes.
