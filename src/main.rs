@@ -333,7 +333,11 @@ fn main() -> Result<()> {
             let corner = kit.corner(corner.as_deref())?;
             let settings = Settings { s_th: *s_th, ..Settings::default() };
             let statistics = ceslope::device::extract(&kit, corner, &ceslope::device::folder(&cli.build, &kit, corner), settings)?;
-            check_needed(&cli.pending, &statistics.map(|s| s.needed(&kit.name, &corner.name)).unwrap_or_default())
+            let mut scope = Scope::default();
+            if statistics.is_some() {
+                scope.statistics(&kit.name, &corner.name);
+            }
+            check_needed(&cli.pending, &statistics.map(|s| s.needed(&kit.name, &corner.name)).unwrap_or_default(), &scope)
         }
         Command::Statistics { kit, corner, summary } => {
             let kits = match kit {

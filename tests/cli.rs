@@ -296,15 +296,29 @@ const STEP3_MET: &str = "ceslope:step3:sky130/tt_025C_1v80/grid/demo_nfet/1x1/nf
 const STEP3_OTHER_KIT: &str = "ceslope:step3:sg13g2/typ_1p20V_25C/grid/demo_nfet/1x1/nf1/1.2V/vth_clw";
 const STEP3_OTHER_CORNER: &str = "ceslope:step3:sky130/ss_100C_1v60/grid/demo_nfet/1x1/nf1/1.8V/vth_clw";
 
-/// Two mismatch dies of one size, with one vth_cw curve at high Vd failed when asked.
-fn thresholds_of_two_dies(build: &Path, failed: bool) {
-    let mut text = std::fs::read_to_string("tests/cases/plots/minimal/tt/thresholds.csv").unwrap();
-    if failed {
-        text = text.replace("0,2,1.8,vth_cw,0.297242,", "0,2,1.8,vth_cw,,no-crossing");
+/// The nominal die and 50 mismatch dies of one size, made from the minimal plot case with a
+/// spread of their own, and three vth_cw curves at high Vd failed when asked.
+fn thresholds_of_fifty_dies(build: &Path, failed: bool) {
+    let text = std::fs::read_to_string("tests/cases/plots/minimal/tt/thresholds.csv").unwrap();
+    let mut lines: Vec<String> = text.lines().take(2).map(str::to_string).collect();
+    let nominal: Vec<&str> = text.lines().skip(2).filter(|line| line.split(',').nth(6) == Some("0")).collect();
+    for die in 0..=50u32 {
+        for (at, line) in nominal.iter().enumerate() {
+            let mut fields: Vec<String> = line.split(',').map(str::to_string).collect();
+            fields[6] = die.to_string();
+            let value: f64 = fields[9].parse().unwrap();
+            let shift = 1e-3 * ((die * 7 + at as u32 * 3) % 11) as f64;
+            fields[9] = if fields[8] == "gm_max" { format!("{:e}", value * (1.0 + shift)) } else { format!("{:.6}", value + shift) };
+            if failed && die >= 1 && die <= 3 && fields[7] == "1.8" && fields[8] == "vth_cw" {
+                fields[9] = String::new();
+                fields[10] = "no-crossing".into();
+            }
+            lines.push(fields.join(","));
+        }
     }
     let folder = build.join("devices/sky130/tt_025C_1v80");
     std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join("thresholds.csv"), text).unwrap();
+    std::fs::write(folder.join("thresholds.csv"), lines.join("\n") + "\n").unwrap();
 }
 
 #[test]
@@ -316,12 +330,12 @@ fn statistics_fail_on_a_met_step3_row_of_their_kit() {
         std::fs::write(&pending, rows.iter().map(|row| format!("{row}\n")).collect::<String>()).unwrap();
         with_pending(&build, &pending, &["statistics", "--kit", "sky130"])
     };
-    let reason = "1 of 2 curves failed (50.0%), over the 5% that step 3 allows, and no sigma is left";
+    let reason = "3 of 50 curves failed (6.0%), over the 5% that step 3 allows";
     let miss = format!("{STEP3_MISS}  {reason}");
     let row = |key: &str| format!("{key}  {reason}");
 
     // a miss and its row, with the rows of another kit and corner
-    thresholds_of_two_dies(&build, true);
+    thresholds_of_fifty_dies(&build, true);
     let listed = run(&[miss.clone(), row(STEP3_OTHER_KIT), row(STEP3_OTHER_CORNER)]);
     assert!(listed.status.success(), "{}{}", stdout(&listed), stderr(&listed));
 
@@ -332,7 +346,7 @@ fn statistics_fail_on_a_met_step3_row_of_their_kit() {
     assert!(message.contains(&format!("1 met, remove:\n{STEP3_MET}")) && !message.contains(STEP3_OTHER_KIT), "{message}");
 
     // a met row with no miss at all still fails
-    thresholds_of_two_dies(&build, false);
+    thresholds_of_fifty_dies(&build, false);
     let none = run(&[miss.clone(), row(STEP3_OTHER_KIT)]);
     let message = stderr(&none);
     assert!(!none.status.success(), "{}", stdout(&none));

@@ -221,7 +221,6 @@ fn ceslope(build: &Path, args: &[&str]) -> Output {
         .args(args)
         .arg("--build")
         .arg(build)
-        .args(["--jobs", "2"])
         .env_remove("CESLOPE_CACHE")
         .output()
         .unwrap()
@@ -322,4 +321,23 @@ fn extract_of_the_nominal_die_alone_leaves_no_statistics() {
     for name in ["statistics.csv", "pairs.csv", "cell-sigma.csv"] {
         assert!(!folder.join(name).exists(), "{name} left beside the thresholds of the nominal die");
     }
+}
+
+#[test]
+fn extract_fails_on_a_met_step3_row_of_its_kit() {
+    let scratch = Scratch::new("statistics-extract-met").unwrap();
+    let build = scratch.join("build");
+    write_dies(&build.join("devices/sky130").join(CORNER), 50);
+    let pending = scratch.join("pending");
+    let run = |key: &str| {
+        std::fs::write(&pending, format!("{key}  3 of 50 curves failed (6.0%), over the 5% that step 3 allows\n")).unwrap();
+        let pending = pending.display().to_string();
+        ceslope(&build, &["extract", "--kit", "sky130", "--pending", &pending])
+    };
+
+    let own = run("ceslope:step3:sky130/tt_025C_1v80/grid/nfet/1x1/nf1/1.8V/vth_cw");
+    let message = String::from_utf8_lossy(&own.stderr);
+    assert!(!own.status.success() && message.contains("1 met, remove:"), "{message}");
+    let other = run("ceslope:step3:sg13g2/typ_1p20V_25C/grid/nfet/1x1/nf1/1.2V/vth_cw");
+    assert!(other.status.success(), "{}", String::from_utf8_lossy(&other.stderr));
 }
