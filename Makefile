@@ -12,8 +12,9 @@ all: build
 build:
 	$(CARGO) build --release --locked
 
+# Several tests count the decks they simulate, so they run without a shared cache.
 test:
-	$(CARGO) test --release --locked -- --test-threads=$(JOBS)
+	env -u CESLOPE_CACHE $(CARGO) test --release --locked -- --test-threads=$(JOBS)
 
 sample: build
 	$(CESLOPE) all --sample .ci/sample.toml --build $(BUILD) --jobs $(JOBS)
