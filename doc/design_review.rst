@@ -782,6 +782,177 @@ run.
      - Cargo tests ``cli::help_lists_kits_die_range_and_version`` and
        ``main::tests::every_option_has_help``.
 
+Fourth review of steps 2 and 3
+------------------------------
+
+A review of steps 2 and 3 found faults in the statistics, the extract
+command, the extraction near the ends of the sweep, the help text and the
+pending check, and two device results that the reports left unexplained.
+Where a case is a fault of the code, its test failed on the code before the
+fix, and the failure is quoted. The hump case of 54 found no fault, because
+the search already started from the least positive S, and its test fails on
+a patched copy instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 48
+     - ``statistics`` took any set of dies. A thresholds.csv cut at a line
+       boundary inside die 24 of a 50-die run gave exit 0, rewrote the three
+       statistics files under a header naming ``--dies 24``, and gave cell
+       sizes 230 to 233 samples. Two dies also passed.
+     - high
+     - The thresholds.csv reader, through which ``devices``, ``extract``
+       and ``statistics`` all take their statistics, refuses a mismatch die
+       count outside 50 to 200, die numbers that are not 0 to N, and a size,
+       Vd and definition that lacks a row on any die (a failure code is a
+       row). The error names thresholds.csv and the first missing row, and
+       the statistics files of a refused file are removed.
+     - Cargo tests ``statistics::die_counts_just_past_each_limit_are_refused``
+       (2, 49, 50, 200 and 201 dies),
+       ``statistics::a_gap_in_the_die_numbers_is_refused``,
+       ``statistics::a_row_missing_on_one_die_is_refused_and_the_first_is_named``
+       and ``statistics::a_file_cut_partway_through_a_die_is_refused``. Each
+       was accepted before, for instance where "die 24 has no row of cell
+       nfet W/L 0.65/0.15 um nf 1 copy 1 at Vd 0.05 V for vth_clw" was due.
+   * - 49
+     - A cell size whose every high-Vd Vth_sl failed stopped the run with "0
+       samples hold both vth_sl(0.4) and gm_max, two are needed", where a
+       grid size in that state is a listed miss.
+     - medium
+     - Such a size is left out of cell-sigma.csv and is a miss with its
+       ``ceslope:step3:`` key.
+     - Cargo test
+       ``statistics::a_cell_size_whose_every_high_vd_vth_sl_failed_is_a_listed_miss``.
+   * - 50
+     - After ``devices`` and then ``extract --s-th 0.2``, thresholds.csv held
+       the 0.2 figures while statistics.csv, pairs.csv and cell-sigma.csv
+       held those of 0.4, and step 4 reads cell-sigma.csv.
+     - high
+     - ``extract`` takes the statistics afresh, and a folder of the nominal
+       die alone loses its old ones. cell-sigma.csv states its S_th, its die
+       count and the SHA-256 of its thresholds.csv, and the reader of step 4
+       refuses another S_th or a digest that does not match the thresholds
+       beside it. ``extract`` and ``statistics`` judge the step 3 rows of
+       their kit and corner.
+     - Cargo tests ``statistics::extract_takes_the_statistics_afresh`` (no
+       statistics line was printed before),
+       ``statistics::extract_of_the_nominal_die_alone_leaves_no_statistics``
+       (statistics.csv was left beside the thresholds of the nominal die),
+       ``device::statistics::tests::a_cell_sigma_file_of_another_slope_or_other_thresholds_is_refused``
+       and ``statistics::extract_fails_on_a_met_step3_row_of_its_kit``.
+   * - 51
+     - A size with no sigma left and no failure over the share was written
+       "0 of 1 curves failed (0.0%), over the 5% that step 3 allows".
+     - low
+     - "over the 5%" is written only when the failures exceed it, and a
+       size with no sigma left says so.
+     - Cargo test
+       ``device::statistics::tests::a_miss_says_over_the_share_only_when_the_failures_exceed_it``.
+   * - 52
+     - A gm peak 1 and 1.5 gate steps inside either end of the sweep, and
+       2 steps inside in some cases, was reported as peak-at-edge, which the
+       README defines as a peak on the first or last gate point. The slope of
+       the quadratic fit is a straight line across an end window, so its
+       greatest value falls on the end point.
+     - medium
+     - The Savitzky-Golay fit is a local cubic over 5 points. A peak one step
+       inside an end is found from the bending slope of the end window, and
+       a greatest sample on the end point is still peak-at-edge.
+     - Synthetic cases ``end_zero_*`` and ``end_vdd_*`` place the peaks of gm
+       and of d(sqrt Ids)/dVg on each end and 1, 1.5, 2 and 2.5 steps inside
+       it (19 misses before, such as vth_gmmax of end_vdd_1 reported as
+       peak-at-edge against 0.400498 V; worst error now 0.0015 mV), and cargo
+       test
+       ``device::extract::tests::a_peak_one_step_inside_either_end_is_a_value_and_one_on_the_end_is_not``.
+   * - 53
+     - On a sharp gm peak (gm''/gm of -202 per V^2) gm_max came out 0.28%
+       low, past the 0.1% bound of the synthetic check, because the slope of a
+       quadratic is off by 17/30 h^2 times the third derivative.
+     - medium
+     - The cubic fit of case 52, whose slope at a window centre carries no
+       such term.
+     - Synthetic case ``curved_peak``: -0.2848% before, -0.0003% now.
+   * - 54
+     - No synthetic case had a subthreshold hump, so a Vth_sl search that
+       starts at Vg = 0 passed the synthetic test.
+     - medium
+     - Synthetic case ``hump``, where a search from Vg = 0 stops in the hump
+       820 to 866 mV below Vth_sl. The generator refuses the case when that
+       gap is under 0.3 V.
+     - Cargo tests ``synthetic::every_definition_lands_on_its_analytic_threshold``
+       (with the search started at Vg = 0 in a patched copy, 4 misses such as
+       vth_sl(0.4) on hump at 0.05 V, -819.89 mV) and
+       ``synthetic::the_hump_case_has_an_early_crossing``.
+   * - 55
+     - The top-level help said statistics were not built, ``--pending``
+       named only left-out cells, ``statistics --kit`` did not list the kits,
+       and ``--jobs`` was offered by commands that run no ngspice.
+     - low
+     - Each help text says what is built and read. ``--jobs`` is an option of
+       devices, cells, all and check-pincap only. benchmark runs one deck at a
+       time so that its CPU figures stay comparable, and takes no ``--jobs``.
+     - Cargo tests ``cli::top_help_says_what_is_built``,
+       ``cli::every_kit_option_lists_the_kits``,
+       ``cli::pending_option_names_both_kinds_of_row`` and
+       ``cli::jobs_only_for_commands_that_run_ngspice``.
+   * - 56
+     - The pending check passed "not built yet: ... lands 0.12 ns from the
+       OpenSTA path" and figures in pF, V and mV um, took a key twice, and
+       left a project row under which nothing failed. Two errors of
+       ``Code::gather`` named no path.
+     - medium
+     - Plans are refused on a figure in any unit of time, capacitance or
+       voltage, their full names, mV um and /decade forms. A key held twice,
+       case aside, is refused with both lines. A run fails on a row of its
+       own scope (its kit and corner for step 3 rows, its cells for left-out
+       cells) under which it finds no miss, and rows of other kits, corners
+       and cells are left alone.
+     - Cargo tests ``pending::tests::every_unit_just_past_the_edge``,
+       ``pending::each_listed_row_fails`` (17 rows),
+       ``pending::tests::a_key_twice_is_refused_naming_both_lines``,
+       ``pending::a_key_twice_fails_naming_both_lines``,
+       ``pending::tests::an_unreadable_configuration_is_named``,
+       ``flow::tests::a_row_of_the_scope_without_a_miss_is_met``,
+       ``cli::statistics_fail_on_a_met_step3_row_of_their_kit`` and
+       ``cli::a_cells_run_fails_on_a_met_row_of_its_own_cells``.
+   * - 57
+     - tests/faults/first_side_state.patch was in no ``[[fault]]`` entry.
+     - low
+     - It is a fault of signoff/sky130hd.toml. The patched copy writes the
+       library of mux2i_2 alone and runs ``check-pincap`` on its S pin.
+     - ``signoff run signoff/sky130hd.toml --only faults``: the patched copy
+       writes 5.6999 fF against 6.0605 fF simulated (-5.95%) and prints "the
+       written capacitance of sky130_fd_sc_hd__mux2i_2 S misses the second
+       simulation". The clean copy writes 6.0604 fF.
+   * - 58
+     - The summary left two device results unexplained. On sky130
+       pfet_01v8_lvt, Vth_beta spread about a third as much as Vth_sl and
+       Vth_gmmax about a fifth, at correlation 1.000, and Vth_sl - Vth_gmmax
+       was -35 to +10 mV. On sg13g2, sigma x sqrt(LW) of Vth_sl rose to 4.8 mV
+       um at nf 8 against 3.9 mV um on the grid.
+     - note
+     - The summary prints the slope of each definition on Vth_sl beside its
+       correlation (0.33 to 0.63 for Vth_beta and 0.14 to 0.35 for Vth_gmmax
+       on pfet_01v8_lvt over 200 dies). The README traces the lvt result to
+       the mobility terms of its mobmod 0 cards, and the sg13g2 result to
+       the L offset of 2 nm that the kit draws once per instance whatever its
+       fingers.
+     - Cargo tests
+       ``device_causes::low_threshold_pmos_mobility_follows_its_threshold_shift``
+       (with ua at zero in a scratch copy of the cards, Vth_sl, Vth_gmmax and
+       Vth_beta move 0.96 to 0.99 per mV) and
+       ``device_causes::multi_finger_nmos_sigma_holds_the_length_offset``
+       (delvto, L, factuo and W parts within -0.1% to +2.7% of the measured
+       sigma at every sg13g2 NMOS cell size), and
+       ``device::summary::tests::the_correlation_table_gives_the_slope_on_vth_sl_beside_each_correlation``.
+
 Not built yet
 -------------
 
