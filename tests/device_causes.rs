@@ -10,6 +10,9 @@ use ceslope::spice::deck::{self, num};
 use ceslope::spice::runner::Runner;
 use std::path::{Path, PathBuf};
 
+mod common;
+use common::section_includes;
+
 const READ_AGREEMENT: f64 = 1e-7; // relative, an altered value against its read-back
 const SLOPE: Definition = Definition::Slope(S_TH);
 
@@ -601,25 +604,9 @@ const NMOS: &str = "sg13_lv_nmos";
 const LENGTH_STEPS: [f64; 2] = [1e-9, 2e-9]; // m, both ways
 const CONSISTENCY: f64 = 0.05; // predicted against measured sigma, as step 4 bounds it
 
-/// Text of every file that a section of a model library includes.
+/// Text of every file that a section of a model library includes, joined.
 fn section_text(file: &Path, section: &str) -> String {
-    let text = std::fs::read_to_string(file).unwrap_or_else(|e| panic!("{}: {e}", file.display()));
-    let mut inside = false;
-    let mut all = String::new();
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.as_slice() {
-            [keyword, name, ..] if keyword.eq_ignore_ascii_case(".lib") && name.eq_ignore_ascii_case(section) => inside = true,
-            [keyword, ..] if keyword.eq_ignore_ascii_case(".endl") => inside = false,
-            [keyword, path, ..] if inside && keyword.eq_ignore_ascii_case(".include") => {
-                let path = file.parent().unwrap().join(path.trim_matches(|c| c == '"' || c == '\''));
-                all.push_str(&std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display())));
-            }
-            _ => {}
-        }
-    }
-    assert!(!all.is_empty(), "section {section} of {} includes no file", file.display());
-    all
+    section_includes(file, section).into_iter().map(|(_, text)| text).collect()
 }
 
 fn parameter(text: &str, name: &str) -> f64 {

@@ -8,6 +8,9 @@ use ceslope::spice::runner::Runner;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+mod common;
+use common::section_includes;
+
 const DIES: u32 = 20; // mismatch dies 1 to 20
 const COPIES: u32 = 10; // of each size on a die, so 200 samples a flavour
 const AGREEMENT: f64 = 0.20; // measured sigma x sqrt(LW) against the kit's own coefficient
@@ -37,28 +40,6 @@ fn the_longest_and_widest_size_in_either_order() {
 }
 
 // KIT MISMATCH PARAMETERS
-
-/// Text of every file that a section of a model library includes.
-fn section_includes(file: &Path, section: &str) -> Vec<(PathBuf, String)> {
-    let text = std::fs::read_to_string(file).unwrap_or_else(|e| panic!("{}: {e}", file.display()));
-    let mut inside = false;
-    let mut files = Vec::new();
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.as_slice() {
-            [keyword, name, ..] if keyword.eq_ignore_ascii_case(".lib") && name.eq_ignore_ascii_case(section) => inside = true,
-            [keyword, ..] if keyword.eq_ignore_ascii_case(".endl") => inside = false,
-            [keyword, path, ..] if inside && keyword.eq_ignore_ascii_case(".include") => {
-                let path = file.parent().unwrap().join(path.trim_matches(|c| c == '"' || c == '\''));
-                let included = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
-                files.push((path, included));
-            }
-            _ => {}
-        }
-    }
-    assert!(!files.is_empty(), "section {section} of {} includes no file", file.display());
-    files
-}
 
 /// The value of a parameter, from a `name = value` assignment in the included files.
 fn parameter(files: &[(PathBuf, String)], name: &str) -> f64 {
