@@ -4,7 +4,7 @@ use std::fmt;
 
 pub const WINDOW: usize = 5; // points of the Savitzky-Golay fit
 pub const LEAST_WINDOW: usize = 5; // a cubic with one point to spare
-pub const MOST_WINDOW: usize = 11;
+pub const MOST_WINDOW: usize = 7; // 9 and 11 bend a peak just past an end back inside the sweep
 pub const CURRENT_PER_WIDTH: f64 = 1e-7; // A/um, Vth_cW
 pub const CURRENT_LW: f64 = 1e-7; // A, Vth_cLW at W/L = 1
 pub const S_TH: f64 = 0.4; // V/decade
@@ -123,7 +123,7 @@ fn cubic_weights(offsets: &[f64]) -> Result<DMatrix<f64>> {
 }
 
 /// Slope of a local cubic fit at every point, for samples `step` apart. The window is odd
-/// and holds 5 to 11 points.
+/// and holds 5 to 7 points.
 pub fn derivative(values: &[f64], step: f64, window: usize) -> Result<Vec<f64>> {
     Ok(fit(values, step, window)?.slope)
 }
@@ -408,7 +408,7 @@ mod tests {
     fn the_cubic_fit_is_exact_on_a_cubic_at_every_point() {
         let x = grid(30, 0.005);
         let values: Vec<f64> = x.iter().map(|v| 2.0 + 3.0 * v - 40.0 * v * v + 500.0 * v * v * v).collect();
-        for window in [5, 7, 11] {
+        for window in [5, 7] {
             let fit = fit(&values, 0.005, window).unwrap();
             for (k, v) in x.iter().enumerate() {
                 assert!((fit.slope[k] - (3.0 - 80.0 * v + 1500.0 * v * v)).abs() < 1e-9, "window {window} point {k}");
@@ -420,13 +420,13 @@ mod tests {
     #[test]
     fn window_just_past_its_limits() {
         let values = vec![1.0; 20];
-        derivative(&values, 0.005, 11).unwrap();
+        derivative(&values, 0.005, 7).unwrap();
         derivative(&values, 0.005, 5).unwrap();
-        assert!(derivative(&values, 0.005, 12).unwrap_err().to_string().contains("odd and 5 to 11"));
-        assert!(derivative(&values, 0.005, 13).is_err());
-        assert!(derivative(&values, 0.005, 3).unwrap_err().to_string().contains("odd and 5 to 11"));
+        assert!(derivative(&values, 0.005, 8).unwrap_err().to_string().contains("odd and 5 to 7"));
+        assert!(derivative(&values, 0.005, 9).unwrap_err().to_string().contains("odd and 5 to 7"));
+        assert!(derivative(&values, 0.005, 3).unwrap_err().to_string().contains("odd and 5 to 7"));
         assert!(derivative(&values, 0.005, 4).is_err());
-        assert!(derivative(&values[..10], 0.005, 11).unwrap_err().to_string().contains("fewer than the window"));
+        assert!(derivative(&values[..6], 0.005, 7).unwrap_err().to_string().contains("fewer than the window"));
         assert!(derivative(&[1.0, f64::NAN, 1.0, 1.0, 1.0], 0.005, 5).is_err());
     }
 
@@ -435,8 +435,12 @@ mod tests {
         let x = grid(41, 0.005);
         let noisy: Vec<f64> = x.iter().enumerate().map(|(k, v)| 5.0 * v + if k == 21 { 1e-4 } else { 0.0 }).collect();
         let narrow = derivative(&noisy, 0.005, 5).unwrap();
-        let wide = derivative(&noisy, 0.005, 11).unwrap();
-        assert!((wide[20] - 5.0).abs() < (narrow[20] - 5.0).abs() / 10.0, "{} {}", wide[20], narrow[20]);
+        let wide = derivative(&noisy, 0.005, 7).unwrap();
+
+        // weights of the next point in the centred cubic slope, 8/12 over 5 points and 58/252 over 7
+        let spike = 1e-4 / 0.005;
+        assert!((narrow[20] - 5.0 - spike * 8.0 / 12.0).abs() < 1e-9, "{}", narrow[20]);
+        assert!((wide[20] - 5.0 - spike * 58.0 / 252.0).abs() < 1e-9, "{}", wide[20]);
     }
 
     // ROOT FINDER
