@@ -1,5 +1,5 @@
 use ceslope::device::die;
-use ceslope::device::extract::{self, Definition, Failure, WINDOW};
+use ceslope::device::extract::{self, Definition, Failure, LEAST_WINDOW, MOST_WINDOW, WINDOW};
 use ceslope::device::synthetic::{self, EXPECTED, Outcome};
 use ceslope::kit::project_root;
 use std::path::PathBuf;
@@ -20,7 +20,7 @@ fn find<'a>(outcomes: &'a [Outcome], case: &str, high: bool, definition: Definit
 /// for Vth_sl from Vg = 0 misses on the hump case by 820 to 866 mV.
 #[test]
 fn every_definition_lands_on_its_analytic_threshold() {
-    let outcomes = synthetic::compare(&folder()).unwrap();
+    let outcomes = synthetic::compare(&folder(), WINDOW).unwrap();
     for outcome in &outcomes {
         println!("{}", outcome.line());
     }
@@ -32,10 +32,25 @@ fn every_definition_lands_on_its_analytic_threshold() {
     assert!(misses.is_empty(), "{} synthetic misses:\n{}", misses.len(), misses.join("\n"));
 }
 
+/// The whole suite at every window that the fit accepts, so a wider limit cannot pass untested.
+#[test]
+fn every_window_width_lands_on_the_analytic_thresholds() {
+    let mut misses = Vec::new();
+    for window in (LEAST_WINDOW..=MOST_WINDOW).step_by(2) {
+        let outcomes = synthetic::compare(&folder(), window).unwrap();
+        println!("window of {window} points, worst error per definition over {} figures:", outcomes.len());
+        for outcome in synthetic::worst(&outcomes) {
+            println!("worst {}", outcome.line());
+        }
+        misses.extend(outcomes.iter().filter(|o| !o.passes()).map(|o| format!("window {window}: {}", o.line())));
+    }
+    assert!(misses.is_empty(), "{} synthetic misses:\n{}", misses.len(), misses.join("\n"));
+}
+
 /// The cases that the extraction must get right besides the plain curves.
 #[test]
 fn the_cases_hold_each_kind_of_curve() {
-    let outcomes = synthetic::compare(&folder()).unwrap();
+    let outcomes = synthetic::compare(&folder(), WINDOW).unwrap();
     let sl = Definition::Slope(0.4);
     for case in ["nmos", "pmos", "leakage_floor", "curved_peak", "hump"] {
         for high in [false, true] {
@@ -75,7 +90,7 @@ fn the_cases_hold_each_kind_of_curve() {
 /// least 0.3 V below the analytic Vth_sl.
 #[test]
 fn the_hump_case_has_an_early_crossing() {
-    let outcomes = synthetic::compare(&folder()).unwrap();
+    let outcomes = synthetic::compare(&folder(), WINDOW).unwrap();
     let table = die::read_csv(&folder().join("hump.csv")).unwrap();
     let step = table.vg[1] - table.vg[0];
     for row in &table.rows {

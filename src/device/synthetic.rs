@@ -104,9 +104,10 @@ impl Outcome {
     }
 }
 
-/// Extracts every case that the expected file names at each S_th and holds each figure
-/// against its analytic value. Every expected row needs an extracted figure and the reverse.
-pub fn compare(folder: &Path) -> Result<Vec<Outcome>> {
+/// Extracts every case that the expected file names at each S_th with a fit over `window`
+/// points and holds each figure against its analytic value. Every expected row needs an
+/// extracted figure and the reverse.
+pub fn compare(folder: &Path, window: usize) -> Result<Vec<Outcome>> {
     let expected = read_expected(&folder.join(EXPECTED))?;
     let mut cases: Vec<&str> = Vec::new();
     for row in &expected {
@@ -120,7 +121,7 @@ pub fn compare(folder: &Path) -> Result<Vec<Outcome>> {
         let table = die::read_csv(&path)?;
         ensure!(table.rows.iter().all(|row| row.device == *case), "{}: a row names a device other than {case}", path.display());
         for (k, s_th) in S_TH_CHOICES.iter().enumerate() {
-            let settings = Settings { s_th: *s_th, ..Settings::default() };
+            let settings = Settings { s_th: *s_th, window };
             let records = thresholds::extract_table(&table, 0, settings).with_context(|| format!("extracting {}", path.display()))?;
             // the definitions other than Vth_sl are the same at every S_th
             let kept = records.into_iter().filter(|record| k == 0 || matches!(record.definition, Definition::Slope(_)));
@@ -181,6 +182,7 @@ pub fn worst(outcomes: &[Outcome]) -> Vec<&Outcome> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::device::extract::WINDOW;
     use crate::scratch::Scratch;
 
     fn outcome(definition: Definition, expected: Result<f64, Failure>, extracted: Result<f64, Failure>) -> Outcome {
@@ -238,9 +240,9 @@ mod tests {
             assert!(parse_expected(bad).is_err(), "{bad}");
         }
         let scratch = Scratch::new("synthetic-missing").unwrap();
-        assert!(compare(scratch.path()).is_err());
+        assert!(compare(scratch.path(), WINDOW).is_err());
         std::fs::write(scratch.join(EXPECTED), good).unwrap();
-        let message = format!("{:#}", compare(scratch.path()).unwrap_err());
+        let message = format!("{:#}", compare(scratch.path(), WINDOW).unwrap_err());
         assert!(message.contains("nmos.csv"), "{message}");
     }
 }
