@@ -29,6 +29,8 @@ HIGH_DEFINITIONS = ["vth_sl(0.4)", "vth_sl(0.2)", "vth_cw", "vth_clw", "vth_beta
 # CASES
 NMOS = {"Vt": "0.5", "n": "1.42", "I_spec": "2.6e-6", "theta": "0.8"}
 SHARP = dict(NMOS, theta2="70")  # gm''/gm near -200 per V^2 at the peak of gm
+BROAD = dict(NMOS, n="1.0", theta="0.4")  # peaks that rise steeply and fall slowly
+FLAT = dict(BROAD, theta="0.1")  # a flatter gm peak, which a 9-point fit also moves inside the sweep
 
 
 def end_case(end, steps):
@@ -46,6 +48,20 @@ def end_case(end, steps):
     name = f"end_{end}_{steps.replace('.', '_')}"
     model = dict(SHARP, Vt="0.2")
     return {"name": name, "vdd": "0.5", "w": "1", "l": "0.15", "model": model, "failures": failures, "place_peaks": (end, steps)}
+
+
+def past_case(end, steps, model=BROAD, vdd="0.5", suffix=""):
+    """Broad peaks placed a fraction of a step past one end, so the sampled derivative rises to its end point."""
+    failures = {("low", "vth_gmmax"): "peak-at-edge", ("low", "gm_max"): "peak-at-edge", ("high", "vth_beta"): "peak-at-edge"}
+    for vd in ("low", "high"):
+        if end == "zero":
+            failures.update({(vd, "vth_cw"): "no-crossing", (vd, "vth_clw"): "no-crossing", (vd, "vth_sl(0.2)"): "never-reaches-s-th"})
+        else:
+            failures[(vd, "vth_sl(0.4)")] = "never-reaches-s-th"
+    name = f"end_{end}_past_{steps.replace('.', '_')}{suffix}"
+    model = dict(model, Vt="0")
+    return {"name": name, "vdd": vdd, "w": "1", "l": "0.15", "model": model, "failures": failures, "place_peaks": (end, "-" + steps)}
+
 
 CASES = [
     {"name": "nmos", "vdd": "1.8", "w": "1", "l": "0.15", "model": NMOS, "failures": {}},
@@ -108,6 +124,8 @@ CASES = [
         "hump": True,
     },
 ] + [end_case(end, steps) for end in ("zero", "vdd") for steps in ("0", "1", "1.5", "2", "2.5")]
+CASES += [past_case(end, steps) for end in ("zero", "vdd") for steps in ("0.2", "0.3", "0.45")]
+CASES += [past_case("vdd", "0.2", FLAT, "0.3", "_flat")]
 
 UNITS = {"Vt": "V", "I_spec": "A", "I": "A", "theta": "/V", "theta2": "/V^2", "V_e": "V", "I_leak": "A", "V_leak": "V", "dibl": "V/V"}
 
@@ -263,6 +281,15 @@ def peak(curve, trace):
     return location
 
 
+def outer_peak(curve, trace, goal):
+    """Gate voltage of a peak that lies less than one step past the end of the sweep nearest the goal."""
+    low, high = (-STEP, mpf(0)) if goal < 0 else (curve.vdd, curve.vdd + STEP)
+    label = f"{curve.label}: peak of {trace.name} past the end"
+    if not trace.slope(*curve.evaluate(low)) > 0 > trace.slope(*curve.evaluate(high)):
+        raise GeneratorError(f"{label}: no peak between {nstr(low, 6)} and {nstr(high, 6)} V")
+    return solve(lambda v: trace.slope(*curve.evaluate(v)), low, high, label)
+
+
 def check_edge_rise(curve, trace, upper, label):
     sweep = [trace.value(*curve.values[k * DENSE]) for k in range(curve.steps + 1)]
     if not upper:
@@ -334,6 +361,12 @@ def peak_curvature(curve, trace, location):
     return second / trace.value(*curve.evaluate(location))
 
 
+def peak_lean(curve, trace, location):
+    """Third derivative of the trace over its value at a peak, per V^3. It is positive for a steep rise and a slow fall."""
+    second = mp.diff(lambda v: trace.slope(*curve.evaluate(v)), location, 2)
+    return second / trace.value(*curve.evaluate(location))
+
+
 def constant_current(curve, target, name):
     for j in range(1, len(curve.grid)):
         if curve.values[j - 1][0] < target <= curve.values[j][0]:
@@ -396,6 +429,7 @@ def place_high_slope(case):
 
 
 def peak_goal(case):
+    # A negative count of steps places the goal past the end.
     end, steps = case["place_peaks"]
     distance = to_mpf(steps) * STEP
     return distance if end == "zero" else to_mpf(case["vdd"]) - distance
@@ -464,9 +498,12 @@ def check_expectations(result):
         for vd_label, trace in (("low", GM), ("high", ROOT_SLOPE)):
             curve = result["curves"][vd_label]["curve"]
             location = peak(curve, trace)
-            if case["place_peaks"][1] == "0":
+            steps = case["place_peaks"][1]
+            if steps == "0" or steps.startswith("-"):
                 if location is not None:
                     raise GeneratorError(f"{curve.label}: the peak of {trace.name} at {nstr(location, 12)} V is not on the end")
+                if steps.startswith("-") and abs(outer_peak(curve, trace, goal) - goal) > PLACE_TOLERANCE:
+                    raise GeneratorError(f"{curve.label}: the peak of {trace.name} is not within {nstr(PLACE_TOLERANCE, 3)} V of {nstr(goal, 12)} V")
             elif location is None or abs(location - goal) > PLACE_TOLERANCE:
                 raise GeneratorError(f"{curve.label}: the peak of {trace.name} is not within {nstr(PLACE_TOLERANCE, 3)} V of {nstr(goal, 12)} V")
 
@@ -563,10 +600,18 @@ def summary(results):
                 true = run["rows"]["vth_sl(0.4)"][0]
                 lines.append(f"{curve.label}: S rises through 0.4 V/decade at {decimals(early)} V after the hump, vth_sl(0.4) {decimals(true)} V")
             trace = GM if vd_label == "low" else ROOT_SLOPE
-            location = peak(curve, trace) if "place_peaks" in result["case"] or "sharp_peak" in result["case"] else None
+            location = None
+            if "place_peaks" in result["case"] and result["case"]["place_peaks"][1].startswith("-"):
+                location = outer_peak(curve, trace, peak_goal(result["case"]))
+            elif "place_peaks" in result["case"] or "sharp_peak" in result["case"]:
+                location = peak(curve, trace)
             if location is not None:
                 bend = peak_curvature(curve, trace, location)
-                lines.append(f"{curve.label}: peak of {trace.name} at {decimals(location)} V, second derivative over value {nstr(bend, 6)} per V^2")
+                lean = peak_lean(curve, trace, location)
+                lines.append(
+                    f"{curve.label}: peak of {trace.name} at {decimals(location)} V, second derivative over value {nstr(bend, 6)} per V^2,"
+                    f" third derivative over value {nstr(lean, 6)} per V^3"
+                )
     return "\n".join(lines)
 
 
@@ -607,6 +652,9 @@ def self_test():
     for centre, outcome in (("0.39499", near(mpf("0.39499"))), ("0.39501", raises("within one gate step"))):
         expect(f"gm peak at {centre} V", lambda: peak(curve_of("clearance", bump(centre)), GM), outcome)
     expect("gm peak on the last point", lambda: peak(curve_of("end", bump("0.4")), GM), None)
+    for centre in ("-0.0015", "0.4015"):
+        expect(f"gm peak past the end at {centre} V", lambda: outer_peak(curve_of("past", bump(centre)), GM, to_mpf(centre)), near(to_mpf(centre)))
+    expect("gm peak more than a step past the end", lambda: outer_peak(curve_of("past", bump("0.41")), GM, mpf("0.41")), raises("no peak"))
     gaussian = curve_of("bend", bump("0.2"))
     expect("gm''/gm at a Gaussian peak", lambda: peak_curvature(gaussian, GM, mpf("0.2")), near(mpf(-2) / mpf("0.02") ** 2))
 

@@ -73,16 +73,25 @@ fn the_cases_hold_each_kind_of_curve() {
     let value = last.expected.unwrap();
     assert!(value > end - 0.005 && value < end, "{value} V is not inside the last step below {end} V");
 
-    // peaks on each end point, and one to two and a half steps inside it
+    // peaks on each end point, one to two and a half steps inside it, and a fraction of a step past it
+    let peaks = [(false, Definition::GmMax), (false, Definition::Gm), (true, Definition::BetaMax)];
     for end in ["zero", "vdd"] {
         for steps in ["0", "1", "1_5", "2", "2_5"] {
             let case = format!("end_{end}_{steps}");
-            let peaks = [(false, Definition::GmMax), (false, Definition::Gm), (true, Definition::BetaMax)];
             for (high, definition) in peaks {
                 let expected = find(&outcomes, &case, high, definition).expected;
                 assert_eq!(expected.is_ok(), steps != "0", "{case} {definition}: {expected:?}");
             }
         }
+        for steps in ["0_2", "0_3", "0_45"] {
+            let case = format!("end_{end}_past_{steps}");
+            for (high, definition) in peaks {
+                assert_eq!(find(&outcomes, &case, high, definition).expected, Err(Failure::PeakAtEdge), "{case} {definition}");
+            }
+        }
+    }
+    for (high, definition) in peaks {
+        assert_eq!(find(&outcomes, "end_vdd_past_0_2_flat", high, definition).expected, Err(Failure::PeakAtEdge), "{definition}");
     }
 }
 
