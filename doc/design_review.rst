@@ -197,7 +197,9 @@ Findings
        ``device::extract::tests::window_just_past_its_limits`` takes 11
        points and refuses 12. Every synthetic definition lands within
        1 mV in ``every_definition_lands_on_its_analytic_threshold``, the
-       worst being Vth_sl(0.4) at 0.11 mV.
+       worst being Vth_sl(0.4) at 0.11 mV with the quadratic fit of the
+       time. Cases 52 and 59 replaced it by a cubic fit of 5 to 7 points,
+       and the unit test now takes 5 and 7 points and refuses 3, 8 and 9.
    * - 12
      - On sky130 pfet_01v8_hvt 1.0/0.15 um at high Vd the drain current falls
        from 3.3 pA at Vg = 0 to 2.9 pA at 0.1 V before it rises. S is
@@ -952,6 +954,66 @@ a patched copy instead.
        (delvto, L, factuo and W parts within -0.1% to +2.7% of the measured
        sigma at every sg13g2 NMOS cell size), and
        ``device::summary::tests::the_correlation_table_gives_the_slope_on_vth_sl_beside_each_correlation``.
+
+Review of the cubic fit
+-----------------------
+
+The cubic fit of case 52 changed the method of step 2, so it had one reviewer
+who was given the specification, the plan and the change, and who compared
+the old and new extraction curve by curve on the nominal die and 200
+mismatch dies of each kit, on synthetic cases and on kit curves cut short at
+either end. At the 5-point window the reviewer found no fault: over 57,084
+curves Vth_sl moved by at most 0.126 mV, the sigma of every threshold by at
+most 0.0056 of its standard error and that of ln(gm_max) by 0.20, no failure
+code changed, and peaks one step inside an end
+came within 0.0024 mV and 0.0013%. The faults are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 59
+     - The fit accepted windows of 5 to 11 points, but at 11 points gm_max of
+       the synthetic end_vdd_1 case came out +0.1052%, past its 0.1% bound.
+       A wide end window also bends a peak that lies just past the end of
+       the sweep back inside it. On sky130 curves cut so that their peak lay
+       just past the end (21 dies, 2,520 curves), 225 got a value at 11
+       points and 18 at 9 points, and none at 5 or 7. Vth_beta of nfet_01v8
+       5/2 um at 1.8 V on die 51, with its peak 0.355 step past the end,
+       came out 0.548292 V at 11 points and peak-at-edge at 5.
+     - low
+     - The fit takes 5 to 7 points. Seven synthetic cases place both peaks
+       0.2 to 0.45 step past an end, and must report peak-at-edge.
+     - Cargo tests ``device::extract::tests::window_just_past_its_limits``
+       and ``synthetic::every_window_width_lands_on_the_analytic_thresholds``,
+       which runs the whole synthetic suite at 5 and 7 points. Built with an
+       11-point window in a scratch copy, the suite gave 12 misses, such as
+       vth_beta on end_vdd_past_0_2 at 0.5 V extracted 0.282116 V where
+       peak-at-edge is analytic, and 2 at 9 points. The three cases before
+       Vg = 0 report peak-at-edge at every width up to 11, so only the
+       cases past VDD guard the limit.
+   * - 60
+     - The README said that cubic fits of 5 to 11 points agree within
+       0.001 mV. At S_th 0.2 an 11-point fit moved Vth_sl of pfet_01v8
+       10/8 um at low Vd from 1.119333 to 1.119336 V, and by up to
+       0.0036 mV over 200 dies.
+     - note
+     - The README gives the figures of 5 and 7 points, within 0.001 mV at
+       both slopes, with the 11-point figure beside them.
+     - ``ceslope extract --s-th 0.2`` on the nominal die of each kit, built
+       with each width.
+   * - 61
+     - Case 11 held the window at 11 points for the quadratic fit, and the
+       plan still names a quadratic.
+     - note
+     - Case 11 now points to cases 52 and 59. The plan belongs to its
+       owner, and the README states the method that is built.
+     - None.
 
 Not built yet
 -------------

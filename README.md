@@ -109,7 +109,7 @@ W is the instance's whole width over all its fingers. gm_max is kept at low Vd o
 
 - Derivatives come from a Savitzky-Golay local cubic fit over 5 points (25 mV), refitted at every point and taken from the first or last window near the ends of the sweep. The fit is a cubic rather than a quadratic for two reasons. The slope of a quadratic is a straight line across an end window, so a peak of gm or of d(sqrt Ids)/dVg one or two steps inside an end came out on the end point. At a window centre its slope is off by 17/30 h^2 times the third derivative, which put gm_max 0.28% low on the sharp peak of the curved_peak case below.
 - Cubic fits over 5 and 7 points gave every threshold of the nominal dies within 0.001 mV of each other at S_th 0.4 and 0.2, one count of the 1 uV resolution of thresholds.csv, and gm_max within 0.00006% (`ceslope extract --s-th 0.4` and `--s-th 0.2` on the nominal die of each kit, built with each width). An 11-point fit moved Vth_sl(0.2) by up to 0.003 mV (sky130 pfet_01v8 10/8 um at low Vd, 1.119333 against 1.119336 V). The solver noise thus lies far below the bias of the quadratic fit, which moved Vth_sl by 0.09 and 0.22 mV at 5 and 7 points against 3.
-- The code refuses a window narrower than 5 or wider than 7 points. A wider end window bends the fitted slope near the end, so a peak that lies a fraction of a step past the end of the sweep comes back inside it, and a curve that still rises to its last point gets a value in place of peak-at-edge. Of 2,520 sky130 curves from 21 dies, cut so that their peak lies just past the end of the sweep, 225 got a value at 11 points and 18 at 9 points (up to 0.23 step past), and none at 5 or 7. One of them, nfet_01v8 5/2 um at Vd = 1.8 V on die 51 with its peak 0.355 step past the end, gave Vth_beta = 0.548292 V at 11 points and peak-at-edge at 5. At 11 points gm_max of the end_vdd_1 case below also misses its bound, at +0.1052%, against -0.0016%, -0.0069% and +0.0193% at 5, 7 and 9 points (`cargo test --release --test synthetic`, built with each width). The earlier limit of 11 points came from the quadratic fit, whose 17-point window moved Vth_sl by 1.5 mV on the 5 mV grid, and does not carry over to the cubic.
+- The code refuses a window narrower than 5 or wider than 7 points. A wider end window bends the fitted slope near the end, so a peak that lies a fraction of a step past the end of the sweep comes back inside it, and a curve that still rises to its last point gets a value in place of peak-at-edge. The end_vdd_past cases below, with their peaks 0.2 to 0.45 step past VDD, gave 11 such values at 11 points and 2 at 9 points, and none at 5 or 7. At 11 points gm_max of the end_vdd_1 case also misses its bound, at +0.1052%, against -0.0016%, -0.0069% and +0.0193% at 5, 7 and 9 points (`cargo test --release --test synthetic`, built with each width). Design review case 59 gives the same result on sky130 curves cut short of their peak. The earlier limit of 11 points came from the quadratic fit, whose 17-point window moved Vth_sl by 1.5 mV on the 5 mV grid, and does not carry over to the cubic.
 - Vth_sl starts from the least positive S, the steepest point of log10 Ids, and takes the first upward crossing of S_th after it. A leakage floor that falls at low Vg gives a negative S there, and as S comes down from very large values it passes S_th downwards, so a search that starts from the least S can stop at that false crossing. The sky130 pfet_01v8_hvt at 1.0/0.15 um does this below 0.1 V at high Vd. A subthreshold hump, as in Figure 2(b) of the constant-slope paper, takes S below S_th and back up through it before the main rise, so a search from Vg = 0 would stop at the hump.
 - A crossing is bracketed between two samples and solved with Brent's method on the cubic through the four samples around it: the smoothed 1/S for Vth_sl, and the raw log10 Ids for the constant-current forms.
 - A peak is the greatest smoothed sample, refined by the parabola through it and its two neighbours. The current at the refined peak comes from the cubic of the raw samples. A greatest sample on the first or last gate point is a peak-at-edge failure. One step inside an end the sample and both neighbours come from the cubic of the end window, which can bend, so a peak there is found.
