@@ -196,7 +196,7 @@ The pfet_01v8 cards also use mobmod 0 and hold a negative ua at these sizes (-2.
 | 5.92/0.13 | 8 | 4.446 | 3.237 | 0.059 | 0.008 | 5.499 | 5.478 | 0.087 |
 | 2/1 | 1 | 2.758 | 0.058 | 0.009 | 0.020 | 2.758 | | |
 
-The sums lie within -0.1% to +2.7% of the measured sigma, and the test fails outside 5%, the bound of step 4. Without the L part the nf 8 size (sg13g2_buf_8) would have 4.45 mV, 3.90 mV um, which is 18.8% below the measured 5.48 mV. With it, the sum is 4.83 mV um against the 4.81 mV um measured. Step 4's check of the kit sigmas against the measured sigma at every cell size makes the same sum.
+The sums lie within -0.1% to +2.7% of the measured sigma, and the test fails outside 5%, the bound of step 4. Without the L part the nf 8 size (sg13g2_buf_8) would have 4.45 mV, 3.90 mV um, which is 18.8% below the measured 5.48 mV. With it, the sum is 4.83 mV um against the 4.81 mV um measured. The consistency check of step 4, which is not built yet, will make the same sum at every cell size.
 
 ### Mismatch plots
 
