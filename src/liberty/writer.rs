@@ -211,7 +211,7 @@ impl Library {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::header::read_header_file;
+    use crate::liberty::header::{read_header, read_header_file};
     use crate::liberty::reader::parse_liberty;
     use crate::liberty::table::Table2;
 
@@ -284,6 +284,73 @@ mod tests {
         assert_eq!(written.grids().len(), 2);
         assert_eq!(written.template_name(&written.cells[2]), "ceslope_delay_2x3_2");
         parse_liberty(&written.write()).unwrap();
+    }
+
+    // NOMINAL CASE
+
+    const NOMINAL_CASE: &str = "tests/cases/liberty/nominal_two_cells.lib";
+    const NOMINAL_COMMAND: &str = "cargo test --release --locked --lib liberty::writer::tests::write_nominal_case -- --ignored";
+
+    // Two cells on different grids, with rails, two arcs on one output and numbers that trim or round.
+    fn nominal_library() -> Library {
+        let header = read_header(include_str!("../../tests/cases/liberty/placeholder_header.lib"), "case_inv_1").unwrap();
+        let ramp = |base: f64, rows: usize, columns: usize| -> Vec<Vec<f64>> {
+            (0..rows).map(|i| (0..columns).map(|j| base + 0.0113250 * (i * columns + j) as f64 + 1e-9 * j as f64).collect()).collect()
+        };
+        let timing = |pin: &str, sense: &str, base: f64, rows: usize, columns: usize| Timing {
+            related_pin: pin.into(),
+            sense: sense.into(),
+            cell_rise: ramp(base, rows, columns),
+            cell_fall: ramp(base + 0.1, rows, columns),
+            rise_transition: ramp(base + 0.2, rows, columns),
+            fall_transition: ramp(base + 0.3, rows, columns),
+        };
+        let input = |name: &str, rise: f64, fall: f64| InputPin {
+            name: name.into(),
+            capacitance: (rise + fall) / 2.0,
+            rise_capacitance: rise,
+            fall_capacitance: fall,
+        };
+        let rails = vec![
+            Rail { pin: "VPWR".into(), voltage: 1.4, pg_type: "primary_power".into() },
+            Rail { pin: "VGND".into(), voltage: 0.0, pg_type: "primary_ground".into() },
+        ];
+        let inverter = CellModel {
+            name: "case_inv_1".into(),
+            area: 3.7536,
+            slews: vec![0.5, 1.25, 4.0],
+            loads: vec![0.02, 0.123456789],
+            rails: vec!["VPWR".into(), "VGND".into()],
+            inputs: vec![input("A", 1.1, 1.3)],
+            outputs: vec![OutputPin { name: "Y".into(), function: "!A".into(), timing: vec![timing("A", "negative_unate", 0.01, 3, 2)] }],
+        };
+        let nand = CellModel {
+            name: "case_nand2_1".into(),
+            area: 1.0,
+            slews: vec![0.5, 4.0],
+            loads: vec![0.02, 0.1, 0.5],
+            rails: vec!["VPWR".into(), "VGND".into()],
+            inputs: vec![input("A", 2.0, 2.25), input("B", 2.125, 2.0)],
+            outputs: vec![OutputPin {
+                name: "Y".into(),
+                function: "(!A)|(!B)".into(),
+                timing: vec![timing("A", "negative_unate", 0.02, 2, 3), timing("B", "negative_unate", 0.025, 2, 3)],
+            }],
+        };
+        Library { name: header.library.clone(), command: NOMINAL_COMMAND.into(), header, rails, cells: vec![inverter, nand] }
+    }
+
+    #[test]
+    #[ignore = "writes the committed nominal case"]
+    fn write_nominal_case() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(NOMINAL_CASE);
+        std::fs::write(&path, nominal_library().write()).unwrap();
+    }
+
+    #[test]
+    fn nominal_case_is_unchanged() {
+        let committed = include_str!("../../tests/cases/liberty/nominal_two_cells.lib");
+        assert!(nominal_library().write() == committed, "the writer no longer reproduces {NOMINAL_CASE}");
     }
 
     #[test]
