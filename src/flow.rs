@@ -181,6 +181,7 @@ pub fn nominal_cell(
                 cell_fall: to_time(&t.cell_fall),
                 rise_transition: to_time(&t.rise_transition),
                 fall_transition: to_time(&t.fall_transition),
+                sigma: None,
             })
             .collect();
         outputs.push(OutputPin { name: output.clone(), function: table.function(o), timing });

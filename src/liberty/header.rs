@@ -452,6 +452,7 @@ mod tests {
             cell_fall: table.clone(),
             rise_transition: table.clone(),
             fall_transition: table,
+            sigma: None,
         };
         let cell = CellModel {
             name: "case_inv_1".into(),

@@ -1,4 +1,7 @@
 use super::header::{Header, LOAD_VARIABLE, SLEW_VARIABLE};
+use super::sigma::SIGMA_TYPE;
+use super::table::Table2;
+use anyhow::{Result, ensure};
 use std::fmt::Write;
 
 #[derive(Debug, Clone)]
@@ -52,6 +55,40 @@ pub struct Timing {
     pub cell_fall: Vec<Vec<f64>>,
     pub rise_transition: Vec<Vec<f64>>,
     pub fall_transition: Vec<Vec<f64>>,
+    pub sigma: Option<Sigma>,
+}
+
+/// LVF sigma of one arc on its own axes. Tables are [slew][load] in the header's time unit.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sigma {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub cell_rise: Vec<Vec<f64>>,
+    pub cell_fall: Vec<Vec<f64>>,
+    pub rise_transition: Vec<Vec<f64>>,
+    pub fall_transition: Vec<Vec<f64>>,
+}
+
+/// Liberty name of each sigma table, in the order they are written.
+pub const SIGMA_TABLES: [&str; 4] =
+    ["ocv_sigma_cell_rise", "ocv_sigma_rise_transition", "ocv_sigma_cell_fall", "ocv_sigma_fall_transition"];
+
+impl Sigma {
+    /// The tables in the order of [`SIGMA_TABLES`].
+    pub fn tables(&self) -> [&Vec<Vec<f64>>; 4] {
+        [&self.cell_rise, &self.rise_transition, &self.cell_fall, &self.fall_transition]
+    }
+
+    /// Axes must rise strictly, every table must fit them, and every entry must be finite and not negative.
+    pub fn check(&self) -> Result<()> {
+        for (kind, values) in SIGMA_TABLES.iter().zip(self.tables()) {
+            let table = Table2::new(self.slews.clone(), self.loads.clone(), values.clone()).map_err(|error| error.context(*kind))?;
+            for value in table.values.iter().flatten() {
+                ensure!(value.is_finite() && *value >= 0.0, "{kind} holds {value}, which is no sigma");
+            }
+        }
+        Ok(())
+    }
 }
 
 fn number(value: f64) -> String {
@@ -62,6 +99,15 @@ fn number(value: f64) -> String {
 
 fn list(values: &[f64]) -> String {
     values.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", ")
+}
+
+fn template(out: &mut String, name: &str, slews: &[f64], loads: &[f64]) {
+    let _ = writeln!(out, "  lu_table_template ({name}) {{");
+    let _ = writeln!(out, "    variable_1 : {SLEW_VARIABLE};");
+    let _ = writeln!(out, "    variable_2 : {LOAD_VARIABLE};");
+    let _ = writeln!(out, "    index_1 (\"{}\");", list(slews));
+    let _ = writeln!(out, "    index_2 (\"{}\");", list(loads));
+    out.push_str("  }\n");
 }
 
 impl Library {
@@ -83,16 +129,40 @@ impl Library {
         format!("ceslope_delay_{}x{}_{number}", cell.slews.len(), cell.loads.len())
     }
 
-    fn table(&self, out: &mut String, cell: &CellModel, kind: &str, values: &[Vec<f64>]) {
+    /// One sigma template per distinct sigma grid, in the order the arcs are written.
+    pub fn sigma_grids(&self) -> Vec<(&[f64], &[f64])> {
+        let mut grids: Vec<(&[f64], &[f64])> = Vec::new();
+        let arcs = self.cells.iter().flat_map(|cell| &cell.outputs).flat_map(|pin| &pin.timing);
+        for sigma in arcs.filter_map(|timing| timing.sigma.as_ref()) {
+            let grid = (sigma.slews.as_slice(), sigma.loads.as_slice());
+            if !grids.contains(&grid) {
+                grids.push(grid);
+            }
+        }
+        grids
+    }
+
+    pub fn sigma_template_name(&self, sigma: &Sigma) -> String {
+        let grid = (sigma.slews.as_slice(), sigma.loads.as_slice());
+        let number = self.sigma_grids().iter().position(|g| *g == grid).unwrap_or(0) + 1;
+        format!("ceslope_sigma_{}x{}_{number}", sigma.slews.len(), sigma.loads.len())
+    }
+
+    fn table(out: &mut String, kind: &str, template: &str, sigma_type: Option<&str>, axes: (&[f64], &[f64]), values: &[Vec<f64>]) {
         let indent = "        ";
-        let _ = writeln!(out, "{indent}{kind} ({}) {{", self.template_name(cell));
-        let _ = writeln!(out, "{indent}  index_1 (\"{}\");", list(&cell.slews));
-        let _ = writeln!(out, "{indent}  index_2 (\"{}\");", list(&cell.loads));
+        let _ = writeln!(out, "{indent}{kind} ({template}) {{");
+        if let Some(sigma_type) = sigma_type {
+            let _ = writeln!(out, "{indent}  sigma_type : {sigma_type};");
+        }
+        let _ = writeln!(out, "{indent}  index_1 (\"{}\");", list(axes.0));
+        let _ = writeln!(out, "{indent}  index_2 (\"{}\");", list(axes.1));
         let rows: Vec<String> = values.iter().map(|row| format!("{indent}    \"{}\"", list(row))).collect();
         let _ = writeln!(out, "{indent}  values ( \\\n{} \\\n{indent}  );", rows.join(", \\\n"));
         let _ = writeln!(out, "{indent}}}");
     }
 
+    /// # Panics
+    /// On a sigma that fails [`Sigma::check`], because its tables would not fit their template.
     pub fn write(&self) -> String {
         let h = &self.header;
         let mut out = String::new();
@@ -142,13 +212,11 @@ impl Library {
         }
 
         // TEMPLATES
-        for (number, (slews, loads)) in self.grids().iter().enumerate() {
-            let _ = writeln!(out, "  lu_table_template (ceslope_delay_{}x{}_{}) {{", slews.len(), loads.len(), number + 1);
-            let _ = writeln!(out, "    variable_1 : {SLEW_VARIABLE};");
-            let _ = writeln!(out, "    variable_2 : {LOAD_VARIABLE};");
-            let _ = writeln!(out, "    index_1 (\"{}\");", list(slews));
-            let _ = writeln!(out, "    index_2 (\"{}\");", list(loads));
-            out.push_str("  }\n");
+        for (number, (slews, loads)) in self.grids().into_iter().enumerate() {
+            template(&mut out, &format!("ceslope_delay_{}x{}_{}", slews.len(), loads.len(), number + 1), slews, loads);
+        }
+        for (number, (slews, loads)) in self.sigma_grids().into_iter().enumerate() {
+            template(&mut out, &format!("ceslope_sigma_{}x{}_{}", slews.len(), loads.len(), number + 1), slews, loads);
         }
 
         for cell in &self.cells {
@@ -196,10 +264,23 @@ impl Library {
                 let _ = writeln!(out, "        related_pin : \"{}\";", timing.related_pin);
                 let _ = writeln!(out, "        timing_sense : {};", timing.sense);
                 out.push_str("        timing_type : combinational;\n");
-                self.table(out, cell, "cell_rise", &timing.cell_rise);
-                self.table(out, cell, "rise_transition", &timing.rise_transition);
-                self.table(out, cell, "cell_fall", &timing.cell_fall);
-                self.table(out, cell, "fall_transition", &timing.fall_transition);
+                let template = self.template_name(cell);
+                let grid = (cell.slews.as_slice(), cell.loads.as_slice());
+                Self::table(out, "cell_rise", &template, None, grid, &timing.cell_rise);
+                Self::table(out, "rise_transition", &template, None, grid, &timing.rise_transition);
+                Self::table(out, "cell_fall", &template, None, grid, &timing.cell_fall);
+                Self::table(out, "fall_transition", &template, None, grid, &timing.fall_transition);
+
+                if let Some(sigma) = &timing.sigma {
+                    if let Err(error) = sigma.check() {
+                        panic!("sigma of {} {} from {}: {error:#}", cell.name, pin.name, timing.related_pin);
+                    }
+                    let template = self.sigma_template_name(sigma);
+                    let grid = (sigma.slews.as_slice(), sigma.loads.as_slice());
+                    for (kind, values) in SIGMA_TABLES.iter().zip(sigma.tables()) {
+                        Self::table(out, kind, &template, Some(SIGMA_TYPE), grid, values);
+                    }
+                }
                 out.push_str("      }\n");
             }
             out.push_str("    }\n");
@@ -227,6 +308,7 @@ mod tests {
             cell_fall: table(2.0),
             rise_transition: table(3.0),
             fall_transition: table(4.0),
+            sigma: None,
         };
         let cell = CellModel {
             name: "sg13g2_nor2_2".into(),
@@ -304,6 +386,7 @@ mod tests {
             cell_fall: ramp(base + 0.1, rows, columns),
             rise_transition: ramp(base + 0.2, rows, columns),
             fall_transition: ramp(base + 0.3, rows, columns),
+            sigma: None,
         };
         let input = |name: &str, rise: f64, fall: f64| InputPin {
             name: name.into(),
