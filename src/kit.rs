@@ -77,6 +77,31 @@ pub struct Device {
     #[serde(default)]
     pub sizes: Vec<PlannedSize>, // Id-Vg size plan, one finger each
     pub plan_l_max: Option<f64>, // um, longest planned L where the sweep end limits it
+    pub draws: Vec<DrawEntry>,   // what the mismatch section draws on each instance
+}
+
+/// One mismatch draw of a device, as its subcircuit in the mismatch section makes it.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct DrawEntry {
+    pub param: String,       // instance parameter of the inner card, as `alter @CARD[param]` names it
+    pub coefficient: String, // kit .param that holds the coefficient
+    pub form: DrawForm,
+    pub mean: Option<String>, // first argument of an agauss draw
+}
+
+/// The expression of a draw in the subcircuit, which fixes its sigma. l, w, m and mult are the
+/// subcircuit's own parameters, in its netlist units.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "kebab-case")]
+pub enum DrawForm {
+    /// `COEF*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)`, added to the parameter
+    /// or to a subcircuit parameter that the parameter scales by geometry factors
+    SwitchedRootArea,
+    /// `agauss(MEAN, COEF/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))`
+    RootArea,
+    /// `agauss(MEAN, COEF, (mm_ok != 1 ? 0 : 1))`
+    Offset,
 }
 
 #[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
@@ -187,6 +212,7 @@ impl Kit {
             if device.polarity != "n" && device.polarity != "p" {
                 bail!("device {} has polarity '{}', not n or p", device.name, device.polarity);
             }
+            check_draws(device).with_context(|| format!("parsing {}", path.display()))?;
         }
         Ok(kit)
     }
@@ -285,6 +311,23 @@ impl Kit {
         }
         Ok(())
     }
+}
+
+/// Each parameter drawn once, and a mean given exactly where the form is an agauss call.
+fn check_draws(device: &Device) -> Result<()> {
+    for (k, draw) in device.draws.iter().enumerate() {
+        if device.draws[..k].iter().any(|earlier| earlier.param.eq_ignore_ascii_case(&draw.param)) {
+            bail!("device {} lists the draw of {} twice", device.name, draw.param);
+        }
+        match (draw.form, &draw.mean) {
+            (DrawForm::SwitchedRootArea, Some(mean)) => {
+                bail!("device {}: the {} draw takes no mean, where '{mean}' is given", device.name, draw.param)
+            }
+            (DrawForm::RootArea | DrawForm::Offset, None) => bail!("device {}: the {} draw needs a mean", device.name, draw.param),
+            _ => {}
+        }
+    }
+    Ok(())
 }
 
 /// The .param lines and the FET includes of a sky130 section.
@@ -453,6 +496,32 @@ mod tests {
             }
         }
         assert!(sky.check_size("sky130_fd_pr__nfet_05v0_nvt", 1.0, 0.9, 1).is_err());
+    }
+
+    #[test]
+    fn both_kits_list_their_draws() {
+        let sky130 = Kit::load("sky130").unwrap();
+        assert!(sky130.devices.iter().all(|device| device.draws.len() == 1 && device.draws[0].param == "delvto"));
+        let sg13g2 = Kit::load("sg13g2").unwrap();
+        for device in &sg13g2.devices {
+            let params: Vec<&str> = device.draws.iter().map(|draw| draw.param.as_str()).collect();
+            assert_eq!(params, ["delvto", "factuo", "w", "l"], "{}", device.name);
+        }
+    }
+
+    #[test]
+    fn a_draw_listed_twice_or_with_the_wrong_mean_fails() {
+        let mut device = Kit::load("sg13g2").unwrap().devices[0].clone();
+        check_draws(&device).unwrap();
+        let mut twice = device.clone();
+        twice.draws.push(DrawEntry { param: "Delvto".into(), ..twice.draws[0].clone() });
+        assert!(check_draws(&twice).unwrap_err().to_string().contains("lists the draw of Delvto twice"));
+        device.draws[2].mean = None;
+        assert!(check_draws(&device).unwrap_err().to_string().contains("the w draw needs a mean"));
+        let mut switched = Kit::load("sky130").unwrap().devices[0].clone();
+        check_draws(&switched).unwrap();
+        switched.draws[0].mean = Some("0".into());
+        assert!(check_draws(&switched).unwrap_err().to_string().contains("takes no mean"));
     }
 
     #[test]

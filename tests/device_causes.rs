@@ -1,3 +1,4 @@
+use ceslope::cell::draws::KitDraws;
 use ceslope::device::die::{self, Die, VD_LOW};
 use ceslope::device::extract::{self, Definition, Failure, S_TH, Settings};
 use ceslope::device::plan::{Kind, Size, size_plan};
@@ -9,9 +10,6 @@ use ceslope::spice::control;
 use ceslope::spice::deck::{self, num};
 use ceslope::spice::runner::Runner;
 use std::path::{Path, PathBuf};
-
-mod common;
-use common::section_includes;
 
 const READ_AGREEMENT: f64 = 1e-7; // relative, an altered value against its read-back
 const SLOPE: Definition = Definition::Slope(S_TH);
@@ -604,57 +602,34 @@ const NMOS: &str = "sg13_lv_nmos";
 const LENGTH_STEPS: [f64; 2] = [1e-9, 2e-9]; // m, both ways
 const CONSISTENCY: f64 = 0.05; // predicted against measured sigma, as step 4 bounds it
 
-/// Text of every file that a section of a model library includes, joined.
-fn section_text(file: &Path, section: &str) -> String {
-    section_includes(file, section).into_iter().map(|(_, text)| text).collect()
-}
-
-fn parameter(text: &str, name: &str) -> f64 {
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if let [keyword, found, "=", value, ..] = words.as_slice()
-            && keyword.eq_ignore_ascii_case(".param")
-            && *found == name
-        {
-            return value.parse().unwrap_or_else(|_| panic!("{name} = '{value}' is not a number"));
-        }
-    }
-    panic!("the mismatch section sets no {name}")
-}
-
-/// One draw of the kit's mismatch on an instance: the parameter that ngspice sets, its sigma at
-/// a size, and the expression that the subcircuit draws it with.
+/// One draw of the kit's mismatch on an instance: the parameter that ngspice sets and its sigma
+/// at a size.
 struct Draw {
     param: &'static str,
     sigma: f64,
     unit: (&'static str, f64), // name and scale of the printed sigma
 }
 
-/// The four draws of the kit's NMOS at a size, each checked against the expression of every
-/// card line of the mismatch subcircuit. The sigma of delvto and factuo scales with 1/sqrt(m l w),
-/// l and w in m, and those of w and l are fixed offsets.
-fn nmos_draws(text: &str, size: &Size) -> Vec<Draw> {
-    let block = subcircuit(text, NMOS);
-    let cards = block.iter().filter(|line| line.trim_start().starts_with(&format!("N{NMOS} "))).count();
-    let draws: usize = block.iter().map(|line| line.matches("agauss").count()).sum();
-    assert_eq!(draws, 4 * cards, "{NMOS} draws {draws} values over {cards} card lines");
-    let root = (size.l * size.w).sqrt(); // sqrt(m l w 1e12), m = 1
-    let mut found = Vec::new();
-    for (param, nominal, over_root, unit) in [
-        ("delvto", "0", true, ("mV", 1e3)),
-        ("factuo", "1", true, ("%", 1e2)),
-        ("w", "w", false, ("nm", 1e9)),
-        ("l", "l", false, ("nm", 1e9)),
-    ] {
-        let name = format!("sg13g2_lv_nmos_{}_mm", if param.len() == 1 { format!("d{param}") } else { param.to_string() });
-        let scale = if over_root { "/sqrt(m*l*w*1e12)" } else { "" };
-        let expression = format!("+ {param}='agauss({nominal}, {name}{scale}, (mm_ok != 1 ? 0 : 1))'");
-        let uses = block.iter().filter(|line| line.trim() == expression).count();
-        assert_eq!(uses, cards, "{NMOS}: {uses} of {cards} card lines draw {expression}");
-        let coefficient = parameter(text, &name);
-        found.push(Draw { param, sigma: if over_root { coefficient / root } else { coefficient }, unit });
-    }
+/// The four draws of the kit's NMOS at a size, as the kit loader reads and checks them against
+/// every card line of the mismatch subcircuit. The sigma of delvto and factuo scales with
+/// 1/sqrt(m l w), l and w in m, and those of w and l are fixed offsets.
+fn nmos_draws(draws: &KitDraws, size: &Size) -> Vec<Draw> {
+    let found = draws.of(NMOS, size.w, size.l, size.fingers).unwrap();
+    let params: Vec<&str> = found.iter().map(|draw| draw.param.as_str()).collect();
+    assert_eq!(params, ["delvto", "factuo", "w", "l"], "{NMOS} draws");
     found
+        .into_iter()
+        .map(|draw| {
+            let (param, unit) = match draw.param.as_str() {
+                "delvto" => ("delvto", ("mV", 1e3)),
+                "factuo" => ("factuo", ("%", 1e2)),
+                "w" => ("w", ("nm", 1e9)),
+                "l" => ("l", ("nm", 1e9)),
+                other => panic!("{NMOS} draws {other}"),
+            };
+            Draw { param, sigma: draw.sigma, unit }
+        })
+        .collect()
 }
 
 /// Shifts of one size: l by each length step both ways, then the other draws by one sigma both
@@ -703,7 +678,7 @@ fn multi_finger_nmos_sigma_holds_the_length_offset() {
     let kit = Kit::load("sg13g2").unwrap();
     let corner = kit.corner(None).unwrap().clone();
     let models = deck::model_block(&kit, &corner, Load::Nominal).unwrap();
-    let mismatch = section_text(&expand_path(&corner.mismatch.file).unwrap(), &corner.mismatch.section);
+    let kit_draws = KitDraws::load(&kit, &corner).unwrap();
 
     // SIZES
     let plan = size_plan(&kit).unwrap();
@@ -713,7 +688,7 @@ fn multi_finger_nmos_sigma_holds_the_length_offset() {
     assert!(sizes[buffer].cells.contains(&"sg13g2_buf_8".to_string()), "{}", sizes[buffer].label());
     let grid = plan.iter().find(|size| size.kind == Kind::Grid && size.device == NMOS && size.w == 2.0 && size.l == 1.0).unwrap();
     sizes.push(grid.clone());
-    let draws: Vec<Vec<Draw>> = sizes.iter().map(|size| nmos_draws(&mismatch, size)).collect();
+    let draws: Vec<Vec<Draw>> = sizes.iter().map(|size| nmos_draws(&kit_draws, size)).collect();
 
     // NOMINAL AND SHIFTED DIES
     let scratch = Scratch::new("device-causes-sg13g2").unwrap();

@@ -1,15 +1,13 @@
+use ceslope::cell::draws::KitDraws;
 use ceslope::device::extract::{Definition, S_TH, Settings};
 use ceslope::device::plan::{Kind, Size, size_plan};
 use ceslope::device::statistics::{self, Statistics, summarise};
 use ceslope::device::{run_dies, thresholds, write_dies};
-use ceslope::kit::{Kit, expand_path};
+use ceslope::kit::Kit;
 use ceslope::scratch::Scratch;
 use ceslope::spice::runner::Runner;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
-
-mod common;
-use common::section_includes;
 
 const DIES: u32 = 20; // mismatch dies 1 to 20
 const COPIES: u32 = 10; // of each size on a die, so 200 samples a flavour
@@ -41,107 +39,25 @@ fn the_longest_and_widest_size_in_either_order() {
 
 // KIT MISMATCH PARAMETERS
 
-/// The value of a parameter, from a `name = value` assignment in the included files.
-fn parameter(files: &[(PathBuf, String)], name: &str) -> f64 {
-    for (_, text) in files {
-        for line in text.lines() {
-            let Some(at) = line.find(name) else { continue };
-            let rest = line[at + name.len()..].trim_start();
-            let Some(value) = rest.strip_prefix('=') else { continue };
-            let value = value.split(|c: char| c == ';' || c.is_whitespace()).find(|word| !word.is_empty()).unwrap();
-            return value.parse().unwrap_or_else(|_| panic!("{name} = '{value}' is not a number"));
-        }
-    }
-    panic!("no file of the section sets {name}")
-}
-
-/// The lines of a subcircuit, from its .subckt line to its .ends.
-fn subcircuit<'a>(files: &'a [(PathBuf, String)], name: &str) -> Vec<&'a str> {
-    for (_, text) in files {
-        let mut lines = text.lines().skip_while(|line| {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            !(words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == name)
-        });
-        if let Some(first) = lines.next() {
-            let mut block = vec![first];
-            block.extend(lines.take_while(|line| !line.trim_start().to_ascii_lowercase().starts_with(".ends")));
-            return block;
-        }
-    }
-    panic!("no file of the section holds subcircuit {name}")
-}
-
-/// The text inside the braces of `+ name = {...}` in a subcircuit.
-fn expression<'a>(block: &[&'a str], name: &str) -> &'a str {
-    for line in block {
-        let Some(rest) = line.trim_start().strip_prefix('+') else { continue };
-        let rest = rest.trim_start();
-        let Some(rest) = rest.strip_prefix(name) else { continue };
-        let Some(rest) = rest.trim_start().strip_prefix('=') else { continue };
-        let rest = rest.trim();
-        return rest.strip_prefix('{').and_then(|r| r.strip_suffix('}')).unwrap_or_else(|| panic!("{name} = {rest} is not in braces"));
-    }
-    panic!("the subcircuit sets no {name}")
-}
-
-/// One factor `(a*b/x+c)` of a sky130 delvto expression, x being l, w or (w*l), in um, with
-/// its text and value.
-fn factor(text: &str, w: f64, l: f64) -> f64 {
-    let (scaled, constant) = text.rsplit_once('+').unwrap_or_else(|| panic!("'{text}' has no constant term"));
-    let (product, over) = scaled.split_once('/').unwrap_or_else(|| panic!("'{text}' divides by nothing"));
-    let (a, b) = product.split_once('*').unwrap_or_else(|| panic!("'{text}' has no product"));
-    let divisor = match over {
-        "l" => l,
-        "w" => w,
-        "(w*l)" | "(l*w)" => w * l,
-        _ => panic!("'{text}' divides by '{over}'"),
-    };
-    let number = |s: &str| s.parse::<f64>().unwrap_or_else(|_| panic!("'{s}' in '{text}' is not a number"));
-    number(a) * number(b) / divisor + number(constant)
-}
-
-/// The kit's sigma x sqrt(LW) of the threshold shift of a sky130 device at one size, in V um,
-/// with its arithmetic. The mismatch term is sw_mm_vth0 / sqrt(l w mult) with l and w in um
-/// (the models set scale=1u), and where it sits inside swx_vth the delvto expression scales
-/// it by the product of its three geometry factors.
-fn sky130_coefficient(files: &[(PathBuf, String)], device: &str, w: f64, l: f64) -> (f64, String) {
-    let coefficient = parameter(files, &format!("sw_mm_vth0_{device}"));
-    let term = format!("sw_mm_vth0_{device}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)");
-    let block = subcircuit(files, device);
-    let delvto = expression(&block, "delvto");
-    if delvto.contains(&format!("+{term}")) {
-        return (coefficient, format!("sw_mm_vth0 {:.3} mV um, added to delvto as it is", 1e3 * coefficient));
-    }
-    let swx = expression(&block, "swx_vth");
-    assert!(swx.contains(&format!("+{term}")), "{device}: the mismatch term is in neither delvto nor swx_vth");
-    let factors =
-        delvto.strip_prefix("swx_vth*(").and_then(|rest| rest.strip_suffix(')')).unwrap_or_else(|| panic!("{device}: delvto = {delvto}"));
-    let parts: Vec<&str> = factors.split(")*(").collect();
-    assert_eq!(parts.len(), 3, "{device}: delvto = {delvto}");
-    let values: Vec<f64> = parts.iter().map(|part| factor(part, w, l)).collect();
-    let geometry: f64 = values.iter().product();
-    let shown: Vec<String> = parts.iter().zip(&values).map(|(part, value)| format!("({part}) = {value:.5}")).collect();
+/// The kit's sigma x sqrt(LW) of the delvto draw at one size, in V um, with its arithmetic. The
+/// kit loader reads the coefficient from the mismatch section and checks the draw's expression.
+/// On sky130 the draw is sw_mm_vth0 x mismatch_factor / sqrt(l w mult) with l and w in um, and
+/// where it sits inside swx_vth the delvto expression scales it by its geometry factors. On
+/// sg13g2 it is delvto_mm / sqrt(m l w 1e12) with l and w in metres.
+fn kit_coefficient(draws: &KitDraws, size: &Size) -> (f64, String) {
+    let terms = draws.arithmetic(&size.device, size.w, size.l, size.fingers).unwrap();
+    let term = terms.iter().find(|term| term.param == "delvto").unwrap_or_else(|| panic!("{} draws no delvto", size.device));
+    let value = term.coefficient * term.scale * term.geometry;
     (
-        coefficient * geometry,
+        value,
         format!(
-            "sw_mm_vth0 {:.3} mV um inside swx_vth, times {} = {geometry:.5}, gives {:.4} mV um",
-            1e3 * coefficient,
-            shown.join(" x "),
-            1e3 * coefficient * geometry
+            "coefficient {:.3} mV um x mismatch scale {} x geometry factors {:.5} = {:.4} mV um",
+            1e3 * term.coefficient,
+            term.scale,
+            term.geometry,
+            1e3 * value
         ),
     )
-}
-
-/// The kit's sigma x sqrt(LW) of delvto of an sg13g2 device, in V um. Its draw is
-/// delvto_mm / sqrt(m l w 1e12) with l and w in metres, so the coefficient is delvto_mm itself.
-fn sg13g2_coefficient(files: &[(PathBuf, String)], device: &str) -> (f64, String) {
-    let flavour = device.strip_prefix("sg13_").unwrap();
-    let name = format!("sg13g2_{flavour}_delvto_mm");
-    let coefficient = parameter(files, &name);
-    let draw = format!("delvto='agauss(0, {name}/sqrt(m*l*w*1e12)");
-    let block = subcircuit(files, device);
-    assert!(block.iter().any(|line| line.contains(&draw)), "{device}: no delvto of the form {draw}");
-    (coefficient, format!("{name} {:.3} mV um, drawn as {draw}...", 1e3 * coefficient))
 }
 
 // MEASUREMENT
@@ -255,16 +171,12 @@ fn measure(kit_name: &str) -> Vec<Check> {
     statistics::write(&statistics, kit_name, &corner.name, &folder, &digest).unwrap();
     second_computation(&folder, &statistics);
 
-    let mismatch = &corner.mismatch;
-    let files = section_includes(&expand_path(&mismatch.file).unwrap(), &mismatch.section);
+    let draws = KitDraws::load(&kit, &corner).unwrap();
     plan.iter()
         .map(|size| {
             let row = statistics.row("cell", &size.device, size.w, size.l, false, Definition::Slope(S_TH)).unwrap();
             assert_eq!(row.failed(), 0, "{}: failed curves", size.label());
-            let (kit_value, arithmetic) = match kit_name {
-                "sky130" => sky130_coefficient(&files, &size.device, size.w, size.l),
-                _ => sg13g2_coefficient(&files, &size.device),
-            };
+            let (kit_value, arithmetic) = kit_coefficient(&draws, size);
             Check {
                 label: format!("{kit_name} {} W/L {}/{} um", size.device, size.w, size.l),
                 arithmetic,

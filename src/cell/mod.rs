@@ -1,5 +1,6 @@
 pub mod arcs;
 pub mod bench;
+pub mod draws;
 pub mod lef;
 pub mod logic;
 pub mod netlist;

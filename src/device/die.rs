@@ -96,6 +96,27 @@ pub fn die_deck(kit: &Kit, corner: &Corner, plan: &[Size], die: u32, models: &(S
     Ok(deck)
 }
 
+/// The `@` name of the card inside the device subcircuit of placement `index`.
+pub fn instance(kit: &Kit, index: usize, device: &str) -> String {
+    let element = &kit.device_element;
+    format!("@{element}.x{index}.{element}{device}").to_ascii_lowercase()
+}
+
+/// Adds lines that run before the sweep, and read-backs (`@name[param]`) from an operating point
+/// after the rawfile is written. The output's first run then holds `setting_K` in the order given.
+pub fn add_probe(deck: &mut Deck, before: &str, reads: &[String]) -> Result<()> {
+    const SWEEP: &str = "set filetype=ascii\ndc vg ";
+    ensure!(deck.text.matches(SWEEP).count() == 1, "the die deck holds no single sweep to probe");
+    ensure!(deck.text.matches(control::CPU_END).count() == 1, "the die deck holds no single CPU end line");
+    let block = control::read_block(reads)?;
+    let start = block.find("set numdgt").ok_or_else(|| anyhow!("the read block sets no numdgt"))?;
+    let end = block.find(control::CPU_END).ok_or_else(|| anyhow!("the read block has no CPU end line"))?;
+    deck.text = deck.text.replacen(SWEEP, &format!("{before}{SWEEP}"), 1);
+    deck.text = deck.text.replacen(control::CPU_END, &format!("{}{}", &block[start..end], control::CPU_END), 1);
+    deck.reads = reads.len();
+    Ok(())
+}
+
 /// Drain current of one device at low and high Vd, positive for both polarities.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Curve {

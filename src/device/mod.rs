@@ -2,6 +2,7 @@ pub mod die;
 pub mod extract;
 pub mod plan;
 pub mod progress;
+pub mod slopes;
 pub mod statistics;
 pub mod summary;
 pub mod synthetic;
