@@ -2,6 +2,7 @@ pub mod arcs;
 pub mod bench;
 pub mod lef;
 pub mod logic;
+pub mod montecarlo;
 pub mod netlist;
 pub mod nominal;
 pub mod pincap;
