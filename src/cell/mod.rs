@@ -3,6 +3,7 @@ pub mod bench;
 pub mod draws;
 pub mod lef;
 pub mod logic;
+pub mod montecarlo;
 pub mod netlist;
 pub mod nominal;
 pub mod pincap;
