@@ -1,9 +1,14 @@
 use crate::cell::Cell;
-use crate::cell::nominal::{self, Between, Grid, Thresholds};
+use crate::cell::draws::KitDraws;
+use crate::cell::nominal::{self, Between, Grid, NOMINAL, Sweep, Thresholds};
+use crate::cell::sensitivity::{self, DrawModel, GroupModel, SIGMA, SigmaSweep};
 use crate::cell::{logic, pincap};
+use crate::device::plan;
+use crate::device::slopes::{SizeSlopes, threshold_slopes};
+use crate::device::statistics::{self, CellSigmaFile};
 use crate::kit::{Corner, Kit, Load};
 use crate::liberty::header::{self, Header};
-use crate::liberty::writer::{CellModel, InputPin, Library, OutputPin, Rail, Timing};
+use crate::liberty::writer::{CellModel, InputPin, Library, OutputPin, Rail, Sigma, Timing};
 use crate::spice::runner::{Runner, Stats};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
@@ -120,14 +125,126 @@ pub fn kit_header(corner: &Corner, cell: &str) -> Result<Header> {
     header::read_header_file(&path, cell).with_context(|| format!("reading the header of {}", path.display()))
 }
 
-/// Nominal NLDM model of one cell on the kit grid.
-pub fn nominal_cell(
+// SENSITIVITY INPUTS
+
+/// What the sensitivity sigma of a kit's cells rests on: the kit's mismatch draws, the move of
+/// Vth_sl per unit of each draw at every cell size, and step 3's sigma of Vth_sl there.
+pub struct SigmaInputs {
+    pub draws: KitDraws,
+    pub slopes: Vec<SizeSlopes>,
+    pub cell_sigma: CellSigmaFile,
+}
+
+fn same_size(a: (f64, f64), b: (f64, f64)) -> bool {
+    (a.0 - b.0).abs() <= 1e-9 * a.0.abs().max(1.0) && (a.1 - b.1).abs() <= 1e-9 * a.1.abs().max(1.0)
+}
+
+/// Reads step 3's cell-size statistics of the last device run and runs the threshold slopes,
+/// printing the threshold sigma that the draws predict at each size against the measured one.
+pub fn sigma_inputs(kit: &Kit, corner: &Corner, build: &Path, runner: &Runner, reports: &mut Vec<StageReport>) -> Result<SigmaInputs> {
+    let folder = crate::device::folder(build, kit, corner);
+    let path = folder.join(statistics::CELL_FILE);
+    if !path.is_file() {
+        bail!(
+            "{} is missing: the sensitivity sigma needs step 3's statistics at the cell sizes, from `ceslope devices --kit {} --corner {}`",
+            path.display(),
+            kit.name,
+            corner.name
+        );
+    }
+    let cell_sigma = statistics::read_cell_sigma(&path, crate::device::extract::S_TH, &folder)?;
+    let draws = KitDraws::load(kit, corner)?;
+    let meter = Meter::start(runner)?;
+    let slopes = threshold_slopes(kit, corner, &plan::cell_sizes(kit)?, cell_sigma.s_th, runner)?;
+    reports.push(meter.stop(&format!("slopes {} {}", kit.name, corner.name))?);
+    for size in &slopes {
+        let Some(measured) =
+            cell_sigma.cells.iter().find(|c| c.device == size.device && c.fingers == size.fingers && same_size((c.w, c.l), (size.w, size.l)))
+        else {
+            bail!("{} holds no row for {} W/L {}/{} um nf {}", path.display(), size.device, size.w, size.l, size.fingers);
+        };
+        let parts: Vec<String> = size.draws.iter().map(|d| format!("{} {:.3} mV", d.param, 1e3 * (d.slope * d.sigma).abs())).collect();
+        println!(
+            "{} {} W/L {}/{} um nf {}: Vth_sl sigma {:.3} mV from the draws ({}) against {:.3} +- {:.3} mV measured, {:+.1}%",
+            kit.name,
+            size.device,
+            size.w,
+            size.l,
+            size.fingers,
+            1e3 * size.predicted(),
+            parts.join(", "),
+            1e3 * measured.vth_sl,
+            1e3 * measured.vth_sl / (2.0 * (measured.samples as f64 - 1.0)).sqrt(),
+            100.0 * (size.predicted() / measured.vth_sl - 1.0)
+        );
+    }
+    Ok(SigmaInputs { draws, slopes, cell_sigma })
+}
+
+/// The groups of a cell with their draws, slopes and measured threshold sigma.
+pub fn group_models(cell: &Cell, inputs: &SigmaInputs) -> Result<Vec<GroupModel>> {
+    let mut models = Vec::new();
+    for group in sensitivity::groups(&cell.subckt) {
+        let label = group.label(&cell.subckt);
+        let draws = inputs.draws.of(&group.model, group.w, group.l, group.fingers).with_context(|| format!("{} {label}", cell.name()))?;
+        let size = inputs
+            .slopes
+            .iter()
+            .find(|s| s.device == group.model && s.fingers == group.fingers && same_size((s.w, s.l), (group.w, group.l)))
+            .ok_or_else(|| anyhow!("{} {label}: no threshold slopes at its size", cell.name()))?;
+        let measured = inputs
+            .cell_sigma
+            .cells
+            .iter()
+            .find(|c| c.device == group.model && c.fingers == group.fingers && same_size((c.w, c.l), (group.w, group.l)))
+            .ok_or_else(|| anyhow!("{} {label}: the cell-size statistics hold no row at its size", cell.name()))?;
+        let mut models_of_draws = Vec::new();
+        for draw in draws {
+            let slope = size
+                .draws
+                .iter()
+                .find(|d| d.param == draw.param)
+                .ok_or_else(|| anyhow!("{} {label}: no slope of Vth_sl on {}", cell.name(), draw.param))?;
+            models_of_draws.push(DrawModel { param: draw.param.clone(), sigma: draw.sigma, slope: slope.slope });
+        }
+        models.push(GroupModel { group, draws: models_of_draws, vth_sigma: measured.vth_sl });
+    }
+    Ok(models)
+}
+
+// ONE CELL
+
+/// Sigma and its Vth_sl term of one arc, side state, input edge and point, in seconds.
+#[derive(Debug, Clone)]
+pub struct TermRow {
+    pub cell: String,
+    pub arc: String,
+    pub state: String,
+    pub input_rises: bool,
+    pub output_rises: bool,
+    pub slew: f64,
+    pub load: f64,
+    pub sigma: sensitivity::Sigma,
+}
+
+/// What one cell gives the library.
+pub struct CellResult {
+    pub model: CellModel,
+    pub misses: Vec<Between>,       // nominal tables over the bound after the last round
+    pub sigma_misses: Vec<Between>, // sigma tables over the split bound after the last round
+    pub terms: Vec<TermRow>,
+}
+
+/// Nominal NLDM tables of one cell on the kit grid with points added where needed, and its
+/// sensitivity sigma tables on the kit axes with points added where the sigma needs them.
+pub fn characterize_cell(
     kit: &Kit,
     corner: &Corner,
     name: &str,
+    inputs: &SigmaInputs,
     runner: &Runner,
     reports: &mut Vec<StageReport>,
-) -> Result<(CellModel, Vec<Between>)> {
+) -> Result<CellResult> {
     let header = kit_header(corner, name)?;
     let th = thresholds(&header);
     let unit = scales(&header)?;
@@ -142,8 +259,10 @@ pub fn nominal_cell(
     reports.push(meter.stop(&format!("truth {name}"))?);
     let arcs = table.arcs();
 
+    // NOMINAL TABLES
     let meter = Meter::start(runner)?;
-    let done = nominal::characterize(&cell, &arcs, &grid, &th, runner)?;
+    let mut sweep = Sweep::new(&cell, &arcs, &th, runner);
+    let done = nominal::refine(&mut sweep, &grid, nominal::ROUNDS, &NOMINAL)?;
     reports.push(meter.stop(&format!("nominal {name}"))?);
     let tables = &done.tables;
     let worst = done.between.iter().max_by(|a, b| a.share.total_cmp(&b.share));
@@ -163,6 +282,60 @@ pub fn nominal_cell(
         );
     }
 
+    // SENSITIVITY SIGMA
+    let models = group_models(&cell, inputs)?;
+    println!("{name}: {} transistors in {} groups", cell.subckt.devices.len(), models.len());
+    for model in &models {
+        let draws: Vec<String> = model
+            .draws
+            .iter()
+            .map(|d| format!("{} sigma {:.4e} dVth_sl/dp {:+.4e}", d.param, d.sigma, d.slope))
+            .collect();
+        println!("    {}, Vth_sl sigma {:.3} mV, {}", model.group.label(&cell.subckt), 1e3 * model.vth_sigma, draws.join(", "));
+    }
+    let meter = Meter::start(runner)?;
+    let mut sigma_sweep = SigmaSweep::new(&cell, &arcs, &th, runner, &mut sweep, models)?;
+    let sigma_done = nominal::refine(&mut sigma_sweep, &grid, nominal::ROUNDS, &SIGMA)?;
+    reports.push(meter.stop(&format!("sensitivity {name}"))?);
+    if let Some(w) = sigma_done.between.iter().max_by(|a, b| a.share.total_cmp(&b.share)) {
+        println!(
+            "{name}: sigma grid {}x{} after {} rounds, {} shifted runs simulated, {} cached, worst sigma between points {} {} {:.1}% of the split bound (2% or 0.1 ps) at slew {:.4} ns, load {:.5} pF",
+            sigma_done.grid.slews.len(),
+            sigma_done.grid.loads.len(),
+            sigma_done.rounds,
+            sigma_done.simulated,
+            sigma_done.cached,
+            w.arc,
+            w.table,
+            100.0 * w.share,
+            w.slew / unit.time,
+            w.load / unit.capacitance
+        );
+    }
+    let mut terms = Vec::new();
+    for (a, arc) in arcs.iter().enumerate() {
+        for (state, side) in arc.states.iter().enumerate() {
+            for input_rises in [true, false] {
+                for slew in &sigma_done.grid.slews {
+                    for load in &sigma_done.grid.loads {
+                        let key = nominal::Key::new(a, state, input_rises, *slew, *load);
+                        let sigma = sigma_sweep.sigma(&key).ok_or_else(|| anyhow!("no sigma at a grid point"))?;
+                        terms.push(TermRow {
+                            cell: name.to_string(),
+                            arc: format!("{}-{}", arc.input, arc.output),
+                            state: side.label(),
+                            input_rises,
+                            output_rises: input_rises != side.inverting,
+                            slew: *slew,
+                            load: *load,
+                            sigma,
+                        });
+                    }
+                }
+            }
+        }
+    }
+
     let meter = Meter::start(runner)?;
     let (slew, load) = pincap_point(&header, &unit);
     let caps = pincap::measure(&cell, &arcs, slew, load, &th, runner)?;
@@ -171,19 +344,27 @@ pub fn nominal_cell(
     let to_time = |rows: &Vec<Vec<f64>>| rows.iter().map(|r| r.iter().map(|v| v / unit.time).collect()).collect();
     let mut outputs = Vec::new();
     for (o, output) in cell.outputs.iter().enumerate() {
-        let timing = tables
-            .iter()
-            .filter(|t| t.arc.output == *output)
-            .map(|t| Timing {
+        let mut timing = Vec::new();
+        for (t, sigma) in tables.iter().zip(&sigma_done.tables).filter(|(t, _)| t.arc.output == *output) {
+            let arc = format!("{}-{}", t.arc.input, t.arc.output);
+            let missed = sigma_done.misses.iter().any(|m| m.arc == arc);
+            timing.push(Timing {
                 related_pin: t.arc.input.clone(),
                 sense: t.arc.sense.liberty().to_string(),
                 cell_rise: to_time(&t.cell_rise),
                 cell_fall: to_time(&t.cell_fall),
                 rise_transition: to_time(&t.rise_transition),
                 fall_transition: to_time(&t.fall_transition),
-                sigma: None,
-            })
-            .collect();
+                sigma: (!missed).then(|| Sigma {
+                    slews: sigma_done.grid.slews.iter().map(|s| s / unit.time).collect(),
+                    loads: sigma_done.grid.loads.iter().map(|c| c / unit.capacitance).collect(),
+                    cell_rise: to_time(&sigma.cell_rise),
+                    cell_fall: to_time(&sigma.cell_fall),
+                    rise_transition: to_time(&sigma.rise_transition),
+                    fall_transition: to_time(&sigma.fall_transition),
+                }),
+            });
+        }
         outputs.push(OutputPin { name: output.clone(), function: table.function(o), timing });
     }
     let inputs = cell
@@ -209,7 +390,7 @@ pub fn nominal_cell(
         inputs,
         outputs,
     };
-    Ok((model, done.misses))
+    Ok(CellResult { model, misses: done.misses, sigma_misses: sigma_done.misses, terms })
 }
 
 /// A row that the pending list must hold for a part left out of the written library.
@@ -252,6 +433,7 @@ pub struct Scope {
 impl Scope {
     pub fn cells(&mut self, signoff: &str, corner: &str, cells: &[String]) {
         self.keys.extend(cells.iter().map(|cell| present_key(signoff, corner, cell)));
+        self.prefixes.extend(cells.iter().map(|cell| sigma_key(corner, cell, "")));
     }
 
     // The step 3 keys are written by the statistics code, and the statistics tests of the
@@ -272,7 +454,7 @@ impl Scope {
 }
 
 /// Liberty methods whose files carry ocv_sigma tables.
-pub const SIGMA_METHODS: [&str; 0] = [];
+pub const SIGMA_METHODS: [&str; 1] = ["sensitivity"];
 
 /// Needed rows that the pending list lacks, or holds with another reason, and rows of the
 /// run's scope that no needed row has.
@@ -336,28 +518,64 @@ pub fn check_listed(file: &Path, needed: &[Needed], scope: &Scope, rows: &[crate
     bail!(message)
 }
 
-/// The written library of a kit and corner. Each cell keeps the index axes of its own kit tables.
+/// The row for an arc whose sigma misses an interval centre by more than the split bound after
+/// the last round. The arc keeps its NLDM tables and loses its four sigma tables.
+pub fn sigma_miss_row(corner: &str, cell: &str, miss: &Between, others: usize, rounds: usize) -> Needed {
+    let more = if others > 0 { format!(" and {others} more sigma tables") } else { String::new() };
+    let reason = format!(
+        "left out: {} ocv_sigma_{} misses an interval centre by {:.0}% of the split bound (2% or 0.1 ps) after {rounds} rounds, {:.4} ps written against {:.4} ps at slew {:.4} ns and load {:.5} pF{more}",
+        miss.arc,
+        miss.table,
+        100.0 * miss.share,
+        miss.table_value * 1e12,
+        miss.simulated * 1e12,
+        miss.slew * 1e9,
+        miss.load * 1e12
+    );
+    Needed { key: sigma_key(corner, cell, &miss.arc), reason }
+}
+
+/// Key of the row of an arc whose sigma tables are left out of the sensitivity file.
+pub fn sigma_key(corner: &str, cell: &str, arc: &str) -> String {
+    format!("ceslope:lvf:sensitivity/{cell}/{corner}/{arc}")
+}
+
+/// The written library of a kit and corner, with the sigma and Vth_sl term of every arc, side
+/// state, edge and sigma grid point. Each cell keeps the index axes of its own kit tables.
+#[allow(clippy::too_many_arguments)]
 pub fn library(
     kit: &Kit,
     corner: &Corner,
     cells: &[String],
     method: &str,
     command: &str,
+    inputs: &SigmaInputs,
     runner: &Runner,
     reports: &mut Vec<StageReport>,
     needed: &mut Vec<Needed>,
-) -> Result<Library> {
+) -> Result<(Library, Vec<TermRow>)> {
     let first = cells.first().ok_or_else(|| anyhow!("no cell to characterise for kit {}", kit.name))?;
     let header = kit_header(corner, first)?;
     let mut models = Vec::new();
+    let mut terms = Vec::new();
     for name in cells {
-        let (model, misses) = nominal_cell(kit, corner, name, runner, reports)?;
-        match miss_row(&kit.signoff, &corner.name, name, &misses, nominal::ROUNDS) {
+        let result = characterize_cell(kit, corner, name, inputs, runner, reports)?;
+        terms.extend(result.terms);
+        let mut arcs: Vec<&str> = result.sigma_misses.iter().map(|m| m.arc.as_str()).collect();
+        arcs.dedup();
+        for arc in arcs {
+            let of_arc: Vec<&Between> = result.sigma_misses.iter().filter(|m| m.arc == arc).collect();
+            let worst = of_arc.iter().max_by(|a, b| a.share.total_cmp(&b.share)).expect("an arc with a miss");
+            let row = sigma_miss_row(&corner.name, name, worst, of_arc.len() - 1, nominal::ROUNDS);
+            println!("{name} {arc}: sigma tables left out of the library, pending row needed:\n    {:<56} {}", row.key, row.reason);
+            needed.push(row);
+        }
+        match miss_row(&kit.signoff, &corner.name, name, &result.misses, nominal::ROUNDS) {
             Some(row) => {
                 println!("{name}: left out of the library, pending row needed:\n    {:<56} {}", row.key, row.reason);
                 needed.push(row);
             }
-            None => models.push(model),
+            None => models.push(result.model),
         }
     }
     let rails = kit
@@ -365,13 +583,80 @@ pub fn library(
         .iter()
         .map(|r| Rail { pin: r.pin.clone(), voltage: if r.level == "vdd" { corner.vdd } else { 0.0 }, pg_type: r.pg_type.clone() })
         .collect();
-    Ok(Library {
+    let library = Library {
         name: format!("ceslope_{}_{}_{method}", kit.signoff, corner.name),
         command: command.to_string(),
         header,
         rails,
         cells: models,
-    })
+    };
+    Ok((library, terms))
+}
+
+// SIGMA TERMS
+
+const TERMS_HEADER: &str = "cell,arc,side_state,input,output,slew_ns,load_pf,delay_sigma_ps,delay_vth_sl_term_ps,transition_sigma_ps,transition_vth_sl_term_ps";
+
+fn edge(rises: bool) -> &'static str {
+    if rises { "rise" } else { "fall" }
+}
+
+/// Every sigma of a library with its Vth_sl term alone, one row per arc, side state, edge and point.
+pub fn terms_csv(terms: &[TermRow], command: &str) -> String {
+    let mut text = format!("# Sensitivity sigma and its Vth_sl term alone, written by `{command}`.\n{TERMS_HEADER}\n");
+    for row in terms {
+        text.push_str(&format!(
+            "{},{},{},{},{},{:.6},{:.7},{:.5},{:.5},{:.5},{:.5}\n",
+            row.cell,
+            row.arc,
+            row.state,
+            edge(row.input_rises),
+            edge(row.output_rises),
+            row.slew * 1e9,
+            row.load * 1e12,
+            row.sigma.delay * 1e12,
+            row.sigma.delay_threshold * 1e12,
+            row.sigma.transition * 1e12,
+            row.sigma.transition_threshold * 1e12
+        ));
+    }
+    text
+}
+
+/// Short summary of the sigma terms: for every arc, side state and output edge, the range of
+/// each sigma over the sigma grid and the range of the share that the Vth_sl term alone gives.
+pub fn terms_summary(library: &str, terms: &[TermRow], command: &str) -> String {
+    let mut text = format!(
+        "# Sensitivity sigma of {library}\n\nWritten by `{command}`. Each row gives, over the points of the sigma grid, the least and largest sigma of delay and output transition, and the least and largest share of it that the Vth_sl term alone gives (its sigma over the total).\n\n\
+         | cell | arc | side state | output | delay sigma (ps) | Vth_sl term share | transition sigma (ps) | Vth_sl term share |\n|---|---|---|---|---|---|---|---|\n"
+    );
+    let mut keys: Vec<(&str, &str, &str, bool)> = Vec::new();
+    for row in terms {
+        let key = (row.cell.as_str(), row.arc.as_str(), row.state.as_str(), row.output_rises);
+        if !keys.contains(&key) {
+            keys.push(key);
+        }
+    }
+    let range = |values: Vec<f64>, scale: f64, digits: usize| {
+        let least = values.iter().copied().fold(f64::INFINITY, f64::min);
+        let most = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        format!("{:.digits$} to {:.digits$}", least * scale, most * scale)
+    };
+    for (cell, arc, state, rises) in keys {
+        let rows: Vec<&TermRow> =
+            terms.iter().filter(|r| r.cell == cell && r.arc == arc && r.state == state && r.output_rises == rises).collect();
+        let short = cell.rsplit("__").next().unwrap_or(cell);
+        let state = if state.is_empty() { "-" } else { state };
+        text.push_str(&format!(
+            "| {short} | {arc} | {state} | {} | {} | {} | {} | {} |\n",
+            edge(rises),
+            range(rows.iter().map(|r| r.sigma.delay).collect(), 1e12, 3),
+            range(rows.iter().map(|r| r.sigma.delay_threshold / r.sigma.delay).collect(), 1.0, 3),
+            range(rows.iter().map(|r| r.sigma.transition).collect(), 1e12, 3),
+            range(rows.iter().map(|r| r.sigma.transition_threshold / r.sigma.transition).collect(), 1.0, 3),
+        ));
+    }
+    text
 }
 
 pub fn library_path(dir: &Path, kit: &Kit, corner: &Corner, method: &str) -> PathBuf {
@@ -455,7 +740,7 @@ mod tests {
     fn a_cell_that_misses_at_the_round_cap_is_left_out_and_needs_its_row() {
         let grid = Grid { slews: vec![10e-12, 100e-12, 1000e-12], loads: vec![1e-15, 10e-15, 100e-15] };
         let mut step = Formula::new(|slew, _| if slew > 333.3e-12 { 140e-12 } else { 100e-12 });
-        let done = refine(&mut step, &grid, ROUNDS).unwrap();
+        let done = refine(&mut step, &grid, ROUNDS, &nominal::NOMINAL).unwrap();
         let row = miss_row("sg13g2", "typ_1p20V_25C", "sg13g2_inv_1", &done.misses, done.rounds).unwrap();
         assert_eq!(row.key, "sg13g2:liberty:sg13g2_inv_1/typ_1p20V_25C/present");
         assert!(row.reason.starts_with("left out: B1-Y ") && row.reason.contains("after 3 rounds"), "{}", row.reason);
@@ -470,7 +755,7 @@ mod tests {
 
         // a cell that converges needs no row
         let mut plane = Formula::new(|slew, load| 20e-12 + 0.3 * slew + 2e3 * load);
-        let done = refine(&mut plane, &grid, ROUNDS).unwrap();
+        let done = refine(&mut plane, &grid, ROUNDS, &nominal::NOMINAL).unwrap();
         assert!(miss_row("sg13g2", "typ_1p20V_25C", "sg13g2_inv_1", &done.misses, done.rounds).is_none());
     }
 

@@ -191,7 +191,7 @@ fn print_reports(reports: &[StageReport]) {
 /// Device sweeps when asked, then the Liberty of every kit. The entries must have been checked.
 fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, jobs: &Jobs, devices: bool) -> Result<()> {
     if method != "sensitivity" {
-        bail!("method '{method}' is not built yet (only sensitivity, whose file holds the nominal tables)");
+        bail!("method '{method}' is not built yet (only sensitivity)");
     }
     let runner = Runner::new(&cli.build, jobs.count())?;
     let mut reports = Vec::new();
@@ -213,17 +213,28 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, jobs: &Jobs, devices:
         let kit = Kit::load(&entry.name)?;
         let corner = kit.corner(Some(&entry.corner))?.clone();
         let cells = if entry.cells.is_empty() { kit.cells.iter().map(|c| c.name.clone()).collect() } else { entry.cells.clone() };
-        let library = flow::library(&kit, &corner, &cells, method, &command_line(), &runner, &mut reports, &mut needed)
+        let inputs = flow::sigma_inputs(&kit, &corner, &cli.build, &runner, &mut reports)
+            .with_context(|| format!("sensitivity inputs of kit {} at {}", kit.name, corner.name))?;
+        let (library, terms) = flow::library(&kit, &corner, &cells, method, &command_line(), &inputs, &runner, &mut reports, &mut needed)
             .with_context(|| format!("kit {} at {}", kit.name, corner.name))?;
         scope.cells(&kit.signoff, &corner.name, &cells);
 
         // a library of some cells never takes the name of the whole kit's library
         let whole = entry.whole_kit(&kit);
-        let out = if whole { library_folder(&cli.build) } else { library_folder(&cli.build).join("subset") };
+        let subset = |folder: PathBuf| if whole { folder } else { folder.join("subset") };
+        let out = subset(library_folder(&cli.build));
         std::fs::create_dir_all(&out).with_context(|| format!("creating {}", out.display()))?;
         let path = flow::library_path(&out, &kit, &corner, method);
         let text = library.write();
         write_file(&path, |file| file.write_all(text.as_bytes()))?;
+        let sigma = subset(cli.build.join("sigma"));
+        std::fs::create_dir_all(&sigma).with_context(|| format!("creating {}", sigma.display()))?;
+        let stem = format!("{}_{}", kit.signoff, corner.name);
+        let csv = flow::terms_csv(&terms, &command_line());
+        write_file(&sigma.join(format!("{stem}.csv")), |file| file.write_all(csv.as_bytes()))?;
+        let summary = flow::terms_summary(&library.name, &terms, &command_line());
+        write_file(&sigma.join(format!("{stem}.md")), |file| file.write_all(summary.as_bytes()))?;
+        println!("wrote the sigma of every arc, side state, edge and point with its Vth_sl term to {}", sigma.join(format!("{stem}.csv")).display());
         if whole {
             println!("wrote {}", path.display());
         } else {

@@ -340,7 +340,15 @@ pub fn judge(rows: &[Row], code: &Code) -> Verdict {
             verdict.refused.push(format!("{at}: {check} is not a check of {PROJECT} ({})", known.join(", ")));
             continue;
         };
+        // a method's item may name one arc that its file leaves out, as METHOD/CELL/CORNER/ARC
         let item = row.item().map(str::to_ascii_lowercase);
+        let (item, arc) = match (part, item) {
+            (Part::Method, Some(item)) => match item.split_once('/') {
+                Some((method, arc)) => (Some(method.to_string()), Some(arc.to_string())),
+                None => (Some(item), None),
+            },
+            (_, item) => (item, None),
+        };
         if let Some(known) = items(*part)
             && !item.as_deref().is_some_and(|item| known.contains(&item))
         {
@@ -348,6 +356,10 @@ pub fn judge(rows: &[Row], code: &Code) -> Verdict {
             continue;
         }
         let built = code.built(*part, item.as_deref());
+        if arc.is_some() && !built {
+            verdict.refused.push(format!("{at}: the code has no {check} of that method yet, so no arc of it can be left out"));
+            continue;
+        }
         let says_unbuilt = row.reason.to_ascii_lowercase().starts_with(NOT_BUILT.trim_end_matches([':', ' ']));
         let plan = row.reason.strip_prefix(NOT_BUILT);
         if !built && plan.is_none() {
@@ -658,6 +670,22 @@ mod tests {
         assert!(twice.refused[0].contains("sky130hd:liberty:x/tt/present: the key of line "), "{:?}", twice.refused);
         // other items of one check are other keys
         assert!(verdict("sky130hd:liberty:x/tt/present  left out\nsky130hd:liberty:y/tt/present  left out\n", &code()).passes());
+    }
+
+    #[test]
+    fn an_arc_left_out_of_a_built_method_stands_with_its_figure() {
+        let mut built = code();
+        built.sigma_methods.push("sensitivity".into());
+        let row = "ceslope:lvf:sensitivity/sg13g2_inv_1/typ_1p20V_25C/A-Y  left out: A-Y ocv_sigma_cell_rise misses an interval centre by 130% of the split bound\n";
+        let text = complete().replace("ceslope:lvf:sensitivity  not built yet: plan\n", row);
+        assert!(judge(&parse(&text).unwrap(), &built).passes(), "{:?}", judge(&parse(&text).unwrap(), &built));
+        // the built method's own row is stale, an arc of an unbuilt method or of no method is refused
+        let stale = format!("{text}ceslope:lvf:sensitivity  not built yet: plan\n");
+        assert_eq!(judge(&parse(&stale).unwrap(), &built).refused.len(), 1);
+        let unbuilt = format!("{text}ceslope:lvf:direct-mc/sg13g2_inv_1/typ_1p20V_25C/A-Y  left out\n");
+        assert_eq!(judge(&parse(&unbuilt).unwrap(), &built).refused.len(), 1);
+        let unknown = format!("{text}ceslope:lvf:montecarlo/sg13g2_inv_1/typ_1p20V_25C/A-Y  left out\n");
+        assert_eq!(judge(&parse(&unknown).unwrap(), &built).refused.len(), 1);
     }
 
     #[test]

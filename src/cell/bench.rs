@@ -49,13 +49,21 @@ pub enum Probe {
 
 /// One transient of a cell testbench. Every input is either the ramp or held at a level,
 /// every output has its load, and every run of a deck shifts the same instance parameters.
+/// A shift is written as the value it asks for, and the deck reports the instance's own value
+/// beside it as `own_K`, so the caller can hold the move against the instance's own value.
 #[derive(Debug, Clone, PartialEq)]
 pub struct BenchRun {
     pub ramp: Ramp,
     pub levels: Vec<(String, bool)>,
     pub loads: Vec<(String, f64)>,  // farads on each output
-    pub shifts: Vec<(String, f64)>, // instance parameter as `device[param]`, absolute value
+    pub shifts: Vec<(String, f64)>, // instance parameter as `device[param]`, value asked for
+    pub end: Option<f64>,           // seconds, a stop earlier than the arc window
     pub probe: Probe,
+}
+
+/// Setting number of a run's shift in its deck: loads, then inputs, then shifts.
+pub fn shift_setting(cell: &Cell, shift: usize) -> usize {
+    cell.outputs.len() + cell.inputs.len() + shift
 }
 
 fn source(pin: &str) -> String {
@@ -165,7 +173,7 @@ fn control_run(cell: &Cell, run: &BenchRun, th: &Thresholds) -> Result<Run> {
     for (target, value) in &run.shifts {
         let (device, param) =
             target.strip_suffix(']').and_then(|t| t.split_once('[')).ok_or_else(|| anyhow!("shift '{target}' is not device[param]"))?;
-        settings.push(Setting::Param { device: device.into(), param: param.into(), value: *value });
+        settings.push(Setting::Shift { device: device.into(), param: param.into(), value: *value });
     }
 
     // MEASURES AND STOP
@@ -180,16 +188,32 @@ fn control_run(cell: &Cell, run: &BenchRun, th: &Thresholds) -> Result<Run> {
             } else {
                 format!("v({}) < {}", input_net(&run.ramp.pin), num(vdd * RAMP_DONE))
             };
+            // a run cut short of the end of its ramp sees the ramp only up to its stop
+            let mut stop = START + run.ramp.time + WINDOW;
+            if let Some(end) = run.end {
+                ensure!(end > START && end < stop, "run end {end:e} s lies outside its window");
+                stop = end;
+                if end < START + run.ramp.time {
+                    let reached = vdd * (end - START) / run.ramp.time;
+                    let level = watched.iter_mut().find(|level| level.node == input_net(&run.ramp.pin)).expect("the ramp pin is watched");
+                    if run.ramp.rising {
+                        level.greatest = reached;
+                    } else {
+                        level.least = vdd - reached;
+                    }
+                }
+            }
             Ok(Run {
                 settings,
                 stop_when: vec![ramp_done, stop_condition(output, *output_rises, vdd, th)],
-                tran: Tran { step, stop: START + run.ramp.time + WINDOW, max_step: step },
+                tran: Tran { step, stop, max_step: step },
                 measures: arc_measures(&run.ramp, output, *output_rises, vdd, th),
                 levels: watched,
             })
         }
         Probe::Charge { output } => {
             ensure!(cell.outputs.contains(output), "{} has no output {output}", cell.name());
+            ensure!(run.end.is_none(), "a pin charge run takes no early end");
             let mut measures = vec![("start_current".to_string(), format!("find i({}) at=0", source(&run.ramp.pin)))];
             for (k, time) in charge_times(run.ramp.time).iter().enumerate() {
                 measures.push((format!("q{k}"), format!("find v({}) at={}", integrator_net(&run.ramp.pin), num(*time))));

@@ -7,6 +7,7 @@ pub mod montecarlo;
 pub mod netlist;
 pub mod nominal;
 pub mod pincap;
+pub mod sensitivity;
 
 use crate::kit::{Corner, Kit, Load};
 use crate::spice::deck;

@@ -76,6 +76,7 @@ pub fn arc_runs(cell: &Cell, arc: &Arc, state: usize, points: &[(f64, f64)], th:
                 levels: side.levels.clone(),
                 loads,
                 shifts: vec![],
+                end: None,
                 probe: Probe::Arc { output: arc.output.clone(), output_rises: output_rises(side, input_rises) },
             });
         }
@@ -300,19 +301,35 @@ impl Points for Sweep<'_> {
     }
 }
 
-/// Bound on a table against ngspice between points: 5% or 2 ps, whichever is larger.
-pub const BOUND_PCT: f64 = 5.0;
-pub const BOUND_SECONDS: f64 = 2e-12;
+/// Bound on a table against its simulated value between points, the larger of a share and a
+/// time, and the share of it past which an interval is split.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Bound {
+    pub pct: f64,
+    pub seconds: f64,
+    pub split_share: f64,
+}
 
-/// Refine where the error between points passes 80% of the bound, to leave room for the
+impl Bound {
+    /// Error at a point as a share of the bound.
+    pub fn share(&self, table: f64, simulated: f64) -> f64 {
+        let allowed = (self.pct / 100.0 * simulated.abs()).max(self.seconds);
+        (table - simulated).abs() / allowed
+    }
+
+    pub fn needs_split(&self, share: f64) -> bool {
+        share > self.split_share
+    }
+}
+
+/// Nominal tables: 5% or 2 ps between points, refined past 80% of it to leave room for the
 /// sign-off's own solver settings.
-pub const REFINE_SHARE: f64 = 0.8;
+pub const NOMINAL: Bound = Bound { pct: 5.0, seconds: 2e-12, split_share: 0.8 };
 pub const ROUNDS: usize = 3;
 
-/// Error at a point as a share of the bound.
+/// Error at a point as a share of the nominal bound.
 pub fn bound_share(table: f64, simulated: f64) -> f64 {
-    let allowed = (BOUND_PCT / 100.0 * simulated.abs()).max(BOUND_SECONDS);
-    (table - simulated).abs() / allowed
+    NOMINAL.share(table, simulated)
 }
 
 /// Worst error between points of one table of an arc.
@@ -338,13 +355,19 @@ fn table_kinds(tables: &ArcTables) -> [(&'static str, &Vec<Vec<f64>>); 4] {
 
 /// Share of the bound that each table of each arc misses by at each point, interpolated on the grid
 /// against the simulated value. Result is [arc][table][point].
-pub fn shares(tables: &[ArcTables], simulated: &[ArcTables], grid: &Grid, points: &[(f64, f64)]) -> Result<Vec<Vec<Vec<f64>>>> {
+pub fn shares(
+    tables: &[ArcTables],
+    simulated: &[ArcTables],
+    grid: &Grid,
+    points: &[(f64, f64)],
+    bound: &Bound,
+) -> Result<Vec<Vec<Vec<f64>>>> {
     let mut result = Vec::new();
     for (table, truth) in tables.iter().zip(simulated) {
         let mut per_table = Vec::new();
         for ((_, values), (_, measured)) in table_kinds(table).into_iter().zip(table_kinds(truth)) {
             let lookup = Table2::new(grid.slews.clone(), grid.loads.clone(), values.clone())?;
-            per_table.push(points.iter().enumerate().map(|(k, (s, l))| bound_share(lookup.interpolate(*s, *l), measured[0][k])).collect());
+            per_table.push(points.iter().enumerate().map(|(k, (s, l))| bound.share(lookup.interpolate(*s, *l), measured[0][k])).collect());
         }
         result.push(per_table);
     }
@@ -386,7 +409,7 @@ fn centres(grid: &Grid) -> Vec<(usize, usize, f64, f64)> {
 }
 
 pub fn needs_split(share: f64) -> bool {
-    share > REFINE_SHARE
+    NOMINAL.needs_split(share)
 }
 
 /// Axes to split for a centre that misses: each axis whose edge midpoints (slew edge at both
@@ -406,7 +429,7 @@ fn worst_per_point(shares: &[Vec<Vec<f64>>], count: usize) -> Vec<f64> {
 }
 
 pub fn characterize(cell: &Cell, arcs: &[Arc], grid: &Grid, th: &Thresholds, runner: &Runner) -> Result<Characterized> {
-    refine(&mut Sweep::new(cell, arcs, th, runner), grid, ROUNDS)
+    refine(&mut Sweep::new(cell, arcs, th, runner), grid, ROUNDS, &NOMINAL)
 }
 
 /// Worst centre of each table of each arc.
@@ -439,7 +462,7 @@ fn worst_centres(
 
 /// Grid refinement with at most `rounds` rounds of splitting. A table whose centre still misses
 /// the bound at the last round is returned among the misses, never as a pass.
-pub fn refine(sweep: &mut dyn Points, grid: &Grid, rounds: usize) -> Result<Characterized> {
+pub fn refine(sweep: &mut dyn Points, grid: &Grid, rounds: usize, bound: &Bound) -> Result<Characterized> {
     let mut grid = grid.clone();
     let mut round = 0;
     loop {
@@ -451,9 +474,9 @@ pub fn refine(sweep: &mut dyn Points, grid: &Grid, rounds: usize) -> Result<Char
         sweep.ensure_points(&wanted)?;
         let tables = tables(sweep, &grid)?;
         let truth = pooled(sweep, &points)?;
-        let centre_shares = shares(&tables, &truth, &grid, &points)?;
+        let centre_shares = shares(&tables, &truth, &grid, &points, bound)?;
         let worst = worst_per_point(&centre_shares, points.len());
-        let failing: Vec<usize> = (0..points.len()).filter(|k| needs_split(worst[*k])).collect();
+        let failing: Vec<usize> = (0..points.len()).filter(|k| bound.needs_split(worst[*k])).collect();
         if failing.is_empty() || round == rounds {
             let between = worst_centres(&tables, &truth, &centre_shares, &grid, &points)?;
             let misses = between.iter().filter(|b| b.share > 1.0).cloned().collect();
@@ -475,7 +498,7 @@ pub fn refine(sweep: &mut dyn Points, grid: &Grid, rounds: usize) -> Result<Char
             edges.extend([(slew, grid.loads[j]), (slew, grid.loads[j + 1]), (grid.slews[i], load), (grid.slews[i + 1], load)]);
         }
         sweep.ensure_points(&edges)?;
-        let edge_worst = worst_per_point(&shares(&tables, &pooled(sweep, &edges)?, &grid, &edges)?, edges.len());
+        let edge_worst = worst_per_point(&shares(&tables, &pooled(sweep, &edges)?, &grid, &edges, bound)?, edges.len());
         let mut split_slews = Vec::new();
         let mut split_loads = Vec::new();
         for (n, &k) in failing.iter().enumerate() {
@@ -676,7 +699,7 @@ mod tests {
     #[test]
     fn plane_needs_no_round() {
         let mut plane = Formula::new(|slew, load| 20e-12 + 0.3 * slew + 2e3 * load);
-        let done = refine(&mut plane, &kit_grid(), ROUNDS).unwrap();
+        let done = refine(&mut plane, &kit_grid(), ROUNDS, &NOMINAL).unwrap();
         assert_eq!((done.rounds, done.grid, done.misses.len()), (0, kit_grid(), 0));
         // 9 grid points and 4 centres, both edges
         assert_eq!(done.simulated, 26);
@@ -686,7 +709,7 @@ mod tests {
     fn split_centre_becomes_a_grid_point_and_is_not_simulated_again() {
         // curved along both axes, so the first round splits both axes of the missing intervals
         let mut bowl = Formula::new(|slew, load| 20e-12 + 1e8 * slew * slew + 1e18 * load * load);
-        let done = refine(&mut bowl, &kit_grid(), ROUNDS).unwrap();
+        let done = refine(&mut bowl, &kit_grid(), ROUNDS, &NOMINAL).unwrap();
         assert!(done.rounds >= 1, "{}", done.rounds);
         let centre = (0.5 * (100e-12 + 1000e-12), 0.5 * (10e-15 + 100e-15));
         assert!(done.grid.slews.contains(&centre.0) && done.grid.loads.contains(&centre.1), "{:?}", done.grid);
@@ -698,14 +721,14 @@ mod tests {
     fn a_step_that_cannot_converge_is_a_miss_at_the_round_cap() {
         // a 40 ps step in delay between two slew points never falls on a grid line
         let mut step = Formula::new(|slew, _| if slew > 333.3e-12 { 140e-12 } else { 100e-12 });
-        let done = refine(&mut step, &kit_grid(), ROUNDS).unwrap();
+        let done = refine(&mut step, &kit_grid(), ROUNDS, &NOMINAL).unwrap();
         assert_eq!(done.rounds, ROUNDS);
         assert!(!done.misses.is_empty());
         assert!(done.misses.iter().all(|m| m.share > 1.0 && m.arc == "B1-Y"));
 
         // the same table with no round left is a miss too
         let mut again = Formula::new(|slew, _| if slew > 333.3e-12 { 140e-12 } else { 100e-12 });
-        assert!(!refine(&mut again, &kit_grid(), 0).unwrap().misses.is_empty());
+        assert!(!refine(&mut again, &kit_grid(), 0, &NOMINAL).unwrap().misses.is_empty());
     }
 
     #[test]
@@ -714,9 +737,9 @@ mod tests {
         // in each of the four tables
         let mut kink = Formula::new(|slew, _| if slew > 600e-12 { 110.2e-12 } else { 100e-12 });
         let grid = Grid { slews: vec![100e-12, 1000e-12], loads: vec![1e-15, 2e-15] };
-        let done = refine(&mut kink, &grid, 0).unwrap();
+        let done = refine(&mut kink, &grid, 0, &NOMINAL).unwrap();
         assert_eq!(done.misses.len(), 4, "{:?}", done.between);
         let mut inside = Formula::new(|slew, _| if slew > 600e-12 { 109.8e-12 } else { 100e-12 });
-        assert!(refine(&mut inside, &grid, 0).unwrap().misses.is_empty());
+        assert!(refine(&mut inside, &grid, 0, &NOMINAL).unwrap().misses.is_empty());
     }
 }

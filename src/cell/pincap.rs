@@ -68,6 +68,7 @@ pub fn charge_runs(cell: &Cell, pin: &str, states: &[(String, SideState)], slew:
                 levels: state.levels.clone(),
                 loads: cell.outputs.iter().map(|o| (o.clone(), load)).collect(),
                 shifts: vec![],
+                end: None,
                 probe: Probe::Charge { output: output.clone() },
             });
         }

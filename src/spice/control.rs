@@ -27,19 +27,26 @@ pub enum Setting {
     Param { device: String, param: String, value: f64 },
     /// the PWL list of a voltage source, as (time, volts) pairs
     Pwl { source: String, points: Vec<(f64, f64)> },
+    /// `@device[param]` moved from the instance's own value, which the deck reads before its
+    /// first run and every run reports as `own_K`
+    Shift { device: String, param: String, value: f64 },
 }
 
 impl Setting {
     fn target(&self) -> String {
         match self {
-            Setting::Param { device, param, .. } => format!("@{device}[{param}]"),
+            Setting::Param { device, param, .. } | Setting::Shift { device, param, .. } => format!("@{device}[{param}]"),
             Setting::Pwl { source, .. } => format!("@{source}[pwl]"),
         }
     }
 
+    fn is_pwl(&self) -> bool {
+        matches!(self, Setting::Pwl { .. })
+    }
+
     fn literal(&self) -> Result<String> {
         match self {
-            Setting::Param { value, .. } => {
+            Setting::Param { value, .. } | Setting::Shift { value, .. } => {
                 ensure!(value.is_finite(), "{} is set to {value}", self.target());
                 Ok(num(*value))
             }
@@ -63,7 +70,7 @@ impl Setting {
     fn asked(&self) -> Vec<f64> {
         let written = |value: f64| num(value).parse::<f64>().unwrap_or(f64::NAN);
         match self {
-            Setting::Param { value, .. } => vec![written(*value)],
+            Setting::Param { value, .. } | Setting::Shift { value, .. } => vec![written(*value)],
             Setting::Pwl { points, .. } => points.iter().flat_map(|(t, v)| [written(*t), written(*v)]).collect(),
         }
     }
@@ -94,10 +101,17 @@ const LEVEL_AGREEMENT: f64 = 1e-6; // volts
 
 const RUN_OPEN: &str = "ceslope-run";
 const RUN_CLOSE: &str = "ceslope-end";
+const OWN_OPEN: &str = "ceslope-own";
+const OWN_CLOSE: &str = "ceslope-own-end";
 const PWL_LINE: &str = "ceslope-pwl";
 
 fn setting_name(k: usize) -> String {
     format!("setting_{k}")
+}
+
+/// Name of the value that a shifted setting had before the deck's first run.
+pub fn own_name(k: usize) -> String {
+    format!("own_{k}")
 }
 
 fn least_name(k: usize) -> String {
@@ -118,10 +132,20 @@ pub fn block(runs: &[Run]) -> Result<String> {
     let nodes: Vec<&str> = first.levels.iter().map(|level| level.node.as_str()).collect();
 
     let mut text = format!(".control\n{CPU_START}set numdgt=10\n");
+    let shifted: Vec<usize> = (0..first.settings.len()).filter(|k| matches!(first.settings[*k], Setting::Shift { .. })).collect();
+    if !shifted.is_empty() {
+        for k in &shifted {
+            let _ = writeln!(text, "let {} = {}", own_name(*k), first.settings[*k].target());
+        }
+        let names: Vec<String> = shifted.iter().map(|k| own_name(*k)).collect();
+        let _ = writeln!(text, "echo {OWN_OPEN}\nprint {}\necho {OWN_CLOSE}", names.join(" "));
+    }
     for (r, run) in runs.iter().enumerate() {
         // the same parameters, measures and nodes in every run, so no run inherits a value
         let these: Vec<String> = run.settings.iter().map(Setting::target).collect();
         ensure!(these == targets, "run {r} sets {these:?}, run 0 sets {targets:?}");
+        let kinds = |settings: &[Setting]| settings.iter().map(std::mem::discriminant).collect::<Vec<_>>();
+        ensure!(kinds(&run.settings) == kinds(&first.settings), "run {r} sets its values in other ways than run 0");
         let measured: Vec<&str> = run.measures.iter().map(|(name, _)| name.as_str()).collect();
         ensure!(measured == names, "run {r} measures {measured:?}, run 0 measures {names:?}");
         let watched: Vec<&str> = run.levels.iter().map(|level| level.node.as_str()).collect();
@@ -155,9 +179,10 @@ pub fn block(runs: &[Run]) -> Result<String> {
         let mut lists = Vec::new();
         for (k, setting) in run.settings.iter().enumerate() {
             let _ = writeln!(text, "let {} = {}", setting_name(k), setting.target());
-            match setting {
-                Setting::Param { .. } => printed.push(setting_name(k)),
-                Setting::Pwl { .. } => lists.push(k),
+            if setting.is_pwl() {
+                lists.push(k);
+            } else {
+                printed.push(setting_name(k));
             }
         }
         let _ = writeln!(text, "echo {RUN_OPEN} {r}");
@@ -191,7 +216,7 @@ pub fn read_block(targets: &[String]) -> Result<String> {
 
 /// Values that a `read_block` printed, in the order asked.
 pub fn parse_reads(stdout: &str, count: usize) -> Result<Vec<f64>> {
-    let printed = printed_runs(stdout)?;
+    let (printed, _) = printed_runs(stdout)?;
     ensure!(printed.len() == 1, "the read deck printed {} blocks", printed.len());
     ensure!(printed[0].values.len() == count, "the read deck printed {} of {count} values", printed[0].values.len());
     (0..count)
@@ -234,11 +259,30 @@ struct Printed {
     lists: Vec<(usize, Vec<f64>)>,
 }
 
-fn printed_runs(log: &str) -> Result<Vec<Printed>> {
+fn printed_runs(log: &str) -> Result<(Vec<Printed>, Option<Measures>)> {
     let mut runs: Vec<Printed> = Vec::new();
     let mut open: Option<usize> = None;
+    let mut own: Option<Measures> = None;
+    let mut in_own = false;
     for (number, raw) in log.lines().enumerate() {
         let line = raw.trim();
+        if in_own {
+            if line == OWN_CLOSE {
+                in_own = false;
+            } else if let Ok((_, (name, value))) = name_value(line) {
+                let values = own.get_or_insert_default();
+                ensure!(values.insert(name.to_ascii_lowercase(), value).is_none(), "line {}: {name} is printed twice", number + 1);
+            } else {
+                bail!("line {}: unrecognised line among the own values: {line:?}", number + 1);
+            }
+            continue;
+        }
+        if line == OWN_OPEN && open.is_none() {
+            ensure!(own.is_none() && runs.is_empty(), "line {}: own values printed twice or after a run", number + 1);
+            own = Some(Measures::new());
+            in_own = true;
+            continue;
+        }
         if let Some(r) = open {
             if let Ok((_, closed)) = marker(RUN_CLOSE).parse(line) {
                 ensure!(closed == r, "line {}: run {r} closed as run {closed}", number + 1);
@@ -261,7 +305,8 @@ fn printed_runs(log: &str) -> Result<Vec<Printed>> {
     if let Some(r) = open {
         bail!("the log ends inside run {r}");
     }
-    Ok(runs)
+    ensure!(!in_own, "the log ends inside the own values");
+    Ok((runs, own))
 }
 
 fn close(asked: f64, read: f64, share: f64) -> bool {
@@ -271,8 +316,17 @@ fn close(asked: f64, read: f64, share: f64) -> bool {
 /// Measures of every run of a loop deck, from its standard output. Each run must print every
 /// measure, every read-back equal to what it asked for and every level it was given.
 pub fn parse_runs(stdout: &str, runs: &[Run]) -> Result<Vec<Measures>> {
-    let printed = printed_runs(stdout)?;
+    let (printed, own) = printed_runs(stdout)?;
     ensure!(printed.len() == runs.len(), "the deck printed {} of its {} runs", printed.len(), runs.len());
+    let shifted: Vec<usize> =
+        runs.first().map_or(vec![], |run| (0..run.settings.len()).filter(|k| matches!(run.settings[*k], Setting::Shift { .. })).collect());
+    let mut owns = Vec::new();
+    for k in &shifted {
+        let value = own.as_ref().and_then(|values| values.get(&own_name(*k)).copied());
+        let value = value.filter(|v| v.is_finite()).ok_or_else(|| anyhow!("the deck printed no own value of setting {k}"))?;
+        owns.push((own_name(*k), value));
+    }
+    ensure!(own.as_ref().map_or(0, |values| values.len()) == shifted.len(), "the deck printed own values of settings it does not shift");
     let mut results = Vec::new();
     for (r, (run, got)) in runs.iter().zip(&printed).enumerate() {
         let value = |name: &str| -> Result<f64> {
@@ -285,7 +339,7 @@ pub fn parse_runs(stdout: &str, runs: &[Run]) -> Result<Vec<Measures>> {
         for (k, setting) in run.settings.iter().enumerate() {
             let asked = setting.asked();
             let read = match setting {
-                Setting::Param { .. } => vec![value(&setting_name(k))?],
+                Setting::Param { .. } | Setting::Shift { .. } => vec![value(&setting_name(k))?],
                 Setting::Pwl { .. } => got
                     .lists
                     .iter()
@@ -293,7 +347,7 @@ pub fn parse_runs(stdout: &str, runs: &[Run]) -> Result<Vec<Measures>> {
                     .map(|(_, values)| values.clone())
                     .ok_or_else(|| anyhow!("run {r} printed no read-back of {}", setting.target()))?,
             };
-            let share = if matches!(setting, Setting::Pwl { .. }) { PWL_AGREEMENT } else { PARAM_AGREEMENT };
+            let share = if setting.is_pwl() { PWL_AGREEMENT } else { PARAM_AGREEMENT };
             let agree = read.len() == asked.len() && asked.iter().zip(&read).all(|(a, b)| close(*a, *b, share));
             ensure!(agree, "run {r} asked {} = {asked:?} and read back {read:?}", setting.target());
         }
@@ -315,9 +369,14 @@ pub fn parse_runs(stdout: &str, runs: &[Run]) -> Result<Vec<Measures>> {
         for (name, _) in &run.measures {
             measures.insert(name.clone(), value(name)?);
         }
-        let expected =
-            run.measures.len() + 2 * run.levels.len() + run.settings.iter().filter(|s| matches!(s, Setting::Param { .. })).count();
+        let expected = run.measures.len() + 2 * run.levels.len() + run.settings.iter().filter(|s| !s.is_pwl()).count();
         ensure!(got.values.len() == expected, "run {r} printed {} values where {expected} were due", got.values.len());
+        for (name, value) in &owns {
+            measures.insert(name.clone(), *value);
+        }
+        for k in &shifted {
+            measures.insert(setting_name(*k), value(&setting_name(*k))?);
+        }
         results.push(measures);
     }
     Ok(results)
