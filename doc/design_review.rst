@@ -1014,6 +1014,60 @@ came within 0.0024 mV and 0.0013%. The faults are below.
      - Case 11 now points to cases 52 and 59. The plan belongs to its
        owner, and the README states the method that is built.
      - None.
+   * - 62
+     - The split rule of the sigma tables does not converge on the
+       transition sigma within its round cap, and costs far more than the
+       plan counted. On the kit axes sg13g2_inv_1 A-Y rise_transition
+       missed the centre at 1.885 ns and 144 fF by 1234% of the split
+       bound (2% or 0.1 ps), 8.71 ps interpolated against 6.99 ps. After
+       three rounds its grid was 33 x 37 and still missed by 154%, after
+       86,278 shifted transients (36.1 CPU minutes). sky130 a21oi_1 took
+       190,752 shifted runs, and only A2 passed (17 x 18), while A1
+       (30 x 26) and B1 (29 x 29) missed by 147% and 332%. The transition
+       sigma has a valley where the output slew stops depending on the
+       threshold, and it crosses both axes. On the 33 x 37 inv_1 data the
+       kit axes and one halving of them leave the transition sigma 1.3 to
+       4.1 times the held-out bound itself off.
+     - high
+     - None yet. The engine, its runs and the LVF writer are built, and
+       ``ceslope cells --sigma`` writes the tables of every arc that
+       passes. The written libraries carry no sigma tables, and the sigma
+       axes go back to review.
+     - ``ceslope cells --kit sg13g2 --cells sg13g2_inv_1 --sigma`` and
+       the sample with ``--sigma``, whose stage lines give the figures.
+   * - 63
+     - A shifted run cut at the last crossing of its nominal run failed
+       its input level check. On a21oi_1 A1 run 140 read 1.7277044 V on
+       the ramp where 1.7277054 V was due, 1 uV past the level bound,
+       because ngspice ended the run a few femtoseconds short of its stop.
+     - medium
+     - Both levels of a ramp cut short are held to 0.1 mV. The side
+       inputs keep the 1 uV bound, and the read-back still holds the PWL
+       source itself.
+     - The derivative test, whose cut loop deck equals two full single
+       decks to the printed digits.
+   * - 64
+     - A shift written as an absolute value moves sky130 pfet_01v8_hvt at
+       1/0.15 by 14 mV before the run, because the instance carries
+       -14.0 mV of delvto of its own at tt.
+     - medium
+     - Each shift deck reads the own value of every shifted parameter
+       before its first run, and the move of every run is held against
+       it within 1e-4 of the shift.
+     - ``a_shift_is_relative_to_the_own_value``, which reads -14.0 mV and
+       fails the absolute shift.
+   * - 65
+     - Case 1 carried the current factor as ln(gm_max). The plan's review
+       found that model 8% to 14% high on sg13g2 transitions.
+     - note
+     - One term per kit draw of every group, as the plan now says. At 200
+       direct samples off the kit axes it came within -5.1% to +1.7% on
+       a21oi_1 B1 and -5.9% to -1.0% on sg13g2_inv_1 A, where the Vth_sl
+       term alone is 44% and 61% low on the falling-input delay and
+       transition of inv_1.
+     - The first look against direct Monte Carlo, which is not a gate,
+       and the kit-sigma consistency test (-0.98% to +2.66% at every
+       cell size).
 
 Not built yet
 -------------
@@ -1029,7 +1083,8 @@ corner. The signoff configurations, signoff/pending and .ci/run are in place.
 The following parts are not built yet, and each stands on the pending list
 until it is:
 
-- sensitivity sigma and direct Monte Carlo LVF tables
+- sensitivity sigma tables in the written libraries (case 62), and the
+  direct Monte Carlo LVF tables
 - the held-out check, including the rules of cases 13 to 16
 - timed paths and POCV
 - Yosys mapping

@@ -1,7 +1,7 @@
 use crate::cell::Cell;
 use crate::cell::draws::KitDraws;
-use crate::cell::nominal::{self, Between, Grid, NOMINAL, Sweep, Thresholds};
-use crate::cell::sensitivity::{self, DrawModel, GroupModel, SIGMA, SigmaSweep};
+use crate::cell::nominal::{self, Between, Grid, NOMINAL, Points, Sweep, Thresholds};
+use crate::cell::sensitivity::{self, ArcView, DrawModel, GroupModel, SIGMA, SigmaSweep};
 use crate::cell::{logic, pincap};
 use crate::device::plan;
 use crate::device::slopes::{SizeSlopes, threshold_slopes};
@@ -127,6 +127,9 @@ pub fn kit_header(corner: &Corner, cell: &str) -> Result<Header> {
 
 // SENSITIVITY INPUTS
 
+/// Rounds of splitting of a sigma table, as for the nominal tables.
+pub const SIGMA_ROUNDS: usize = nominal::ROUNDS;
+
 /// What the sensitivity sigma of a kit's cells rests on: the kit's mismatch draws, the move of
 /// Vth_sl per unit of each draw at every cell size, and step 3's sigma of Vth_sl there.
 pub struct SigmaInputs {
@@ -158,8 +161,10 @@ pub fn sigma_inputs(kit: &Kit, corner: &Corner, build: &Path, runner: &Runner, r
     let slopes = threshold_slopes(kit, corner, &plan::cell_sizes(kit)?, cell_sigma.s_th, runner)?;
     reports.push(meter.stop(&format!("slopes {} {}", kit.name, corner.name))?);
     for size in &slopes {
-        let Some(measured) =
-            cell_sigma.cells.iter().find(|c| c.device == size.device && c.fingers == size.fingers && same_size((c.w, c.l), (size.w, size.l)))
+        let Some(measured) = cell_sigma
+            .cells
+            .iter()
+            .find(|c| c.device == size.device && c.fingers == size.fingers && same_size((c.w, c.l), (size.w, size.l)))
         else {
             bail!("{} holds no row for {} W/L {}/{} um nf {}", path.display(), size.device, size.w, size.l, size.fingers);
         };
@@ -237,21 +242,32 @@ pub struct CellResult {
 
 /// Nominal NLDM tables of one cell on the kit grid with points added where needed, and its
 /// sensitivity sigma tables on the kit axes with points added where the sigma needs them.
+/// How a cell is characterised: the sensitivity inputs when its sigma tables are built, and the
+/// grid and rounds of splitting, by default the kit's axes and the rounds of the plan.
+#[derive(Default)]
+pub struct CellPlan<'a> {
+    pub sigma: Option<&'a SigmaInputs>,
+    pub grid: Option<Grid>,
+    pub rounds: Option<usize>,
+}
+
 pub fn characterize_cell(
     kit: &Kit,
     corner: &Corner,
     name: &str,
-    inputs: &SigmaInputs,
+    plan: &CellPlan,
     runner: &Runner,
     reports: &mut Vec<StageReport>,
 ) -> Result<CellResult> {
     let header = kit_header(corner, name)?;
     let th = thresholds(&header);
     let unit = scales(&header)?;
-    let grid = Grid {
+    let grid = plan.grid.clone().unwrap_or_else(|| Grid {
         slews: header.template.slew_axis().iter().map(|s| s * unit.time).collect(),
         loads: header.template.load_axis().iter().map(|c| c * unit.capacitance).collect(),
-    };
+    });
+    let rounds = plan.rounds.unwrap_or(nominal::ROUNDS);
+    let sigma_rounds = plan.rounds.unwrap_or(SIGMA_ROUNDS);
     let cell = Cell::prepare(kit, corner, name, Load::Nominal)?;
 
     let meter = Meter::start(runner)?;
@@ -262,7 +278,7 @@ pub fn characterize_cell(
     // NOMINAL TABLES
     let meter = Meter::start(runner)?;
     let mut sweep = Sweep::new(&cell, &arcs, &th, runner);
-    let done = nominal::refine(&mut sweep, &grid, nominal::ROUNDS, &NOMINAL)?;
+    let done = nominal::refine(&mut sweep, &grid, rounds, &NOMINAL)?;
     reports.push(meter.stop(&format!("nominal {name}"))?);
     let tables = &done.tables;
     let worst = done.between.iter().max_by(|a, b| a.share.total_cmp(&b.share));
@@ -283,53 +299,55 @@ pub fn characterize_cell(
     }
 
     // SENSITIVITY SIGMA
-    let models = group_models(&cell, inputs)?;
-    println!("{name}: {} transistors in {} groups", cell.subckt.devices.len(), models.len());
-    for model in &models {
-        let draws: Vec<String> = model
-            .draws
-            .iter()
-            .map(|d| format!("{} sigma {:.4e} dVth_sl/dp {:+.4e}", d.param, d.sigma, d.slope))
-            .collect();
-        println!("    {}, Vth_sl sigma {:.3} mV, {}", model.group.label(&cell.subckt), 1e3 * model.vth_sigma, draws.join(", "));
-    }
-    let meter = Meter::start(runner)?;
-    let mut sigma_sweep = SigmaSweep::new(&cell, &arcs, &th, runner, &mut sweep, models)?;
-    let sigma_done = nominal::refine(&mut sigma_sweep, &grid, nominal::ROUNDS, &SIGMA)?;
-    reports.push(meter.stop(&format!("sensitivity {name}"))?);
-    if let Some(w) = sigma_done.between.iter().max_by(|a, b| a.share.total_cmp(&b.share)) {
-        println!(
-            "{name}: sigma grid {}x{} after {} rounds, {} shifted runs simulated, {} cached, worst sigma between points {} {} {:.1}% of the split bound (2% or 0.1 ps) at slew {:.4} ns, load {:.5} pF",
-            sigma_done.grid.slews.len(),
-            sigma_done.grid.loads.len(),
-            sigma_done.rounds,
-            sigma_done.simulated,
-            sigma_done.cached,
-            w.arc,
-            w.table,
-            100.0 * w.share,
-            w.slew / unit.time,
-            w.load / unit.capacitance
-        );
-    }
+    let mut sigma_done = Vec::new();
     let mut terms = Vec::new();
-    for (a, arc) in arcs.iter().enumerate() {
-        for (state, side) in arc.states.iter().enumerate() {
-            for input_rises in [true, false] {
-                for slew in &sigma_done.grid.slews {
-                    for load in &sigma_done.grid.loads {
-                        let key = nominal::Key::new(a, state, input_rises, *slew, *load);
-                        let sigma = sigma_sweep.sigma(&key).ok_or_else(|| anyhow!("no sigma at a grid point"))?;
-                        terms.push(TermRow {
-                            cell: name.to_string(),
-                            arc: format!("{}-{}", arc.input, arc.output),
-                            state: side.label(),
-                            input_rises,
-                            output_rises: input_rises != side.inverting,
-                            slew: *slew,
-                            load: *load,
-                            sigma,
-                        });
+    if let Some(inputs) = plan.sigma {
+        let models = group_models(&cell, inputs)?;
+        println!("{name}: {} transistors in {} groups", cell.subckt.devices.len(), models.len());
+        for model in &models {
+            let draws: Vec<String> =
+                model.draws.iter().map(|d| format!("{} sigma {:.4e} dVth_sl/dp {:+.4e}", d.param, d.sigma, d.slope)).collect();
+            println!("    {}, Vth_sl sigma {:.3} mV, {}", model.group.label(&cell.subckt), 1e3 * model.vth_sigma, draws.join(", "));
+        }
+        let meter = Meter::start(runner)?;
+        let mut sigma_sweep = SigmaSweep::new(&cell, &arcs, &th, runner, &mut sweep, models)?;
+        for a in 0..arcs.len() {
+            let done = nominal::refine(&mut ArcView { sweep: &mut sigma_sweep, arc: a }, &grid, sigma_rounds, &SIGMA)?;
+            if let Some(w) = done.between.iter().max_by(|x, y| x.share.total_cmp(&y.share)) {
+                println!(
+                    "{name} {}: sigma grid {}x{} after {} rounds, worst sigma between points {} {:.1}% of the split bound (2% or 0.1 ps) at slew {:.4} ns, load {:.5} pF",
+                    w.arc,
+                    done.grid.slews.len(),
+                    done.grid.loads.len(),
+                    done.rounds,
+                    w.table,
+                    100.0 * w.share,
+                    w.slew / unit.time,
+                    w.load / unit.capacitance
+                );
+            }
+            sigma_done.push(done);
+        }
+        println!("{name}: {} shifted runs simulated, {} cached", sigma_sweep.simulated(), sigma_sweep.cached());
+        reports.push(meter.stop(&format!("sensitivity {name}"))?);
+        for (a, arc) in arcs.iter().enumerate() {
+            for (state, side) in arc.states.iter().enumerate() {
+                for input_rises in [true, false] {
+                    for slew in &sigma_done[a].grid.slews {
+                        for load in &sigma_done[a].grid.loads {
+                            let key = nominal::Key::new(a, state, input_rises, *slew, *load);
+                            let sigma = sigma_sweep.sigma(&key).ok_or_else(|| anyhow!("no sigma at a grid point"))?;
+                            terms.push(TermRow {
+                                cell: name.to_string(),
+                                arc: format!("{}-{}", arc.input, arc.output),
+                                state: side.label(),
+                                input_rises,
+                                output_rises: input_rises != side.inverting,
+                                slew: *slew,
+                                load: *load,
+                                sigma,
+                            });
+                        }
                     }
                 }
             }
@@ -345,9 +363,7 @@ pub fn characterize_cell(
     let mut outputs = Vec::new();
     for (o, output) in cell.outputs.iter().enumerate() {
         let mut timing = Vec::new();
-        for (t, sigma) in tables.iter().zip(&sigma_done.tables).filter(|(t, _)| t.arc.output == *output) {
-            let arc = format!("{}-{}", t.arc.input, t.arc.output);
-            let missed = sigma_done.misses.iter().any(|m| m.arc == arc);
+        for (a, t) in tables.iter().enumerate().filter(|(_, t)| t.arc.output == *output) {
             timing.push(Timing {
                 related_pin: t.arc.input.clone(),
                 sense: t.arc.sense.liberty().to_string(),
@@ -355,14 +371,7 @@ pub fn characterize_cell(
                 cell_fall: to_time(&t.cell_fall),
                 rise_transition: to_time(&t.rise_transition),
                 fall_transition: to_time(&t.fall_transition),
-                sigma: (!missed).then(|| Sigma {
-                    slews: sigma_done.grid.slews.iter().map(|s| s / unit.time).collect(),
-                    loads: sigma_done.grid.loads.iter().map(|c| c / unit.capacitance).collect(),
-                    cell_rise: to_time(&sigma.cell_rise),
-                    cell_fall: to_time(&sigma.cell_fall),
-                    rise_transition: to_time(&sigma.rise_transition),
-                    fall_transition: to_time(&sigma.fall_transition),
-                }),
+                sigma: sigma_done.get(a).filter(|done| done.misses.is_empty()).map(|done| sigma_tables(done, &unit)),
             });
         }
         outputs.push(OutputPin { name: output.clone(), function: table.function(o), timing });
@@ -390,7 +399,8 @@ pub fn characterize_cell(
         inputs,
         outputs,
     };
-    Ok(CellResult { model, misses: done.misses, sigma_misses: sigma_done.misses, terms })
+    let sigma_misses = sigma_done.into_iter().flat_map(|done| done.misses).collect();
+    Ok(CellResult { model, misses: done.misses, sigma_misses, terms })
 }
 
 /// A row that the pending list must hold for a part left out of the written library.
@@ -453,8 +463,9 @@ impl Scope {
     }
 }
 
-/// Liberty methods whose files carry ocv_sigma tables.
-pub const SIGMA_METHODS: [&str; 1] = ["sensitivity"];
+/// Liberty methods whose files carry ocv_sigma tables. The sensitivity tables are built on
+/// request (`--sigma`) and stay out of the written libraries until their full run fits.
+pub const SIGMA_METHODS: [&str; 0] = [];
 
 /// Needed rows that the pending list lacks, or holds with another reason, and rows of the
 /// run's scope that no needed row has.
@@ -549,7 +560,7 @@ pub fn library(
     cells: &[String],
     method: &str,
     command: &str,
-    inputs: &SigmaInputs,
+    sigma: Option<&SigmaInputs>,
     runner: &Runner,
     reports: &mut Vec<StageReport>,
     needed: &mut Vec<Needed>,
@@ -559,14 +570,14 @@ pub fn library(
     let mut models = Vec::new();
     let mut terms = Vec::new();
     for name in cells {
-        let result = characterize_cell(kit, corner, name, inputs, runner, reports)?;
+        let result = characterize_cell(kit, corner, name, &CellPlan { sigma, ..Default::default() }, runner, reports)?;
         terms.extend(result.terms);
         let mut arcs: Vec<&str> = result.sigma_misses.iter().map(|m| m.arc.as_str()).collect();
         arcs.dedup();
         for arc in arcs {
             let of_arc: Vec<&Between> = result.sigma_misses.iter().filter(|m| m.arc == arc).collect();
             let worst = of_arc.iter().max_by(|a, b| a.share.total_cmp(&b.share)).expect("an arc with a miss");
-            let row = sigma_miss_row(&corner.name, name, worst, of_arc.len() - 1, nominal::ROUNDS);
+            let row = sigma_miss_row(&corner.name, name, worst, of_arc.len() - 1, SIGMA_ROUNDS);
             println!("{name} {arc}: sigma tables left out of the library, pending row needed:\n    {:<56} {}", row.key, row.reason);
             needed.push(row);
         }
@@ -593,9 +604,24 @@ pub fn library(
     Ok((library, terms))
 }
 
+/// The pooled sigma tables of one arc, refined on its own grid, in the header's units.
+pub fn sigma_tables(done: &nominal::Characterized, unit: &Scales) -> Sigma {
+    let pooled = &done.tables[0];
+    let to_time = |rows: &Vec<Vec<f64>>| rows.iter().map(|r| r.iter().map(|v| v / unit.time).collect()).collect();
+    Sigma {
+        slews: done.grid.slews.iter().map(|s| s / unit.time).collect(),
+        loads: done.grid.loads.iter().map(|c| c / unit.capacitance).collect(),
+        cell_rise: to_time(&pooled.cell_rise),
+        cell_fall: to_time(&pooled.cell_fall),
+        rise_transition: to_time(&pooled.rise_transition),
+        fall_transition: to_time(&pooled.fall_transition),
+    }
+}
+
 // SIGMA TERMS
 
-const TERMS_HEADER: &str = "cell,arc,side_state,input,output,slew_ns,load_pf,delay_sigma_ps,delay_vth_sl_term_ps,transition_sigma_ps,transition_vth_sl_term_ps";
+const TERMS_HEADER: &str =
+    "cell,arc,side_state,input,output,slew_ns,load_pf,delay_sigma_ps,delay_vth_sl_term_ps,transition_sigma_ps,transition_vth_sl_term_ps";
 
 fn edge(rises: bool) -> &'static str {
     if rises { "rise" } else { "fall" }

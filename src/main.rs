@@ -56,6 +56,9 @@ enum Command {
         /// Liberty method. Only sensitivity is built, and its file holds the nominal tables
         #[arg(long, default_value = "sensitivity")]
         method: String,
+        /// Also build the sensitivity sigma tables (ocv_sigma_*) of every arc, from step 3's cell-size statistics in BUILD/devices. Their full run over every cell does not fit a CI run yet, so the committed libraries hold the nominal tables alone
+        #[arg(long)]
+        sigma: bool,
         #[command(flatten)]
         jobs: Jobs,
     },
@@ -108,6 +111,9 @@ enum Command {
         /// Liberty method. Only sensitivity is built, and its file holds the nominal tables
         #[arg(long, default_value = "sensitivity")]
         method: String,
+        /// Also build the sensitivity sigma tables (ocv_sigma_*) of every arc, from step 3's cell-size statistics in BUILD/devices. Their full run over every cell does not fit a CI run yet, so the committed libraries hold the nominal tables alone
+        #[arg(long)]
+        sigma: bool,
         #[command(flatten)]
         jobs: Jobs,
     },
@@ -189,7 +195,7 @@ fn print_reports(reports: &[StageReport]) {
 }
 
 /// Device sweeps when asked, then the Liberty of every kit. The entries must have been checked.
-fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, jobs: &Jobs, devices: bool) -> Result<()> {
+fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, jobs: &Jobs, devices: bool, sigma: bool) -> Result<()> {
     if method != "sensitivity" {
         bail!("method '{method}' is not built yet (only sensitivity)");
     }
@@ -213,10 +219,16 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, jobs: &Jobs, devices:
         let kit = Kit::load(&entry.name)?;
         let corner = kit.corner(Some(&entry.corner))?.clone();
         let cells = if entry.cells.is_empty() { kit.cells.iter().map(|c| c.name.clone()).collect() } else { entry.cells.clone() };
-        let inputs = flow::sigma_inputs(&kit, &corner, &cli.build, &runner, &mut reports)
-            .with_context(|| format!("sensitivity inputs of kit {} at {}", kit.name, corner.name))?;
-        let (library, terms) = flow::library(&kit, &corner, &cells, method, &command_line(), &inputs, &runner, &mut reports, &mut needed)
-            .with_context(|| format!("kit {} at {}", kit.name, corner.name))?;
+        let inputs = if sigma {
+            let inputs = flow::sigma_inputs(&kit, &corner, &cli.build, &runner, &mut reports)
+                .with_context(|| format!("sensitivity inputs of kit {} at {}", kit.name, corner.name))?;
+            Some(inputs)
+        } else {
+            None
+        };
+        let (library, terms) =
+            flow::library(&kit, &corner, &cells, method, &command_line(), inputs.as_ref(), &runner, &mut reports, &mut needed)
+                .with_context(|| format!("kit {} at {}", kit.name, corner.name))?;
         scope.cells(&kit.signoff, &corner.name, &cells);
 
         // a library of some cells never takes the name of the whole kit's library
@@ -234,7 +246,10 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, jobs: &Jobs, devices:
         write_file(&sigma.join(format!("{stem}.csv")), |file| file.write_all(csv.as_bytes()))?;
         let summary = flow::terms_summary(&library.name, &terms, &command_line());
         write_file(&sigma.join(format!("{stem}.md")), |file| file.write_all(summary.as_bytes()))?;
-        println!("wrote the sigma of every arc, side state, edge and point with its Vth_sl term to {}", sigma.join(format!("{stem}.csv")).display());
+        println!(
+            "wrote the sigma of every arc, side state, edge and point with its Vth_sl term to {}",
+            sigma.join(format!("{stem}.csv")).display()
+        );
         if whole {
             println!("wrote {}", path.display());
         } else {
@@ -398,14 +413,14 @@ fn main() -> Result<()> {
             }
             check_needed(&cli.pending, &needed, &scope)
         }
-        Command::Cells { kit, corner, cells, method, jobs } => {
+        Command::Cells { kit, corner, cells, method, sigma, jobs } => {
             let loaded = Kit::load(kit)?;
             let corner = loaded.corner(corner.as_deref())?.name.clone();
             let entry = SampleKit { name: kit.clone(), corner, dies: 0, cells: cells.clone() };
             entry.check(&loaded)?;
-            build_kits(&cli, &[entry], method, jobs, false)
+            build_kits(&cli, &[entry], method, jobs, false, *sigma)
         }
-        Command::All { sample, method, jobs } => {
+        Command::All { sample, method, sigma, jobs } => {
             let kits = match sample {
                 Some(path) => Sample::read(path)?.kits,
                 None => {
@@ -422,7 +437,7 @@ fn main() -> Result<()> {
                     sample.kits
                 }
             };
-            build_kits(&cli, &kits, method, jobs, true)
+            build_kits(&cli, &kits, method, jobs, true, *sigma)
         }
     }
 }

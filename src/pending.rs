@@ -69,9 +69,10 @@ enum Part {
     Corner,                // items are the corners, built as a corner of the kit
     Device(&'static str),  // a device of a kit
     Kit(&'static str),     // a kit configuration
+    Budget,                // a cost over the CI budget, which stands with its figures
 }
 
-const OWN: [(&str, Part); 14] = [
+const OWN: [(&str, Part); 15] = [
     ("step1", Part::Command("devices")),
     ("step2", Part::Command("extract")),
     ("step3", Part::Command("statistics")),
@@ -86,6 +87,7 @@ const OWN: [(&str, Part); 14] = [
     ("pelgrom", Part::Command("pelgrom")),
     ("pocv", Part::Command("pocv")),
     ("asap7", Part::Kit("asap7")),
+    ("ci-budget", Part::Budget),
 ];
 
 const METHODS: [&str; 2] = ["sensitivity", "direct-mc"];
@@ -153,6 +155,7 @@ impl Code {
                 .is_some_and(|(_, kit, process)| self.corners.iter().any(|(k, p)| k == kit && p == process)),
             Part::Device(device) => has(&self.devices, device),
             Part::Kit(kit) => has(&self.kits, kit),
+            Part::Budget => true,
         }
     }
 }
@@ -430,6 +433,7 @@ mod tests {
         let mut text = String::new();
         for (check, part) in OWN {
             match items(part) {
+                _ if matches!(part, Part::Budget) => {}
                 Some(list) => list.iter().for_each(|item| text.push_str(&format!("ceslope:{check}:{item}  not built yet: plan\n"))),
                 None => text.push_str(&format!("ceslope:{check}  not built yet: plan\n")),
             }
@@ -689,6 +693,15 @@ mod tests {
     }
 
     #[test]
+    fn a_budget_row_stands_with_its_figures_and_is_never_a_plan() {
+        let row = "ceslope:ci-budget  the sensitivity stage took 412.3 CPU minutes, over the 80 of the CI budget\n";
+        assert!(verdict(row, &code()).passes(), "{:?}", verdict(row, &code()));
+        // no row is needed while the budget holds, and a plan is stale
+        assert!(verdict("", &code()).passes());
+        assert_eq!(verdict("ceslope:ci-budget  not built yet: plan\n", &code()).refused.len(), 1);
+    }
+
+    #[test]
     fn a_step3_key_with_its_drain_voltage_is_no_figure() {
         let mut built = code();
         built.commands.push("statistics".into());
@@ -713,7 +726,8 @@ mod tests {
     #[test]
     fn every_unbuilt_part_needs_a_row() {
         let empty = judge(&[], &code());
-        assert_eq!(empty.missing.len(), OWN.iter().map(|(_, part)| items(*part).map_or(1, |list| list.len())).sum::<usize>());
+        let parts = OWN.iter().filter(|(_, part)| !matches!(part, Part::Budget));
+        assert_eq!(empty.missing.len(), parts.map(|(_, part)| items(*part).map_or(1, |list| list.len())).sum::<usize>());
         let text = complete().replace("ceslope:fault:doubled-length  not built yet: plan\n", "");
         let short = judge(&parse(&text).unwrap(), &code());
         assert_eq!(short.missing, ["ceslope:fault:doubled-length is not built and has no row"]);

@@ -103,7 +103,22 @@ fn a_cells_run_without_statistics_names_the_device_run() {
     let output = ceslope(scratch.path(), &["cells", "--kit", "sg13g2", "--cells", "sg13g2_inv_1"]);
     assert!(!output.status.success(), "{}", stdout(&output));
     let message = stderr(&output);
-    assert!(message.contains("cell-sigma.csv is missing") && message.contains("`ceslope devices --kit sg13g2 --corner typ_1p20V_25C`"), "{message}");
+    assert!(
+        message.contains("cell-sigma.csv is missing") && message.contains("`ceslope devices --kit sg13g2 --corner typ_1p20V_25C`"),
+        "{message}"
+    );
+}
+
+#[test]
+fn sigma_without_statistics_names_the_device_run() {
+    let scratch = Scratch::new("cli-no-statistics").unwrap();
+    let output = ceslope(scratch.path(), &["cells", "--kit", "sg13g2", "--cells", "sg13g2_inv_1", "--sigma"]);
+    assert!(!output.status.success(), "{}", stdout(&output));
+    let message = stderr(&output);
+    assert!(
+        message.contains("cell-sigma.csv is missing") && message.contains("`ceslope devices --kit sg13g2 --corner typ_1p20V_25C`"),
+        "{message}"
+    );
 }
 
 #[test]

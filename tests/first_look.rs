@@ -3,10 +3,15 @@ use ceslope::cell::arcs::Arc;
 use ceslope::cell::logic::truth_table;
 use ceslope::cell::montecarlo::{Samples, direct_samples, spread};
 use ceslope::cell::nominal::Thresholds;
+use ceslope::cell::nominal::{Key, Points, Sweep};
+use ceslope::cell::sensitivity::SigmaSweep;
+use ceslope::flow::group_models;
 use ceslope::flow::{kit_header, scales, thresholds};
 use ceslope::kit::{Kit, Load};
 use ceslope::scratch::Scratch;
 use ceslope::spice::runner::Runner;
+
+mod common;
 
 struct Bench {
     nominal: Cell,
@@ -120,6 +125,15 @@ fn first_look(kit: &str, cell: &str, input: &str) {
     let samples = direct_samples(&bench.mismatch, &arc, bench.point, &bench.th, 200, &runner).unwrap();
     assert_eq!(samples.simulated + samples.cached, 200);
 
+    // SENSITIVITY SIGMA AT THE SAME POINT
+    let kit_file = Kit::load(kit).unwrap();
+    let inputs = common::sigma_inputs(&kit_file, &bench.nominal.corner, &runner);
+    let arcs = vec![arc.clone()];
+    let mut nominal = Sweep::new(&bench.nominal, &arcs, &bench.th, &runner);
+    let models = group_models(&bench.nominal, &inputs).unwrap();
+    let mut sweep = SigmaSweep::new(&bench.nominal, &arcs, &bench.th, &runner, &mut nominal, models).unwrap();
+    sweep.ensure_points(&[bench.point]).unwrap();
+
     let ps = 1e12;
     println!("{cell} {}-{} at slew {:.2} ps, load {:.3} fF, 200 samples", arc.input, arc.output, bench.point.0 * ps, bench.point.1 * 1e15);
     for edge in &samples.edges {
@@ -137,6 +151,19 @@ fn first_look(kit: &str, cell: &str, input: &str) {
             transition.sigma * ps,
             transition.sigma_error * ps,
             100.0 * transition.sigma / transition.mean,
+        );
+        let model = sweep.sigma(&Key::new(0, edge.state, edge.input_rises, bench.point.0, bench.point.1)).unwrap();
+        let against = |ours: f64, direct: f64, error: f64| {
+            format!("{:+.1}% ({:+.1} standard errors)", 100.0 * (ours / direct - 1.0), (ours - direct) / error)
+        };
+        println!(
+            "    sensitivity: delay sigma {:.3} ps {}, Vth_sl term alone {:.3} ps; transition sigma {:.3} ps {}, Vth_sl term alone {:.3} ps",
+            model.delay * ps,
+            against(model.delay, delay.sigma, delay.sigma_error),
+            model.delay_threshold * ps,
+            model.transition * ps,
+            against(model.transition, transition.sigma, transition.sigma_error),
+            model.transition_threshold * ps
         );
         assert!(delay.sigma > 0.0 && transition.sigma > 0.0, "{cell} state {} has a zero sigma", edge.state);
     }

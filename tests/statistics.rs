@@ -217,13 +217,7 @@ fn a_cell_size_whose_every_high_vd_vth_sl_failed_is_a_listed_miss() {
 // EXTRACT COMMAND
 
 fn ceslope(build: &Path, args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_ceslope"))
-        .args(args)
-        .arg("--build")
-        .arg(build)
-        .env_remove("CESLOPE_CACHE")
-        .output()
-        .unwrap()
+    Command::new(env!("CARGO_BIN_EXE_ceslope")).args(args).arg("--build").arg(build).env_remove("CESLOPE_CACHE").output().unwrap()
 }
 
 /// Current of a long-channel curve with mobility reduction, the form of the synthetic cases.

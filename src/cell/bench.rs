@@ -1,6 +1,6 @@
 use super::Cell;
 use super::nominal::Thresholds;
-use crate::spice::control::{self, Level, Run, Setting, Tran};
+use crate::spice::control::{self, LEVEL_AGREEMENT, Level, Run, Setting, Tran};
 use crate::spice::deck::{self, Deck, num};
 use crate::spice::runner::Runner;
 use anyhow::{Result, anyhow, bail, ensure};
@@ -8,6 +8,7 @@ use std::collections::BTreeMap;
 
 pub const START: f64 = 50e-12; // flat input before the edge
 const WINDOW: f64 = 60e-9; // last resort stop after the ramp; a run normally ends at its stop condition
+const CUT_RAMP_SLACK: f64 = 1e-4; // volts
 const RAMP_DONE: f64 = 1e-6; // share of the supply short of the rail at which a ramp counts as over
 
 // Pin charge runs last CHARGE_STOP, because an internal node left floating by the edge can take
@@ -167,7 +168,7 @@ fn control_run(cell: &Cell, run: &BenchRun, th: &Thresholds) -> Result<Run> {
             (vec![(0.0, volts)], volts, volts)
         };
         settings.push(Setting::Pwl { source: source(pin), points });
-        watched.push(Level { node: input_net(pin), least, greatest });
+        watched.push(Level { node: input_net(pin), least, greatest, slack: LEVEL_AGREEMENT });
     }
     ensure!(levels.len() + 1 == cell.inputs.len(), "run holds {:?}, the cell has inputs {:?}", run.levels, cell.inputs);
     for (target, value) in &run.shifts {
@@ -193,6 +194,8 @@ fn control_run(cell: &Cell, run: &BenchRun, th: &Thresholds) -> Result<Run> {
             if let Some(end) = run.end {
                 ensure!(end > START && end < stop, "run end {end:e} s lies outside its window");
                 stop = end;
+                // ngspice may end a run a few femtoseconds short of its stop, so the levels
+                // of a ramp cut short are held to a tenth of a millivolt
                 if end < START + run.ramp.time {
                     let reached = vdd * (end - START) / run.ramp.time;
                     let level = watched.iter_mut().find(|level| level.node == input_net(&run.ramp.pin)).expect("the ramp pin is watched");
@@ -201,6 +204,7 @@ fn control_run(cell: &Cell, run: &BenchRun, th: &Thresholds) -> Result<Run> {
                     } else {
                         level.least = vdd - reached;
                     }
+                    level.slack = CUT_RAMP_SLACK;
                 }
             }
             Ok(Run {

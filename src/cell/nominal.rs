@@ -154,6 +154,15 @@ impl Key {
     pub fn new(arc: usize, state: usize, input_rises: bool, slew: f64, load: f64) -> Key {
         Key { arc, state, input_rises, slew: slew.to_bits(), load: load.to_bits() }
     }
+
+    pub fn arc(&self) -> usize {
+        self.arc
+    }
+
+    /// The same point of another arc.
+    pub fn with_arc(self, arc: usize) -> Key {
+        Key { arc, ..self }
+    }
 }
 
 /// Simulated points of every arc, side state and input edge of a cell.
@@ -162,6 +171,11 @@ pub trait Points {
 
     /// Simulates the listed (slew, load) points that are not simulated yet.
     fn ensure_points(&mut self, points: &[(f64, f64)]) -> Result<()>;
+
+    /// The same for one arc alone, where the points can tell arcs apart.
+    fn ensure_arc_points(&mut self, _only: Option<usize>, points: &[(f64, f64)]) -> Result<()> {
+        self.ensure_points(points)
+    }
 
     fn point(&self, key: &Key) -> Option<Point>;
 
@@ -248,8 +262,19 @@ impl Points for Sweep<'_> {
         self.cached
     }
 
-    /// Simulates the listed (slew, load) points not simulated yet, one deck per arc and side state.
     fn ensure_points(&mut self, points: &[(f64, f64)]) -> Result<()> {
+        self.simulate(None, points)
+    }
+
+    fn ensure_arc_points(&mut self, only: Option<usize>, points: &[(f64, f64)]) -> Result<()> {
+        self.simulate(only, points)
+    }
+}
+
+impl Sweep<'_> {
+    /// Simulates the listed (slew, load) points not simulated yet, one deck per arc and side
+    /// state, of one arc or of all.
+    fn simulate(&mut self, only: Option<usize>, points: &[(f64, f64)]) -> Result<()> {
         let mut unique: Vec<(f64, f64)> = Vec::new();
         for point in points {
             if !unique.iter().any(|p| p.0.to_bits() == point.0.to_bits() && p.1.to_bits() == point.1.to_bits()) {
@@ -259,7 +284,7 @@ impl Points for Sweep<'_> {
         unique.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
         let mut decks = Vec::new();
         let mut plans = Vec::new();
-        for (a, arc) in self.arcs.iter().enumerate() {
+        for (a, arc) in self.arcs.iter().enumerate().filter(|(a, _)| only.is_none_or(|only| only == *a)) {
             for state in 0..arc.states.len() {
                 let missing: Vec<(f64, f64)> = unique
                     .iter()

@@ -19,6 +19,9 @@ pub const SIGMA: Bound = Bound { pct: 2.0, seconds: 0.1e-12, split_share: 1.0 };
 pub const END_SHARE: f64 = 0.25;
 pub const END_TIME: f64 = 5e-12;
 
+/// Points of one shift deck at most, so that a round spreads over the cores.
+pub const DECK_POINTS: usize = 48;
+
 /// A shift read back against the instance's own value may differ from the asked shift by
 /// the rounding of the written literal, seven significant digits of the whole value.
 const SHIFT_AGREEMENT: f64 = 1e-4;
@@ -187,7 +190,7 @@ pub struct SigmaSweep<'a> {
     runner: &'a Runner,
     nominal: &'a mut dyn Points,
     models: Vec<GroupModel>,
-    own: Vec<Vec<Vec<f64>>>,       // [group][draw][member]
+    own: Vec<Vec<Vec<f64>>>,        // [group][draw][member]
     targets: Vec<Vec<Vec<String>>>, // [group][draw][member], `path[param]`
     derivatives: BTreeMap<DerivativeKey, Derivative>,
     sigmas: BTreeMap<Key, Sigma>,
@@ -343,9 +346,51 @@ impl Points for SigmaSweep<'_> {
         self.cached
     }
 
+    fn ensure_points(&mut self, points: &[(f64, f64)]) -> Result<()> {
+        self.simulate(None, points)
+    }
+
+    fn ensure_arc_points(&mut self, only: Option<usize>, points: &[(f64, f64)]) -> Result<()> {
+        self.simulate(only, points)
+    }
+}
+
+/// One arc of a sweep, seen as a cell of that arc alone, so that each arc refines a sigma grid
+/// of its own.
+pub struct ArcView<'s, 'a> {
+    pub sweep: &'s mut SigmaSweep<'a>,
+    pub arc: usize,
+}
+
+impl Points for ArcView<'_, '_> {
+    fn arcs(&self) -> &[Arc] {
+        &self.sweep.arcs[self.arc..self.arc + 1]
+    }
+
+    fn point(&self, key: &Key) -> Option<Point> {
+        if key.arc() != 0 {
+            return None;
+        }
+        self.sweep.point(&key.with_arc(self.arc))
+    }
+
+    fn simulated(&self) -> usize {
+        self.sweep.simulated
+    }
+
+    fn cached(&self) -> usize {
+        self.sweep.cached
+    }
+
+    fn ensure_points(&mut self, points: &[(f64, f64)]) -> Result<()> {
+        self.sweep.simulate(Some(self.arc), points)
+    }
+}
+
+impl SigmaSweep<'_> {
     /// One deck per arc, side state, group and draw, holding its missing points, both input
     /// edges and both shifts.
-    fn ensure_points(&mut self, points: &[(f64, f64)]) -> Result<()> {
+    fn simulate(&mut self, only: Option<usize>, points: &[(f64, f64)]) -> Result<()> {
         let mut unique: Vec<(f64, f64)> = Vec::new();
         for point in points {
             if !unique.iter().any(|p| p.0.to_bits() == point.0.to_bits() && p.1.to_bits() == point.1.to_bits()) {
@@ -353,11 +398,11 @@ impl Points for SigmaSweep<'_> {
             }
         }
         unique.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
-        self.nominal.ensure_points(&unique)?;
+        self.nominal.ensure_arc_points(only, &unique)?;
 
         let mut decks = Vec::new();
         let mut plans = Vec::new();
-        for (a, arc) in self.arcs.iter().enumerate() {
+        for (a, arc) in self.arcs.iter().enumerate().filter(|(a, _)| only.is_none_or(|only| only == *a)) {
             for state in 0..arc.states.len() {
                 for group in 0..self.models.len() {
                     for draw in 0..self.models[group].draws.len() {
@@ -366,29 +411,28 @@ impl Points for SigmaSweep<'_> {
                             .copied()
                             .filter(|(slew, load)| !self.derivatives.contains_key(&(Key::new(a, state, true, *slew, *load), group, draw)))
                             .collect();
-                        if missing.is_empty() {
-                            continue;
+                        for part in missing.chunks(DECK_POINTS) {
+                            let runs = self.shifted_runs(a, state, group, draw, part)?;
+                            let label = format!(
+                                "shift-{}-{}-{}-s{state}-g{group}-{}",
+                                self.cell.name(),
+                                arc.input,
+                                arc.output,
+                                self.models[group].draws[draw].param
+                            );
+                            let title = format!(
+                                "arc {} {} to {} when {}, group {} shifted in {}, {} points",
+                                self.cell.name(),
+                                arc.input,
+                                arc.output,
+                                arc.states[state].label(),
+                                self.models[group].group.label(&self.cell.subckt),
+                                self.models[group].draws[draw].param,
+                                part.len()
+                            );
+                            decks.push(bench_deck(self.cell, &label, &title, &runs, self.th)?);
+                            plans.push((a, state, group, draw, part.to_vec()));
                         }
-                        let runs = self.shifted_runs(a, state, group, draw, &missing)?;
-                        let label = format!(
-                            "shift-{}-{}-{}-s{state}-g{group}-{}",
-                            self.cell.name(),
-                            arc.input,
-                            arc.output,
-                            self.models[group].draws[draw].param
-                        );
-                        let title = format!(
-                            "arc {} {} to {} when {}, group {} shifted in {}, {} points",
-                            self.cell.name(),
-                            arc.input,
-                            arc.output,
-                            arc.states[state].label(),
-                            self.models[group].group.label(&self.cell.subckt),
-                            self.models[group].draws[draw].param,
-                            missing.len()
-                        );
-                        decks.push(bench_deck(self.cell, &label, &title, &runs, self.th)?);
-                        plans.push((a, state, group, draw, missing));
                     }
                 }
             }
@@ -500,6 +544,63 @@ X6 m A VGND VGND n w=0.65 l=0.15
         assert!(check_shift("d[delvto]", -0.014, 0.0081, 0.0081).is_err());
         assert!(check_shift("d[delvto]", -0.014, -0.014 + 0.0081 * (1.0 + 1.1e-4), 0.0081).is_err());
         check_shift("d[delvto]", -0.014, -0.014 + 0.0081 * (1.0 + 0.9e-4), 0.0081).unwrap();
+    }
+
+    /// Sigmas of every side state at fixed points, as the refinement sees them.
+    struct Fixed {
+        arcs: Vec<Arc>,
+        points: BTreeMap<Key, Point>,
+    }
+
+    impl Points for Fixed {
+        fn arcs(&self) -> &[Arc] {
+            &self.arcs
+        }
+
+        fn ensure_points(&mut self, _points: &[(f64, f64)]) -> Result<()> {
+            Ok(())
+        }
+
+        fn point(&self, key: &Key) -> Option<Point> {
+            self.points.get(key).copied()
+        }
+
+        fn simulated(&self) -> usize {
+            0
+        }
+
+        fn cached(&self) -> usize {
+            0
+        }
+    }
+
+    /// Three side states of one inverting arc at one point, each with its own sigmas.
+    fn three_states(sigmas: [(f64, f64); 3]) -> Fixed {
+        let mut arc = crate::cell::nominal::formula::arc(3);
+        for state in &mut arc.states {
+            state.inverting = true;
+        }
+        let mut points = BTreeMap::new();
+        for (state, (delay, transition)) in sigmas.into_iter().enumerate() {
+            for input_rises in [true, false] {
+                points.insert(Key::new(0, state, input_rises, 1e-10, 1e-15), Point { delay, transition });
+            }
+        }
+        Fixed { arcs: vec![arc], points }
+    }
+
+    #[test]
+    fn the_table_takes_the_largest_sigma_over_side_states_in_both_orders() {
+        let grid = crate::cell::nominal::Grid { slews: vec![1e-10], loads: vec![1e-15] };
+        for sigmas in [[(2e-12, 5e-12), (3e-12, 1e-12), (1e-12, 2e-12)], [(1e-12, 2e-12), (3e-12, 1e-12), (2e-12, 5e-12)]] {
+            let tables = crate::cell::nominal::tables(&three_states(sigmas), &grid).unwrap();
+            assert_eq!((tables[0].cell_rise[0][0], tables[0].cell_fall[0][0]), (3e-12, 3e-12));
+            assert_eq!((tables[0].rise_transition[0][0], tables[0].fall_transition[0][0]), (5e-12, 5e-12));
+        }
+        // a side state without its sigma fails
+        let mut missing = three_states([(2e-12, 5e-12), (3e-12, 1e-12), (1e-12, 2e-12)]);
+        missing.points.remove(&Key::new(0, 1, true, 1e-10, 1e-15));
+        assert!(crate::cell::nominal::tables(&missing, &grid).is_err());
     }
 
     #[test]

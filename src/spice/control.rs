@@ -76,12 +76,13 @@ impl Setting {
     }
 }
 
-/// Least and greatest voltage that a node must show over a run.
+/// Least and greatest voltage that a node must show over a run, each within `slack` volts.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Level {
     pub node: String,
     pub least: f64,
     pub greatest: f64,
+    pub slack: f64,
 }
 
 /// One transient of a loop deck.
@@ -97,7 +98,7 @@ pub struct Run {
 /// Read-back and level tolerances. Parameters print at ten digits, PWL lists at six.
 const PARAM_AGREEMENT: f64 = 1e-7;
 const PWL_AGREEMENT: f64 = 1e-5;
-const LEVEL_AGREEMENT: f64 = 1e-6; // volts
+pub const LEVEL_AGREEMENT: f64 = 1e-6; // volts
 
 const RUN_OPEN: &str = "ceslope-run";
 const RUN_CLOSE: &str = "ceslope-end";
@@ -357,7 +358,7 @@ pub fn parse_runs(stdout: &str, runs: &[Run]) -> Result<Vec<Measures>> {
             let least = value(&least_name(k))?;
             let greatest = value(&greatest_name(k))?;
             ensure!(
-                (least - level.least).abs() <= LEVEL_AGREEMENT && (greatest - level.greatest).abs() <= LEVEL_AGREEMENT,
+                (least - level.least).abs() <= level.slack && (greatest - level.greatest).abs() <= level.slack,
                 "run {r}: v({}) spans {least} to {greatest} V where {} to {} V was asked",
                 level.node,
                 level.least,
@@ -435,7 +436,7 @@ mod tests {
             stop_when: vec!["time > 1e-10".into(), "v(y) < 0.18".into()],
             tran: Tran { step: 2e-12, stop: 6e-8, max_step: 2e-12 },
             measures: vec![("delay".into(), "trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1".into())],
-            levels: vec![Level { node: "a".into(), least: 0.0, greatest: 1.8 }],
+            levels: vec![Level { node: "a".into(), least: 0.0, greatest: 1.8, slack: LEVEL_AGREEMENT }],
         }
     }
 

@@ -1,23 +1,19 @@
-use std::path::{Path, PathBuf};
+use ceslope::cell::draws::KitDraws;
+use ceslope::device::extract::S_TH;
+use ceslope::device::plan::cell_sizes;
+use ceslope::device::slopes::threshold_slopes;
+use ceslope::device::statistics::parse_cell_sigma;
+use ceslope::flow::SigmaInputs;
+use ceslope::kit::{Corner, Kit, project_root};
+use ceslope::spice::runner::Runner;
 
-/// Text of every file that a section of a model library includes.
-pub fn section_includes(file: &Path, section: &str) -> Vec<(PathBuf, String)> {
-    let text = std::fs::read_to_string(file).unwrap_or_else(|e| panic!("{}: {e}", file.display()));
-    let mut inside = false;
-    let mut files = Vec::new();
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words.as_slice() {
-            [keyword, name, ..] if keyword.eq_ignore_ascii_case(".lib") && name.eq_ignore_ascii_case(section) => inside = true,
-            [keyword, ..] if keyword.eq_ignore_ascii_case(".endl") => inside = false,
-            [keyword, path, ..] if inside && keyword.eq_ignore_ascii_case(".include") => {
-                let path = file.parent().unwrap().join(path.trim_matches(|c| c == '"' || c == '\''));
-                let included = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
-                files.push((path, included));
-            }
-            _ => {}
-        }
-    }
-    assert!(!files.is_empty(), "section {section} of {} includes no file", file.display());
-    files
+/// The sensitivity inputs of a kit as the flow builds them, with step 3's cell-size sigma taken
+/// from the committed report, which CI holds equal to a fresh 200-die run.
+#[allow(dead_code)]
+pub fn sigma_inputs(kit: &Kit, corner: &Corner, runner: &Runner) -> SigmaInputs {
+    let report = project_root().join(format!("reports/cell-sigma-{}.csv", kit.name));
+    let cell_sigma = parse_cell_sigma(&std::fs::read_to_string(&report).unwrap()).unwrap();
+    let slopes = threshold_slopes(kit, corner, &cell_sizes(kit).unwrap(), cell_sigma.s_th, runner).unwrap();
+    assert_eq!(cell_sigma.s_th, S_TH);
+    SigmaInputs { draws: KitDraws::load(kit, corner).unwrap(), slopes, cell_sigma }
 }

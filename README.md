@@ -2,7 +2,7 @@
 
 ceslope characterises standard cells and MOSFETs of the sky130A and ihp-sg13g2 kits with ngspice. It extracts threshold voltage by the constant-slope definition of "A new definition of threshold voltage by constant slope for analysis of statistical variations of MOSFETs" (Tanaka, Suzuki and Yamasaki), measures its spread on the kits' own mismatch models, and writes NLDM and LVF Liberty that OpenSTA, Yosys and signoff read.
 
-This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, extracts the five threshold definitions of the paper's Table 1 from every curve, reports their mismatch spread with CSV files and plots, and writes the nominal NLDM library of every cell of both kits at the typical corner. The LVF sigma tables are not built yet, and stand on the pending list (signoff/pending) with the rest of what is open.
+This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, extracts the five threshold definitions of the paper's Table 1 from every curve, reports their mismatch spread with CSV files and plots, and writes the nominal NLDM library of every cell of both kits at the typical corner. The sensitivity sigma of step 4 is built as an engine that `ceslope cells --sigma` runs, and it agrees with direct Monte Carlo at the two points where it was compared, but its tables are not in the written libraries yet, because their refinement does not fit a run (see "Sensitivity sigma" below). The LVF tables stand on the pending list (signoff/pending) with the rest of what is open.
 
 ## Running
 
@@ -18,6 +18,7 @@ The main job is one command. `make` builds ceslope and runs `ceslope all`, which
 | build/devices/KIT/CORNER/statistics.csv | mean, sigma, its standard error and sigma x sqrt(LW) of every size, Vd and definition over the mismatch dies |
 | build/devices/KIT/CORNER/pairs.csv | offset of Vth_sl from every other definition at the same Vd, their correlation, and the slope of each definition on Vth_sl |
 | build/devices/KIT/CORNER/cell-sigma.csv | sigma of Vth_sl at high Vd and of ln(gm_max), and their correlation, at every transistor size of the cells, with the S_th, die count and SHA-256 of the thresholds.csv that they come from |
+| build/sigma/SIGNOFF_CORNER.csv, .md | with `--sigma`, the sensitivity sigma and its Vth_sl term alone at every arc, side state, edge and sigma grid point, and its summary |
 | build/runs/ | one folder per simulated deck, with deck.sp, .spiceinit, the ngspice log and any rawfile |
 | build/cache/ | the output of every finished run, named by the SHA-256 of its deck, or $CESLOPE_CACHE where that is set and not empty |
 
@@ -39,7 +40,10 @@ target/release/ceslope devices --kit sg13g2 --dies 50
 target/release/ceslope extract --kit sg13g2 --s-th 0.2
 target/release/ceslope statistics --kit sg13g2
 target/release/ceslope cells --kit sky130 --cells sky130_fd_sc_hd__a21oi_1
+target/release/ceslope cells --kit sg13g2 --cells sg13g2_inv_1 --sigma
 ```
+
+`--sigma` adds the four sensitivity sigma tables to every arc whose sigma table passes its split rule, and writes BUILD/sigma/SIGNOFF_CORNER.csv with the sigma and its Vth_sl term alone at every arc, side state, edge and sigma grid point, and a short summary of it in BUILD/sigma/SIGNOFF_CORNER.md (under subset/ for some cells). It reads step 3's cell-size statistics from the last `devices` run of the kit in BUILD/devices and fails, naming the command to run, when they are missing.
 
 `ceslope extract` extracts the die files that the last `devices` run left in build/devices/KIT/CORNER afresh, without running ngspice, for instance at the other slope of the paper, and takes their statistics afresh as `devices` does. A folder that holds the nominal die alone gets no statistics files, and any that an earlier run left there are removed. `ceslope statistics` takes the statistics of the thresholds.csv there afresh (every kit at its typical corner without `--kit`), and with `--summary FILE` writes the Markdown summary that reports/devices.md holds.
 
@@ -240,6 +244,28 @@ Pin capacitance is charge over swing at the second slew point and the least load
 
 `ceslope check-pincap` reads one pin's capacitance back from a written file and compares it, within 0.5%, with a second simulation at every side state of the pin. That deck runs one edge through an ammeter, writes a rawfile, and reads the charge at the end of a fixed 50 ms window, with the leakage of each state taken from the first and last points of the same run. CI checks sg13g2_nor2_2 A and sky130_fd_sc_hd__mux2i_2 S.
 
+### Sensitivity sigma
+
+The sensitivity sigma of a delay or an output slew comes from central differences of shifted transients, one pair for every mismatch draw of every transistor group, at every point and side state.
+
+- **Draws.** Each device of a kit file lists the instance parameters that the kit's mismatch section draws on it, with the .param of its coefficient and the form of its sigma. sky130 draws delvto alone, with sigma sw_mm_vth0 / sqrt(l w mult) times the geometry factors of the delvto expression where the term sits inside swx_vth. sg13g2 draws delvto and factuo with coefficient / sqrt(m l w 1e12), and W and L offsets of 4 nm and 2 nm on every instance. The loader holds the list against every card line of the device's mismatch subcircuit, so a draw that the list lacks or names wrongly fails.
+- **Relative shifts.** A shift moves a parameter of the inner model card by one sigma of that instance's draw from the instance's own value. The deck reads every shifted parameter before its first run and again after each run, and ceslope holds the move against the own value. sky130 pfet_01v8_hvt at W/L 1/0.15 carries -14 mV of delvto at tt, so a shift written as an absolute value would move it by 14 mV, and fails.
+- **Groups.** Transistors with the same gate, bulk, device, size and pair of source and drain nodes, in either order, are one group of k members, shifted together. Each member draws its own mismatch, so the group's variance is divided by k. An sg13g2 instance with ng fingers is one member. The groups of every cell are printed.
+- **Model.** With g_p the derivative of the figure with respect to draw p of a group, h_p = dVth_sl/dp at high Vd from device runs with the same shifts at the group's size, a = g_delvto / h_delvto and r_p = g_p - a h_p, the group adds (a^2 s_v^2 + the sum over the other draws of (r_p^2 + 2 a r_p h_p) sigma_p^2) / k, where s_v is step 3's sigma of Vth_sl at that size. On sky130 this is the Vth_sl term alone. The Vth_sl term alone is kept beside the total in BUILD/sigma.
+- **Runs.** One deck holds up to 48 points of one arc, side state, group and draw, both input edges and both shifts. A shifted run ends at the last slew threshold crossing of its nominal run plus a quarter of the time from the start of the ramp and 5 ps, instead of waiting for its ramp to end. Both levels of a ramp cut short are then held to 0.1 mV, because ngspice can end a run a few femtoseconds short of its stop.
+- **Tables.** The table entry of an arc is the largest sigma over its side states. Each arc has a sigma grid of its own, which starts from the kit's index axes. The centre of every interval is run, and an interval is split where bilinear interpolation misses the sensitivity sigma there by more than 2% or 0.1 ps, a fifth of the held-out bound, for at most the three rounds of the nominal tables. An arc whose sigma still misses after the last round gets no sigma tables, keeps its NLDM tables, and needs its row (`ceslope:lvf:sensitivity/CELL/CORNER/ARC` with its measured error). The tables are written with `sigma_type : early_and_late` in the header's time unit, on lu_table_templates of their own.
+
+The checks of the method, with their figures:
+
+| check | run | result |
+|---|---|---|
+| threshold sigma that the draws predict, sqrt(sum h_p^2 sigma_p^2), against step 3's measured sigma at every cell size (2,000 copies) | `cargo test --release --test kit_sigma -- --nocapture` | -0.98% to +2.66% on both kits, bound 5%. A sigma without its square root misses at every size, and on nfet_01v8 one without its geometry factor misses by 66% |
+| the engine's derivative for one group against two single-run decks with its delvto set by hand to its own value plus and minus the shift (a21oi_1 B1, A1=0 A2=0) | `cargo test --release --test sensitivity a_derivative -- --nocapture` | equal to the printed digits, bound 1% |
+| two table entries worked out by hand from the printed g_p, h_p and sigmas, against the entries written and read back by name (sg13g2_nor2_2 A with four draws and their cross terms, sky130 nand3_4 A with groups of four) | `cargo test --release --test sensitivity hand_calculation -- --nocapture` | within 0.05%, bound 0.1%. A variance written as sigma is 100% off, flipped cross terms 6.7% to 14.3%, and no division by k 100% |
+| first look against 200 direct Monte Carlo samples with the kit's mismatch models at one point off the kit axes, every side state and edge, not a gate | `cargo test --release --test first_look first_look_ -- --nocapture` | a21oi_1 B1 at 87.8 ps and 4.37 fF within -5.1% to +1.7% (1.2 standard errors at most), sg13g2_inv_1 A at 251.7 ps and 51.9 fF within -5.9% to -1.0%. There the Vth_sl term alone is 44% and 61% low on the falling-input delay and transition of sg13g2_inv_1 |
+
+The tables do not fit a run. The transition sigma has a valley where the output slew stops depending on the threshold, which runs across the slew and load axes, and the split rule keeps splitting along it. sg13g2_inv_1 needed 86,278 shifted transients (36.1 CPU minutes) for a 33 x 37 grid, and still missed by 154% of the split bound after three rounds. sky130_fd_sc_hd__a21oi_1 needed 190,752 (30 x 26, 17 x 18 and 29 x 29 grids for A1, A2 and B1, and only A2 passed). On the same inv_1 data, uniform kit axes and one halving of them leave the transition sigma 1.3 to 4.1 times the held-out bound itself from the fine grid. The whole sample would take many CPU hours where the plan counted 23 to 37 minutes, so the sigma axes go back to review and the written libraries carry no sigma tables until then (`cells --sigma` runs of sg13g2_inv_1 and of the whole sample with `CESLOPE_CACHE`, design review case 62).
+
 ## Tools
 
 | tool | use |
@@ -261,11 +287,11 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | NAME | checks |
 |---|---|
 | a signoff configuration (sky130hd, sg13g2) | lock, logic, liberty, arcs, reference, spec, rebuilt, goals, faults |
-| ceslope | step1, step2, step3, histograms, lvf, heldout, paths, yosys, fault, corner, hv, pelgrom, pocv, asap7 |
+| ceslope | step1, step2, step3, histograms, lvf, heldout, paths, yosys, fault, corner, hv, pelgrom, pocv, asap7, ci-budget |
 
 Whether a part of ceslope is built is read from the code, not from the row. A step or gate is built when ceslope has its subcommand (step1 is `devices`, step3 `statistics`, and the held-out histograms come with `check-heldout`), an LVF item when its method writes sigma tables, a fault when a signoff configuration plants it, a corner when its kit has a corner of that process, hv when the sg13g2 kit has sg13_hv_nmos, and asap7 when there is an asap7 kit. The check fails on any of these:
 
-- a key outside the set, or an lvf, fault or corner row whose item is not one of the specification's
+- a key outside the set, or an lvf, fault or corner row whose item is not one of the specification's (an lvf item may name an arc that a built method leaves out, as `sensitivity/CELL/CORNER/ARC`)
 - a key that an earlier row holds, case aside, because a run matches its rows case aside (the message names both lines)
 - a signoff arcs or reference row, because a missed delay, slew or median is never an open item
 - a row of a built accuracy gate (heldout, paths)
@@ -287,11 +313,13 @@ Micro may be written as u, as the micro sign (µ) or as the Greek mu (μ). The n
 
 A cell left out of the library and a step 3 miss need more than their key. The run that finds them compares each row's reason with the fresh one, word for word with whitespace aside, so every figure must match as printed (the share to 1%, times to 0.01 ps). A missing row and a stale one (such as "left out", or a share of 104% where the build measured 282%) both fail the run, which prints the fresh row for each.
 
+A ci-budget row holds the figures of a CI run that goes past its budget (80 CPU minutes of simulation, 60 minutes on 2 cores), and is never a plan, so it can stand beside built parts.
+
 A row under which nothing fails must be removed, as signoff asks of its own keys. Each run judges the rows of its own scope, case aside:
 
 | command | rows judged |
 |---|---|
-| cells, all | `NAME:liberty:CELL/CORNER/present` of every cell characterised, at its corner |
+| cells, all | `NAME:liberty:CELL/CORNER/present` of every cell characterised, at its corner, and with `--sigma` also `ceslope:lvf:sensitivity/CELL/CORNER/ARC` |
 | devices with mismatch dies, statistics, all | `ceslope:step3:KIT/CORNER/...` of every kit and corner whose statistics were taken |
 
 A row of the scope that has no fresh miss fails the run, which prints it with its line under "met, remove". Rows of other kits, corners and cells are left alone, so a run of one kit never flags the rows of the other, and a run of some cells never flags the rows of the rest. A nominal device run takes no statistics and judges no step 3 row.
