@@ -15,7 +15,7 @@ use std::path::{Path, PathBuf};
     name = "ceslope",
     version,
     about = "Id-Vg die sweeps of the sky130 and sg13g2 devices with their five threshold definitions and mismatch \
-             statistics, and nominal NLDM Liberty of their cells, run with ngspice. LVF sigma tables are not built yet."
+             statistics, and NLDM Liberty of their cells, run with ngspice. Sensitivity LVF sigma tables are built on request (cells --sigma) and are not yet in the written libraries."
 )]
 struct Cli {
     /// Folder for run folders, the cache, device curves and fresh Liberty

@@ -1,7 +1,6 @@
 use ceslope::scratch::Scratch;
 use std::path::Path;
 use std::process::{Command, Output};
-use std::sync::OnceLock;
 
 fn ceslope(build: &Path, args: &[&str]) -> Output {
     let mut command = Command::new(env!("CARGO_BIN_EXE_ceslope"));
@@ -9,40 +8,6 @@ fn ceslope(build: &Path, args: &[&str]) -> Output {
     if ["cells", "devices", "all", "check-pincap"].contains(&args[0]) {
         command.args(["--jobs", "2"]);
     }
-    command.output().unwrap()
-}
-
-// SHARED DEVICE STATISTICS
-// A cells run reads step 3's cell-size statistics of its build, so the tests that build cells
-// share one device run of 50 mismatch dies of sg13g2, and one cache for the cell decks.
-struct Shared {
-    scratch: Scratch,
-}
-
-static SHARED: OnceLock<Shared> = OnceLock::new();
-
-fn shared() -> &'static Shared {
-    SHARED.get_or_init(|| {
-        let scratch = Scratch::new("cli-shared").unwrap();
-        let output = ceslope(&scratch.join("build"), &["devices", "--kit", "sg13g2", "--dies", "50"]);
-        assert!(output.status.success(), "{}", stderr(&output));
-        Shared { scratch }
-    })
-}
-
-/// A build folder holding the shared statistics, for a cells run with the shared cache.
-fn with_statistics(build: &Path) {
-    let folder = Path::new("devices/sg13g2/typ_1p20V_25C");
-    std::fs::create_dir_all(build.join(folder)).unwrap();
-    for name in ["thresholds.csv", "cell-sigma.csv"] {
-        std::fs::copy(shared().scratch.join("build").join(folder).join(name), build.join(folder).join(name)).unwrap();
-    }
-}
-
-fn cells(build: &Path, args: &[&str]) -> Output {
-    with_statistics(build);
-    let mut command = Command::new(env!("CARGO_BIN_EXE_ceslope"));
-    command.args(args).arg("--build").arg(build).env("CESLOPE_CACHE", shared().scratch.join("cache")).args(["--jobs", "2"]);
     command.output().unwrap()
 }
 
@@ -98,22 +63,12 @@ fn a_cell_outside_the_kit_fails_before_any_run() {
 }
 
 #[test]
-fn a_cells_run_without_statistics_names_the_device_run() {
-    let scratch = Scratch::new("cli-no-statistics").unwrap();
-    let output = ceslope(scratch.path(), &["cells", "--kit", "sg13g2", "--cells", "sg13g2_inv_1"]);
-    assert!(!output.status.success(), "{}", stdout(&output));
-    let message = stderr(&output);
-    assert!(
-        message.contains("cell-sigma.csv is missing") && message.contains("`ceslope devices --kit sg13g2 --corner typ_1p20V_25C`"),
-        "{message}"
-    );
-}
-
-#[test]
 fn sigma_without_statistics_names_the_device_run() {
     let scratch = Scratch::new("cli-no-statistics").unwrap();
     let output = ceslope(scratch.path(), &["cells", "--kit", "sg13g2", "--cells", "sg13g2_inv_1", "--sigma"]);
     assert!(!output.status.success(), "{}", stdout(&output));
+    let decks = std::fs::read_dir(scratch.join("runs")).map_or(0, |folder| folder.count());
+    assert_eq!(decks, 0, "{}", stdout(&output));
     let message = stderr(&output);
     assert!(
         message.contains("cell-sigma.csv is missing") && message.contains("`ceslope devices --kit sg13g2 --corner typ_1p20V_25C`"),
@@ -142,7 +97,7 @@ fn a_run_of_some_cells_leaves_the_whole_kit_library() {
     std::fs::copy(Path::new("liberty").join(whole), scratch.join("lib").join(whole)).unwrap();
     let before = std::fs::read(scratch.join("lib").join(whole)).unwrap();
 
-    let output = cells(scratch.path(), &["cells", "--kit", "sg13g2", "--cells", "sg13g2_inv_1"]);
+    let output = ceslope(scratch.path(), &["cells", "--kit", "sg13g2", "--cells", "sg13g2_inv_1"]);
     assert!(output.status.success(), "{}", stderr(&output));
     let subset = scratch.join("lib").join("subset").join(whole);
     assert!(stdout(&output).contains(&format!("wrote {} with 1 of the 3 cells of kit sg13g2", subset.display())), "{}", stdout(&output));
@@ -427,7 +382,7 @@ fn a_cells_run_fails_on_a_met_row_of_its_own_cells() {
     ];
     let run = |rows: &[&str]| {
         std::fs::write(&pending, rows.iter().map(|row| format!("{row}\n")).collect::<String>()).unwrap();
-        cells(&build, &["cells", "--kit", "sg13g2", "--cells", "sg13g2_inv_1", "--pending", pending.to_str().unwrap()])
+        with_pending(&build, &pending, &["cells", "--kit", "sg13g2", "--cells", "sg13g2_inv_1"])
     };
 
     let met = run(&[&[inverter][..], &others[..]].concat());

@@ -299,3 +299,35 @@ fn a_size_missing_from_the_statistics_or_a_garbled_file_fails() {
     assert_ne!(garbled, text);
     assert!(parse_cell_sigma(&garbled).is_err());
 }
+
+// GROUPS OF THE KIT CELLS
+
+// mux2i_2 lists X2 and X6 with source and drain swapped, so its 18 transistors make 10 groups.
+#[test]
+fn groups_of_every_cell() {
+    let mut counts = Vec::new();
+    for (kit_name, cell_name, transistors, wanted) in [
+        ("sky130", "sky130_fd_sc_hd__mux2i_2", 18, 10),
+        ("sky130", "sky130_fd_sc_hd__nand3_4", 24, 6),
+        ("sky130", "sky130_fd_sc_hd__a21oi_1", 6, 6),
+        ("sg13g2", "sg13g2_nor2_2", 4, 4),
+    ] {
+        let kit = Kit::load(kit_name).unwrap();
+        let corner = kit.corner(None).unwrap().clone();
+        let cell = Cell::prepare(&kit, &corner, cell_name, Load::Nominal).unwrap();
+        let found = groups(&cell.subckt);
+        for group in &found {
+            println!("{cell_name}: {}", group.label(&cell.subckt));
+        }
+        counts.push((cell_name, cell.subckt.devices.len(), found.len(), transistors, wanted));
+        if cell_name.ends_with("mux2i_2") {
+            let names = |group: &ceslope::cell::sensitivity::Group| -> Vec<String> {
+                group.members.iter().map(|m| cell.subckt.devices[*m].name.clone()).collect()
+            };
+            assert!(found.iter().any(|g| names(g) == ["X2", "X6"]), "X2 and X6 are not one group");
+        }
+    }
+    for (cell, devices, groups, transistors, wanted) in counts {
+        assert_eq!((devices, groups), (transistors, wanted), "{cell}");
+    }
+}
