@@ -15,7 +15,7 @@ use std::path::{Path, PathBuf};
     name = "ceslope",
     version,
     about = "Id-Vg die sweeps of the sky130 and sg13g2 devices with their five threshold definitions and mismatch \
-             statistics, and NLDM Liberty of their cells, run with ngspice. Sensitivity LVF sigma tables are built on request (cells --sigma) and are not yet in the written libraries."
+             statistics, and nominal NLDM Liberty of their cells, run with ngspice. LVF sigma tables in the written libraries are not built yet (cells --sigma builds the sensitivity tables on request)."
 )]
 struct Cli {
     /// Folder for run folders, the cache, device curves and fresh Liberty
@@ -43,7 +43,7 @@ impl Jobs {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Nominal Liberty for cells of one kit and corner
+    /// Nominal Liberty for cells of one kit and corner, with sensitivity sigma tables on request
     Cells {
         #[arg(long, help = kit_help())]
         kit: String,
