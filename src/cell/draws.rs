@@ -237,7 +237,7 @@ struct Line {
 fn logical_lines(physical: &[(String, String)]) -> Vec<Line> {
     let mut lines: Vec<Line> = Vec::new();
     for (raw, at) in physical {
-        let trimmed = strip_comment(raw.trim());
+        let trimmed = crate::spice::includes::strip_comment(raw.trim());
         if trimmed.is_empty() || trimmed.starts_with('*') {
             continue;
         }
@@ -250,21 +250,6 @@ fn logical_lines(physical: &[(String, String)]) -> Vec<Line> {
         }
     }
     lines
-}
-
-/// Drops an end-of-line comment: `;`, `//`, or `$` after a blank or comma, as ngspice does.
-fn strip_comment(line: &str) -> &str {
-    let bytes = line.as_bytes();
-    for at in 1..bytes.len() {
-        let here = bytes[at];
-        let cut = here == b';'
-            || (here == b'/' && bytes.get(at + 1) == Some(&b'/'))
-            || (here == b'$' && matches!(bytes[at - 1], b' ' | b',' | b'\t'));
-        if cut {
-            return line[..at].trim_end();
-        }
-    }
-    line
 }
 
 fn first_word(text: &str) -> String {

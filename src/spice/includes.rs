@@ -213,8 +213,8 @@ fn starts_with_keyword(line: &str, keyword: &str) -> bool {
     line.len() >= keyword.len() && line.is_char_boundary(keyword.len()) && line[..keyword.len()].eq_ignore_ascii_case(keyword)
 }
 
-/// Drops an end-of-line comment: `;`, `//`, or `$` after a blank or comma.
-fn strip_comment(line: &str) -> &str {
+/// Drops an end-of-line comment: `;`, `//`, or `$` after a blank or comma, as ngspice does.
+pub fn strip_comment(line: &str) -> &str {
     let bytes = line.as_bytes();
     for at in 1..bytes.len() {
         let here = bytes[at];
