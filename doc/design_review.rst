@@ -1025,9 +1025,7 @@ came within 0.0024 mV and 0.0013%. The faults are below.
        190,752 shifted runs, and only A2 passed (17 x 18), while A1
        (30 x 26) and B1 (29 x 29) missed by 147% and 332%. The transition
        sigma has a valley where the output slew stops depending on the
-       threshold, and it crosses both axes. On the 33 x 37 inv_1 data the
-       kit axes and one halving of them leave the transition sigma 1.3 to
-       4.1 times the held-out bound itself off.
+       threshold, and it crosses both axes.
      - high
      - None yet. The engine, its runs and the LVF writer are built, and
        ``ceslope cells --sigma`` writes the tables of every arc that

@@ -237,6 +237,7 @@ fn build_kits(cli: &Cli, kits: &[SampleKit], method: &str, jobs: &Jobs, devices:
         let out = subset(library_folder(&cli.build));
         std::fs::create_dir_all(&out).with_context(|| format!("creating {}", out.display()))?;
         let path = flow::library_path(&out, &kit, &corner, method);
+        library.check_sigma()?;
         let text = library.write();
         write_file(&path, |file| file.write_all(text.as_bytes()))?;
         let sigma = subset(cli.build.join("sigma"));

@@ -370,6 +370,17 @@ mod tests {
     }
 
     #[test]
+    fn a_bad_sigma_is_an_error_before_the_write() {
+        let mut bad = sigma(&[0.5, 4.0], &[0.02, 0.5], 0);
+        bad.rise_transition[0][1] = -1e-3;
+        let good = sigma(&[0.5, 4.0], &[0.02, 0.5], 100);
+        let written = library(vec![cell("case_inv_1", &["A", "B"], vec![timing("A", Some(good)), timing("B", Some(bad))])]);
+        let message = written.check_sigma().unwrap_err().to_string();
+        assert!(message.starts_with("sigma of case_inv_1 Y from B: ocv_sigma_rise_transition holds -0.001"), "{message}");
+        library(vec![cell("case_inv_1", &["A"], vec![timing("A", Some(sigma(&[0.5, 4.0], &[0.02, 0.5], 0)))])]).check_sigma().unwrap();
+    }
+
+    #[test]
     fn negative_sigma_is_not_written() {
         let mut sigma = sigma(&[0.5, 4.0], &[0.02, 0.5], 0);
         sigma.check().unwrap();

@@ -163,6 +163,23 @@ impl Library {
 
     /// # Panics
     /// On a sigma that fails [`Sigma::check`], because its tables would not fit their template.
+    /// Holds every sigma table against its own axes before a write, naming the arc of the first
+    /// that fails, so that a bad table stops the run with an error rather than in `write`.
+    pub fn check_sigma(&self) -> anyhow::Result<()> {
+        for cell in &self.cells {
+            for pin in &cell.outputs {
+                for timing in &pin.timing {
+                    if let Some(sigma) = &timing.sigma {
+                        sigma.check().map_err(|error| {
+                            anyhow::anyhow!("sigma of {} {} from {}: {error:#}", cell.name, pin.name, timing.related_pin)
+                        })?;
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
     pub fn write(&self) -> String {
         let h = &self.header;
         let mut out = String::new();

@@ -264,7 +264,7 @@ The checks of the method, with their figures:
 | two table entries worked out by hand from the printed g_p, h_p and sigmas, against the entries written and read back by name (sg13g2_nor2_2 A with four draws and their cross terms, sky130 nand3_4 A with groups of four) | `cargo test --release --test sensitivity hand_calculation -- --nocapture` | within 0.05%, bound 0.1%. A variance written as sigma is 100% off, flipped cross terms 6.7% to 14.3%, and no division by k 100% |
 | first look against 200 direct Monte Carlo samples with the kit's mismatch models at one point off the kit axes, every side state and edge, not a gate | `cargo test --release --test first_look first_look_ -- --nocapture` | a21oi_1 B1 at 87.8 ps and 4.37 fF within -5.1% to +1.7% (1.2 standard errors at most), sg13g2_inv_1 A at 251.7 ps and 51.9 fF within -5.9% to -1.0%. There the Vth_sl term alone is 44% and 61% low on the falling-input delay and transition of sg13g2_inv_1 |
 
-The tables do not fit a run. The transition sigma has a valley where the output slew stops depending on the threshold, which runs across the slew and load axes, and the split rule keeps splitting along it. sg13g2_inv_1 needed 86,278 shifted transients (36.1 CPU minutes) for a 33 x 37 grid, and still missed by 154% of the split bound after three rounds. sky130_fd_sc_hd__a21oi_1 needed 190,752 (30 x 26, 17 x 18 and 29 x 29 grids for A1, A2 and B1, and only A2 passed). On the same inv_1 data, uniform kit axes and one halving of them leave the transition sigma 1.3 to 4.1 times the held-out bound itself from the fine grid. The whole sample would take many CPU hours where the plan counted 23 to 37 minutes, so the sigma axes go back to review and the written libraries carry no sigma tables until then (`cells --sigma` runs of sg13g2_inv_1 and of the whole sample with `CESLOPE_CACHE`, design review case 62).
+The tables do not fit a run. The transition sigma has a valley where the output slew stops depending on the threshold, which runs across the slew and load axes, and the split rule keeps splitting along it. sg13g2_inv_1 needed 86,278 shifted transients (36.1 CPU minutes) for a 33 x 37 grid, and still missed by 154% of the split bound after three rounds. sky130_fd_sc_hd__a21oi_1 needed 190,752 (30 x 26, 17 x 18 and 29 x 29 grids for A1, A2 and B1, and only A2 passed). The whole sample would take many CPU hours where the plan counted 23 to 37 minutes, so the sigma axes go back to review and the written libraries carry no sigma tables until then (`cells --sigma` runs of sg13g2_inv_1 and of the whole sample with `CESLOPE_CACHE`, design review case 62).
 
 ## Tools
 
