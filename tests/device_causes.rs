@@ -6,7 +6,6 @@ use ceslope::device::statistics::parse_cell_sigma;
 use ceslope::kit::{Corner, Kit, Load, expand_path, project_root};
 use ceslope::scratch::Scratch;
 use ceslope::spice::cache::Cache;
-use ceslope::spice::control;
 use ceslope::spice::deck::{self, num};
 use ceslope::spice::runner::Runner;
 use std::path::{Path, PathBuf};
@@ -29,9 +28,7 @@ struct Probe {
 }
 
 fn instance(kit: &Kit, plan: &[Size], device: usize) -> String {
-    let size = &plan[die::placements(plan)[device].size];
-    let element = &kit.device_element;
-    format!("@{element}.x{device}.{element}{}", size.device).to_ascii_lowercase()
+    die::instance(kit, device, &plan[die::placements(plan)[device].size].device)
 }
 
 /// The die deck of `plan` with the settings altered before the sweep and the listed instance
@@ -49,20 +46,10 @@ fn probe(
 ) -> Probe {
     let mut deck = die::die_deck(kit, corner, plan, 0, models).unwrap();
     deck.label = label.to_string();
-
     let alters: String =
         settings.iter().map(|s| format!("alter {}[{}] = {}\n", instance(kit, plan, s.device), s.param, num(s.value))).collect();
-    let sweep = "set filetype=ascii\ndc vg ";
-    assert_eq!(deck.text.matches(sweep).count(), 1, "the die deck has changed its sweep");
-    deck.text = deck.text.replacen(sweep, &format!("{alters}{sweep}"), 1);
-
-    // the read-back lines of the project's read deck, placed after the rawfile is written
     let targets: Vec<String> = reads.iter().map(|(device, param)| format!("{}[{param}]", instance(kit, plan, *device))).collect();
-    let block = control::read_block(&targets).unwrap();
-    let lines = &block[block.find("set numdgt").unwrap()..block.find(control::CPU_END).unwrap()];
-    assert_eq!(deck.text.matches(control::CPU_END).count(), 1, "the die deck has changed its CPU lines");
-    deck.text = deck.text.replacen(control::CPU_END, &format!("{lines}{}", control::CPU_END), 1);
-    deck.reads = targets.len();
+    die::add_probe(&mut deck, &alters, &targets).unwrap();
 
     let output = runner.run(&deck).unwrap_or_else(|e| panic!("{label}: {e:#}"));
     let die = Die::from_output(&output, plan, 0, die::seed(kit, 0), corner.vdd).unwrap();
