@@ -331,3 +331,25 @@ fn groups_of_every_cell() {
         assert_eq!((devices, groups), (transistors, wanted), "{cell}");
     }
 }
+
+// CUT RUNS
+
+// A cut run ends at its stop alone: with the stop conditions as well, a run that met them on its
+// last point left the pause pending, and the next run of the same edge (nand2_1 A, the other
+// shift) stopped at its first point.
+#[test]
+fn a_cut_run_has_no_stop_condition() {
+    let (cell, th, slews, loads) = prepare("sky130", "sky130_fd_sc_hd__nand2_1");
+    let scratch = Scratch::new("sensitivity-cut").unwrap();
+    let runner = Runner::new(scratch.path(), 2).unwrap();
+    let (arcs, a) = find_arc(&cell, &runner, "A");
+    let run = arc_runs(&cell, &arcs[a], 0, &[(slews[3], loads[1])], &th).remove(0);
+    let end = 3.2e-10;
+    let cut = BenchRun { end: Some(end), ..run.clone() };
+    let text = |runs: &[BenchRun]| bench_deck(&cell, "cut", "nand2_1 A cut", runs, &th).unwrap().text;
+    let both = text(&[cut.clone(), cut.clone()]);
+    assert_eq!(both.matches("stop when").count(), 0, "{both}");
+    assert_eq!(both.matches(" 3.200000e-10 0 ").count(), 2, "{both}");
+    let whole = text(&[run.clone(), run]);
+    assert_eq!(whole.matches("stop when").count(), 2, "{whole}");
+}

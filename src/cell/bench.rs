@@ -207,9 +207,13 @@ fn control_run(cell: &Cell, run: &BenchRun, th: &Thresholds) -> Result<Run> {
                     level.slack = CUT_RAMP_SLACK;
                 }
             }
+            // A cut run ends at its stop alone. With its stop conditions as well, a run that
+            // met them on its very last point left the pause pending, and the next run of the
+            // same edge stopped at its first point with its measures failed.
+            let stop_when = if run.end.is_some() { vec![] } else { vec![ramp_done, stop_condition(output, *output_rises, vdd, th)] };
             Ok(Run {
                 settings,
-                stop_when: vec![ramp_done, stop_condition(output, *output_rises, vdd, th)],
+                stop_when,
                 tran: Tran { step, stop, max_step: step },
                 measures: arc_measures(&run.ramp, output, *output_rises, vdd, th),
                 levels: watched,

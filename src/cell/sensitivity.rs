@@ -14,9 +14,9 @@ use std::collections::BTreeMap;
 /// centre still misses after the last round loses its sigma tables.
 pub const SIGMA: Bound = Bound { pct: 2.0, seconds: 0.1e-12, split_share: 1.0 };
 
-/// A shifted run ends this far past the last slew threshold crossing of its nominal run, as a
-/// share of the time from the start of the ramp, plus a fixed time.
-pub const END_SHARE: f64 = 0.25;
+/// A shifted run ends this far past the last threshold crossing of its nominal run, as a share
+/// of the time from the start of the ramp, plus a fixed time.
+pub const END_SHARE: f64 = 0.1;
 pub const END_TIME: f64 = 5e-12;
 
 /// Points of one shift deck at most, so that a round spreads over the cores.
@@ -142,12 +142,13 @@ pub fn sigma_of(parts: &[Variance]) -> Result<(f64, f64)> {
 
 // SHIFTED RUNS
 
-/// Stop of a shifted run: the last slew threshold crossing of the nominal run plus a margin.
-/// The output threshold lies between the slew thresholds, so that crossing comes no later than
-/// the output threshold crossing plus the whole slew.
+/// Stop of a shifted run: the last threshold crossing of the nominal run plus a margin. The
+/// output threshold lies between the slew thresholds, so the last output crossing comes no
+/// later than the output threshold crossing plus the whole slew. A slow ramp can cross its own
+/// threshold after the output has switched (a negative delay), and then it crosses last.
 pub fn run_end(nominal: &Point, ramp: f64, input_rises: bool, th: &Thresholds) -> f64 {
-    let input = if input_rises { th.input_rise } else { 1.0 - th.input_fall };
-    let last = START + ramp * input + nominal.delay + nominal.transition * th.slew_derate;
+    let input = START + ramp * if input_rises { th.input_rise } else { 1.0 - th.input_fall };
+    let last = input.max(input + nominal.delay + nominal.transition * th.slew_derate);
     last + END_SHARE * (last - START) + END_TIME
 }
 
@@ -625,5 +626,14 @@ X6 m A VGND VGND n w=0.65 l=0.15
         let falling = run_end(&nominal, 100e-12, false, &derated);
         let last = START + 70e-12 + 40e-12 + 15e-12;
         assert!((falling - (last + END_SHARE * (last - START) + END_TIME)).abs() < 1e-18);
+
+        // an output that switches 40 ps before the ramp crosses its threshold, with a 30 ps slew,
+        // ends after the input crossing, and one that ends 1 ps after it too
+        let early = Point { delay: -40e-12, transition: 30e-12 };
+        let input = START + 50e-12;
+        assert!((run_end(&early, 100e-12, true, &th) - (input + END_SHARE * (input - START) + END_TIME)).abs() < 1e-18);
+        let just = Point { delay: -29e-12, transition: 30e-12 };
+        let last = input + 1e-12;
+        assert!((run_end(&just, 100e-12, true, &th) - (last + END_SHARE * (last - START) + END_TIME)).abs() < 1e-18);
     }
 }

@@ -252,7 +252,7 @@ The sensitivity sigma of a delay or an output slew comes from central difference
 - **Relative shifts.** A shift moves a parameter of the inner model card by one sigma of that instance's draw from the instance's own value. The deck reads every shifted parameter before its first run and again after each run, and ceslope holds the move against the own value. sky130 pfet_01v8_hvt at W/L 1/0.15 carries -14 mV of delvto at tt, so a shift written as an absolute value would move it by 14 mV, and fails.
 - **Groups.** Transistors with the same gate, bulk, device, size and pair of source and drain nodes, in either order, are one group of k members, shifted together. Each member draws its own mismatch, so the group's variance is divided by k. An sg13g2 instance with ng fingers is one member. The groups of every cell are printed.
 - **Model.** With g_p the derivative of the figure with respect to draw p of a group, h_p = dVth_sl/dp at high Vd from device runs with the same shifts at the group's size, a = g_delvto / h_delvto and r_p = g_p - a h_p, the group adds (a^2 s_v^2 + the sum over the other draws of (r_p^2 + 2 a r_p h_p) sigma_p^2) / k, where s_v is step 3's sigma of Vth_sl at that size. On sky130 this is the Vth_sl term alone. The Vth_sl term alone is kept beside the total in BUILD/sigma.
-- **Runs.** One deck holds up to 48 points of one arc, side state, group and draw, both input edges and both shifts. A shifted run ends at the last slew threshold crossing of its nominal run plus a quarter of the time from the start of the ramp and 5 ps, instead of waiting for its ramp to end. Both levels of a ramp cut short are then held to 0.1 mV, because ngspice can end a run a few femtoseconds short of its stop.
+- **Runs.** One deck holds up to 48 points of one arc, side state, group and draw, both input edges and both shifts. A shifted run ends at the last threshold crossing of its nominal run (the output's last slew threshold, or the input's own threshold where a slow ramp crosses it after the output has switched) plus a tenth of the time from the start of the ramp and 5 ps, instead of waiting for its ramp to end. It has no stop condition, because a run that met its conditions on its very last point left the pause pending, and the next run of the same edge stopped at its first point. Both levels of a ramp cut short are held to 0.1 mV, because ngspice can end a run a few femtoseconds short of its stop.
 - **Tables.** The table entry of an arc is the largest sigma over its side states. Each arc has a sigma grid of its own, which starts from the kit's index axes. The centre of every interval is run, and an interval is split where bilinear interpolation misses the sensitivity sigma there by more than 2% or 0.1 ps, a fifth of the held-out bound, for at most the three rounds of the nominal tables. An arc whose sigma still misses after the last round gets no sigma tables, keeps its NLDM tables, and needs its row (`ceslope:lvf:sensitivity/CELL/CORNER/ARC` with its measured error). The tables are written with `sigma_type : early_and_late` in the header's time unit, on lu_table_templates of their own.
 
 The checks of the method, with their figures:
@@ -261,7 +261,7 @@ The checks of the method, with their figures:
 |---|---|---|
 | threshold sigma that the draws predict, sqrt(sum h_p^2 sigma_p^2), against step 3's measured sigma at every cell size (2,000 copies) | `cargo test --release --test kit_sigma -- --nocapture` | -0.98% to +2.66% on both kits, bound 5%. A sigma without its square root misses at every size, and on nfet_01v8 one without its geometry factor misses by 66% |
 | the engine's derivative for one group against two single-run decks with its delvto set by hand to its own value plus and minus the shift (a21oi_1 B1, A1=0 A2=0) | `cargo test --release --test sensitivity a_derivative -- --nocapture` | equal to the printed digits, bound 1% |
-| two table entries worked out by hand from the printed g_p, h_p and sigmas, against the entries written and read back by name (sg13g2_nor2_2 A with four draws and their cross terms, sky130 nand3_4 A with groups of four) | `cargo test --release --test sensitivity hand_calculation -- --nocapture` | within 0.05%, bound 0.1%. A variance written as sigma is 100% off, flipped cross terms 6.7% to 14.3%, and no division by k 100% |
+| the four table entries of one point worked out by hand from the printed g_p, h_p and sigmas, against the entries written and read back by name (sg13g2_nor2_2 A with four draws and their cross terms, sky130 nand3_4 A with groups of four) | `cargo test --release --test sensitivity hand_calculation -- --nocapture` | within 0.05%, bound 0.1%. A variance written as sigma is 100% off, flipped cross terms 6.7% to 14.3%, and no division by k 100% |
 | first look against 200 direct Monte Carlo samples with the kit's mismatch models at one point off the kit axes, every side state and edge, not a gate | `cargo test --release --test first_look first_look_ -- --nocapture` | a21oi_1 B1 at 87.8 ps and 4.37 fF within -5.1% to +1.7% (1.2 standard errors at most), sg13g2_inv_1 A at 251.7 ps and 51.9 fF within -5.9% to -1.0%. There the Vth_sl term alone is 44% and 61% low on the falling-input delay and transition of sg13g2_inv_1 |
 
 The tables do not fit a run. The transition sigma has a valley where the output slew stops depending on the threshold, which runs across the slew and load axes, and the split rule keeps splitting along it. sg13g2_inv_1 needed 86,278 shifted transients (36.1 CPU minutes) for a 33 x 37 grid, and still missed by 154% of the split bound after three rounds. sky130_fd_sc_hd__a21oi_1 needed 190,752 (30 x 26, 17 x 18 and 29 x 29 grids for A1, A2 and B1, and only A2 passed). The whole sample would take many CPU hours where the plan counted 23 to 37 minutes, so the sigma axes go back to review and the written libraries carry no sigma tables until then (`cells --sigma` runs of sg13g2_inv_1 and of the whole sample with `CESLOPE_CACHE`, design review case 62).
