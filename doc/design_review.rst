@@ -1054,7 +1054,7 @@ came within 0.0024 mV and 0.0013%. The faults are below.
        it within 1e-4 of the shift.
      - ``a_shift_is_relative_to_the_own_value``, which reads -14.0 mV and
        fails the absolute shift.
-   * - 66
+   * - 65
      - A cut run that kept its stop conditions met them on its very last
        point, and the pause stayed pending. In a nand2_1 A shift deck the
        next run, of the same edge with the other shift, stopped at its
@@ -1067,7 +1067,7 @@ came within 0.0024 mV and 0.0013%. The faults are below.
        margin.
      - ``a_cut_run_has_no_stop_condition`` and the unit test of the stop
        with a negative delay.
-   * - 65
+   * - 66
      - Case 1 carried the current factor as ln(gm_max). The plan's review
        found that model 8% to 14% high on sg13g2 transitions.
      - note
