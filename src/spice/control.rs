@@ -529,6 +529,47 @@ mod tests {
         parse_runs(&format!("{good}{second}"), &runs).unwrap();
     }
 
+    fn shifted(value: f64) -> Run {
+        let mut shifted = run(1e-15, RAMP);
+        shifted.settings.push(Setting::Shift { device: "m.xdut.x0.mn".into(), param: "delvto".into(), value });
+        shifted
+    }
+
+    fn own_block(own: &str) -> String {
+        format!("ceslope-own\nown_2 = {own}\nceslope-own-end\n")
+    }
+
+    fn with_shift(r: usize, shift: &str) -> String {
+        printed(r, "3.1e-11", "1e-15", "0", LIST).replace("ceslope-pwl", &format!("setting_2 = {shift}\nceslope-pwl"))
+    }
+
+    #[test]
+    fn a_shift_reports_the_own_value_read_before_the_first_run() {
+        let runs = [shifted(-0.006), shifted(-0.022)];
+        let text = block(&runs).unwrap();
+        let own_at = text.find("let own_2 = @m.xdut.x0.mn[delvto]\n").unwrap();
+        assert!(own_at < text.find("* RUN 0").unwrap(), "{text}");
+        assert!(text.contains("alter @m.xdut.x0.mn[delvto] = -6.000000e-3\n"), "{text}");
+
+        let log = format!("{}{}{}", own_block("-1.4000000000e-02"), with_shift(0, "-6.0e-03"), with_shift(1, "-2.2e-02"));
+        let results = parse_runs(&log, &runs).unwrap();
+        assert_eq!((results[0]["own_2"], results[0]["setting_2"]), (-0.014, -0.006));
+        assert_eq!((results[1]["own_2"], results[1]["setting_2"]), (-0.014, -0.022));
+
+        // no own values, a garbled one, one printed after a run, or a read-back that differs
+        let runs_only = format!("{}{}", with_shift(0, "-6.0e-03"), with_shift(1, "-2.2e-02"));
+        assert!(parse_runs(&runs_only, &runs).unwrap_err().to_string().contains("no own value"));
+        assert!(parse_runs(&log.replace("own_2 = -1.4000000000e-02", "own_2 = -1.4x-02"), &runs).is_err());
+        let late = format!("{}{}{}", with_shift(0, "-6.0e-03"), own_block("-1.4e-02"), with_shift(1, "-2.2e-02"));
+        assert!(parse_runs(&late, &runs).is_err());
+        assert!(parse_runs(&log.replace("setting_2 = -2.2e-02", "setting_2 = -2.0e-02"), &runs).is_err());
+
+        // a run that sets the same target in another way
+        let mut other = run(1e-15, RAMP);
+        other.settings.push(Setting::Param { device: "m.xdut.x0.mn".into(), param: "delvto".into(), value: -0.006 });
+        assert!(block(&[shifted(-0.006), other]).is_err());
+    }
+
     #[test]
     fn reads_are_parsed_in_order() {
         let text = read_block(&["@m.xdut.x0.mn[delvto]".into(), "@c_y[capacitance]".into()]).unwrap();
