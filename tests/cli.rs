@@ -323,7 +323,7 @@ fn thresholds_of_fifty_dies(build: &Path, failed: bool) {
             let value: f64 = fields[9].parse().unwrap();
             let shift = 1e-3 * ((die * 7 + at as u32 * 3) % 11) as f64;
             fields[9] = if fields[8] == "gm_max" { format!("{:e}", value * (1.0 + shift)) } else { format!("{:.6}", value + shift) };
-            if failed && die >= 1 && die <= 3 && fields[7] == "1.8" && fields[8] == "vth_cw" {
+            if failed && (1..=3).contains(&die) && fields[7] == "1.8" && fields[8] == "vth_cw" {
                 fields[9] = String::new();
                 fields[10] = "no-crossing".into();
             }

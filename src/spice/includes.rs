@@ -267,10 +267,12 @@ fn section_body(lines: &[String], section: &str) -> Option<Vec<String>> {
     Some(lines[start + 1..end].to_vec())
 }
 
+type ScanKey = (PathBuf, u64, SystemTime); // path, size, modification time
+
 /// Reads a file once per size and modification time: its digest and its include, library and
 /// section lines, with leading blanks taken off as ngspice's reader does.
 fn scan(path: &Path) -> Result<Scan> {
-    static SCANS: Mutex<Option<HashMap<(PathBuf, u64, SystemTime), Scan>>> = Mutex::new(None);
+    static SCANS: Mutex<Option<HashMap<ScanKey, Scan>>> = Mutex::new(None);
     let metadata = std::fs::metadata(path).with_context(|| format!("reading model file {}", path.display()))?;
     let key = (path.to_path_buf(), metadata.len(), metadata.modified()?);
     if let Some(scan) = SCANS.lock().unwrap().as_ref().and_then(|map| map.get(&key)) {
