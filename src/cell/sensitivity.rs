@@ -22,8 +22,9 @@ pub const END_TIME: f64 = 5e-12;
 /// Points of one shift deck at most, so that a round spreads over the cores.
 pub const DECK_POINTS: usize = 48;
 
-/// A shift read back against the instance's own value may differ from the asked shift by
-/// the rounding of the written literal, seven significant digits of the whole value.
+/// A shift read back against the instance's own value may differ from the asked shift by the
+/// rounding of the written literal (seven significant digits of the whole value, so 5e-7 of
+/// factuo near 1 against a shift of 3e-3) and by this share of the shift.
 const SHIFT_AGREEMENT: f64 = 1e-4;
 
 // GROUPS
@@ -156,8 +157,10 @@ pub fn run_end(nominal: &Point, ramp: f64, input_rises: bool, th: &Thresholds) -
 /// the first run. A shift written as an absolute value fails here.
 pub fn check_shift(target: &str, own: f64, read: f64, shift: f64) -> Result<()> {
     let moved = read - own;
+    let asked = own + shift;
+    let rounding = (crate::spice::deck::num(asked).parse::<f64>().unwrap_or(f64::NAN) - asked).abs();
     ensure!(
-        (moved - shift).abs() <= SHIFT_AGREEMENT * shift.abs(),
+        (moved - shift).abs() <= SHIFT_AGREEMENT * shift.abs() + rounding,
         "{target} moved {moved:e} from its own value {own:e}, where a shift of {shift:e} was asked"
     );
     Ok(())
@@ -545,6 +548,11 @@ X6 m A VGND VGND n w=0.65 l=0.15
         assert!(check_shift("d[delvto]", -0.014, 0.0081, 0.0081).is_err());
         assert!(check_shift("d[delvto]", -0.014, -0.014 + 0.0081 * (1.0 + 1.1e-4), 0.0081).is_err());
         check_shift("d[delvto]", -0.014, -0.014 + 0.0081 * (1.0 + 0.9e-4), 0.0081).unwrap();
+
+        // factuo near 1 is written to seven digits, 1.003058 for a shift of 3.0576534e-3
+        check_shift("d[factuo]", 1.0, 1.003058, 3.0576534e-3).unwrap();
+        assert!(check_shift("d[factuo]", 1.0, 1.003058 + 1e-6, 3.0576534e-3).is_err());
+        assert!(check_shift("d[factuo]", 1.0, 3.0576534e-3, 3.0576534e-3).is_err());
     }
 
     /// Sigmas of every side state at fixed points, as the refinement sees them.
