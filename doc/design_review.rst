@@ -1079,6 +1079,17 @@ came within 0.0024 mV and 0.0013%. The faults are below.
      - The first look against direct Monte Carlo, which is not a gate,
        and the kit-sigma consistency test (-0.98% to +2.66% at every
        cell size).
+   * - 67
+     - The relative-shift check refused a correct shift of sg13g2 buf_8
+       factuo. The shift of 3.0576534e-3 from its own value 1 is written
+       as 1.003058, seven digits, which is 1.1e-4 of the shift away and
+       past the check's 1e-4.
+     - low
+     - The check allows the rounding of the written literal besides its
+       share of the shift, and the derivative divides by the move that
+       the deck read back.
+     - The unit test of the shift check, with that factuo case and one
+       1e-6 past it.
 
 Not built yet
 -------------
