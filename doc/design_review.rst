@@ -1021,9 +1021,10 @@ came within 0.0024 mV and 0.0013%. The faults are below.
        missed the centre at 1.885 ns and 144 fF by 1234% of the split
        bound (2% or 0.1 ps), 8.71 ps interpolated against 6.99 ps. After
        three rounds its grid was 33 x 37 and still missed by 154%, after
-       86,278 shifted transients (36.1 CPU minutes). sky130 a21oi_1 took
-       190,752 shifted runs, and only A2 passed (17 x 18), while A1
-       (30 x 26) and B1 (29 x 29) missed by 147% and 332%. The transition
+       84,096 shifted transients (34.1 CPU minutes). Over the whole sample
+       only a21oi_1 A2 (17 x 18) and mux2i_2 S (17 x 18) of the 16 arcs
+       passed, the others missed by 119% to 443%, and the sample took
+       866,624 shifted transients, some five CPU hours. The transition
        sigma has a valley where the output slew stops depending on the
        threshold, and it crosses both axes.
      - high

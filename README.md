@@ -264,7 +264,20 @@ The checks of the method, with their figures:
 | the four table entries of one point worked out by hand from the printed g_p, h_p and sigmas, against the entries written and read back by name (sg13g2_nor2_2 A with four draws and their cross terms, sky130 nand3_4 A with groups of four) | `cargo test --release --test sensitivity hand_calculation -- --nocapture` | within 0.05%, bound 0.1%. A variance written as sigma is 100% off, flipped cross terms 6.7% to 14.3%, and no division by k 100% |
 | first look against 200 direct Monte Carlo samples with the kit's mismatch models at one point off the kit axes, every side state and edge, not a gate | `cargo test --release --test first_look first_look_ -- --nocapture` | a21oi_1 B1 at 87.8 ps and 4.37 fF within -5.1% to +1.7% (1.2 standard errors at most), sg13g2_inv_1 A at 251.7 ps and 51.9 fF within -5.9% to -1.0%. There the Vth_sl term alone is 44% and 61% low on the falling-input delay and transition of sg13g2_inv_1 |
 
-The tables do not fit a run. The transition sigma has a valley where the output slew stops depending on the threshold, which runs across the slew and load axes, and the split rule keeps splitting along it. sg13g2_inv_1 needed 86,278 shifted transients (36.1 CPU minutes) for a 33 x 37 grid, and still missed by 154% of the split bound after three rounds. sky130_fd_sc_hd__a21oi_1 needed 190,752 (30 x 26, 17 x 18 and 29 x 29 grids for A1, A2 and B1, and only A2 passed). The whole sample would take many CPU hours where the plan counted 23 to 37 minutes, so the sigma axes go back to review and the written libraries carry no sigma tables until then (`cells --sigma` runs of sg13g2_inv_1 and of the whole sample with `CESLOPE_CACHE`, design review case 62).
+The tables do not fit a run. The transition sigma has a valley where the output slew stops depending on the threshold, which runs across the slew and load axes, and the split rule keeps splitting along it. The whole sample with `--sigma` (sky130 in one run, then nand2_1 and sg13g2 again after the fixes of design review cases 65 and 67, all with `CESLOPE_CACHE`) took 866,624 shifted transients, and only 2 of its 16 arcs passed the split rule after three rounds:
+
+| cell | shifted transients | sigma grids after three rounds | worst centre, share of the split bound |
+|---|---|---|---|
+| a21oi_1 | 190,752 | A1 30 x 26, A2 17 x 18, B1 29 x 29 | 147%, 92.7% (passes), 332% |
+| mux2i_2 | 279,760 | A0 26 x 24, A1 26 x 23, S 17 x 18 | 119%, 140%, 99.0% (passes) |
+| nand3_4 | 63,504 | A 22 x 23, B 17 x 21, C 15 x 19 | 119%, 120%, 122% |
+| inv_1 | 17,072 | A 30 x 32 | 443% |
+| nand2_1 | 51,536 (18.7 CPU minutes) | A 28 x 31, B 22 x 26 | 247%, 219% |
+| sg13g2_nor2_2 | 163,264 | A 24 x 20, B 26 x 25 | 128%, 136% |
+| sg13g2_buf_8 | 16,640 | A 11 x 11 | 130% |
+| sg13g2_inv_1 | 84,096 (34.1 CPU minutes) | A 33 x 37 | 154% |
+
+At the 0.020 to 0.025 CPU s per transient that the nand2_1 and sg13g2 stages printed, that is some five CPU hours, where the plan counted 23 to 37 minutes and the CI budget is 80. The sigma axes therefore go back to review, and the written libraries carry no sigma tables until then (design review case 62).
 
 ## Tools
 
