@@ -1091,6 +1091,44 @@ came within 0.0024 mV and 0.0013%. The faults are below.
        the deck read back.
      - The unit test of the shift check, with that factuo case and one
        1e-6 past it.
+   * - 68
+     - The sg13g2 six-inverter path deck failed on "doAnalyses: Too many
+       iterations without convergence" after each stop condition, though
+       every measure was in place. The direct operating point of the chain
+       does not converge within itl1 (500, and 5,000 as well), ngspice
+       falls back on gmin stepping, and the stale iteration limit is then
+       printed when the stop condition pauses the run. A single cell does
+       not show it.
+     - low
+     - Path decks set `noopiter`, so the operating point goes straight to
+       gmin stepping and a pause prints "pause requested". The convergence
+       line stays an error for every deck.
+     - The path decks of both kits in CI, whose warnings fail the deck.
+   * - 69
+     - The sky130 sample path missed the path bound by a wide margin on
+       its rising input, OpenSTA 407.25 ps against 336.12 ps in the deck,
+       with a21oi_1 B1 at 149.76 ps against 96.10 ps. The deck held the
+       first side state of each stage (A1=0 A2=0), where both parallel
+       PMOS conduct, but the written arcs are unconditional and hold the
+       slowest side state at each point.
+     - high
+     - The path deck runs every combination of side states and holds
+       OpenSTA to the slowest one on each input edge, which is the state
+       that the written arcs model. Every combination is printed, and the
+       mismatch samples run the slowest combination of each edge.
+     - `ceslope check-paths` in CI, and the unit test of the slowest pick
+       with unequal delays in both orders.
+   * - 70
+     - A SPEF net with a ground capacitor and no resistor is partially
+       unannotated in OpenSTA 3.1.0. It kept only the pin capacitance of
+       the load (3.75 fF where 5.75 fF was written on an sg13g2_inv_1
+       net), and printed no warning.
+     - medium
+     - The SPEF carries a resistor of zero ohm from the driver pin to each
+       load pin, so the whole net is annotated.
+     - The six-inverter test, where ceslope's own stage sum, with the wire,
+       must equal OpenSTA's delay within 1%, and the test that holds the
+       SPEF's wire capacitance to the deck's.
 
 Not built yet
 -------------
@@ -1101,7 +1139,9 @@ step 2 extraction with its synthetic curves, the step 3 mismatch statistics
 with their hand check and plots, the cell deck engine, the pending check, the rawfile and .measure parsers, the
 Liberty header reader and the Liberty writer. Nominal NLDM tables, pin
 capacitance and area exist for all eight cells of the two kits at the typical
-corner. The signoff configurations, signoff/pending and .ci/run are in place.
+corner. The timed paths of both kits run in OpenSTA against a transistor
+path deck, with the deck's spread over 400 mismatch samples. The signoff
+configurations, signoff/pending and .ci/run are in place.
 
 The following parts are not built yet, and each stands on the pending list
 until it is:
@@ -1109,6 +1149,7 @@ until it is:
 - sensitivity sigma tables in the written libraries (case 62), and the
   direct Monte Carlo LVF tables
 - the held-out check, including the rules of cases 13 to 16
-- timed paths and POCV
+- OpenSTA's POCV path sigma, ceslope's first-order path sigma and the
+  single-stage POCV path, which all read sigma tables
 - Yosys mapping
 - the planted faults other than doubled-length

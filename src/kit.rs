@@ -31,6 +31,10 @@ pub struct Kit {
     pub devices: Vec<Device>,
     #[serde(rename = "cell")]
     pub cells: Vec<CellEntry>,
+    #[serde(default)]
+    pub timing: Option<PathTiming>,
+    #[serde(default, rename = "path")]
+    pub paths: Vec<PathEntry>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
@@ -126,6 +130,23 @@ pub struct CellEntry {
     pub name: String,
 }
 
+/// Drive and loads of the timed paths, in seconds and farads.
+#[derive(Debug, Clone, Copy, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathTiming {
+    pub slew: f64, // at the first input, as the Liberty measures a slew
+    pub wire: f64, // on every net that a stage drives
+    pub load: f64, // on the last output, besides its wire
+}
+
+/// A timed path: the cell and input pin of every stage, as `CELL/PIN`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathEntry {
+    pub name: String,
+    pub stages: Vec<String>,
+}
+
 /// How a deck loads the models of a corner.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Load {
@@ -194,6 +215,39 @@ pub fn expand_path(text: &str) -> Result<PathBuf> {
     Ok(std::path::absolute(expand(text)?)?)
 }
 
+/// Every path names cells of the kit, and its drive and loads are set and positive.
+fn check_paths(kit: &Kit) -> Result<()> {
+    if kit.paths.is_empty() {
+        return Ok(());
+    }
+    let timing = kit.timing.ok_or_else(|| anyhow!("kit {} has paths but no [timing] table", kit.name))?;
+    for (what, value) in [("slew", timing.slew), ("wire", timing.wire), ("load", timing.load)] {
+        if !(value.is_finite() && value > 0.0) {
+            bail!("path {what} of kit {} is {value}, not a positive number", kit.name);
+        }
+    }
+    let mut names = Vec::new();
+    for path in &kit.paths {
+        if names.contains(&path.name.as_str()) {
+            bail!("path {} is named twice", path.name);
+        }
+        names.push(path.name.as_str());
+        if !path.name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit()) || path.name.is_empty() {
+            bail!("path name '{}' must be lower-case letters and digits", path.name);
+        }
+        if path.stages.is_empty() {
+            bail!("path {} has no stage", path.name);
+        }
+        for stage in &path.stages {
+            let (cell, pin) = stage.split_once('/').ok_or_else(|| anyhow!("stage '{stage}' of path {} is not CELL/PIN", path.name))?;
+            if !kit.has_cell(cell) || pin.is_empty() {
+                bail!("stage '{stage}' of path {} is not a cell and pin of kit {}", path.name, kit.name);
+            }
+        }
+    }
+    Ok(())
+}
+
 impl Kit {
     pub fn load(name: &str) -> Result<Kit> {
         let path = project_root().join("kits").join(format!("{name}.toml"));
@@ -214,6 +268,7 @@ impl Kit {
             }
             check_draws(device).with_context(|| format!("parsing {}", path.display()))?;
         }
+        check_paths(&kit).with_context(|| format!("parsing {}", path.display()))?;
         Ok(kit)
     }
 
@@ -426,6 +481,25 @@ mod tests {
         let error = Kit::load("nokit").unwrap_err().to_string();
         assert!(error.contains("unknown kit 'nokit'"), "{error}");
         assert!(error.contains("sky130") && error.contains("sg13g2"), "{error}");
+    }
+
+    #[test]
+    fn paths_name_cells_of_the_kit() {
+        let kit = Kit::load("sky130").unwrap();
+        check_paths(&kit).unwrap();
+        let bad = |change: &dyn Fn(&mut Kit)| {
+            let mut copy = kit.clone();
+            change(&mut copy);
+            check_paths(&copy).unwrap_err().to_string()
+        };
+        assert!(bad(&|k| k.paths[1].stages[1] = "sky130_fd_sc_hd__a21oi_1".into()).contains("not CELL/PIN"));
+        assert!(bad(&|k| k.paths[1].stages[1] = "nokit_inv/A".into()).contains("not a cell and pin"));
+        assert!(bad(&|k| k.paths[1].name = "inv6".into()).contains("named twice"));
+        assert!(bad(&|k| k.paths[0].stages.clear()).contains("no stage"));
+        assert!(bad(&|k| k.paths[0].name = "Inv-6".into()).contains("lower-case"));
+        assert!(bad(&|k| k.timing = None).contains("no [timing]"));
+        assert!(bad(&|k| k.timing.as_mut().unwrap().wire = 0.0).contains("wire"));
+        assert!(bad(&|k| k.timing.as_mut().unwrap().slew = f64::NAN).contains("slew"));
     }
 
     #[test]

@@ -137,6 +137,22 @@ enum Command {
         #[arg(long, default_value_t = 2)]
         jobs: usize,
     },
+    /// Timed paths of a kit in OpenSTA from a written library against a transistor path deck, and their delay spread over mismatch samples
+    CheckPaths {
+        #[arg(long, help = kit_help())]
+        kit: String,
+        /// Corner of the kit file (default: its first corner)
+        #[arg(long)]
+        corner: Option<String>,
+        /// Liberty file of the kit and corner to time the paths with
+        #[arg(long)]
+        liberty: PathBuf,
+        /// Mismatch samples of the path deck, one deck and seed each (0 runs none)
+        #[arg(long, default_value_t = 0)]
+        samples: u32,
+        #[command(flatten)]
+        jobs: Jobs,
+    },
     /// CPU time of decks that repeat one arc point, to show that a run costs no more late in a long deck
     Benchmark {
         #[arg(long, default_value = "sky130", help = kit_help())]
@@ -352,6 +368,43 @@ fn main() -> Result<()> {
             }
             if !result.passes() {
                 bail!("the written capacitance of {cell} {pin} misses the second simulation");
+            }
+            Ok(())
+        }
+        Command::CheckPaths { kit, corner, liberty, samples, jobs } => {
+            let kit = Kit::load(kit)?;
+            let corner = kit.corner(corner.as_deref())?;
+            let runner = Runner::new(&cli.build, jobs.count())?;
+            let mut reports = Vec::new();
+            let meter = flow::Meter::start(&runner)?;
+            let set = ceslope::path::PathSet::prepare(&kit, corner, &runner)?;
+            let folder = cli.build.join("paths").join(&kit.name).join(&corner.name);
+            let found = ceslope::path::check(&set, liberty, &folder, &runner)?;
+            reports.push(meter.stop(&format!("paths {}", kit.name))?);
+            for line in &found.lines {
+                println!("{line}");
+            }
+            if *samples > 0 {
+                let meter = flow::Meter::start(&runner)?;
+                let (_, th) = ceslope::path::read_library(&set, liberty)?;
+                let choice = found.choice.as_ref().ok_or_else(|| anyhow!("the path check chose no side states"))?;
+                let times = ceslope::path::sample_times(&set, &th, choice, *samples, &runner)?;
+                reports.push(meter.stop(&format!("path samples {}", kit.name))?);
+                for (path, rises, spread) in ceslope::path::delay_spreads(&times)? {
+                    println!(
+                        "path sigma {} {path} {}: {} samples, mean {:.2} ps, sigma {:.3} +- {:.3} ps",
+                        kit.name,
+                        ceslope::path::edge_name(rises),
+                        spread.count,
+                        spread.mean * 1e12,
+                        spread.sigma * 1e12,
+                        spread.sigma_error * 1e12
+                    );
+                }
+            }
+            print_reports(&reports);
+            if !found.misses.is_empty() {
+                bail!("{} path comparisons miss their bound:\n{}", found.misses.len(), found.misses.join("\n"));
             }
             Ok(())
         }

@@ -72,7 +72,7 @@ enum Part {
     Budget,                // a cost over the CI budget, which stands with its figures
 }
 
-const OWN: [(&str, Part); 15] = [
+const OWN: [(&str, Part); 16] = [
     ("step1", Part::Command("devices")),
     ("step2", Part::Command("extract")),
     ("step3", Part::Command("statistics")),
@@ -80,6 +80,7 @@ const OWN: [(&str, Part); 15] = [
     ("lvf", Part::Method),
     ("heldout", Part::Gate("check-heldout")),
     ("paths", Part::Gate("check-paths")),
+    ("path-sigma", Part::Command("check-path-sigma")), // OpenSTA POCV and first-order path sigma, and the single-stage POCV path
     ("yosys", Part::Command("check-yosys")),
     ("fault", Part::Fault),
     ("corner", Part::Corner),

@@ -13,6 +13,7 @@ pub const CELL: &str = include_str!("../../templates/cell.sp");
 pub const TRUTH: &str = include_str!("../../templates/truth.sp");
 pub const CHARGE: &str = include_str!("../../templates/charge.sp");
 pub const IDVG: &str = include_str!("../../templates/idvg.sp");
+pub const PATH: &str = include_str!("../../templates/path.sp");
 
 /// One ngspice run: the deck text, its .spiceinit and what it must give back.
 #[derive(Debug, Clone)]

@@ -1,0 +1,169 @@
+use ceslope::kit::Kit;
+use ceslope::path::{self, PathSet, spef, sta};
+use ceslope::scratch::Scratch;
+use ceslope::spice::runner::Runner;
+use std::path::PathBuf;
+
+fn library(kit: &str) -> PathBuf {
+    let name = if kit == "sky130" { "sky130hd_tt_025C_1v80_sensitivity.lib" } else { "sg13g2_typ_1p20V_25C_sensitivity.lib" };
+    ceslope::kit::project_root().join("liberty").join(name)
+}
+
+fn prepare(kit: &str, scratch: &Scratch) -> (PathSet, Runner) {
+    let kit = Kit::load(kit).unwrap();
+    let runner = Runner::new(scratch.path(), 2).unwrap();
+    let set = PathSet::prepare(&kit, &kit.corners[0], &runner).unwrap();
+    (set, runner)
+}
+
+// HAND CALCULATION
+// The six-inverter chain summed from ceslope's own reading of the written tables, at each
+// stage's slew and load, must give OpenSTA's path delay, so a slew or load that OpenSTA takes
+// differently from the deck shows up as a stage.
+#[test]
+fn six_inverters_sum_to_the_opensta_delay() {
+    for kit in ["sky130", "sg13g2"] {
+        let scratch = Scratch::new(&format!("paths-sum-{kit}")).unwrap();
+        let (set, _) = prepare(kit, &scratch);
+        let (text, th) = path::read_library(&set, &library(kit)).unwrap();
+        let reports = path::opensta_reports(&set, &library(kit), &th, &scratch.join("sta")).unwrap();
+        let chain = set.paths.iter().find(|p| p.name == "inv6").unwrap();
+        for report in reports.iter().filter(|r| r.path == "inv6") {
+            let (sum, stages) = sta::stage_sum(&text, &set, chain, report.input_rises).unwrap();
+            for ((slew, load, delay), stage) in stages.iter().zip(&report.stages) {
+                println!(
+                    "{kit} inv6 {} {}: own {:.3} ps at slew {:.3} ps and {:.4} fF, OpenSTA {:.3} ps at {:.4} fF",
+                    path::edge_name(report.input_rises),
+                    stage.pin,
+                    delay * 1e12,
+                    slew * 1e12,
+                    load * 1e15,
+                    stage.delay * 1e12,
+                    stage.cap * 1e15
+                );
+            }
+            let share = sum / report.arrival - 1.0;
+            println!(
+                "{kit} inv6 {}: own sum {:.3} ps, OpenSTA {:.3} ps, {:+.4}%",
+                path::edge_name(report.input_rises),
+                sum * 1e12,
+                report.arrival * 1e12,
+                100.0 * share
+            );
+            assert!(share.abs() <= path::SUM_BOUND, "{kit}: {share}");
+        }
+    }
+}
+
+// DECK AGAINST ITSELF
+// Every stage measure of the deck is held between the same thresholds as the path measure,
+// so the stage delays must add up to the path delay. A stage measured on the wrong edge finds
+// a later crossing and breaks the sum.
+#[test]
+fn stage_delays_of_the_deck_add_up_to_the_path() {
+    let scratch = Scratch::new("paths-deck").unwrap();
+    let (set, runner) = prepare("sg13g2", &scratch);
+    let (_, th) = path::read_library(&set, &library("sg13g2")).unwrap();
+    let nominal = path::nominal_times(&set, &th, &runner).unwrap();
+    for (_, times) in &nominal.times {
+        let sum: f64 = times.stages.iter().map(|(delay, _)| delay).sum();
+        println!(
+            "sg13g2 {} {}: stages {:.3} ps, path {:.3} ps",
+            times.path,
+            path::edge_name(times.input_rises),
+            sum * 1e12,
+            times.delay * 1e12
+        );
+        assert!((sum - times.delay).abs() < 0.05e-12, "{times:?}");
+    }
+}
+
+// SPEF AND DECK
+#[test]
+fn spef_and_deck_carry_the_same_wires() {
+    let scratch = Scratch::new("paths-spef").unwrap();
+    let (set, _) = prepare("sky130", &scratch);
+    let (_, th) = path::read_library(&set, &library("sky130")).unwrap();
+    let folder = scratch.join("sta");
+    path::opensta_reports(&set, &library("sky130"), &th, &folder).unwrap();
+
+    let written = spef::read_caps(&std::fs::read_to_string(folder.join("paths.spef")).unwrap()).unwrap();
+    let deck = spef::deck_caps(&std::fs::read_to_string(folder.join("paths.sp")).unwrap()).unwrap();
+    assert_eq!(written.len(), 11, "{written:?}");
+    spef::check(&written, &deck).unwrap();
+    for cap in written.values() {
+        assert!((cap - set.timing.wire).abs() < 1e-21);
+    }
+}
+
+// A net left out of the SPEF fails ceslope's own check, and a garbled value fails OpenSTA.
+#[test]
+fn a_bad_spef_fails() {
+    let scratch = Scratch::new("paths-bad-spef").unwrap();
+    let (set, _) = prepare("sg13g2", &scratch);
+    let (_, th) = path::read_library(&set, &library("sg13g2")).unwrap();
+    let folder = scratch.join("sta");
+    path::opensta_reports(&set, &library("sg13g2"), &th, &folder).unwrap();
+    let text = std::fs::read_to_string(folder.join("paths.spef")).unwrap();
+    let deck = spef::deck_caps(&std::fs::read_to_string(folder.join("paths.sp")).unwrap()).unwrap();
+
+    let start = text.find("*D_NET inv6_n3").unwrap();
+    let end = start + text[start..].find("*END").unwrap() + "*END\n".len();
+    let missing = format!("{}{}", &text[..start], &text[end..]);
+    let error = spef::check(&spef::read_caps(&missing).unwrap(), &deck).unwrap_err();
+    assert!(error.to_string().contains("no net inv6_n3"), "{error}");
+
+    let garbled = text.replacen("*CAP\n1 inv6_1:Y 1", "*CAP\n1 inv6_1:Y one", 1);
+    assert_ne!(garbled, text);
+    assert!(spef::read_caps(&garbled).is_err());
+    std::fs::write(folder.join("paths.spef"), &garbled).unwrap();
+    let script = ceslope::kit::project_root().join("sta/paths.tcl");
+    let prelude = sta::prelude(&set, &library("sg13g2"), &folder.join("paths.v"), &folder.join("paths.spef"), &script);
+    let error = sta::run(&folder, &prelude).unwrap_err();
+    println!("garbled SPEF: {error}");
+}
+
+// OPENSTA REPORT
+#[test]
+fn a_missing_or_garbled_report_line_fails() {
+    let scratch = Scratch::new("paths-report").unwrap();
+    let (set, _) = prepare("sg13g2", &scratch);
+    let (_, th) = path::read_library(&set, &library("sg13g2")).unwrap();
+    let folder = scratch.join("sta");
+    path::opensta_reports(&set, &library("sg13g2"), &th, &folder).unwrap();
+    let text = std::fs::read_to_string(folder.join("sta.txt")).unwrap();
+    sta::parse(&text, &set).unwrap();
+
+    let arrival = text.lines().find(|line| line.contains("data arrival time")).unwrap();
+    let stage = text.lines().find(|line| line.contains(" inv6_3/Y (")).unwrap();
+    let cases = [
+        ("no arrival line", text.replacen(arrival, "", 1)),
+        ("garbled arrival", text.replacen(arrival, &arrival.replace("0.", "O."), 1)),
+        ("no stage row", text.replacen(stage, "", 1)),
+        ("swapped edge", text.replacen(stage, &stage.replace(" v inv6_3/Y", " ^ inv6_3/Y"), 1)),
+        ("no end marker", text.replacen("ceslope-path-end inv6 rise", "", 1)),
+        (
+            "a path missing",
+            text.replace("ceslope-path sample fall", "ceslope-path other fall")
+                .replace("ceslope-path-end sample fall", "ceslope-path-end other fall"),
+        ),
+    ];
+    for (what, case) in cases {
+        assert_ne!(case, text, "{what}");
+        assert!(sta::parse(&case, &set).is_err(), "{what}");
+    }
+}
+
+// A library of the other kit is refused before OpenSTA runs.
+#[test]
+fn a_library_of_another_supply_fails() {
+    let scratch = Scratch::new("paths-supply").unwrap();
+    let (set, _) = prepare("sky130", &scratch);
+    let text = std::fs::read_to_string(library("sky130")).unwrap();
+    let other = scratch.join("other.lib");
+    std::fs::write(&other, text.replacen("nom_voltage : 1.8;", "nom_voltage : 1.2;", 1)).unwrap();
+    let error = path::read_library(&set, &other).unwrap_err();
+    assert!(error.to_string().contains("library at 1.2 V") && error.to_string().contains("runs at 1.8 V"), "{error}");
+    assert!(path::read_library(&set, &library("sg13g2")).is_err());
+    assert!(path::read_library(&set, &scratch.join("missing.lib")).is_err());
+}
