@@ -6,6 +6,7 @@ pub mod files;
 pub mod flow;
 pub mod kit;
 pub mod liberty;
+pub mod mapping;
 pub mod pending;
 pub mod scratch;
 pub mod spice;

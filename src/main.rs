@@ -137,6 +137,12 @@ enum Command {
         #[arg(long, default_value_t = 2)]
         jobs: usize,
     },
+    /// Maps synth/small.v onto each Liberty file with Yosys and times the mapped netlist with OpenSTA, in BUILD/yosys/STEM
+    CheckYosys {
+        /// Liberty file to map onto, repeatable or comma separated
+        #[arg(long, required = true, value_delimiter = ',')]
+        liberty: Vec<PathBuf>,
+    },
     /// CPU time of decks that repeat one arc point, to show that a run costs no more late in a long deck
     Benchmark {
         #[arg(long, default_value = "sky130", help = kit_help())]
@@ -355,6 +361,7 @@ fn main() -> Result<()> {
             }
             Ok(())
         }
+        Command::CheckYosys { liberty } => ceslope::mapping::check_libraries(liberty, &cli.build),
         Command::Extract { kit, corner, s_th } => {
             let kit = Kit::load(kit)?;
             let corner = kit.corner(corner.as_deref())?;

@@ -233,11 +233,12 @@ fn pending_option_names_both_kinds_of_row() {
 #[test]
 fn jobs_only_for_commands_that_run_ngspice() {
     let scratch = Scratch::new("cli-jobs").unwrap();
-    let calls: [&[&str]; 4] = [
+    let calls: [&[&str]; 5] = [
         &["extract", "--kit", "nokit"],
         &["statistics", "--kit", "nokit"],
         &["benchmark", "--kit", "nokit"],
         &["pending", "nokit/pending"],
+        &["check-yosys", "--liberty", "nokit/missing.lib"],
     ];
     for call in calls {
         let output = Command::new(env!("CARGO_BIN_EXE_ceslope"))
