@@ -172,8 +172,13 @@ Findings
        committed. CI judges it with signoff and maps it with Yosys but does
        not rebuild its sigma tables. Its sigma tables gained a check after
        the second reading (case 15 below).
-     - Step 4. Yosys mapping of every written file. The direct Monte Carlo
-       Liberty is not built yet and stands on the pending list.
+     - Step 4. Yosys mapping of every written file: CI runs
+       ``ceslope check-yosys`` on every library in build/lib and liberty/,
+       and the cargo test tests/yosys.rs
+       (``a_library_of_a21oi_1_alone_fails`` gives "Library with only 1
+       cell classes cannot be used"). The direct Monte Carlo Liberty is not
+       written yet, stands on the pending list, and will be mapped by the
+       same glob once it is committed.
    * - 10
      - The step 3 hand check fails for sg13g2 on a short wide device. At
        W = 10 um and L = 0.13 um the absolute dl term gives about 5.4 mV um
@@ -1099,7 +1104,8 @@ Built so far are the crate, the kit files, the deck templates, the ngspice
 runner and cache with its model file resolver, the step 1 device sweeps, the
 step 2 extraction with its synthetic curves, the step 3 mismatch statistics
 with their hand check and plots, the cell deck engine, the pending check, the rawfile and .measure parsers, the
-Liberty header reader and the Liberty writer. Nominal NLDM tables, pin
+Liberty header reader, the Liberty writer and the Yosys mapping check
+(``ceslope check-yosys``). Nominal NLDM tables, pin
 capacitance and area exist for all eight cells of the two kits at the typical
 corner. The signoff configurations, signoff/pending and .ci/run are in place.
 
@@ -1110,5 +1116,4 @@ until it is:
   direct Monte Carlo LVF tables
 - the held-out check, including the rules of cases 13 to 16
 - timed paths and POCV
-- Yosys mapping
 - the planted faults other than doubled-length

@@ -62,7 +62,7 @@ On a fresh machine both commands need:
 - python3 with sympy 1.14.0 and mpmath 1.3.0 (CI installs both from PyPI), for scripts/synthetic.py, which writes the synthetic curves of tests/cases/synthetic
 - matplotlib 3.11.2 for python3 (CI installs it from PyPI with numpy), for scripts/plots.py, which draws the plots of the device statistics
 
-CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, compares the fresh mismatch summary and cell-size sigma files with those in reports/, prints the hand check of the device sigma, draws the plots, runs signoff on both configurations, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
+CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, compares the fresh mismatch summary and cell-size sigma files with those in reports/, prints the hand check of the device sigma, draws the plots, runs signoff on both configurations, maps synth/small.v with Yosys onto every library that the run wrote and every committed one and times each with OpenSTA, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
 
 ## Method
 
@@ -244,6 +244,30 @@ Pin capacitance is charge over swing at the second slew point and the least load
 
 `ceslope check-pincap` reads one pin's capacitance back from a written file and compares it, within 0.5%, with a second simulation at every side state of the pin. That deck runs one edge through an ammeter, writes a rawfile, and reads the charge at the end of a fixed 50 ms window, with the leakage of each state taken from the first and last points of the same run. CI checks sg13g2_nor2_2 A and sky130_fd_sc_hd__mux2i_2 S.
 
+### Yosys mapping
+
+`ceslope check-yosys --liberty FILE` maps synth/small.v onto a Liberty file with Yosys and times the mapped netlist with OpenSTA. `--liberty` can be repeated or take a comma list. The design is a 4-bit adder with carry in and out beside four 2:1 multiplexers on one select, with no constant and no flip-flop, because the libraries hold no tie cell and no flip-flop.
+
+- synth/map.tcl runs `synth -top small -flatten` and maps with ABC's classic script (`abc -liberty FILE -script +strash;map`), because the default script fails on a library of a few cells. The netlist is written with `write_verilog -noattr -noexpr`, so a gate that ABC left unmapped shows up as a `$` cell and not as an expression.
+- sta/mapped.tcl reads the same file and the netlist into OpenSTA, links `small`, drives every input from a virtual clock of 10 ns with a transition of 0.05 ns, loads every output with 2 fF, and reports the worst path in ns.
+- Each file has its own run folder, BUILD/yosys/STEM, with the mapped netlist, both logs and the TMPDIR of both tools. Yosys otherwise keeps a cache of converted libraries in /tmp, which every run on the machine shares. Two files of one stem are refused in one call and are mapped with two `--build` folders.
+
+A file passes with a line that gives its cell count per type and the arrival time of the worst path. It fails, with one line that names it and the cause, when:
+
+- yosys or sta is not on PATH, or exits with other than 0
+- the file is missing, does not parse with ceslope's own Liberty reader, or holds no cell
+- a line of the mapped netlist is not understood, or the netlist holds a cell that the file lacks, a Yosys internal cell, an assign of anything but a plain net, or no cell at all
+- OpenSTA prints a line with a warning or an error, or its report has no data arrival time line that parses as a positive figure
+
+On the committed files:
+
+| library | cells | worst arrival |
+|---|---|---|
+| sky130hd_tt_025C_1v80_sensitivity.lib | 66 (a21oi_1 1, inv_1 17, nand2_1 48) | 0.591 ns |
+| sg13g2_typ_1p20V_25C_sensitivity.lib | 82 (inv_1 34, nor2_2 48) | 0.737 ns |
+
+ABC refuses a library of one cell class ("Library with only 1 cell classes cannot be used"), so a file of sky130_fd_sc_hd__a21oi_1 alone fails. Yosys writes the module as `\small`, because small is a Verilog keyword (a charge strength), and OpenSTA links it as small. `cargo test --release --test yosys -- --nocapture` runs these cases and looks the first stage of the sg13g2 worst path up by hand in the library's cell_rise table, which agrees with OpenSTA to the 0.0001 ns of the report.
+
 ### Sensitivity sigma
 
 The sensitivity sigma of a delay or an output slew comes from central differences of shifted transients, one pair for every mismatch draw of every transistor group, at every point and side state.
@@ -286,7 +310,7 @@ At the 0.020 to 0.025 CPU s per transient that the nand2_1 and sg13g2 stages pri
 | Rust (cargo) | builds ceslope |
 | ngspice 45 | every simulation |
 | signoff | sign-off of the written Liberty (OpenSTA and Yosys reading, logic, arcs, kit reference) |
-| OpenSTA (sta), Yosys | called by signoff |
+| OpenSTA (sta), Yosys | called by signoff, and by `ceslope check-yosys` |
 | make | build and test entry points |
 | python3, sympy | synthetic Id-Vg curves and their analytic thresholds |
 | python3, matplotlib | plots of the device statistics |
