@@ -1,4 +1,6 @@
-use ceslope::kit::Kit;
+use ceslope::cell::montecarlo;
+use ceslope::cell::{Cell, logic};
+use ceslope::kit::{Kit, Load};
 use ceslope::path::{self, PathSet, spef, sta};
 use ceslope::scratch::Scratch;
 use ceslope::spice::runner::Runner;
@@ -166,4 +168,95 @@ fn a_library_of_another_supply_fails() {
     assert!(error.to_string().contains("library at 1.2 V") && error.to_string().contains("runs at 1.8 V"), "{error}");
     assert!(path::read_library(&set, &library("sg13g2")).is_err());
     assert!(path::read_library(&set, &scratch.join("missing.lib")).is_err());
+}
+
+// SECOND SIMULATION OF THE PATH SIGMA
+// The path deck's sigma on the sg13g2 sample path is held to a first-order sum over direct
+// samples of each stage alone at its own input slew and load. Each stage adds its own delay
+// spread and its own output slew spread, carried into the later stages through the slopes of the
+// written tables. The stage samples take seeds apart from the path deck's, so the two estimates
+// share no draw. At 100 samples each sigma has a standard error near 7%, and the bound of 30%
+// still fails a sigma off by a factor of the square root of 2.
+#[test]
+fn path_sigma_agrees_with_single_stage_samples() {
+    const SAMPLES: u32 = 100;
+    const BOUND: f64 = 0.30;
+    let scratch = Scratch::new("paths-sigma").unwrap();
+    let (set, runner) = prepare("sg13g2", &scratch);
+    let (text, th) = path::read_library(&set, &library("sg13g2")).unwrap();
+    let nominal = path::nominal_times(&set, &th, &runner).unwrap();
+    let chain = set.paths.iter().find(|p| p.name == "sample").unwrap();
+    let p = set.paths.iter().position(|p| p.name == "sample").unwrap();
+
+    for rises in [true, false] {
+        let (combination, times) = nominal.slowest("sample", rises).unwrap();
+        let tables = sta::stage_tables(&text, &set, chain, rises).unwrap();
+        let mut slews = vec![set.timing.slew];
+        slews.extend(times.stages.iter().map(|(_, slew)| *slew));
+
+        // slopes of delay and output slew on the input slew
+        let (a, b): (Vec<f64>, Vec<f64>) = tables
+            .iter()
+            .zip(&slews)
+            .map(|(table, slew)| {
+                let step = 0.05 * slew;
+                let (d1, s1) = table.at(slew + step);
+                let (d0, s0) = table.at(slew - step);
+                ((d1 - d0) / (2.0 * step), (s1 - s0) / (2.0 * step))
+            })
+            .unzip();
+
+        let mut variance = 0.0;
+        for (k, stage) in chain.stages.iter().enumerate() {
+            let mut coupling = 0.0;
+            let mut carried = 1.0;
+            for j in k + 1..chain.stages.len() {
+                coupling += a[j] * carried;
+                carried *= b[j];
+            }
+            let mut cell = Cell::prepare(&set.kit, &set.corner, &stage.cell, Load::Mismatch).unwrap();
+            cell.kit.seed_base += 500_000;
+            let arcs = logic::truth_table(&set.cells[&stage.cell], &runner).unwrap().arcs();
+            let arc = arcs.iter().find(|arc| arc.input == stage.input).unwrap();
+            let into = if k == 0 { rises } else { chain.rises_after(k - 1, rises) };
+            let got = montecarlo::direct_samples(&cell, arc, (slews[k], tables[k].load), &th, SAMPLES, &runner).unwrap();
+            let edge = got.edges.iter().find(|e| e.state == combination[k] && e.input_rises == into).unwrap();
+            let (var_d, var_s, cov) = moments(&edge.delay, &edge.transition);
+            println!(
+                "sg13g2 sample {} stage {} {}: sigma {:.3} ps, slew sigma {:.3} ps, correlation {:+.3}, carried {:+.3}",
+                path::edge_name(rises),
+                k + 1,
+                stage.cell,
+                var_d.sqrt() * 1e12,
+                var_s.sqrt() * 1e12,
+                cov / (var_d * var_s).sqrt(),
+                coupling
+            );
+            variance += var_d + coupling * coupling * var_s + 2.0 * coupling * cov;
+        }
+
+        let samples = path::sample_times(&set, &th, &nominal.choice, SAMPLES, &runner).unwrap();
+        let (_, _, deck) = path::delay_spreads(&samples).unwrap().into_iter().find(|(name, r, _)| name == "sample" && *r == rises).unwrap();
+        let predicted = variance.sqrt();
+        let error = predicted / deck.sigma - 1.0;
+        println!(
+            "sg13g2 sample {}: path deck sigma {:.3} +- {:.3} ps, first order from single stages {:.3} ps, {:+.1}% (bound {:.0}%)",
+            path::edge_name(rises),
+            deck.sigma * 1e12,
+            deck.sigma_error * 1e12,
+            predicted * 1e12,
+            100.0 * error,
+            100.0 * BOUND
+        );
+        assert_eq!(nominal.choice.rise[p].len(), chain.stages.len());
+        assert!(error.abs() <= BOUND, "{error}");
+    }
+}
+
+/// Variance of each and covariance of the two (N - 1).
+fn moments(x: &[f64], y: &[f64]) -> (f64, f64, f64) {
+    let n = x.len() as f64;
+    let (mx, my) = (x.iter().sum::<f64>() / n, y.iter().sum::<f64>() / n);
+    let sum = |f: &dyn Fn(usize) -> f64| (0..x.len()).map(f).sum::<f64>() / (n - 1.0);
+    (sum(&|i| (x[i] - mx).powi(2)), sum(&|i| (y[i] - my).powi(2)), sum(&|i| (x[i] - mx) * (y[i] - my)))
 }

@@ -181,16 +181,29 @@ fn parse_block(block: &[&str], path: &TimedPath, input_rises: bool) -> Result<Re
 /// Input slew, load and delay of one stage, in seconds and farads.
 pub type StageLookup = (f64, f64, f64);
 
-/// Delay of a path from the written library alone, in seconds: each stage's delay and output
-/// slew interpolated at its input slew and its load, which is the next pin's capacitance for the
-/// edge that reaches it (or the path's load) plus the wire.
-pub fn stage_sum(library: &str, set: &PathSet, path: &TimedPath, input_rises: bool) -> Result<(f64, Vec<StageLookup>)> {
+/// The tables of one stage for the edge that leaves it, and its load, from a written library.
+#[derive(Debug, Clone)]
+pub struct StageTables {
+    pub delay: Table2,      // in the library's units
+    pub transition: Table2, // in the library's units
+    pub load: f64,          // farads, the next pin's capacitance for the edge that reaches it (or the path's load) plus the wire
+    pub time: f64,          // seconds per library time unit
+    pub cap: f64,           // farads per library capacitance unit
+}
+
+impl StageTables {
+    /// Delay and output slew at an input slew, in seconds.
+    pub fn at(&self, slew: f64) -> (f64, f64) {
+        let (x, y) = (slew / self.time, self.load / self.cap);
+        (self.delay.interpolate(x, y) * self.time, self.transition.interpolate(x, y) * self.time)
+    }
+}
+
+/// The tables of every stage of a path on one input edge.
+pub fn stage_tables(library: &str, set: &PathSet, path: &TimedPath, input_rises: bool) -> Result<Vec<StageTables>> {
     let parsed = parse_liberty(library)?;
-    let first = &path.stages[0].cell;
-    let header = header::read_header(library, first)?;
+    let header = header::read_header(library, &path.stages[0].cell)?;
     let (time, cap) = units(&header)?;
-    let mut slew = set.timing.slew;
-    let mut total = 0.0;
     let mut stages = Vec::new();
     for (k, stage) in path.stages.iter().enumerate() {
         let rises = path.rises_after(k, input_rises);
@@ -199,9 +212,27 @@ pub fn stage_sum(library: &str, set: &PathSet, path: &TimedPath, input_rises: bo
             None => set.timing.load,
         } + set.timing.wire;
         let (delay_kind, slew_kind) = if rises { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
-        let delay = table(&parsed, &stage.cell, &stage.output, &stage.input, delay_kind)?.interpolate(slew / time, load / cap) * time;
-        let next_slew = table(&parsed, &stage.cell, &stage.output, &stage.input, slew_kind)?.interpolate(slew / time, load / cap) * time;
-        stages.push((slew, load, delay));
+        stages.push(StageTables {
+            delay: table(&parsed, &stage.cell, &stage.output, &stage.input, delay_kind)?,
+            transition: table(&parsed, &stage.cell, &stage.output, &stage.input, slew_kind)?,
+            load,
+            time,
+            cap,
+        });
+    }
+    Ok(stages)
+}
+
+/// Delay of a path from the written library alone, in seconds: each stage's delay and output
+/// slew interpolated at its input slew and its load, which is the next pin's capacitance for the
+/// edge that reaches it (or the path's load) plus the wire.
+pub fn stage_sum(library: &str, set: &PathSet, path: &TimedPath, input_rises: bool) -> Result<(f64, Vec<StageLookup>)> {
+    let mut slew = set.timing.slew;
+    let mut total = 0.0;
+    let mut stages = Vec::new();
+    for tables in stage_tables(library, set, path, input_rises)? {
+        let (delay, next_slew) = tables.at(slew);
+        stages.push((slew, tables.load, delay));
         total += delay;
         slew = next_slew;
     }

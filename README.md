@@ -2,7 +2,7 @@
 
 ceslope characterises standard cells and MOSFETs of the sky130A and ihp-sg13g2 kits with ngspice. It extracts threshold voltage by the constant-slope definition of "A new definition of threshold voltage by constant slope for analysis of statistical variations of MOSFETs" (Tanaka, Suzuki and Yamasaki), measures its spread on the kits' own mismatch models, and writes NLDM and LVF Liberty that OpenSTA, Yosys and signoff read.
 
-This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, extracts the five threshold definitions of the paper's Table 1 from every curve, reports their mismatch spread with CSV files and plots, and writes the nominal NLDM library of every cell of both kits at the typical corner. The sensitivity sigma of step 4 is built as an engine that `ceslope cells --sigma` runs, and it agrees with direct Monte Carlo at the two points where it was compared, but its tables are not in the written libraries yet, because their refinement does not fit a run (see "Sensitivity sigma" below). The LVF tables stand on the pending list (signoff/pending) with the rest of what is open.
+This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, extracts the five threshold definitions of the paper's Table 1 from every curve, reports their mismatch spread with CSV files and plots, and writes the nominal NLDM library of every cell of both kits at the typical corner. OpenSTA times two paths of each kit from those libraries within 3% of transistor path decks, and Yosys maps a small design onto each of them. The sensitivity sigma of step 4 is built as an engine that `ceslope cells --sigma` runs, and it agrees with direct Monte Carlo at the two points where it was compared, but its tables are not in the written libraries yet, because their refinement does not fit a run (see "Sensitivity sigma" below). The LVF tables stand on the pending list (signoff/pending) with the rest of what is open.
 
 ## Running
 
@@ -49,7 +49,7 @@ target/release/ceslope cells --kit sg13g2 --cells sg13g2_inv_1 --sigma
 
 A library of some of the kit's cells goes to build/lib/subset/, and ceslope prints its path, so it never replaces the library of the whole kit. `make liberty` copies only build/lib/*.lib. A library that left a cell out for a pending row is copied like any other, because the committed copy must follow the fresh build.
 
-Every kit, corner and cell name of a sample file or of `--cells`, and every die count, is checked against the kit files before the first run, and an error names the sample file, the kit and the entry. `ceslope devices --help` lists the kits and the die range. Only the commands that run ngspice in parallel take `--jobs` (devices, cells and all default to the core count, check-pincap to 2). The benchmark runs its decks one at a time so that their CPU times can be compared, and takes no `--jobs`.
+Every kit, corner and cell name of a sample file or of `--cells`, and every die count, is checked against the kit files before the first run, and an error names the sample file, the kit and the entry. `ceslope devices --help` lists the kits and the die range. Only the commands that run ngspice in parallel take `--jobs` (devices, cells, all and check-paths default to the core count, check-pincap to 2). The benchmark runs its decks one at a time so that their CPU times can be compared, and takes no `--jobs`.
 
 The tests are another command, `make test`. They run ngspice on both kits, so they need the same machine as the main job.
 
@@ -62,7 +62,7 @@ On a fresh machine both commands need:
 - python3 with sympy 1.14.0 and mpmath 1.3.0 (CI installs both from PyPI), for scripts/synthetic.py, which writes the synthetic curves of tests/cases/synthetic
 - matplotlib 3.11.2 for python3 (CI installs it from PyPI with numpy), for scripts/plots.py, which draws the plots of the device statistics
 
-CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, compares the fresh mismatch summary and cell-size sigma files with those in reports/, prints the hand check of the device sigma, draws the plots, runs signoff on both configurations, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
+CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, compares the fresh mismatch summary and cell-size sigma files with those in reports/, prints the hand check of the device sigma, draws the plots, runs signoff on both configurations, times the paths of both kits in OpenSTA against their path decks and runs 400 mismatch samples of each path deck, maps synth/small.v with Yosys onto every library that the run wrote and every committed one and times each with OpenSTA, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
 
 ## Method
 
@@ -244,6 +244,84 @@ Pin capacitance is charge over swing at the second slew point and the least load
 
 `ceslope check-pincap` reads one pin's capacitance back from a written file and compares it, within 0.5%, with a second simulation at every side state of the pin. That deck runs one edge through an ammeter, writes a rawfile, and reads the charge at the end of a fixed 50 ms window, with the leakage of each state taken from the first and last points of the same run. CI checks sg13g2_nor2_2 A and sky130_fd_sc_hd__mux2i_2 S.
 
+### Yosys mapping
+
+`ceslope check-yosys --liberty FILE` maps synth/small.v onto a Liberty file with Yosys and times the mapped netlist with OpenSTA. `--liberty` can be repeated or take a comma list. The design is a 4-bit adder with carry in and out beside four 2:1 multiplexers on one select, with no constant and no flip-flop, because the libraries hold no tie cell and no flip-flop.
+
+- synth/map.tcl runs `synth -top small -flatten` and maps with ABC's classic script (`abc -liberty FILE -script +strash;map`), because the default script fails on a library of a few cells. The netlist is written with `write_verilog -noattr -noexpr`, so a gate that ABC left unmapped shows up as a `$` cell and not as an expression.
+- sta/mapped.tcl reads the same file and the netlist into OpenSTA, links `small`, drives every input from a virtual clock of 10 ns with a transition of 0.05 ns, loads every output with 2 fF, and reports the worst path in ns.
+- Each file has its own run folder, BUILD/yosys/STEM, with the mapped netlist, both logs and the TMPDIR of both tools. Yosys otherwise keeps a cache of converted libraries in /tmp, which every run on the machine shares. Two files of one stem are refused in one call and are mapped with two `--build` folders.
+
+A file passes with a line that gives its cell count per type and the arrival time of the worst path. It fails, with one line that names it and the cause, when:
+
+- yosys or sta is not on PATH, or exits with other than 0
+- the file is missing, does not parse with ceslope's own Liberty reader, or holds no cell
+- a line of the mapped netlist is not understood, or the netlist holds a cell that the file lacks, a Yosys internal cell, an assign of anything but a plain net, or no cell at all
+- OpenSTA prints a line with a warning or an error, or its report has no data arrival time line that parses as a positive figure
+
+On the committed files:
+
+| library | cells | worst arrival |
+|---|---|---|
+| sky130hd_tt_025C_1v80_sensitivity.lib | 66 (a21oi_1 1, inv_1 17, nand2_1 48) | 0.591 ns |
+| sg13g2_typ_1p20V_25C_sensitivity.lib | 82 (inv_1 34, nor2_2 48) | 0.737 ns |
+
+ABC refuses a library of one cell class ("Library with only 1 cell classes cannot be used"), so a file of sky130_fd_sc_hd__a21oi_1 alone fails. Yosys writes the module as `\small`, because small is a Verilog keyword (a charge strength), and OpenSTA links it as small. `cargo test --release --test yosys -- --nocapture` runs these cases and looks the first stage of the sg13g2 worst path up by hand in the library's cell_rise table, which agrees with OpenSTA to the 0.0001 ns of the report.
+
+### Timed paths
+
+Each kit file names two paths, a chain of six inv_1 and a chain through every cell of the kit's sample, each stage as a cell and the input that the path enters:
+
+| kit | sample path | input slew | wire on every driven net | load on the last output |
+|---|---|---|---|---|
+| sky130 | inv_1 A, a21oi_1 B1, mux2i_2 A0, nand3_4 A, nand2_1 A | 100 ps | 2 fF | 5 fF |
+| sg13g2 | inv_1 A, nor2_2 A, buf_8 A | 80 ps | 1 fF | 5 fF |
+
+`ceslope check-paths --kit KIT --liberty FILE` writes the paths of the kit as structural Verilog, with each side input tied to a level that lets the edge through (from the cell's truth table), and the wire capacitance of every net that a stage drives as SPEF. OpenSTA reads the library, the netlist and the SPEF (sta/paths.tcl) and reports both input edges of each path. The same chains run in a path deck (templates/path.sp) of the kit netlists that the library was characterised from. Its input ramp has the full-swing time of the library's slew at the first input, every net is loaded by the transistors of the next stage and by the same wire capacitor, and the last output carries the load as well. The SPEF is read back before OpenSTA runs, and a net whose capacitance differs from the deck's fails. Each SPEF net carries a resistor of zero ohm from the driver to the load pin, because OpenSTA 3.1.0 drops the capacitance of a net that no resistor connects, with no warning (design review case 70).
+
+The written arcs are unconditional and hold the slowest side state at each point. The path deck therefore runs every combination of side states (six on the sky130 sample path, one on the others), and OpenSTA is held to the slowest combination on each input edge. With the first side state alone, the sky130 sample path came out 21% over on its rising input (design review case 69).
+
+A path fails when OpenSTA's delay lies more than 10% from the deck's on either edge, and the command then exits with an error that lists every miss. Each comparison prints both delays, the error, each stage's delay and slew on both sides, and the deck's delay under every combination. OpenSTA's delay must also equal, within 1%, ceslope's own sum of the stage delays that it interpolates from the same library at each stage's slew and load, the load being the next pin's capacitance for the edge that reaches it plus the wire. On the committed libraries (`ceslope check-paths --kit KIT --liberty liberty/FILE --samples 400`):
+
+| kit | path | edge | OpenSTA | path deck | error |
+|---|---|---|---|---|---|
+| sky130 | inv6 | rise | 301.03 ps | 303.57 ps | -0.84% |
+| sky130 | inv6 | fall | 308.77 ps | 312.99 ps | -1.35% |
+| sky130 | sample | rise | 407.25 ps | 396.76 ps | +2.64% |
+| sky130 | sample | fall | 413.64 ps | 410.38 ps | +0.79% |
+| sg13g2 | inv6 | rise | 211.55 ps | 210.26 ps | +0.61% |
+| sg13g2 | inv6 | fall | 213.53 ps | 213.26 ps | +0.13% |
+| sg13g2 | sample | rise | 194.06 ps | 190.63 ps | +1.80% |
+| sg13g2 | sample | fall | 164.35 ps | 162.05 ps | +1.42% |
+
+The own stage sum lies within 0.001% of OpenSTA on every path and edge.
+
+With `--samples N` the path deck runs N mismatch samples at the slowest combinations, one deck per sample holding both paths and both edges, with the kit's mismatch section and the seed of sample k that the direct Monte Carlo of a cell takes. The spread of each path delay is printed with the standard error of its sigma. CI runs 400:
+
+| kit | path | edge | mean | sigma |
+|---|---|---|---|---|
+| sky130 | inv6 | rise | 303.52 ps | 4.965 +- 0.176 ps |
+| sky130 | inv6 | fall | 313.68 ps | 4.446 +- 0.157 ps |
+| sky130 | sample | rise | 397.10 ps | 6.673 +- 0.236 ps |
+| sky130 | sample | fall | 410.35 ps | 4.553 +- 0.161 ps |
+| sg13g2 | inv6 | rise | 210.18 ps | 2.762 +- 0.098 ps |
+| sg13g2 | inv6 | fall | 213.19 ps | 2.423 +- 0.086 ps |
+| sg13g2 | sample | rise | 190.70 ps | 2.453 +- 0.087 ps |
+| sg13g2 | sample | fall | 161.97 ps | 1.930 +- 0.068 ps |
+
+The 400 samples took about 9.8 CPU minutes on sky130 (0.74 CPU s per transient, 2.16 times the floor) and 4.7 on sg13g2 (0.35 CPU s, 1.92 times), against the plan's 3 to 10 minutes for the two kits together. These figures come from 380 decks of each kit, scaled to 400, because 20 were cached from a pilot. OpenSTA's POCV path sigma, ceslope's first-order path sigma from the sigma tables and the single-stage POCV check all read sigma tables, which the written libraries do not carry yet, so they stand on the pending list as ceslope:path-sigma.
+
+Path decks set `noopiter`, because the operating point of the sg13g2 inverter chain does not converge directly and ngspice then reports the stale iteration limit as a convergence failure when a stop condition pauses the run (design review case 68).
+
+`cargo test --release --test paths -- --nocapture` runs the checks of the paths:
+
+- The six-inverter chain of both kits, summed from ceslope's own reading of the written tables, gives OpenSTA's delay within 1% (within 0.0002%).
+- The stage delays of the deck add up to its path delay, so a stage measured on the wrong edge shows.
+- The SPEF and the deck carry the same wire on every net. A net left out of the SPEF fails ceslope's own check, and a garbled capacitance fails both that check and OpenSTA's read.
+- An OpenSTA report without its arrival line, with a garbled arrival, without a stage row, with a stage on the wrong edge, without its end marker or without a path fails.
+- A library at another supply fails before OpenSTA runs.
+- The path deck's sigma on the sg13g2 sample path, at 100 samples, agrees within 30% with a first-order sum over 100 direct samples of each stage alone, at its own slew and load and with seeds apart from the path deck's. Each stage adds its delay spread and its output slew spread, carried into later stages through the slopes of the written tables. The sum came out 15.5% low on the rising input and 2.1% low on the falling one.
+
 ### Sensitivity sigma
 
 The sensitivity sigma of a delay or an output slew comes from central differences of shifted transients, one pair for every mismatch draw of every transistor group, at every point and side state.
@@ -286,7 +364,7 @@ At the 0.020 to 0.025 CPU s per transient that the nand2_1 and sg13g2 stages pri
 | Rust (cargo) | builds ceslope |
 | ngspice 45 | every simulation |
 | signoff | sign-off of the written Liberty (OpenSTA and Yosys reading, logic, arcs, kit reference) |
-| OpenSTA (sta), Yosys | called by signoff |
+| OpenSTA (sta), Yosys | called by signoff, and by `ceslope check-paths` and `ceslope check-yosys` |
 | make | build and test entry points |
 | python3, sympy | synthetic Id-Vg curves and their analytic thresholds |
 | python3, matplotlib | plots of the device statistics |
@@ -300,7 +378,7 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is SIGNOFF PASS is
 | NAME | checks |
 |---|---|
 | a signoff configuration (sky130hd, sg13g2) | lock, logic, liberty, arcs, reference, spec, rebuilt, goals, faults |
-| ceslope | step1, step2, step3, histograms, lvf, heldout, paths, yosys, fault, corner, hv, pelgrom, pocv, asap7, ci-budget |
+| ceslope | step1, step2, step3, histograms, lvf, heldout, paths, path-sigma, yosys, fault, corner, hv, pelgrom, pocv, asap7, ci-budget |
 
 Whether a part of ceslope is built is read from the code, not from the row. A step or gate is built when ceslope has its subcommand (step1 is `devices`, step3 `statistics`, and the held-out histograms come with `check-heldout`), an LVF item when its method writes sigma tables, a fault when a signoff configuration plants it, a corner when its kit has a corner of that process, hv when the sg13g2 kit has sg13_hv_nmos, and asap7 when there is an asap7 kit. The check fails on any of these:
 
