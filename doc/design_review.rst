@@ -1156,5 +1156,7 @@ until it is:
   direct Monte Carlo LVF tables
 - the held-out check, including the rules of cases 13 to 16
 - OpenSTA's POCV path sigma, ceslope's first-order path sigma and the
-  single-stage POCV path, which all read sigma tables
+  single-stage POCV path on the written libraries, which all read sigma
+  tables (the single-stage comparison runs in a test on a library of
+  sg13g2_inv_1 written with sigma for it)
 - the planted faults other than doubled-length

@@ -1,6 +1,12 @@
+mod common;
+
 use ceslope::cell::montecarlo;
+use ceslope::cell::nominal::Grid;
 use ceslope::cell::{Cell, logic};
+use ceslope::flow::{CellPlan, characterize_cell, kit_header};
 use ceslope::kit::{Kit, Load};
+use ceslope::liberty::writer::{Library, Rail};
+use ceslope::path::pocv;
 use ceslope::path::{self, PathSet, spef, sta};
 use ceslope::scratch::Scratch;
 use ceslope::spice::runner::Runner;
@@ -259,4 +265,56 @@ fn moments(x: &[f64], y: &[f64]) -> (f64, f64, f64) {
     let (mx, my) = (x.iter().sum::<f64>() / n, y.iter().sum::<f64>() / n);
     let sum = |f: &dyn Fn(usize) -> f64| (0..x.len()).map(f).sum::<f64>() / (n - 1.0);
     (sum(&|i| (x[i] - mx).powi(2)), sum(&|i| (y[i] - my).powi(2)), sum(&|i| (x[i] - mx) * (y[i] - my)))
+}
+
+// SINGLE-STAGE POCV PATH
+// sg13g2_inv_1 is written with sensitivity sigma on a small grid around the path's drive and
+// load, and timed in OpenSTA's POCV mode at three sigma at a point off that grid in both axes.
+// OpenSTA's arrival must equal the nominal delay plus three sigmas that ceslope reads from its
+// own table there. The same arrival against the sigma of the other output edge must miss.
+#[test]
+fn opensta_applies_the_written_sigma_at_three_sigma() {
+    let kit = Kit::load("sg13g2").unwrap();
+    let corner = kit.corner(None).unwrap().clone();
+    let scratch = Scratch::new("paths-pocv").unwrap();
+    let runner = Runner::new(scratch.path(), 2).unwrap();
+    let inputs = common::sigma_inputs(&kit, &corner, &runner);
+    let cell = "sg13g2_inv_1";
+    let (slew, load) = (80e-12, 5e-15);
+    let grid = Grid { slews: vec![slew, 1.02 * slew], loads: vec![load, 1.02 * load] };
+    let plan = CellPlan { sigma: Some(&inputs), grid: Some(grid), rounds: Some(0) };
+    let result = characterize_cell(&kit, &corner, cell, &plan, &runner, &mut Vec::new()).unwrap();
+    assert!(result.sigma_misses.is_empty(), "{:?}", result.sigma_misses);
+    let rails = kit
+        .rails
+        .iter()
+        .map(|r| Rail { pin: r.pin.clone(), voltage: if r.level == "vdd" { corner.vdd } else { 0.0 }, pg_type: r.pg_type.clone() })
+        .collect();
+    let header = kit_header(&corner, cell).unwrap();
+    let library = Library { name: "pocv".into(), command: "single-stage POCV test".into(), header, rails, cells: vec![result.model] };
+    let path = scratch.join("pocv.lib");
+    std::fs::write(&path, library.write()).unwrap();
+
+    let (slew, load) = (1.01 * slew, 1.01 * load);
+    let edges = pocv::single_stage(&path, cell, slew, load, &scratch.join("sta")).unwrap();
+    for edge in &edges {
+        println!(
+            "{cell} {}: OpenSTA {:.3} ps at three sigma, nominal {:.3} ps plus three times {:.4} ps, {:+.3}% (bound {:.0}%)",
+            path::edge_name(edge.input_rises),
+            edge.arrival * 1e12,
+            edge.nominal * 1e12,
+            edge.sigma * 1e12,
+            100.0 * edge.error(),
+            100.0 * pocv::BOUND
+        );
+        assert!(edge.passes(), "{edge:?}");
+    }
+
+    // the rise table's sigma on the fall arrival, and the other way round
+    let [rising, falling] = &edges[..] else { panic!("{edges:?}") };
+    for (edge, other) in [(rising, falling), (falling, rising)] {
+        let wrong = pocv::PocvEdge { sigma: other.sigma, ..edge.clone() };
+        println!("{cell} {} with the other edge's sigma: {:+.3}%", path::edge_name(edge.input_rises), 100.0 * wrong.error());
+        assert!(!wrong.passes(), "{wrong:?}");
+    }
 }

@@ -1,3 +1,4 @@
+pub mod pocv;
 pub mod spef;
 pub mod sta;
 

@@ -81,7 +81,12 @@ pub struct Report {
 /// Runs OpenSTA on the prelude in `folder` and returns its output. A non-zero exit, a missing
 /// sta and any line that holds "Warning" or "Error" fail.
 pub fn run(folder: &Path, prelude: &str) -> Result<String> {
-    let script = folder.join("paths-run.tcl");
+    run_script(folder, "paths-run.tcl", prelude)
+}
+
+/// Runs OpenSTA on a prelude written to `name` in `folder`, as `run` does.
+pub fn run_script(folder: &Path, name: &str, prelude: &str) -> Result<String> {
+    let script = folder.join(name);
     std::fs::write(&script, prelude).with_context(|| format!("writing {}", script.display()))?;
     let output = Command::new("sta")
         .args(["-no_init", "-no_splash", "-exit"])
@@ -239,7 +244,7 @@ pub fn stage_sum(library: &str, set: &PathSet, path: &TimedPath, input_rises: bo
     Ok((total, stages))
 }
 
-fn units(header: &Header) -> Result<(f64, f64)> {
+pub fn units(header: &Header) -> Result<(f64, f64)> {
     Ok((header::try_scale(&header.time_unit)?, header.capacitive_load_unit.scale()))
 }
 
@@ -253,7 +258,7 @@ fn pin_cap(library: &Group, cell: &str, pin: &str, rises: bool) -> Result<f64> {
     Ok(value)
 }
 
-fn table(library: &Group, cell: &str, output: &str, related: &str, kind: &str) -> Result<Table2> {
+pub fn table(library: &Group, cell: &str, output: &str, related: &str, kind: &str) -> Result<Table2> {
     let arc = format!("{cell} {output} from {related}");
     let pin = library
         .group("cell", cell)

@@ -321,6 +321,7 @@ Path decks set `noopiter`, because the operating point of the sg13g2 inverter ch
 - An OpenSTA report without its arrival line, with a garbled arrival, without a stage row, with a stage on the wrong edge, without its end marker or without a path fails.
 - A library at another supply fails before OpenSTA runs.
 - The path deck's sigma on the sg13g2 sample path, at 100 samples, agrees within 30% with a first-order sum over 100 direct samples of each stage alone, at its own slew and load and with seeds apart from the path deck's. Each stage adds its delay spread and its output slew spread, carried into later stages through the slopes of the written tables. The sum came out 15.5% low on the rising input and 2.1% low on the falling one.
+- OpenSTA applies the written sigma tables as ceslope reads them. sg13g2_inv_1 is written with sensitivity sigma on a 2 x 2 grid around 80 ps and 5 fF and timed alone in OpenSTA's POCV mode (`sta::set_pocv_mode normal` before read_liberty, `sta::set_pocv_quantile 3`, sta/pocv.tcl) at 80.8 ps and 5.05 fF, off the grid in both axes. Its arrival equals the nominal delay plus three sigmas from ceslope's own interpolation of the table within 1% (+0.001% and -0.000%). With the sigma of the other output edge the same comparison misses by 2.2% and 2.1%.
 
 ### Sensitivity sigma
 
