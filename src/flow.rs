@@ -403,6 +403,14 @@ pub fn characterize_cell(
     Ok(CellResult { model, misses: done.misses, sigma_misses, terms })
 }
 
+/// The voltage map of a kit's library at a corner.
+pub fn library_rails(kit: &Kit, corner: &Corner) -> Vec<Rail> {
+    kit.rails
+        .iter()
+        .map(|r| Rail { pin: r.pin.clone(), voltage: if r.level == "vdd" { corner.vdd } else { 0.0 }, pg_type: r.pg_type.clone() })
+        .collect()
+}
+
 /// A row that the pending list must hold for a part left out of the written library.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Needed {
@@ -589,11 +597,7 @@ pub fn library(
             None => models.push(result.model),
         }
     }
-    let rails = kit
-        .rails
-        .iter()
-        .map(|r| Rail { pin: r.pin.clone(), voltage: if r.level == "vdd" { corner.vdd } else { 0.0 }, pg_type: r.pg_type.clone() })
-        .collect();
+    let rails = library_rails(kit, corner);
     let library = Library {
         name: format!("ceslope_{}_{}_{method}", kit.signoff, corner.name),
         command: command.to_string(),

@@ -3,9 +3,9 @@ mod common;
 use ceslope::cell::montecarlo;
 use ceslope::cell::nominal::Grid;
 use ceslope::cell::{Cell, logic};
-use ceslope::flow::{CellPlan, characterize_cell, kit_header};
+use ceslope::flow::{CellPlan, characterize_cell, kit_header, library_rails};
 use ceslope::kit::{Kit, Load};
-use ceslope::liberty::writer::{Library, Rail};
+use ceslope::liberty::writer::Library;
 use ceslope::path::pocv;
 use ceslope::path::{self, PathSet, spef, sta};
 use ceslope::scratch::Scratch;
@@ -285,11 +285,7 @@ fn opensta_applies_the_written_sigma_at_three_sigma() {
     let plan = CellPlan { sigma: Some(&inputs), grid: Some(grid), rounds: Some(0) };
     let result = characterize_cell(&kit, &corner, cell, &plan, &runner, &mut Vec::new()).unwrap();
     assert!(result.sigma_misses.is_empty(), "{:?}", result.sigma_misses);
-    let rails = kit
-        .rails
-        .iter()
-        .map(|r| Rail { pin: r.pin.clone(), voltage: if r.level == "vdd" { corner.vdd } else { 0.0 }, pg_type: r.pg_type.clone() })
-        .collect();
+    let rails = library_rails(&kit, &corner);
     let header = kit_header(&corner, cell).unwrap();
     let library = Library { name: "pocv".into(), command: "single-stage POCV test".into(), header, rails, cells: vec![result.model] };
     let path = scratch.join("pocv.lib");
