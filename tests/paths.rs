@@ -162,6 +162,23 @@ fn a_missing_or_garbled_report_line_fails() {
     }
 }
 
+// The command with a build folder relative to where it runs, as CI calls it.
+#[test]
+fn check_paths_runs_from_a_relative_build_folder() {
+    let scratch = Scratch::new("paths-cli").unwrap();
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_ceslope"))
+        .args(["check-paths", "--kit", "sg13g2", "--build", "build", "--jobs", "2", "--liberty"])
+        .arg(std::fs::canonicalize(library("sg13g2")).unwrap())
+        .current_dir(scratch.path())
+        .env_remove("CESLOPE_CACHE")
+        .output()
+        .unwrap();
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{stdout}{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(stdout.lines().filter(|line| line.contains(": OpenSTA ") && line.contains("(bound 10%)")).count(), 4, "{stdout}");
+    assert!(scratch.join("build/paths/sg13g2/typ_1p20V_25C/sta.txt").is_file());
+}
+
 // A library of the other kit is refused before OpenSTA runs.
 #[test]
 fn a_library_of_another_supply_fails() {

@@ -88,9 +88,9 @@ pub fn run(folder: &Path, prelude: &str) -> Result<String> {
 pub fn run_script(folder: &Path, name: &str, prelude: &str) -> Result<String> {
     let script = folder.join(name);
     std::fs::write(&script, prelude).with_context(|| format!("writing {}", script.display()))?;
+    // the prelude names every file by its absolute path, and sta runs in the folder
     let output = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(&script)
+        .args(["-no_init", "-no_splash", "-exit", name])
         .current_dir(folder)
         .output()
         .map_err(|e| anyhow!("OpenSTA (sta) could not be started: {e}"))?;
