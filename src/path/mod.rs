@@ -547,7 +547,7 @@ pub fn check(set: &PathSet, liberty: &std::path::Path, folder: &std::path::Path,
             ));
         }
         let (sum, _) = sta::stage_sum(&library, set, path, report.input_rises)?;
-        let share = sum / report.arrival - 1.0;
+        let share = path_error(sum, report.arrival)?;
         let line = format!(
             "path {} {} {edge}: own stage sum {:.2} ps against OpenSTA {:.2} ps, {:+.3}% (bound {:.0}%)",
             set.kit.name,
@@ -557,7 +557,7 @@ pub fn check(set: &PathSet, liberty: &std::path::Path, folder: &std::path::Path,
             100.0 * share,
             100.0 * SUM_BOUND
         );
-        if share.abs() > SUM_BOUND {
+        if !within_sum_bound(share) {
             found.misses.push(line.clone());
         }
         found.lines.push(line);
@@ -578,6 +578,11 @@ pub fn within_bound(error: f64) -> bool {
     error.abs() <= PATH_BOUND
 }
 
+/// Whether ceslope's own stage sum, as a share off OpenSTA's delay, lies within its bound.
+pub fn within_sum_bound(share: f64) -> bool {
+    share.abs() <= SUM_BOUND
+}
+
 pub fn edge_name(rises: bool) -> &'static str {
     if rises { "rise" } else { "fall" }
 }
@@ -594,6 +599,15 @@ mod tests {
             assert!(within_bound(path_error(deck * 0.9001, deck).unwrap()));
             assert!(!within_bound(path_error(deck * 0.8999, deck).unwrap()));
         }
+    }
+
+    #[test]
+    fn own_sum_just_past_each_limit() {
+        let sta = 300e-12;
+        assert!(within_sum_bound(path_error(sta * 1.0099, sta).unwrap()));
+        assert!(!within_sum_bound(path_error(sta * 1.0101, sta).unwrap()));
+        assert!(within_sum_bound(path_error(sta * 0.9901, sta).unwrap()));
+        assert!(!within_sum_bound(path_error(sta * 0.9899, sta).unwrap()));
     }
 
     #[test]

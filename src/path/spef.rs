@@ -149,6 +149,8 @@ mod tests {
         assert_eq!(deck, farads(&[("p_n1", 2e-15)]));
         check(&read_caps(NET).unwrap(), &deck).unwrap();
         assert!(check(&farads(&[("p_n1", 2.00001e-15)]), &deck).is_err());
+        check(&farads(&[("p_n1", 2.000001e-15)]), &deck).unwrap();
+        assert!(check(&farads(&[("p_n1", 1.99999e-15)]), &deck).is_err());
         assert!(check(&farads(&[]), &deck).is_err());
         assert!(check(&farads(&[("p_n1", 2e-15), ("p_n2", 2e-15)]), &deck).is_err());
         assert!(deck_caps("c_wire_p_n1 p_n2 0 2e-15\n").is_err());
