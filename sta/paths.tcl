@@ -1,7 +1,8 @@
 # Timed paths of ceslope check-paths, which sets liberty, verilog, spef, top, slew (ns),
 # load (pF) and paths, and reads one report per path and input edge between marker lines.
-set_cmd_units -time ns -capacitance pF
+# The units are set after the library, because read_liberty replaces them.
 read_liberty $liberty
+set_cmd_units -time ns -capacitance pF
 read_verilog $verilog
 link_design $top
 read_spef $spef
