@@ -309,7 +309,7 @@ With `--samples N` the path deck runs N mismatch samples at the slowest combinat
 | sg13g2 | sample | rise | 190.70 ps | 2.453 +- 0.087 ps |
 | sg13g2 | sample | fall | 161.97 ps | 1.930 +- 0.068 ps |
 
-The 400 samples took about 9.8 CPU minutes on sky130 (0.74 CPU s per transient, 2.16 times the floor) and 4.7 on sg13g2 (0.35 CPU s, 1.92 times), against the plan's 3 to 10 minutes for the two kits together. These figures come from 380 decks of each kit, scaled to 400, because 20 were cached from a pilot. OpenSTA's POCV path sigma, ceslope's first-order path sigma from the sigma tables and the single-stage POCV check all read sigma tables, which the written libraries do not carry yet, so they stand on the pending list as ceslope:path-sigma.
+In a clean-clone CI run on 6 cores the 400 samples took 10.21 CPU minutes on sky130 (0.77 CPU s per transient, 2.16 times the floor) and 4.77 on sg13g2 (0.36 CPU s, 1.95 times), 14.98 in all against the plan's 3 to 10 minutes for the two kits together. The whole CI run spent 35.09 CPU minutes in the simulation of the sample and the path checks, against the budget of 80. OpenSTA's POCV path sigma, ceslope's first-order path sigma from the sigma tables and the single-stage POCV check all read sigma tables, which the written libraries do not carry yet, so they stand on the pending list as ceslope:path-sigma.
 
 Path decks set `noopiter`, because the operating point of the sg13g2 inverter chain does not converge directly and ngspice then reports the stale iteration limit as a convergence failure when a stop condition pauses the run (design review case 68).
 
