@@ -62,7 +62,7 @@ On a fresh machine both commands need:
 - python3 with sympy 1.14.0 and mpmath 1.3.0 (CI installs both from PyPI), for scripts/synthetic.py, which writes the synthetic curves of tests/cases/synthetic
 - matplotlib 3.11.2 for python3 (CI installs it from PyPI with numpy), for scripts/plots.py, which draws the plots of the device statistics
 
-CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, compares the fresh mismatch summary and cell-size sigma files with those in reports/, prints the hand check of the device sigma, draws the plots, runs signoff on both configurations, times the paths of both kits in OpenSTA against their path decks and runs 400 mismatch samples of each path deck, maps synth/small.v with Yosys onto every library that the run wrote and every committed one and times each with OpenSTA, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys.
+CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, compares the fresh mismatch summary and cell-size sigma files with those in reports/, prints the hand check of the device sigma, draws the plots, runs signoff on both configurations, times the paths of both kits in OpenSTA against their path decks and runs 400 mismatch samples of each path deck, maps synth/small.v with Yosys onto every library that the run wrote and every committed one and times each with OpenSTA, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys. At the end it prints the CPU minutes of simulation in the sample and the path checks against the budget of 80, and its wall time against the limit of 60 minutes on 2 cores. A clean-clone run pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, so `nproc` gives 2) took 41 minutes, with 33.84 CPU minutes of simulation.
 
 ## Method
 
