@@ -1134,6 +1134,13 @@ came within 0.0024 mV and 0.0013%. The faults are below.
      - The six-inverter test, where ceslope's own stage sum, with the wire,
        must equal OpenSTA's delay within 1%, and the test that holds the
        SPEF's wire capacitance to the deck's.
+   * - 71
+     - The README named neither the netlists that the tables model nor the
+       state that each edge starts from, and either guess can read as a
+       miss.
+     - note
+     - The README states both.
+     - None, a change to the documents alone.
 
 Not built yet
 -------------

@@ -2,7 +2,7 @@
 
 ceslope characterises standard cells and MOSFETs of the sky130A and ihp-sg13g2 kits with ngspice. It extracts threshold voltage by the constant-slope definition of "A new definition of threshold voltage by constant slope for analysis of statistical variations of MOSFETs" (Tanaka, Suzuki and Yamasaki), measures its spread on the kits' own mismatch models, and writes NLDM and LVF Liberty that OpenSTA, Yosys and signoff read.
 
-This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, extracts the five threshold definitions of the paper's Table 1 from every curve, reports their mismatch spread with CSV files and plots, and writes the nominal NLDM library of every cell of both kits at the typical corner. OpenSTA times two paths of each kit from those libraries within 3% of transistor path decks, and Yosys maps a small design onto each of them. The sensitivity sigma of step 4 is built as an engine that `ceslope cells --sigma` runs, and it agrees with direct Monte Carlo at the two points where it was compared, but its tables are not in the written libraries yet, because their refinement does not fit a run (see "Sensitivity sigma" below). The LVF tables stand on the pending list (signoff/pending) with the rest of what is open.
+This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, extracts the five threshold definitions of the paper's Table 1 from every curve, reports their mismatch spread with CSV files and plots, and writes the nominal NLDM library of every cell of both kits at the typical corner. OpenSTA times two paths of each kit from those libraries within 3% of transistor path decks of the same netlists, and Yosys maps a small design onto each of them. The sensitivity sigma of step 4 is built as an engine that `ceslope cells --sigma` runs, and it agrees with direct Monte Carlo at the two points where it was compared, but its tables are not in the written libraries yet, because their refinement does not fit a run (see "Sensitivity sigma" below). The LVF tables stand on the pending list (signoff/pending) with the rest of what is open.
 
 ## Running
 
@@ -29,7 +29,7 @@ The libraries hold these cells:
 | sky130 | sky130_fd_sc_hd | a21oi_1, mux2i_2, nand3_4, inv_1, nand2_1 |
 | sg13g2 | sg13g2_stdcell | nor2_2, buf_8, inv_1 |
 
-Every cell has delay and transition tables, pin capacitance and area. No power tables are written. The `_sensitivity` in the file name is the method that will add the LVF sigma tables in step 4 of the specification. Until step 4 lands these files hold the nominal tables alone.
+Every cell has delay and transition tables, pin capacitance and area. The tables and pin capacitances are characterised from the kits' SPICE netlists of the cells, which hold no layout wiring and, on sky130, no junction areas. They meet the specification's plain-netlist bound, and they leave out the parasitics of the laid-out cells, which are slower. No power tables are written. The `_sensitivity` in the file name is the method that will add the LVF sigma tables in step 4 of the specification. Until step 4 lands these files hold the nominal tables alone.
 
 A user of the models takes liberty/, which holds the committed copies that signoff compares with a fresh build. build/lib/ holds the files of the last run on this machine, for checking a change before it is committed. A library is written to a temporary file beside its final name and then renamed, so a failed write leaves the previous file. `make sample liberty` rebuilds the sample of .ci/sample.toml and copies build/lib/*.lib over liberty/. The first line of each file names the command that wrote it.
 
@@ -72,7 +72,7 @@ Every number comes from ngspice runs of decks that ceslope fills from the templa
 - Each run has its own folder, runs `ngspice -b` on one thread, and is cached under the SHA-256 of its deck and .spiceinit. The deck's first comment lines hold the ngspice version and the SHA-256 of every file that ngspice reads for the models, including the OSDI library. A failed run is reported with its deck path and error lines, and is never cached.
 - The model files are found as ngspice 45 finds them. Every line that starts with `.inc` includes a file, which is looked up in the run folder, then in ngspice's sourcepath, then beside the file that includes it. `.lib FILE SECTION` reads the whole library file with its includes, and follows further `.lib` references only inside the chosen section, looked up beside the library's real path with links resolved. An include that cannot be found, a section with no `.endl`, or a .spiceinit line other than `set` or `osdi` stops the run before ngspice starts.
 - The function of a cell comes from a DC truth table of the kit netlist. The side states of an arc are the input vectors under which the output follows the input, and each one is simulated.
-- The input is a straight ramp whose time between the slew thresholds of the kit header equals the index slew. Units, thresholds and operating conditions are read from the kit's Liberty header and written back by value.
+- The input is a straight ramp whose time between the slew thresholds of the kit header equals the index slew. Each run starts from the DC operating point of the input vector before its edge. Units, thresholds and operating conditions are read from the kit's Liberty header and written back by value.
 - The delay tables hold the slowest side state at each point. The transition tables hold the largest transition over the side states.
 - The grid starts from the kit's own index axes. The centre of every interval is simulated, and where the bilinear lookup misses it by more than 80% of the specification's bound (5% or 2 ps), the interval is split along the axis that its edge midpoints show to be at fault. At most three rounds are run. A cell whose table still misses a centre by more than the bound after the last round is left out of the written library, ceslope prints the pending row that it needs (`NAME:liberty:CELL/CORNER/present` with the measured error), and the run fails unless signoff/pending holds that row with that error.
 - Area comes from the cell's LEF.
