@@ -24,6 +24,15 @@ fn prepare(kit: &str, scratch: &Scratch) -> (PathSet, Runner) {
     (set, runner)
 }
 
+/// The kit's paths timed in OpenSTA from the committed library, and the folder of the runs.
+fn timed(kit: &str, scratch: &Scratch) -> (PathSet, PathBuf, Vec<sta::Report>) {
+    let (set, _) = prepare(kit, scratch);
+    let (_, th) = path::read_library(&set, &library(kit)).unwrap();
+    let folder = scratch.join("sta");
+    let reports = path::opensta_reports(&set, &library(kit), &th, &folder).unwrap();
+    (set, folder, reports)
+}
+
 // HAND CALCULATION
 // The six-inverter chain summed from ceslope's own reading of the written tables, at each
 // stage's slew and load, must give OpenSTA's path delay, so a slew or load that OpenSTA takes
@@ -37,7 +46,7 @@ fn six_inverters_sum_to_the_opensta_delay() {
         let reports = path::opensta_reports(&set, &library(kit), &th, &scratch.join("sta")).unwrap();
         let chain = set.paths.iter().find(|p| p.name == "inv6").unwrap();
         for report in reports.iter().filter(|r| r.path == "inv6") {
-            let (sum, stages) = sta::stage_sum(&text, &set, chain, report.input_rises).unwrap();
+            let (sum, stages) = sta::stage_sum(&text, &set, chain, &chain.tied(report.tie).1, report.input_rises).unwrap();
             for ((slew, load, delay), stage) in stages.iter().zip(&report.stages) {
                 println!(
                     "{kit} inv6 {} {}: own {:.3} ps at slew {:.3} ps and {:.4} fF, OpenSTA {:.3} ps at {:.4} fF",
@@ -90,28 +99,64 @@ fn stage_delays_of_the_deck_add_up_to_the_path() {
 #[test]
 fn spef_and_deck_carry_the_same_wires() {
     let scratch = Scratch::new("paths-spef").unwrap();
-    let (set, _) = prepare("sky130", &scratch);
-    let (_, th) = path::read_library(&set, &library("sky130")).unwrap();
-    let folder = scratch.join("sta");
-    path::opensta_reports(&set, &library("sky130"), &th, &folder).unwrap();
+    let (set, folder, _) = timed("sky130", &scratch);
 
     let written = spef::read_caps(&std::fs::read_to_string(folder.join("paths.spef")).unwrap()).unwrap();
     let deck = spef::deck_caps(&std::fs::read_to_string(folder.join("paths.sp")).unwrap()).unwrap();
-    assert_eq!(written.len(), 11, "{written:?}");
+    assert_eq!(written.len(), 13, "{written:?}");
     spef::check(&written, &deck).unwrap();
     for cap in written.values() {
         assert!((cap - set.timing.wire).abs() < 1e-21);
     }
 }
 
+// TIE CLASSES
+// The select path of sky130 runs OpenSTA once per side state of mux2i_2 S, each netlist tied to
+// its own levels, and its stage rows must carry the edges of that tie. The report of the first
+// tie read as the second fails on the edge of select_2/Y.
+#[test]
+fn each_tie_is_timed_from_its_own_netlist() {
+    let scratch = Scratch::new("paths-ties").unwrap();
+    let (set, folder, reports) = timed("sky130", &scratch);
+    let select = set.paths.iter().find(|p| p.name == "select").unwrap();
+    assert_eq!(select.ties().len(), 2);
+    assert_eq!(reports.len(), 2 * 4);
+
+    let mut labels = Vec::new();
+    for j in 0..2 {
+        let (tie, combination) = select.tied(j);
+        let state = &select.stages[1].states[combination[1]];
+        let pins: Vec<String> = state.levels.iter().map(|(pin, high)| format!(".{pin}(1'b{})", u8::from(*high))).collect();
+        let verilog = std::fs::read_to_string(folder.join(format!("tie-{}/paths.v", j + 1))).unwrap();
+        let line = verilog.lines().find(|line| line.contains(" select_2 ")).unwrap();
+        assert_eq!(tie, j);
+        assert!(line.contains(&pins.join(", ")), "{line}");
+        labels.push(state.label());
+    }
+    labels.sort();
+    assert_eq!(labels, ["A0=0 A1=1", "A0=1 A1=0"]);
+    for rises in [true, false] {
+        let edges: Vec<bool> = reports.iter().filter(|r| r.path == "select" && r.input_rises == rises).map(|r| r.stages[1].rises).collect();
+        println!(
+            "select {}: select_2/Y {:?} in the two ties",
+            path::edge_name(rises),
+            edges.iter().map(|r| path::edge_name(*r)).collect::<Vec<_>>()
+        );
+        assert_eq!(edges, [0, 1].map(|j| select.rises_after(&select.tied(j).1, 1, rises)));
+        assert_ne!(edges[0], edges[1]);
+    }
+
+    let text = std::fs::read_to_string(folder.join("tie-1/sta.txt")).unwrap();
+    assert!(sta::parse(&text, &set.paths, 0).unwrap().iter().all(|report| report.tie == 0));
+    let error = format!("{:#}", sta::parse(&text, &set.paths, 1).unwrap_err());
+    assert!(error.contains("select_2/Y"), "{error}");
+}
+
 // A net left out of the SPEF fails ceslope's own check, and a garbled value fails OpenSTA.
 #[test]
 fn a_bad_spef_fails() {
     let scratch = Scratch::new("paths-bad-spef").unwrap();
-    let (set, _) = prepare("sg13g2", &scratch);
-    let (_, th) = path::read_library(&set, &library("sg13g2")).unwrap();
-    let folder = scratch.join("sta");
-    path::opensta_reports(&set, &library("sg13g2"), &th, &folder).unwrap();
+    let (set, folder, _) = timed("sg13g2", &scratch);
     let text = std::fs::read_to_string(folder.join("paths.spef")).unwrap();
     let deck = spef::deck_caps(&std::fs::read_to_string(folder.join("paths.sp")).unwrap()).unwrap();
 
@@ -126,8 +171,9 @@ fn a_bad_spef_fails() {
     assert!(spef::read_caps(&garbled).is_err());
     std::fs::write(folder.join("paths.spef"), &garbled).unwrap();
     let script = ceslope::kit::project_root().join("sta/paths.tcl");
-    let prelude = sta::prelude(&set, &library("sg13g2"), &folder.join("paths.v"), &folder.join("paths.spef"), &script);
-    let error = sta::run(&folder, &prelude).unwrap_err();
+    let run = folder.join("tie-1");
+    let prelude = sta::prelude(&set, &library("sg13g2"), &run.join("paths.v"), &folder.join("paths.spef"), &script);
+    let error = sta::run(&run, &prelude).unwrap_err();
     println!("garbled SPEF: {error}");
 }
 
@@ -135,12 +181,9 @@ fn a_bad_spef_fails() {
 #[test]
 fn a_missing_or_garbled_report_line_fails() {
     let scratch = Scratch::new("paths-report").unwrap();
-    let (set, _) = prepare("sg13g2", &scratch);
-    let (_, th) = path::read_library(&set, &library("sg13g2")).unwrap();
-    let folder = scratch.join("sta");
-    path::opensta_reports(&set, &library("sg13g2"), &th, &folder).unwrap();
-    let text = std::fs::read_to_string(folder.join("sta.txt")).unwrap();
-    sta::parse(&text, &set).unwrap();
+    let (set, folder, _) = timed("sg13g2", &scratch);
+    let text = std::fs::read_to_string(folder.join("tie-1/sta.txt")).unwrap();
+    sta::parse(&text, &set.paths, 0).unwrap();
 
     let arrival = text.lines().find(|line| line.contains("data arrival time")).unwrap();
     let stage = text.lines().find(|line| line.contains(" inv6_3/Y (")).unwrap();
@@ -158,7 +201,7 @@ fn a_missing_or_garbled_report_line_fails() {
     ];
     for (what, case) in cases {
         assert_ne!(case, text, "{what}");
-        assert!(sta::parse(&case, &set).is_err(), "{what}");
+        assert!(sta::parse(&case, &set.paths, 0).is_err(), "{what}");
     }
 }
 
@@ -176,7 +219,8 @@ fn check_paths_runs_from_a_relative_build_folder() {
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success(), "{stdout}{}", String::from_utf8_lossy(&output.stderr));
     assert_eq!(stdout.lines().filter(|line| line.contains(": OpenSTA ") && line.contains("(bound 10%)")).count(), 4, "{stdout}");
-    assert!(scratch.join("build/paths/sg13g2/typ_1p20V_25C/sta.txt").is_file());
+    assert!(scratch.join("build/paths/sg13g2/typ_1p20V_25C/tie-1/sta.txt").is_file());
+    assert!(!scratch.join("build/paths/sg13g2/typ_1p20V_25C/tie-2").exists());
 }
 
 // A library of the other kit is refused before OpenSTA runs.
@@ -213,7 +257,7 @@ fn path_sigma_agrees_with_single_stage_samples() {
 
     for rises in [true, false] {
         let (combination, times) = nominal.slowest("sample", rises).unwrap();
-        let tables = sta::stage_tables(&text, &set, chain, rises).unwrap();
+        let tables = sta::stage_tables(&text, &set, chain, combination, rises).unwrap();
         let mut slews = vec![set.timing.slew];
         slews.extend(times.stages.iter().map(|(_, slew)| *slew));
 
@@ -241,7 +285,7 @@ fn path_sigma_agrees_with_single_stage_samples() {
             cell.kit.seed_base += 500_000;
             let arcs = logic::truth_table(&set.cells[&stage.cell], &runner).unwrap().arcs();
             let arc = arcs.iter().find(|arc| arc.input == stage.input).unwrap();
-            let into = if k == 0 { rises } else { chain.rises_after(k - 1, rises) };
+            let into = if k == 0 { rises } else { chain.rises_after(combination, k - 1, rises) };
             let got = montecarlo::direct_samples(&cell, arc, (slews[k], tables[k].load), &th, SAMPLES, &runner).unwrap();
             let edge = got.edges.iter().find(|e| e.state == combination[k] && e.input_rises == into).unwrap();
             let (var_d, var_s, cov) = moments(&edge.delay, &edge.transition);

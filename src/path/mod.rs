@@ -28,8 +28,8 @@ const WINDOW: f64 = 60e-9; // last resort stop after the ramp
 // run. Path decks therefore go straight to gmin stepping.
 const OPTIONS: &str = "method=gear itl1=500 itl4=100 noopiter";
 
-/// One cell of a path, entered at `input`. Its side inputs can take any of the arc's side
-/// states, which all share one sense.
+/// One cell of a path, entered at `input`. Its side inputs can take any side state of any arc
+/// from `input` to `output`, and each state inverts or follows on its own.
 #[derive(Debug, Clone)]
 pub struct Stage {
     pub cell: String,
@@ -37,7 +37,6 @@ pub struct Stage {
     pub input: String,
     pub output: String,
     pub states: Vec<SideState>,
-    pub inverting: bool,
     pub input_net: String,
     pub output_net: String,
 }
@@ -50,6 +49,11 @@ impl Stage {
 
 /// Side state of every stage of one path, by index into each stage's states.
 pub type Combination = Vec<usize>;
+
+/// Combinations of one path that invert at the same stages, in the order of
+/// `TimedPath::combinations`. OpenSTA takes the sense of a stage from its tied side inputs, so
+/// each class is timed from a netlist of its own, tied to its first combination.
+pub type Tie = Vec<Combination>;
 
 /// The side states that each path takes on a rising and on a falling input.
 #[derive(Debug, Clone, PartialEq)]
@@ -73,9 +77,36 @@ impl TimedPath {
         output_port(&self.name)
     }
 
-    /// Whether the output of stage `k` rises when the path input rises or falls.
-    pub fn rises_after(&self, k: usize, input_rises: bool) -> bool {
-        self.stages[..=k].iter().fold(input_rises, |rises, stage| rises != stage.inverting)
+    /// Whether the output of stage `k` rises when the path input rises or falls, under the
+    /// side states of `combination`.
+    pub fn rises_after(&self, combination: &[usize], k: usize, input_rises: bool) -> bool {
+        self.inversions(combination)[..=k].iter().fold(input_rises, |rises, inverting| rises != *inverting)
+    }
+
+    /// Whether each stage inverts under the side states of `combination`.
+    pub fn inversions(&self, combination: &[usize]) -> Vec<bool> {
+        self.stages.iter().zip(combination).map(|(stage, s)| stage.states[*s].inverting).collect()
+    }
+
+    /// The tie classes of the path, in the order of their first combination.
+    pub fn ties(&self) -> Vec<Tie> {
+        let mut ties: Vec<(Vec<bool>, Tie)> = Vec::new();
+        for combination in self.combinations() {
+            let pattern = self.inversions(&combination);
+            match ties.iter_mut().find(|(known, _)| *known == pattern) {
+                Some((_, tie)) => tie.push(combination),
+                None => ties.push((pattern, vec![combination])),
+            }
+        }
+        ties.into_iter().map(|(_, tie)| tie).collect()
+    }
+
+    /// The tie class that OpenSTA run `j` times, and the combination its netlist is tied to.
+    /// A path with fewer classes than runs holds its last.
+    pub fn tied(&self, j: usize) -> (usize, Combination) {
+        let ties = self.ties();
+        let tie = held(j, ties.len());
+        (tie, ties[tie][0].clone())
     }
 
     /// Every combination of side states, the first stage's state changing slowest.
@@ -117,14 +148,20 @@ pub struct PathSet {
     pub paths: Vec<TimedPath>,
 }
 
-/// The arc that an edge of `pin` takes, with the side states of the cell's truth table that
-/// let it through.
-fn stage_arc<'a>(arcs: &'a [Arc], cell: &str, pin: &str) -> Result<&'a Arc> {
-    let mut found = arcs.iter().filter(|arc| arc.input == pin);
-    let arc = found.next().ok_or_else(|| anyhow!("no edge of {cell} {pin} reaches an output"))?;
-    ensure!(found.next().is_none(), "{cell} {pin} reaches more than one output, and a path stage takes one");
-    ensure!(!arc.states.is_empty(), "{cell} {pin} to {} has no side state", arc.output);
-    Ok(arc)
+/// The output that an edge of `pin` reaches, and the side states of the cell's truth table
+/// that let it through, over every arc of the pin in arc order.
+fn stage_states(arcs: &[Arc], cell: &str, pin: &str) -> Result<(String, Vec<SideState>)> {
+    let found: Vec<&Arc> = arcs.iter().filter(|arc| arc.input == pin).collect();
+    let first = found.first().ok_or_else(|| anyhow!("no edge of {cell} {pin} reaches an output"))?;
+    ensure!(found.iter().all(|arc| arc.output == first.output), "{cell} {pin} reaches more than one output, and a path stage takes one");
+    let states: Vec<SideState> = found.iter().flat_map(|arc| arc.states.iter().cloned()).collect();
+    ensure!(!states.is_empty(), "{cell} {pin} to {} has no side state", first.output);
+    Ok((first.output.clone(), states))
+}
+
+/// Entry `j` of a list of `count`, or the last one past its end.
+fn held(j: usize, count: usize) -> usize {
+    j.min(count - 1)
 }
 
 impl PathSet {
@@ -144,12 +181,7 @@ impl PathSet {
                     arcs.insert(name.to_string(), logic::truth_table(&cell, runner)?.arcs());
                     cells.insert(name.to_string(), cell);
                 }
-                let arc = stage_arc(&arcs[name], name, pin)?;
-                let inverting = arc.states[0].inverting;
-                ensure!(
-                    arc.states.iter().all(|state| state.inverting == inverting),
-                    "{name} {pin} inverts under some side levels and not under others, so it cannot be a path stage"
-                );
+                let (output, states) = stage_states(&arcs[name], name, pin)?;
                 let input_net = match stages.last() {
                     Some(previous) => previous.output_net.clone(),
                     None => input_port(&entry.name),
@@ -159,9 +191,8 @@ impl PathSet {
                     cell: name.to_string(),
                     instance: format!("{}_{}", entry.name, k + 1),
                     input: pin.to_string(),
-                    output: arc.output.clone(),
-                    states: arc.states.clone(),
-                    inverting,
+                    output,
+                    states,
                     input_net,
                     output_net: if last { output_port(&entry.name) } else { format!("{}_n{}", entry.name, k + 1) },
                 });
@@ -241,16 +272,23 @@ impl PathSet {
             let last = path.stages.len() - 1;
             measures.push((
                 format!("{}_delay", path.name),
-                delay_measure(&path.input_port(), input_rises, &path.output_port(), path.rises_after(last, input_rises), vdd, th),
+                delay_measure(
+                    &path.input_port(),
+                    input_rises,
+                    &path.output_port(),
+                    path.rises_after(combination, last, input_rises),
+                    vdd,
+                    th,
+                ),
             ));
             for (k, stage) in path.stages.iter().enumerate() {
-                let into = if k == 0 { input_rises } else { path.rises_after(k - 1, input_rises) };
-                let out = path.rises_after(k, input_rises);
+                let into = if k == 0 { input_rises } else { path.rises_after(combination, k - 1, input_rises) };
+                let out = path.rises_after(combination, k, input_rises);
                 measures
                     .push((format!("{}_d{}", path.name, k + 1), delay_measure(&stage.input_net, into, &stage.output_net, out, vdd, th)));
                 measures.push((format!("{}_t{}", path.name, k + 1), slew_measure(&stage.output_net, out, vdd, th)));
             }
-            let out = path.rises_after(last, input_rises);
+            let out = path.rises_after(combination, last, input_rises);
             stop_when.push(if out {
                 format!("v({}) > {}", path.output_port(), num(vdd * 0.5 * (1.0 + th.slew_upper_rise)))
             } else {
@@ -387,6 +425,11 @@ impl Nominal {
         slowest(self.times.iter().filter(|(_, t)| t.path == path && t.input_rises == input_rises))
             .ok_or_else(|| anyhow!("no times of path {path} {}", edge_name(input_rises)))
     }
+
+    /// The times of a path and edge under the combinations of one tie class.
+    pub fn within<'a>(&'a self, path: &'a str, input_rises: bool, tie: &'a Tie) -> impl Iterator<Item = &'a (Combination, PathTimes)> {
+        self.times.iter().filter(move |(combination, t)| t.path == path && t.input_rises == input_rises && tie.contains(combination))
+    }
 }
 
 /// The entry of the largest delay, the first one where two are equal.
@@ -404,7 +447,7 @@ pub fn nominal_times(set: &PathSet, th: &Thresholds, runner: &Runner) -> Result<
     let count = combinations.iter().map(Vec::len).max().unwrap_or(0);
     let mut decks = Vec::new();
     for j in 0..count {
-        let pick: Vec<Combination> = combinations.iter().map(|all| all[j.min(all.len() - 1)].clone()).collect();
+        let pick: Vec<Combination> = combinations.iter().map(|all| all[held(j, all.len())].clone()).collect();
         decks.push(set.deck(th, &Choice { rise: pick.clone(), fall: pick }, None)?);
     }
     let outputs = runner.run_all_fetched(&decks, &|| ())?;
@@ -479,31 +522,47 @@ pub fn read_library(set: &PathSet, liberty: &std::path::Path) -> Result<(String,
     Ok((library, crate::flow::thresholds(&header)))
 }
 
-/// Writes the Verilog, SPEF and deck of the paths into `folder`, holds the SPEF's wire
-/// capacitance to the deck's, and times every path and input edge with OpenSTA.
+/// Writes the SPEF and deck of the paths into `folder`, holds the SPEF's wire capacitance to
+/// the deck's, and times every path, tie class and input edge with OpenSTA. Each run of the tie
+/// classes has its Verilog, script and log in `tie-N` of the folder.
 pub fn opensta_reports(set: &PathSet, liberty: &std::path::Path, th: &Thresholds, folder: &std::path::Path) -> Result<Vec<sta::Report>> {
     std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
     let first: Vec<Combination> = set.paths.iter().map(|path| vec![0; path.stages.len()]).collect();
     let deck = set.deck(th, &Choice { rise: first.clone(), fall: first }, None)?;
     let spef_path = folder.join("paths.spef");
-    let verilog_path = folder.join("paths.v");
     let write =
         |path: &std::path::Path, text: &str| crate::files::write_file(path, |file| std::io::Write::write_all(file, text.as_bytes()));
     write(&spef_path, &spef::write(set)?)?;
-    write(&verilog_path, &sta::verilog(set))?;
     write(&folder.join("paths.sp"), &deck.text)?;
     spef::check(&spef::read_caps(&std::fs::read_to_string(&spef_path)?)?, &spef::deck_caps(&deck.text)?)
         .with_context(|| format!("{} against the path deck", spef_path.display()))?;
     let absolute = |path: &std::path::Path| std::fs::canonicalize(path).with_context(|| format!("resolving {}", path.display()));
     let script = crate::kit::project_root().join("sta").join("paths.tcl");
     ensure!(script.is_file(), "{} is missing", script.display());
-    let prelude = sta::prelude(set, &absolute(liberty)?, &absolute(&verilog_path)?, &absolute(&spef_path)?, &absolute(&script)?);
-    sta::parse(&sta::run(folder, &prelude)?, set)
+
+    let runs = set.paths.iter().map(|path| path.ties().len()).max().unwrap_or(0);
+    let mut reports = Vec::new();
+    for j in 0..runs {
+        let run_folder = folder.join(format!("tie-{}", j + 1));
+        std::fs::create_dir_all(&run_folder).with_context(|| format!("creating {}", run_folder.display()))?;
+        let verilog_path = run_folder.join("paths.v");
+        write(&verilog_path, &sta::verilog(set, j))?;
+        let prelude = sta::prelude(set, &absolute(liberty)?, &absolute(&verilog_path)?, &absolute(&spef_path)?, &absolute(&script)?);
+        let text = sta::run(&run_folder, &prelude)?;
+        let parsed = sta::parse(&text, &set.paths, j).with_context(|| format!("OpenSTA run {}", run_folder.display()))?;
+        reports.extend(parsed.into_iter().filter(|report| report.tie == j));
+    }
+    let due: usize = set.paths.iter().map(|path| 2 * path.ties().len()).sum();
+    ensure!(reports.len() == due, "OpenSTA timed {} path, tie and edge cases where {due} are due", reports.len());
+    let order = |report: &sta::Report| (set.paths.iter().position(|path| path.name == report.path), report.tie, !report.input_rises);
+    reports.sort_by_key(order);
+    Ok(reports)
 }
 
-/// Times every path of the set with OpenSTA from `liberty` and holds each path and input edge
-/// to the slowest side states of the nominal path decks, and OpenSTA's delay to ceslope's own
-/// stage sum from the same library. The Verilog, SPEF and OpenSTA output go to `folder`.
+/// Times every path of the set with OpenSTA from `liberty` and holds each path, tie class and
+/// input edge to the slowest side states of the class in the nominal path decks, and OpenSTA's
+/// delay to ceslope's own stage sum from the same library. The Verilog, SPEF and OpenSTA output
+/// go to `folder`.
 pub fn check(set: &PathSet, liberty: &std::path::Path, folder: &std::path::Path, runner: &Runner) -> Result<PathCheck> {
     let (library, th) = read_library(set, liberty)?;
     let reports = opensta_reports(set, liberty, &th, folder)?;
@@ -512,14 +571,18 @@ pub fn check(set: &PathSet, liberty: &std::path::Path, folder: &std::path::Path,
     let mut found = PathCheck { choice: Some(nominal.choice.clone()), ..Default::default() };
     let ps = 1e12;
     for report in &reports {
-        let (combination, times) = nominal.slowest(&report.path, report.input_rises)?;
         let path = set.paths.iter().find(|p| p.name == report.path).expect("a path of the set");
-        let edge = edge_name(report.input_rises);
+        let ties = path.ties();
+        let tie = &ties[report.tie];
+        let (combination, times) = slowest(nominal.within(&report.path, report.input_rises, tie))
+            .ok_or_else(|| anyhow!("no times of path {} {} with {}", path.name, edge_name(report.input_rises), path.label(&tie[0])))?;
+        let name = match ties.len() {
+            1 => format!("path {} {} {}", set.kit.name, path.name, edge_name(report.input_rises)),
+            _ => format!("path {} {} {} with {}", set.kit.name, path.name, edge_name(report.input_rises), path.label(&tie[0])),
+        };
         let error = path_error(report.arrival, times.delay)?;
         let line = format!(
-            "path {} {} {edge}: OpenSTA {:.2} ps, deck {:.2} ps, error {:+.2}% (bound {:.0}%)",
-            set.kit.name,
-            path.name,
+            "{name}: OpenSTA {:.2} ps, deck {:.2} ps, error {:+.2}% (bound {:.0}%)",
             report.arrival * ps,
             times.delay * ps,
             100.0 * error,
@@ -529,7 +592,7 @@ pub fn check(set: &PathSet, liberty: &std::path::Path, folder: &std::path::Path,
             found.misses.push(line.clone());
         }
         found.lines.push(line);
-        for (other, times) in nominal.times.iter().filter(|(_, t)| t.path == report.path && t.input_rises == report.input_rises) {
+        for (other, times) in nominal.within(&report.path, report.input_rises, tie) {
             let mark = if other == combination { "slowest" } else { "       " };
             found.lines.push(format!("    {mark} deck {:.2} ps with {}", times.delay * ps, path.label(other)));
         }
@@ -546,12 +609,10 @@ pub fn check(set: &PathSet, liberty: &std::path::Path, folder: &std::path::Path,
                 slew * ps
             ));
         }
-        let (sum, _) = sta::stage_sum(&library, set, path, report.input_rises)?;
+        let (sum, _) = sta::stage_sum(&library, set, path, &tie[0], report.input_rises)?;
         let share = path_error(sum, report.arrival)?;
         let line = format!(
-            "path {} {} {edge}: own stage sum {:.2} ps against OpenSTA {:.2} ps, {:+.3}% (bound {:.0}%)",
-            set.kit.name,
-            path.name,
+            "{name}: own stage sum {:.2} ps against OpenSTA {:.2} ps, {:+.3}% (bound {:.0}%)",
             sum * ps,
             report.arrival * ps,
             100.0 * share,
@@ -590,6 +651,7 @@ pub fn edge_name(rises: bool) -> &'static str {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::arcs::Sense;
 
     #[test]
     fn bound_just_past_each_limit_on_both_edges() {
@@ -625,17 +687,106 @@ mod tests {
             input: "A".into(),
             output: "Y".into(),
             states: vec![SideState { levels: vec![], inverting }],
-            inverting,
             input_net: "a".into(),
             output_net: "y".into(),
         }
     }
 
+    /// An inverter and then the select input of a mux2i, whose Y follows S at A0=1 A1=0 and
+    /// inverts at A0=0 A1=1.
+    pub(crate) fn select_path() -> TimedPath {
+        let state = |a0: bool, inverting: bool| SideState { levels: vec![("A0".into(), a0), ("A1".into(), !a0)], inverting };
+        let first = Stage { instance: "select_1".into(), ..stage(true) };
+        let second =
+            Stage { instance: "select_2".into(), input: "S".into(), states: vec![state(true, false), state(false, true)], ..stage(false) };
+        TimedPath { name: "select".into(), stages: vec![first, second] }
+    }
+
     #[test]
     fn edges_follow_each_inversion() {
         let path = TimedPath { name: "p".into(), stages: vec![stage(true), stage(false), stage(true)] };
-        assert_eq!([0, 1, 2].map(|k| path.rises_after(k, true)), [false, false, true]);
-        assert_eq!([0, 1, 2].map(|k| path.rises_after(k, false)), [true, true, false]);
+        assert_eq!([0, 1, 2].map(|k| path.rises_after(&[0, 0, 0], k, true)), [false, false, true]);
+        assert_eq!([0, 1, 2].map(|k| path.rises_after(&[0, 0, 0], k, false)), [true, true, false]);
+    }
+
+    #[test]
+    fn edges_follow_the_side_state_of_a_select_input() {
+        let path = select_path();
+        assert_eq!([0, 1].map(|k| path.rises_after(&[0, 0], k, true)), [false, false]);
+        assert_eq!([0, 1].map(|k| path.rises_after(&[0, 1], k, true)), [false, true]);
+        assert_eq!([0, 1].map(|k| path.rises_after(&[0, 0], k, false)), [true, true]);
+        assert_eq!([0, 1].map(|k| path.rises_after(&[0, 1], k, false)), [true, false]);
+    }
+
+    // The truth table gives S one arc of both senses or two unate arcs, in an order of its own.
+    #[test]
+    fn stage_states_gather_every_arc_of_the_pin() {
+        let inputs: Vec<String> = ["A0", "A1", "S"].map(String::from).to_vec();
+        let rows = (0..8usize).map(|v| vec![!(if v & 4 != 0 { v & 2 != 0 } else { v & 1 != 0 })]).collect();
+        let table = crate::cell::arcs::TruthTable::new(inputs, vec!["Y".into()], rows).unwrap();
+        let (output, mut states) = stage_states(&table.arcs(), "mux2i", "S").unwrap();
+        states.sort_by_key(SideState::label);
+        assert_eq!(output, "Y");
+        assert_eq!(states, [select_path().stages[1].states[1].clone(), select_path().stages[1].states[0].clone()]);
+
+        let split: Vec<Arc> = [(Sense::Positive, 0), (Sense::Negative, 1)]
+            .into_iter()
+            .map(|(sense, s)| Arc { input: "S".into(), output: "Y".into(), sense, states: vec![select_path().stages[1].states[s].clone()] })
+            .collect();
+        assert_eq!(stage_states(&split, "mux2i", "S").unwrap(), ("Y".to_string(), select_path().stages[1].states.clone()));
+
+        let mut two_outputs = split.clone();
+        two_outputs[1].output = "Z".into();
+        assert!(stage_states(&two_outputs, "mux2i", "S").is_err());
+        assert!(stage_states(&split, "mux2i", "A0").is_err());
+        let mut empty = split;
+        empty.iter_mut().for_each(|arc| arc.states.clear());
+        assert!(stage_states(&empty, "mux2i", "S").is_err());
+    }
+
+    #[test]
+    fn a_select_input_splits_the_ties() {
+        let path = select_path();
+        let ties = path.ties();
+        assert_eq!(ties, [vec![vec![0, 0]], vec![vec![0, 1]]]);
+        assert_eq!(path.tied(0), (0, vec![0, 0]));
+        assert_eq!(path.tied(1), (1, vec![0, 1]));
+        assert_eq!(path.label(&ties[1][0]), "select_2 at A0=0 A1=1");
+
+        // three states that all invert ahead of the select input
+        let mut three = stage(true);
+        three.states = vec![three.states[0].clone(); 3];
+        let path = TimedPath { name: "select".into(), stages: vec![three, path.stages[1].clone()] };
+        assert_eq!(path.ties(), [vec![vec![0, 0], vec![1, 0], vec![2, 0]], vec![vec![0, 1], vec![1, 1], vec![2, 1]]]);
+    }
+
+    #[test]
+    fn unate_stages_make_one_tie() {
+        let mut two = stage(true);
+        two.states = vec![two.states[0].clone(); 2];
+        let path = TimedPath { name: "p".into(), stages: vec![two, stage(false), stage(true)] };
+        assert_eq!(path.ties(), [path.combinations()]);
+        assert_eq!(path.tied(0), (0, vec![0, 0, 0]));
+        assert_eq!(path.tied(3), (0, vec![0, 0, 0]));
+    }
+
+    #[test]
+    fn slowest_within_a_tie_in_both_orders() {
+        let times =
+            |combination: Combination, delay: f64| (combination, PathTimes { path: "p".into(), input_rises: true, delay, stages: vec![] });
+        let tie: Tie = vec![vec![0, 0], vec![1, 0]];
+        for (first, second) in [(100e-12, 120e-12), (120e-12, 100e-12)] {
+            let nominal = Nominal {
+                times: vec![times(vec![0, 0], first), times(vec![0, 1], 200e-12), times(vec![1, 0], second), times(vec![1, 1], 90e-12)],
+                choice: Choice { rise: vec![], fall: vec![] },
+            };
+            let (combination, got) = slowest(nominal.within("p", true, &tie)).unwrap();
+            assert_eq!(got.delay, 120e-12);
+            assert_eq!(*combination, if first > second { vec![0, 0] } else { vec![1, 0] });
+            assert_eq!(nominal.within("p", true, &tie).count(), 2);
+            assert_eq!(nominal.slowest("p", true).unwrap().0, vec![0, 1]);
+            assert!(slowest(nominal.within("p", false, &tie)).is_none());
+        }
     }
 
     fn timed(delay: f64) -> (Combination, PathTimes) {

@@ -270,18 +270,22 @@ ABC refuses a library of one cell class ("Library with only 1 cell classes canno
 
 ### Timed paths
 
-Each kit file names two paths, a chain of six inv_1 and a chain through every cell of the kit's sample, each stage as a cell and the input that the path enters:
+Each kit file names a chain of six inv_1 and a chain through every cell of the kit's sample, each stage as a cell and the input that the path enters:
 
 | kit | sample path | input slew | wire on every driven net | load on the last output |
 |---|---|---|---|---|
 | sky130 | inv_1 A, a21oi_1 B1, mux2i_2 A0, nand3_4 A, nand2_1 A | 100 ps | 2 fF | 5 fF |
 | sg13g2 | inv_1 A, nor2_2 A, buf_8 A | 80 ps | 1 fF | 5 fF |
 
+The sky130 file names a third path, select, in which an inv_1 drives S of sky130_fd_sc_hd__mux2i_2. Its Y follows S at A0=1 A1=0 and inverts at A0=0 A1=1, so the path times the select input under both senses.
+
 `ceslope check-paths --kit KIT --liberty FILE` writes the paths of the kit as structural Verilog, with each side input tied to a level that lets the edge through (from the cell's truth table), and the wire capacitance of every net that a stage drives as SPEF. OpenSTA reads the library, the netlist and the SPEF (sta/paths.tcl) and reports both input edges of each path. The same chains run in a path deck (templates/path.sp) of the kit netlists that the library was characterised from. Its input ramp has the full-swing time of the library's slew at the first input, every net is loaded by the transistors of the next stage and by the same wire capacitor, and the last output carries the load as well. The SPEF is read back before OpenSTA runs, and a net whose capacitance differs from the deck's fails. Each SPEF net carries a resistor of zero ohm from the driver to the load pin, because OpenSTA 3.1.0 drops the capacitance of a net that no resistor connects, with no warning (design review case 70).
 
-The written arcs are unconditional and hold the slowest side state at each point. The path deck therefore runs every combination of side states (six on the sky130 sample path, one on the others), and OpenSTA is held to the slowest combination on each input edge. With the first side state alone, the sky130 sample path came out 21% over on its rising input (design review case 69).
+The written arcs are unconditional and hold the slowest side state at each point. The path deck therefore runs every combination of side states (six on the sky130 sample path, two on select, one on the others), and OpenSTA is held to the slowest combination of its tie class on each input edge. With the first side state alone, the sky130 sample path came out 21% over on its rising input (design review case 69).
 
-A path fails when OpenSTA's delay lies more than 10% from the deck's on either edge, and the command then exits with an error that lists every miss. Each comparison prints both delays, the error, each stage's delay and slew on both sides, and the deck's delay under every combination. OpenSTA's delay must also equal, within 1%, ceslope's own sum of the stage delays that it interpolates from the same library at each stage's slew and load, the load being the next pin's capacitance for the edge that reaches it plus the wire. On the committed libraries (`ceslope check-paths --kit KIT --liberty liberty/FILE --samples 400`):
+OpenSTA takes the sense of a stage from the constants on its side inputs, so one netlist times a stage such as mux2i_2 S under one sense only. The combinations of a path are therefore grouped into tie classes, each holding the combinations that invert at the same stages. OpenSTA runs once for each class, on a netlist tied to the first combination of the class and on the same SPEF, and the Verilog, script and log of run N go to tie-N of the run folder. A path of unate stages has one class. A path with fewer classes than another path of the kit repeats its last class in the later runs, where its reports are parsed and checked but not compared again. The select path has two classes, and its comparison lines name the side levels of their class.
+
+A path fails when OpenSTA's delay lies more than 10% from the deck's on any edge and tie class, and the command then exits with an error that lists every miss. Each comparison prints both delays, the error, each stage's delay and slew on both sides, and the deck's delay under every combination of the class. OpenSTA's delay must also equal, within 1%, ceslope's own sum of the stage delays that it interpolates from the same library at each stage's slew and load, the load being the next pin's capacitance for the edge that reaches it plus the wire. Each stage is read from the timing group of its input whose timing_sense fits the stage's inversion under the tied combination (negative_unate where it inverts, positive_unate where it follows, non_unate for either), and exactly one group must fit. The sum therefore reads mux2i_2 S written as one non_unate group or as a positive_unate and a negative_unate group. On the committed libraries (`ceslope check-paths --kit KIT --liberty liberty/FILE --samples 400`):
 
 | kit | path | edge | OpenSTA | path deck | error |
 |---|---|---|---|---|---|
@@ -289,21 +293,29 @@ A path fails when OpenSTA's delay lies more than 10% from the deck's on either e
 | sky130 | inv6 | fall | 308.77 ps | 312.99 ps | -1.35% |
 | sky130 | sample | rise | 407.25 ps | 396.76 ps | +2.64% |
 | sky130 | sample | fall | 413.64 ps | 410.38 ps | +0.79% |
+| sky130 | select (A0=1 A1=0) | rise | 185.96 ps | 182.70 ps | +1.78% |
+| sky130 | select (A0=1 A1=0) | fall | 282.43 ps | 281.22 ps | +0.43% |
+| sky130 | select (A0=0 A1=1) | rise | 221.80 ps | 194.18 ps | +14.22% |
+| sky130 | select (A0=0 A1=1) | fall | 254.67 ps | 184.90 ps | +37.74% |
 | sg13g2 | inv6 | rise | 211.55 ps | 210.26 ps | +0.61% |
 | sg13g2 | inv6 | fall | 213.53 ps | 213.26 ps | +0.13% |
 | sg13g2 | sample | rise | 194.06 ps | 190.63 ps | +1.80% |
 | sg13g2 | sample | fall | 164.35 ps | 162.05 ps | +1.42% |
 
-The own stage sum lies within 0.001% of OpenSTA on every path and edge.
+The own stage sum lies within 0.001% of OpenSTA on every path, edge and tie class.
 
-With `--samples N` the path deck runs N mismatch samples at the slowest combinations, one deck per sample holding both paths and both edges, with the kit's mismatch section and the seed of sample k that the direct Monte Carlo of a cell takes. The spread of each path delay is printed with the standard error of its sigma. CI runs 400:
+The select path fails at A0=0 A1=1 on both edges (issue 41). The committed library writes S to Y as one non_unate group, whose cell_rise and cell_fall hold the slower side state of each output edge, and that is the state in which Y follows S. OpenSTA therefore times an inverting S with the delays of a following one. check-paths fails on the sky130 library, in CI as well, until S is written as a positive_unate and a negative_unate group.
+
+With `--samples N` the path deck runs N mismatch samples at the slowest combinations, one deck per sample holding every path of the kit and both edges, with the kit's mismatch section and the seed of sample k that the direct Monte Carlo of a cell takes. The spread of each path delay is printed with the standard error of its sigma. CI runs 400:
 
 | kit | path | edge | mean | sigma |
 |---|---|---|---|---|
-| sky130 | inv6 | rise | 303.52 ps | 4.965 +- 0.176 ps |
+| sky130 | inv6 | rise | 303.52 ps | 4.966 +- 0.176 ps |
 | sky130 | inv6 | fall | 313.68 ps | 4.446 +- 0.157 ps |
 | sky130 | sample | rise | 397.10 ps | 6.673 +- 0.236 ps |
 | sky130 | sample | fall | 410.35 ps | 4.553 +- 0.161 ps |
+| sky130 | select | rise | 194.27 ps | 3.665 +- 0.130 ps |
+| sky130 | select | fall | 281.48 ps | 4.523 +- 0.160 ps |
 | sg13g2 | inv6 | rise | 210.18 ps | 2.762 +- 0.098 ps |
 | sg13g2 | inv6 | fall | 213.19 ps | 2.423 +- 0.086 ps |
 | sg13g2 | sample | rise | 190.70 ps | 2.453 +- 0.087 ps |
@@ -319,6 +331,7 @@ Path decks set `noopiter`, because the operating point of the sg13g2 inverter ch
 - The stage delays of the deck add up to its path delay, so a stage measured on the wrong edge shows.
 - The SPEF and the deck carry the same wire on every net. A net left out of the SPEF fails ceslope's own check, and a garbled capacitance fails both that check and OpenSTA's read.
 - An OpenSTA report without its arrival line, with a garbled arrival, without a stage row, with a stage on the wrong edge, without its end marker or without a path fails.
+- The select path is timed from two netlists, one tied to A0=1 A1=0 and one to A0=0 A1=1, and select_2/Y takes opposite edges in the two reports. The report of the first class read as the second fails on that row.
 - A library at another supply fails before OpenSTA runs.
 - The path deck's sigma on the sg13g2 sample path, at 100 samples, agrees within 30% with a first-order sum over 100 direct samples of each stage alone, at its own slew and load and with seeds apart from the path deck's. Each stage adds its delay spread and its output slew spread, carried into later stages through the slopes of the written tables. The sum came out 15.5% low on the rising input and 2.1% low on the falling one.
 - OpenSTA applies the written sigma tables as ceslope reads them. sg13g2_inv_1 is written with sensitivity sigma on a 2 x 2 grid around 80 ps and 5 fF and timed alone in OpenSTA's POCV mode (`sta::set_pocv_mode normal` before read_liberty, `sta::set_pocv_quantile 3`, sta/pocv.tcl) at 80.8 ps and 5.05 fF, off the grid in both axes. Its arrival equals the nominal delay plus three sigmas from ceslope's own interpolation of the table within 1% (+0.001% and -0.000%). With the sigma of the other output edge the same comparison misses by 2.2% and 2.1%.
