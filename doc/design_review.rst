@@ -1141,6 +1141,12 @@ came within 0.0024 mV and 0.0013%. The faults are below.
      - note
      - The README states both.
      - None, a change to the documents alone.
+   * - 72
+     - mux2i_2 S->Y was one non_unate group, so OpenSTA timed a falling
+       S with the delay of a rising S, 14% over on a timed path.
+     - high
+     - One timing group per sense.
+     - The select path of ``ceslope check-paths``.
 
 Not built yet
 -------------

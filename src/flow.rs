@@ -339,7 +339,7 @@ pub fn characterize_cell(
                             let sigma = sigma_sweep.sigma(&key).ok_or_else(|| anyhow!("no sigma at a grid point"))?;
                             terms.push(TermRow {
                                 cell: name.to_string(),
-                                arc: format!("{}-{}", arc.input, arc.output),
+                                arc: arc.name(),
                                 state: side.label(),
                                 input_rises,
                                 output_rises: input_rises != side.inverting,

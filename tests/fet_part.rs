@@ -18,6 +18,7 @@ fn a21oi_delay_whole_section_against_fet_part() {
         output: "Y".into(),
         sense: Sense::Negative,
         states: vec![SideState { levels: vec![("A1".into(), false), ("A2".into(), false)], inverting: true }],
+        split: false,
     };
     let scratch = Scratch::new("fet-part").unwrap();
     let runner = Runner::new(scratch.path(), 2).unwrap();

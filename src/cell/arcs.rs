@@ -12,7 +12,6 @@ pub struct TruthTable {
 pub enum Sense {
     Positive,
     Negative,
-    Non,
 }
 
 impl Sense {
@@ -20,7 +19,6 @@ impl Sense {
         match self {
             Sense::Positive => "positive_unate",
             Sense::Negative => "negative_unate",
-            Sense::Non => "non_unate",
         }
     }
 }
@@ -41,12 +39,28 @@ impl SideState {
     }
 }
 
+/// One timing group: an input to an output in one sense, with the side states of that sense.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Arc {
     pub input: String,
     pub output: String,
     pub sense: Sense,
     pub states: Vec<SideState>,
+    pub split: bool, // the input drives the output in the other sense as well
+}
+
+impl Arc {
+    /// `A-Y`, or `S-Y-positive` and `S-Y-negative` for the two arcs of a pin of both senses.
+    pub fn name(&self) -> String {
+        if !self.split {
+            return format!("{}-{}", self.input, self.output);
+        }
+        let sense = match self.sense {
+            Sense::Positive => "positive",
+            Sense::Negative => "negative",
+        };
+        format!("{}-{}-{sense}", self.input, self.output)
+    }
 }
 
 impl TruthTable {
@@ -109,14 +123,17 @@ impl TruthTable {
                 if states.is_empty() {
                     continue;
                 }
-                let sense = if states.iter().all(|s| s.inverting) {
-                    Sense::Negative
-                } else if states.iter().all(|s| !s.inverting) {
-                    Sense::Positive
-                } else {
-                    Sense::Non
-                };
-                arcs.push(Arc { input: input.clone(), output: output.clone(), sense, states });
+
+                // A pin whose side states give both senses gets one arc per sense, because a
+                // non_unate group applies its cell_rise to either input edge, and a timer would
+                // time the fast edge with the delay of the slow one.
+                let (inverting, following): (Vec<SideState>, Vec<SideState>) = states.into_iter().partition(|s| s.inverting);
+                let split = !inverting.is_empty() && !following.is_empty();
+                for (sense, states) in [(Sense::Positive, following), (Sense::Negative, inverting)] {
+                    if !states.is_empty() {
+                        arcs.push(Arc { input: input.clone(), output: output.clone(), sense, states, split });
+                    }
+                }
             }
         }
         arcs
@@ -236,11 +253,27 @@ mod tests {
         assert!(arcs.iter().all(|a| a.states.len() == 1 && a.sense == Sense::Negative));
 
         let mux2i = table(&["A0", "A1", "S"], |b| !(if b[2] { b[1] } else { b[0] }));
-        let select = mux2i.arcs().into_iter().find(|a| a.input == "S").unwrap();
-        assert_eq!(select.sense, Sense::Non);
+        let select: Vec<Arc> = mux2i.arcs().into_iter().filter(|a| a.input == "S").collect();
+        let found: Vec<(Sense, String, String)> = select.iter().map(|a| (a.sense, a.name(), a.states[0].label())).collect();
+        assert_eq!(
+            found,
+            [
+                (Sense::Positive, "S-Y-positive".to_string(), "A0=1 A1=0".to_string()),
+                (Sense::Negative, "S-Y-negative".to_string(), "A0=0 A1=1".to_string())
+            ]
+        );
+        assert!(select.iter().all(|a| a.states.len() == 1 && a.states[0].inverting == (a.sense == Sense::Negative)));
+        let data = mux2i.arcs().into_iter().find(|a| a.input == "A0").unwrap();
+        assert_eq!((data.sense, data.name(), data.states.len()), (Sense::Negative, "A0-Y".to_string(), 2));
         let buffer = table(&["A"], |b| b[0]);
         assert_eq!(buffer.arcs()[0].sense, Sense::Positive);
         assert_eq!(buffer.function(0), "A");
+
+        // an exclusive or splits both pins, each sense holding its own state
+        let xor = table(&["A", "B"], |b| b[0] != b[1]);
+        let names: Vec<String> = xor.arcs().iter().map(Arc::name).collect();
+        assert_eq!(names, ["A-Y-positive", "A-Y-negative", "B-Y-positive", "B-Y-negative"]);
+        assert!(xor.arcs().iter().all(|a| a.split && a.states.len() == 1));
     }
 
     #[test]

@@ -118,7 +118,7 @@ pub fn direct_samples(cell: &Cell, arc: &Arc, point: (f64, f64), th: &Thresholds
     for sample in 0..samples {
         let seed = sample_seed(&cell.kit, sample)?;
         seeded.kit.seed_base = seed;
-        let label = format!("mc-{}-{}-{}-n{sample}", cell.name(), arc.input, arc.output);
+        let label = format!("mc-{}-{}-n{sample}", cell.name(), arc.name());
         let title = format!(
             "monte carlo {} {} to {}, {} side states at slew {} s load {} F, sample {sample} seed {seed}",
             cell.name(),

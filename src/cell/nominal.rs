@@ -87,7 +87,7 @@ pub fn arc_runs(cell: &Cell, arc: &Arc, state: usize, points: &[(f64, f64)], th:
 /// One deck for an arc at one side state, holding every listed point and both input edges.
 pub fn arc_deck(cell: &Cell, arc: &Arc, state: usize, points: &[(f64, f64)], th: &Thresholds) -> Result<Deck> {
     let side = &arc.states[state];
-    let label = format!("arc-{}-{}-{}-s{state}", cell.name(), arc.input, arc.output);
+    let label = format!("arc-{}-{}-s{state}", cell.name(), arc.name());
     let title = format!("arc {} {} to {} when {}, {} points", cell.name(), arc.input, arc.output, side.label(), points.len());
     bench_deck(cell, &label, &title, &arc_runs(cell, arc, state, points, th), th)
 }
@@ -472,7 +472,7 @@ fn worst_centres(
             let lookup = Table2::new(grid.slews.clone(), grid.loads.clone(), values.clone())?;
             let (slew, load) = points[k];
             between.push(Between {
-                arc: format!("{}-{}", table.arc.input, table.arc.output),
+                arc: table.arc.name(),
                 table: name,
                 slew,
                 load,
@@ -549,7 +549,7 @@ pub mod formula {
 
     pub fn arc(states: usize) -> Arc {
         let state = SideState { levels: vec![], inverting: true };
-        Arc { input: "B1".into(), output: "Y".into(), sense: Sense::Negative, states: vec![state; states] }
+        Arc { input: "B1".into(), output: "Y".into(), sense: Sense::Negative, states: vec![state; states], split: false }
     }
 
     /// Points from a formula, refusing any point asked for twice.

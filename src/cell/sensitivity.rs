@@ -418,10 +418,9 @@ impl SigmaSweep<'_> {
                         for part in missing.chunks(DECK_POINTS) {
                             let runs = self.shifted_runs(a, state, group, draw, part)?;
                             let label = format!(
-                                "shift-{}-{}-{}-s{state}-g{group}-{}",
+                                "shift-{}-{}-s{state}-g{group}-{}",
                                 self.cell.name(),
-                                arc.input,
-                                arc.output,
+                                arc.name(),
                                 self.models[group].draws[draw].param
                             );
                             let title = format!(

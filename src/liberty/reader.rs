@@ -42,6 +42,24 @@ impl Group {
     pub fn name(&self) -> Option<&str> {
         self.names.first().map(String::as_str)
     }
+
+    /// The one timing group of an output pin from `related`, of the given timing_sense where
+    /// the pin is timed in both senses. An error where there is not exactly one.
+    pub fn timing(&self, related: &str, sense: Option<&str>) -> Result<&Group> {
+        let found: Vec<&Group> = self
+            .groups_of("timing")
+            .filter(|timing| timing.simple("related_pin") == Some(related))
+            .filter(|timing| sense.is_none_or(|sense| timing.simple("timing_sense") == Some(sense)))
+            .collect();
+        let wanted = match sense {
+            Some(sense) => format!("{sense} timing groups"),
+            None => "timing groups".into(),
+        };
+        match found[..] {
+            [timing] => Ok(timing),
+            _ => bail!("{} {wanted} from {related} where one is due", found.len()),
+        }
+    }
 }
 
 // ENTRY POINTS

@@ -23,18 +23,21 @@ pub fn read_sigma(text: &str, cell: &str, output: &str, related: &str) -> Result
 
 /// Reads the sigma tables of one arc from a library that is already parsed.
 pub fn sigma_tables(library: &Group, cell: &str, output: &str, related: &str) -> Result<SigmaTables> {
-    let arc = format!("{cell} {output} from {related}");
+    sensed_sigma_tables(library, cell, output, related, None)
+}
+
+/// Reads the sigma tables of the timing group of one sense, for a pin timed in both senses.
+pub fn sensed_sigma_tables(library: &Group, cell: &str, output: &str, related: &str, sense: Option<&str>) -> Result<SigmaTables> {
+    let arc = match sense {
+        Some(sense) => format!("{cell} {output} from {related} {sense}"),
+        None => format!("{cell} {output} from {related}"),
+    };
     let pin = library
         .group("cell", cell)
         .with_context(|| format!("the library has no cell {cell}"))?
         .group("pin", output)
         .with_context(|| format!("cell {cell} has no pin {output}"))?;
-    let timings: Vec<&Group> = pin.groups_of("timing").filter(|timing| timing.simple("related_pin") == Some(related)).collect();
-    let timing = match timings.as_slice() {
-        [timing] => *timing,
-        [] => bail!("{arc} has no timing group"),
-        _ => bail!("{arc} has {} timing groups", timings.len()),
-    };
+    let timing = pin.timing(related, sense).with_context(|| format!("reading {arc}"))?;
 
     let read = |kind: &str| table(library, timing, kind).with_context(|| format!("{kind} of {arc}"));
     Ok(SigmaTables {
@@ -214,6 +217,25 @@ mod tests {
         assert_eq!(b.cell_rise.values[0][0], 0.02);
     }
 
+    #[test]
+    fn senses_of_one_pin_are_told_apart() {
+        let sensed = |sense: &str, base: usize| Timing { sense: sense.into(), ..timing("S", Some(sigma(&[0.5, 4.0], &[0.02, 0.5], base))) };
+        for order in [["positive_unate", "negative_unate"], ["negative_unate", "positive_unate"]] {
+            let timings = vec![sensed(order[0], 100), sensed(order[1], 200)];
+            let parsed = parse_liberty(&library(vec![cell("case_mux2i_1", &["S"], timings)]).write()).unwrap();
+            for (sense, value) in [(order[0], 0.01), (order[1], 0.02)] {
+                let read = sensed_sigma_tables(&parsed, "case_mux2i_1", "Y", "S", Some(sense)).unwrap();
+                assert_eq!(read.cell_rise.values[0][0], value, "{sense}");
+            }
+
+            // either group would do without a sense, and a sense that is not written finds none
+            let message = format!("{:#}", sigma_tables(&parsed, "case_mux2i_1", "Y", "S").unwrap_err());
+            assert!(message.contains("2 timing groups from S where one is due"), "{message}");
+            let message = format!("{:#}", sensed_sigma_tables(&parsed, "case_mux2i_1", "Y", "S", Some("non_unate")).unwrap_err());
+            assert!(message.contains("0 non_unate timing groups from S"), "{message}");
+        }
+    }
+
     // TEMPLATES
 
     #[test]
@@ -355,7 +377,8 @@ mod tests {
         let (_, text) = single();
         assert!(read_sigma(&text, "case_nand2_1", "Y", "A").unwrap_err().to_string().contains("no cell case_nand2_1"));
         assert!(read_sigma(&text, "case_inv_1", "Z", "A").unwrap_err().to_string().contains("has no pin Z"));
-        assert!(read_sigma(&text, "case_inv_1", "Y", "B").unwrap_err().to_string().contains("case_inv_1 Y from B has no timing group"));
+        let message = format!("{:#}", read_sigma(&text, "case_inv_1", "Y", "B").unwrap_err());
+        assert!(message.contains("reading case_inv_1 Y from B: 0 timing groups from B where one is due"), "{message}");
         assert!(read_sigma(&text[..text.len() - 3], "case_inv_1", "Y", "A").is_err());
     }
 

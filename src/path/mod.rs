@@ -718,7 +718,7 @@ mod tests {
         assert_eq!([0, 1].map(|k| path.rises_after(&[0, 1], k, false)), [true, false]);
     }
 
-    // The truth table gives S one arc of both senses or two unate arcs, in an order of its own.
+    // The truth table gives S two unate arcs, and a stage takes them in either order.
     #[test]
     fn stage_states_gather_every_arc_of_the_pin() {
         let inputs: Vec<String> = ["A0", "A1", "S"].map(String::from).to_vec();
@@ -731,7 +731,13 @@ mod tests {
 
         let split: Vec<Arc> = [(Sense::Positive, 0), (Sense::Negative, 1)]
             .into_iter()
-            .map(|(sense, s)| Arc { input: "S".into(), output: "Y".into(), sense, states: vec![select_path().stages[1].states[s].clone()] })
+            .map(|(sense, s)| Arc {
+                input: "S".into(),
+                output: "Y".into(),
+                sense,
+                states: vec![select_path().stages[1].states[s].clone()],
+                split: true,
+            })
             .collect();
         assert_eq!(stage_states(&split, "mux2i", "S").unwrap(), ("Y".to_string(), select_path().stages[1].states.clone()));
 

@@ -2,7 +2,7 @@
 
 ceslope characterises standard cells and MOSFETs of the sky130A and ihp-sg13g2 kits with ngspice. It extracts threshold voltage by the constant-slope definition of "A new definition of threshold voltage by constant slope for analysis of statistical variations of MOSFETs" (Tanaka, Suzuki and Yamasaki), measures its spread on the kits' own mismatch models, and writes NLDM and LVF Liberty that OpenSTA, Yosys and signoff read.
 
-This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, extracts the five threshold definitions of the paper's Table 1 from every curve, reports their mismatch spread with CSV files and plots, and writes the nominal NLDM library of every cell of both kits at the typical corner. OpenSTA times two paths of each kit from those libraries within 3% of transistor path decks of the same netlists, and Yosys maps a small design onto each of them. The sensitivity sigma of step 4 is built as an engine that `ceslope cells --sigma` runs, and it agrees with direct Monte Carlo at the two points where it was compared, but its tables are not in the written libraries yet, because their refinement does not fit a run (see "Sensitivity sigma" below). The LVF tables stand on the pending list (signoff/pending) with the rest of what is open.
+This release runs the Id-Vg sweeps of every device flavour of both kits, on a nominal die and on mismatch dies, extracts the five threshold definitions of the paper's Table 1 from every curve, reports their mismatch spread with CSV files and plots, and writes the nominal NLDM library of every cell of both kits at the typical corner. OpenSTA times the paths of both kits (three on sky130, two on sg13g2) from those libraries within 3% of transistor path decks of the same netlists, and Yosys maps a small design onto each of them. The sensitivity sigma of step 4 is built as an engine that `ceslope cells --sigma` runs, and it agrees with direct Monte Carlo at the two points where it was compared, but its tables are not in the written libraries yet, because their refinement does not fit a run (see "Sensitivity sigma" below). The LVF tables stand on the pending list (signoff/pending) with the rest of what is open.
 
 ## Running
 
@@ -74,6 +74,7 @@ Every number comes from ngspice runs of decks that ceslope fills from the templa
 - The function of a cell comes from a DC truth table of the kit netlist. The side states of an arc are the input vectors under which the output follows the input, and each one is simulated.
 - The input is a straight ramp whose time between the slew thresholds of the kit header equals the index slew. Each run starts from the DC operating point of the input vector before its edge. Units, thresholds and operating conditions are read from the kit's Liberty header and written back by value.
 - The delay tables hold the slowest side state at each point. The transition tables hold the largest transition over the side states.
+- A pin whose side states drive the output in both senses, such as S of sky130_fd_sc_hd__mux2i_2, gets one timing group per sense, positive_unate and negative_unate, each holding its own side states. A single non_unate group would apply its cell_rise to both edges of the pin, so a timer would time a falling S with the delay of a rising one. Its pin capacitance is still the largest over every side state.
 - The grid starts from the kit's own index axes. The centre of every interval is simulated, and where the bilinear lookup misses it by more than 80% of the specification's bound (5% or 2 ps), the interval is split along the axis that its edge midpoints show to be at fault. At most three rounds are run. A cell whose table still misses a centre by more than the bound after the last round is left out of the written library, ceslope prints the pending row that it needs (`NAME:liberty:CELL/CORNER/present` with the measured error), and the run fails unless signoff/pending holds that row with that error.
 - Area comes from the cell's LEF.
 
@@ -295,8 +296,8 @@ A path fails when OpenSTA's delay lies more than 10% from the deck's on any edge
 | sky130 | sample | fall | 413.64 ps | 410.38 ps | +0.79% |
 | sky130 | select (A0=1 A1=0) | rise | 185.96 ps | 182.70 ps | +1.78% |
 | sky130 | select (A0=1 A1=0) | fall | 282.43 ps | 281.22 ps | +0.43% |
-| sky130 | select (A0=0 A1=1) | rise | 221.80 ps | 194.18 ps | +14.22% |
-| sky130 | select (A0=0 A1=1) | fall | 254.67 ps | 184.90 ps | +37.74% |
+| sky130 | select (A0=0 A1=1) | rise | 198.46 ps | 194.18 ps | +2.20% |
+| sky130 | select (A0=0 A1=1) | fall | 183.81 ps | 184.90 ps | -0.59% |
 | sg13g2 | inv6 | rise | 211.55 ps | 210.26 ps | +0.61% |
 | sg13g2 | inv6 | fall | 213.53 ps | 213.26 ps | +0.13% |
 | sg13g2 | sample | rise | 194.06 ps | 190.63 ps | +1.80% |
@@ -304,7 +305,7 @@ A path fails when OpenSTA's delay lies more than 10% from the deck's on any edge
 
 The own stage sum lies within 0.001% of OpenSTA on every path, edge and tie class.
 
-The select path fails at A0=0 A1=1 on both edges (issue 41). The committed library writes S to Y as one non_unate group, whose cell_rise and cell_fall hold the slower side state of each output edge, and that is the state in which Y follows S. OpenSTA therefore times an inverting S with the delays of a following one. check-paths fails on the sky130 library, in CI as well, until S is written as a positive_unate and a negative_unate group.
+The select path checks both timing groups of mux2i_2 S on a path. Its class at A0=1 A1=0 takes the positive_unate group and its class at A0=0 A1=1 the negative_unate group.
 
 With `--samples N` the path deck runs N mismatch samples at the slowest combinations, one deck per sample holding every path of the kit and both edges, with the kit's mismatch section and the seed of sample k that the direct Monte Carlo of a cell takes. The spread of each path delay is printed with the standard error of its sigma. CI runs 400:
 
@@ -356,7 +357,7 @@ The checks of the method, with their figures:
 | the four table entries of one point worked out by hand from the printed g_p, h_p and sigmas, against the entries written and read back by name (sg13g2_nor2_2 A with four draws and their cross terms, sky130 nand3_4 A with groups of four) | `cargo test --release --test sensitivity hand_calculation -- --nocapture` | within 0.05%, bound 0.1%. A variance written as sigma is 100% off, flipped cross terms 6.7% to 14.3%, and no division by k 100% |
 | first look against 200 direct Monte Carlo samples with the kit's mismatch models at one point off the kit axes, every side state and edge, not a gate | `cargo test --release --test first_look first_look_ -- --nocapture` | a21oi_1 B1 at 87.8 ps and 4.37 fF within -5.1% to +1.7% (1.2 standard errors at most), sg13g2_inv_1 A at 251.7 ps and 51.9 fF within -5.9% to -1.0%. There the Vth_sl term alone is 44% and 61% low on the falling-input delay and transition of sg13g2_inv_1 |
 
-The tables do not fit a run. The transition sigma has a valley where the output slew stops depending on the threshold, which runs across the slew and load axes, and the split rule keeps splitting along it. The whole sample with `--sigma` (sky130 in one run, then nand2_1 and sg13g2 again after the fixes of design review cases 65 and 67, all with `CESLOPE_CACHE`) took 866,624 shifted transients, and only 2 of its 16 arcs passed the split rule after three rounds:
+The tables do not fit a run. The transition sigma has a valley where the output slew stops depending on the threshold, which runs across the slew and load axes, and the split rule keeps splitting along it. The whole sample with `--sigma` (sky130 in one run, then nand2_1 and sg13g2 again after the fixes of design review cases 65 and 67, all with `CESLOPE_CACHE`) took 866,624 shifted transients, and only 2 of its 16 arcs passed the split rule after three rounds. That run took mux2i_2 S as one arc of both senses, before it was written as two timing groups:
 
 | cell | shifted transients | sigma grids after three rounds | worst centre, share of the split bound |
 |---|---|---|---|
@@ -433,4 +434,4 @@ The faults that the specification plants are `[[fault]]` entries of the signoff 
 
 The natural-log fault takes the natural log of the drain current in place of log10 where S is computed, so S comes out 2.3 times too small. Both configurations plant it. Its command runs the synthetic test, which prints a line starting with "synthetic miss: vth_sl(0.4) on nmos" and an error of over 100 mV, so signoff sees it fail on the value.
 
-The first-side-state fault is the project's own, and tests check-pincap. It keeps only the first side state of each arc, so the library takes the pin capacitance of sky130_fd_sc_hd__mux2i_2 S from A0=1 A1=0 (5.70 fF) and never simulates A0=0 A1=1 (6.06 fF). It is planted in sky130hd, because that kit holds the cell. Its build recompiles ceslope, and its command writes the library of mux2i_2 alone with `ceslope cells` and runs `ceslope check-pincap` on pin S of that library. check-pincap finds both states from the truth table, so the written value misses the larger one by 5.9% against a bound of 0.5%, and the command fails with "the written capacitance of sky130_fd_sc_hd__mux2i_2 S misses the second simulation". signoff runs the same command on a clean copy, where it passes.
+The first-side-state fault is the project's own, and tests check-pincap. It keeps only the first side state of each input and output, so the library takes the pin capacitance of sky130_fd_sc_hd__mux2i_2 S from A0=1 A1=0 (5.70 fF) and never simulates A0=0 A1=1 (6.06 fF). It is planted in sky130hd, because that kit holds the cell. Its build recompiles ceslope, and its command writes the library of mux2i_2 alone with `ceslope cells` and runs `ceslope check-pincap` on pin S of that library. check-pincap finds both states from the truth table, so the written value misses the larger one by 5.9% against a bound of 0.5%, and the command fails with "the written capacitance of sky130_fd_sc_hd__mux2i_2 S misses the second simulation". signoff runs the same command on a clean copy, where it passes.
