@@ -29,7 +29,7 @@ The libraries hold these cells:
 | sky130 | sky130_fd_sc_hd | a21oi_1, mux2i_2, nand3_4, inv_1, nand2_1 |
 | sg13g2 | sg13g2_stdcell | nor2_2, buf_8, inv_1 |
 
-Every cell has delay and transition tables, pin capacitance and area. The tables and pin capacitances are characterised from the kits' SPICE netlists of the cells, which hold no layout wiring and, on sky130, no junction areas. They meet the specification's plain-netlist bound, and they leave out the parasitics of the laid-out cells, which are slower. No power tables are written. The `_sensitivity` in the file name is the method that will add the LVF sigma tables in step 4 of the specification. Until step 4 lands these files hold the nominal tables alone.
+Every cell has delay and transition tables, pin capacitance and area. The tables and pin capacitances are characterised from the kits' SPICE netlists of the cells, which hold no layout wiring and, on sky130, no junction areas. They meet the specification's plain-netlist bound, and they leave out the parasitics of the laid-out cells, which are slower. In the clean-clone CI run on 6 cores, signoff's reference check put the median error of the delay and slew tables against the kit's own tables at 10.89% on sky130 and 5.57% on sg13g2, against the bound of 25%. No power tables are written. The `_sensitivity` in the file name is the method that will add the LVF sigma tables in step 4 of the specification. Until step 4 lands these files hold the nominal tables alone.
 
 A user of the models takes liberty/, which holds the committed copies that signoff compares with a fresh build. build/lib/ holds the files of the last run on this machine, for checking a change before it is committed. A library is written to a temporary file beside its final name and then renamed, so a failed write leaves the previous file. `make sample liberty` rebuilds the sample of .ci/sample.toml and copies build/lib/*.lib over liberty/. The first line of each file names the command that wrote it.
 
@@ -62,7 +62,7 @@ On a fresh machine both commands need:
 - python3 with sympy 1.14.0 and mpmath 1.3.0 (CI installs both from PyPI), for scripts/synthetic.py, which writes the synthetic curves of tests/cases/synthetic
 - matplotlib 3.11.2 for python3 (CI installs it from PyPI with numpy), for scripts/plots.py, which draws the plots of the device statistics
 
-CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, compares the fresh mismatch summary and cell-size sigma files with those in reports/, prints the hand check of the device sigma, draws the plots, runs signoff on both configurations, times the paths of both kits in OpenSTA against their path decks and runs 400 mismatch samples of each path deck, maps synth/small.v with Yosys onto every library that the run wrote and every committed one and times each with OpenSTA, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys. At the end it prints the CPU minutes of simulation in the sample and the path checks against the budget of 80, and its wall time against the limit of 60 minutes on 2 cores. A clean-clone run pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, so `nproc` gives 2) took 41 minutes, with 33.84 CPU minutes of simulation.
+CI runs `.ci/run`, which builds, runs `make test`, generates the synthetic curves afresh and compares them with the committed ones, prints the error of every synthetic extraction, compares the committed size plans in reports/ with the kit files, sweeps the dies and writes the models for the fixed sample in .ci/sample.toml, compares the fresh mismatch summary and cell-size sigma files with those in reports/, prints the hand check of the device sigma, draws the plots, runs signoff on both configurations, times the paths of both kits in OpenSTA against their path decks and runs 400 mismatch samples of each path deck, maps synth/small.v with Yosys onto every library that the run wrote and every committed one and times each with OpenSTA, checks two pin capacitances against a second simulation, runs the deck benchmark, and prints the pending list with the figures of each stage. It also needs signoff, OpenSTA (sta) and Yosys. At the end it prints the CPU minutes of simulation in the sample and the path checks against the budget of 80, and its wall time against the limit of 60 minutes on 2 cores. A clean-clone run pinned to 2 cores (`taskset -c 0,1 bash .ci/run`, so `nproc` gives 2) took 17 minutes, with 15.43 CPU minutes of simulation, while a second clean-clone run used the other six cores of the machine.
 
 ## Method
 
@@ -322,7 +322,7 @@ With `--samples N` the path deck runs N mismatch samples at the slowest combinat
 | sg13g2 | sample | rise | 190.70 ps | 2.453 +- 0.087 ps |
 | sg13g2 | sample | fall | 161.97 ps | 1.930 +- 0.068 ps |
 
-In a clean-clone CI run on 6 cores the 400 samples took 10.21 CPU minutes on sky130 (0.77 CPU s per transient, 2.16 times the floor) and 4.77 on sg13g2 (0.36 CPU s, 1.95 times), 14.98 in all against the plan's 3 to 10 minutes for the two kits together. The whole CI run spent 35.09 CPU minutes in the simulation of the sample and the path checks, against the budget of 80. OpenSTA's POCV path sigma, ceslope's first-order path sigma from the sigma tables and the single-stage POCV check all read sigma tables, which the written libraries do not carry yet, so they stand on the pending list as ceslope:path-sigma.
+In a clean-clone CI run on 6 cores the 400 samples took 5.77 CPU minutes on sky130 (0.43 CPU s per transient, 2.15 times the floor), whose sample decks hold all three paths, and 2.04 on sg13g2 (0.15 CPU s, 2.13 times), 7.81 in all against the plan's 3 to 10 minutes for the two kits together. The whole CI run spent 15.69 CPU minutes in the simulation of the sample and the path checks, against the budget of 80. OpenSTA's POCV path sigma, ceslope's first-order path sigma from the sigma tables and the single-stage POCV check all read sigma tables, which the written libraries do not carry yet, so they stand on the pending list as ceslope:path-sigma.
 
 Path decks set `noopiter`, because the operating point of the sg13g2 inverter chain does not converge directly and ngspice then reports the stale iteration limit as a convergence failure when a stop condition pauses the run (design review case 68).
 
